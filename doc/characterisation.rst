@@ -1,0 +1,116 @@
+Characterisation
+================
+
+``otter char`` turns the extracted driver cells into Liberty timing models at
+the PDK's corners. Every table value comes from the project's own ngspice runs
+on ``build/extracted/CELL.spice``, the netlist that ``otter extract`` writes
+and that ``signoff`` simulates. Header values (units, thresholds, operating
+conditions) are read from the PDK's Liberty of the same corner, and areas from
+the ``SIZE`` of each cell in the PDK's LEF.
+
+Arcs and side states
+--------------------
+
+The arcs follow from each output's ``function`` in the PDK's Liberty. For an
+input and an output, every assignment of the other inputs is tried, and those
+under which the output follows the input are the arc's side states. The arc is
+positive or negative unate when every side state gives the same sense.
+
+An arc with one side state is characterised with it. An arc with several is
+simulated in each of them at the four corners and the centre of the grid, and
+for each output edge the side state with the greatest summed delay is
+characterised on the whole grid and written without ``when``. Where the side
+state that a ring uses differs from it, the arc is characterised a second time
+in the ring's state and written with ``when`` and ``sdf_cond``.
+
+.. list-table:: Arcs written for the sample cells
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - sense
+     - side state
+     - ``when`` arcs
+   * - clkinv_1
+     - A to Y
+     - negative unate
+     - none
+     - none
+   * - nand2_4
+     - A to Y
+     - negative unate
+     - B = 1
+     - none (the ring state is the only side state)
+   * - nand2_4
+     - B to Y
+     - negative unate
+     - A = 1
+     - none
+
+Simulation
+----------
+
+Each point (input slew, output load) is one transient of the extracted cell
+with the related input driven by a straight ramp and the output loaded by a
+capacitor. The ramp's full swing lasts the slew times the slew derate divided
+by the share of the swing between the PDK's slew thresholds (0.6 for 20 and
+80 %). The input rises, holds, then falls, so one transient gives both output
+edges. The hold is 5 ns plus three input ramps plus 100 ns per pF of load, and
+the output must be within 0.5 % of the rail before the next edge and at the
+end, or the point fails.
+
+.. list-table:: Figures measured at every point
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - delay
+     - output crossing of the PDK's output threshold less the input crossing of its input threshold
+   * - slew
+     - time between the output's crossings of the lower and upper slew thresholds, divided by the slew derate
+   * - crossings
+     - output crossings of 10, 20, 30, 50, 70, 80, 90 and 95 % of the swing, from the input's threshold crossing
+   * - pin charge
+     - charge into the input over each edge, from the start of the ramp until the output has settled
+
+Delay and slew are taken from the crossing times after they are rounded to
+the Liberty's resolution (10 fs), so that the ``.wave`` tables and the Liberty
+agree exactly: the 50 % crossing is the delay and the 20 to 80 % difference is
+the slew.
+
+Pin capacitance is the charge over the swing, per pin and edge, at the centre
+point of the PDK's grid with the side state of the pin's arc. ``capacitance``
+is the mean of ``rise_capacitance`` and ``fall_capacitance``.
+
+Points are simulated in decks of up to 150 that load the models once and step
+through their points with ``alter``. The deck size is fixed, so a deck and its
+cache key do not depend on the number of workers.
+
+Grid rule
+---------
+
+The grid starts from the PDK's own index values of the cell (seven slews and
+seven loads). After each pass the midpoint of every interval is simulated,
+geometric in slew and arithmetic in load, at every grid value of the other
+axis. Where bilinear interpolation of any of the four tables misses the
+simulated midpoint by more than a third of the arc bound (5 % or 2 ps,
+whichever is larger), the interval is split at that midpoint. Passes repeat
+until no midpoint misses. More than 8 passes, or more than 24 values on an
+axis, is an error for the arc.
+
+Outputs
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - contents
+   * - ``lib/CORNER/otter_hd__CORNER.lib``
+     - Liberty: header, one ``lu_table_template`` per arc grid, ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``, pin capacitances, area
+   * - ``lib/CORNER/otter_hd__CORNER.wave``
+     - crossing times of every arc and output edge on the arc's grid, in the Liberty's time unit, as a Tcl list of keys and values
+
+Both files name their generator in their first lines and are committed. CI
+rebuilds the sample into ``build/lib`` and ``signoff`` compares it with the
+committed files.

@@ -1,0 +1,91 @@
+Design review
+=============
+
+Each finding of the design review, and each case of the second review of the
+plan, with the fix and the test or run that covers it. A part that does not
+exist yet is named with the row of ``signoff/pending`` that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - On a resistively shielded net, an ideal-ramp or Thevenin driver misses stage delay and sink slew by 5 to 42 %, because the driver pin's wave has a long tail.
+     - high
+     - Pin wave built from charge-matched segments read from crossing-time tables. The tables (10 to 95 % crossings of every arc, slew and load) are written beside each Liberty.
+     - ``tests/wave.test`` (tables equal the Liberty at 50 % and 20 to 80 %). Driver wave and shielded bench not built yet (``ceff:method:driver``, ``ceff:bench:shielded``).
+   * - R2
+     - The SPEF holds the wire alone, so a tree without sink pins is up to 29 % light.
+     - high
+     - Sink pin capacitance from the project's Liberty, per corner, edge and side state. Pin capacitance is written per pin and edge as charge over swing.
+     - Pin capacitance against a quasi-static second measurement (``tests/pincap.test``). Tree builder not built yet (``ceff:method:spef``).
+   * - R3
+     - One finger of a driver moves the shielded stage delay by under 2 %, which no bound catches.
+     - high
+     - The fault doubles the length of the whole device.
+     - Not built yet (``ceff:fault:driver_length``).
+   * - R4
+     - Predictions made before ``signoff run`` hide faults that change the method.
+     - high
+     - Each fault has a ``build`` with relative paths, and benches call ``bin/otter`` at run time.
+     - Not built yet (``ceff:bench:stage``, four fault rows).
+   * - R5
+     - A sink one resistor from the root has a single pole, and the two-pole fit becomes 0/0.
+     - medium
+     - Single-pole rule for abs(m2 - m1^2) below 1e-6 m1^2.
+     - Not built yet (``ceff:method:two-pole``).
+   * - R6
+     - OpenSTA stops on a SPEF without ``*L_UNIT`` or an ``*R_NET`` without ``*LOADS``.
+     - medium
+     - Full IEEE 1481 header and ``*LOADS`` in every written file; the reader requires the header.
+     - Not built yet (``ceff:method:spef``, ``ceff:output:reduced-spef``).
+   * - R7
+     - The kit's tables were made with older device models, so the median error of extracted cells could miss 10 % at either corner.
+     - high
+     - The extracted median is measured at both corners on the first cells. A corner that misses is left out of the written library and listed with its median.
+     - ``signoff run`` reference check at both corners in CI.
+   * - R8
+     - The kit's 7 by 7 grid misses by more than 2 ps at the midpoints of the last slew intervals.
+     - medium
+     - Midpoint rule: every interval's midpoint is simulated and the interval is split where bilinear interpolation misses by more than a third of the bound, until none does.
+     - ``tests/grid.test`` on the written tables; ``signoff run`` arcs check between grid points.
+   * - R9
+     - CI took about 55 of 60 minutes on 2 cores.
+     - medium
+     - Sessions carry many points, a fixed deck size keeps cache keys stable, and the time of each CI step is printed.
+     - ``.ci/run`` step times.
+   * - R10
+     - A wave through five levels misreads 20 to 80 % slew by 4 to 13 % and cuts off a long tail.
+     - high
+     - Crossing tables hold 10, 20, 30, 50, 70, 80, 90 and 95 %.
+     - ``tests/wave.test``. Zero-resistance test not built yet (``ceff:method:driver``).
+   * - R11
+     - Segment durations from lumped runs are out of step with a slow input ramp.
+     - high
+     - Crossings up to 50 % at their absolute table times.
+     - Not built yet (``ceff:method:driver``).
+   * - R12
+     - buf_8's reported Ceff is 7 to 12 % low on the shielded net while its delay is within 1 %.
+     - high
+     - Open risk, measured when buf_8 is characterised.
+     - Not built yet (``ceff:cell:sky130_fd_sc_hd__buf_8/*``).
+   * - R13
+     - A plain fixed-point Ceff loop needs up to 40 passes.
+     - medium
+     - Secant update on the vector of Ceffs, limit 100 with the count reported.
+     - Not built yet (``ceff:method:ceff``).
+   * - S1
+     - The locked limits hold no row for the method's accuracy, so bounds written in the project's own configuration could be eased, and no figure exists for ring period, timed path or step delay.
+     - high
+     - The locked file can only be changed by its owners. The rows are written in ``signoff/otter.toml`` with the benches that print their figures (delay, slew, Ceff, period, timed-path and step ratios at most 1, point counts from below), and a tcltest holds every such row to those bounds, so an eased row fails CI.
+     - Not built yet (``ceff:bench:stage``, ``ceff:bench:ring``, ``ceff:bench:path``, ``ceff:bench:step``).
+   * - S2
+     - A reduced ``*D_NET`` that joins every sink to the pi model's far node gives the near and far sinks of a shielded tree the same Elmore delay, and OpenSTA applies an ``*R_NET``'s pi model to rising outputs only.
+     - high
+     - The reduced ``*D_NET`` is written as a small tree that keeps each sink's Elmore delay and the three admittance moments, and every sink's delay is tested in OpenSTA on both edges.
+     - Not built yet (``ceff:output:reduced-spef``).

@@ -1,0 +1,6 @@
+* extracted subcircuit with a port that the CDL lacks
+
+.subckt sky130_fd_sc_hd__case_inv VPB VNB VGND VPWR A Y Z
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+X1 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends

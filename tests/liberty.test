@@ -1,0 +1,78 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require otter
+
+set cases [file join [file dirname [file normalize [info script]]] cases liberty]
+
+test header-good "every key of a small header, in SI units where it has one" -body {
+    set header [::otter::liberty::header_file [file join $cases good_header.lib]]
+    list [dict get $header time_scale] [dict get $header cap_unit] [dict get $header nom_voltage] \
+        [dict get $header slew_lower_threshold_pct_fall] [dict get $header slew_upper_threshold_pct_rise] \
+        [dict get $header slew_derate_from_library]
+} -result {1e-12 1e-15 1.8 30.0 80.0 1.0}
+
+test header-missing-key "a missing key is an error naming the file" -body {
+    ::otter::liberty::header_file [file join $cases missing_nom_voltage.lib]
+} -returnCodes error -match glob -result {*missing_nom_voltage.lib: header has no nom_voltage}
+
+test header-missing-cap-unit "a missing capacitive_load_unit is an error naming the file" -body {
+    ::otter::liberty::header_file [file join $cases missing_cap_unit.lib]
+} -returnCodes error -match glob -result {*missing_cap_unit.lib: header has no capacitive_load_unit}
+
+test header-garbled-number "a garbled number is an error naming the file" -body {
+    ::otter::liberty::header_file [file join $cases garbled_derate.lib]
+} -returnCodes error -match glob -result {*garbled_derate.lib: slew_derate_from_library "1.0x" is not a number}
+
+test header-garbled-unit "an unknown time unit is an error naming the file" -body {
+    ::otter::liberty::header_file [file join $cases garbled_time_unit.lib]
+} -returnCodes error -match glob -result {*garbled_time_unit.lib: time_unit "1parsec" is not a number with a known unit}
+
+test header-truncated "a file without a cell group is an error naming the file" -body {
+    ::otter::liberty::header_file [file join $cases truncated.lib]
+} -returnCodes error -match glob -result {*truncated.lib: no cell group*}
+
+test header-unshipped-corner "a corner the kit does not ship is an error naming the file" -body {
+    ::otter::liberty::header nokit_025C_1v80
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__nokit_025C_1v80.lib: no such Liberty file}
+
+foreach corner [::otter::kit::corner_names] {
+    test header-kit-$corner "the kit's header of $corner gives its operating point" -body {
+        set header [::otter::liberty::header $corner]
+        set conditions [::otter::kit::corner $corner]
+        list [expr {[dict get $header nom_voltage] == [dict get $conditions vdd]}] \
+            [expr {[dict get $header nom_temperature] == [dict get $conditions temp]}] \
+            [dict get $header time_scale] [dict get $header cap_unit]
+    } -result {1 1 1e-9 1e-12}
+}
+
+test function-nand "a Liberty function evaluates as the kit writes it" -body {
+    set code [::otter::char::function_expr {(!A) | (!B)}]
+    lmap state {{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}} {::otter::char::evaluate $code $state}
+} -result {1 1 1 0}
+
+test function-postfix "postfix not, implicit and, xor" -body {
+    set code [::otter::char::function_expr {(A B)' ^ C}]
+    lmap state {{A 1 B 1 C 0} {A 1 B 1 C 1} {A 0 B 1 C 0}} {::otter::char::evaluate $code $state}
+} -result {0 1 1}
+
+test function-garbled "a character that is no operator fails" -body {
+    ::otter::char::function_expr {A % B}
+} -returnCodes error -match glob -result {*not Liberty operators}
+
+test arcs-nand2 "nand2 has two negative unate arcs, each with one side state" -body {
+    set arcs [::otter::char::arcs {inputs {A B} outputs {Y {(!A) | (!B)}}}]
+    lmap arc $arcs {list [dict get $arc related] [dict get $arc sense] [dict get $arc states]}
+} -result {{A negative_unate {{B 1}}} {B negative_unate {{A 1}}}}
+
+test arcs-a21oi "a21oi's A1 arc has three side states" -body {
+    set arcs [::otter::char::arcs {inputs {A1 A2 B1} outputs {Y {(!A1&!B1) | (!A2&!B1)}}}]
+    set arc [lindex $arcs 0]
+    list [dict get $arc related] [dict get $arc sense] [llength [dict get $arc states]]
+} -result {A1 negative_unate 1}
+
+test arcs-xnor "an xnor arc is non-unate, which is not built yet" -body {
+    ::otter::char::arcs {inputs {A B} outputs {Y {!(A^B)}}}
+} -returnCodes error -match glob -result {*non-unate*}
+
+cleanupTests

@@ -1,0 +1,52 @@
+# otter-ceff
+
+otter-ceff predicts the period of ring oscillators built from sky130_fd_sc_hd
+cells whose stages drive routed RC nets. It is a Tcl 8.6 package with a
+command-line front end, `bin/otter`. The kit extracts the driver cells from the
+PDK's layouts with Magic (resistance and capacitance), characterises them in
+ngspice 45 into Liberty at the PDK's tt_025C_1v80 and ss_100C_1v60 corners, and
+writes beside each Liberty the output crossing times that the driver model of
+the effective-capacitance method reads. Every table value comes from the
+project's own ngspice runs.
+
+What is built today is the cell side: extraction and characterisation of
+clkinv_1 and nand2_4 at both corners. The net reduction, the effective
+capacitance method, the stage and ring predictions and their writers are
+listed in `signoff/pending` with the reason each is open.
+
+## Commands on a fresh machine
+
+The machine needs Magic 8.3, ngspice 45, OpenSTA (`sta`), Yosys, `signoff`,
+tclsh 8.6 with tcllib (Debian packages `tcllib` and `tcllib-critcl`), and the
+sky130A PDK under `$PDK_ROOT`.
+
+| purpose | command |
+|---|---|
+| main job: extract and characterise the default cells (clkinv_1, nand2_4) at both corners into `lib/` | `bin/otter char` |
+| tests | `tclsh tests/all.tcl` |
+
+`bin/otter char` extracts any cell whose netlist is missing from
+`build/extracted/`. Runs are spread over `nproc` ngspice workers, or over
+`OTTER_JOBS` where that is set, and cached under `build/cache/`.
+
+| command | does |
+|---|---|
+| `bin/otter extract CELL ...` | extracts each cell with Magic into `build/extracted/sky130_fd_sc_hd__CELL.spice` |
+| `bin/otter char ?-cells LIST? ?-corners LIST? ?-out DIR? ?--all?` | characterises into `DIR/CORNER/otter_hd__CORNER.lib` and `.wave` |
+| `bin/otter header CORNER` | prints the PDK Liberty header values that the kit uses |
+
+## Sign-off
+
+`signoff` is a tool that the project needs: `signoff run signoff/otter.toml`
+judges the written Liberty against fresh ngspice runs of the same extracted
+netlists and against the PDK's own tables. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `signoff/pending` lists every part of the
+specification that is not built or not met yet, with its reason.
+`.ci/run` installs the packages, runs the tests, rebuilds the sample library,
+runs `signoff run` whole and prints the pending list.
+
+## Packages
+
+Every package that the design names is served here. The SHA-256 of the cache
+keys comes from tcllib's `sha256`, which `tcllib-critcl` speeds up about
+three hundredfold on the PDK's model files.
