@@ -48,7 +48,7 @@ exist yet is named with the row of ``signoff/pending`` that holds it.
      - The kit's tables were made with older device models, so the median error of extracted cells could miss 10 % at either corner.
      - high
      - The extracted median is measured at both corners on the first cells. A corner that misses is left out of the written library and listed with its median.
-     - ``signoff run`` reference check at both corners in CI.
+     - ``signoff run`` reference check in CI. Measured on 2026-12-19 with both corners listed: 4.6 % at tt_025C_1v80 and 12.5 % at ss_100C_1v60, so ss_100C_1v60 is left out and stands in ``signoff/pending`` as ``otter:liberty:ss_100C_1v60/present``.
    * - R8
      - The kit's 7 by 7 grid misses by more than 2 ps at the midpoints of the last slew intervals.
      - medium

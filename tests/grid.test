@@ -93,6 +93,26 @@ foreach {name order expected} {slow-second {{B 0} {B 1}} {B 1} slow-first {{B 1}
     } -result [list $expected $expected]
 }
 
+test grid-ring-when "a ring state that differs from the slowest gets its own arc with when" -body {
+    set job [fake_job {1e-11 1e-10} {1e-15 1e-14} {{B 0 C 1} {B 1 C 0}}]
+    dict set job state_rise {B 0 C 1}
+    dict set job state_fall {B 1 C 0}
+    set extra [::otter::char::ring_jobs [list $job] {ring A side {C 0 B 1}}]
+    lmap arc $extra {list [dict get $arc when] [dict get $arc state_rise] [dict get $arc state_fall]}
+} -result {{B&!C {C 0 B 1} {C 0 B 1}}}
+
+test grid-ring-same "a ring state equal to the slowest adds no arc, whatever its key order" -body {
+    set job [fake_job {1e-11 1e-10} {1e-15 1e-14} {{B 1 C 0} {B 0 C 1}}]
+    dict set job state_rise {B 1 C 0}
+    dict set job state_fall {B 1 C 0}
+    ::otter::char::ring_jobs [list $job] {ring A side {C 0 B 1}}
+} -result {}
+
+test grid-ring-not-sensitising "a ring state under which the input does not reach the output fails" -body {
+    set job [fake_job {1e-11 1e-10} {1e-15 1e-14} {{B 1 C 0}}]
+    ::otter::char::ring_jobs [list $job] {ring A side {C 1 B 1}}
+} -returnCodes error -match glob -result {*does not sensitise A}
+
 test grid-worst-order "the worst midpoint share is the greater, in either axis" -setup {
     set ::otter::char::memo {}
 } -body {

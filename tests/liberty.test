@@ -46,6 +46,28 @@ foreach corner [::otter::kit::corner_names] {
     } -result {1 1 1e-9 1e-12}
 }
 
+foreach corner [::otter::kit::shipped_corners] {
+    test header-written-$corner "every header value of the written $corner Liberty equals the kit's" -body {
+        set kit [::otter::liberty::header $corner]
+        set own [::otter::liberty::header_file [::otter::path lib $corner otter_hd__$corner.lib]]
+        set differ {}
+        foreach key [concat $::otter::liberty::header_keys {time_scale cap_unit}] {
+            if {$key eq "capacitive_load_unit" || $key eq "time_unit"} {
+                continue
+            }
+            if {[dict get $kit $key] != [dict get $own $key]} {
+                lappend differ $key
+            }
+        }
+        foreach key {process voltage temperature} {
+            if {[dict get $kit operating_conditions $key] != [dict get $own operating_conditions $key]} {
+                lappend differ $key
+            }
+        }
+        set differ
+    } -result {}
+}
+
 test function-nand "a Liberty function evaluates as the kit writes it" -body {
     set code [::otter::char::function_expr {(!A) | (!B)}]
     lmap state {{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}} {::otter::char::evaluate $code $state}

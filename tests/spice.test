@@ -239,7 +239,7 @@ test spice-pool-1 {six decks on two workers come back in deck order} -body {
     set ratios [lmap figures $results r {6 1 5 2 4 3} {
         format %.3f [expr {[dict get $figures tpd] / ($r * 0.5e-9 * log(2))}]
     }]
-    list $ratios [lsort [lmap dir [glob -directory [::otter::path build run spice-pool] *] {file tail $dir}]]
+    list $ratios [lsort [lmap dir [glob -directory [::otter::path build run spice-pool [pid]] *] {file tail $dir}]]
 } -result {{1.000 1.000 1.000 1.000 1.000 1.000} {w1 w2}}
 
 test spice-batch-1 {expected figure lists must match the decks} -body {

@@ -195,7 +195,8 @@ proc ::otter::spice::output {log status expect} {
     return $problems
 }
 
-# worker pool
+# Worker pool. Run folders sit under the process id, so that two processes
+# with the same label never empty each other's folders.
 proc ::otter::spice::start {worker} {
     variable pool
     variable counters
@@ -311,7 +312,7 @@ proc ::otter::spice::batch {decks args} {
 
     array unset pool
     array set pool [list decks $decks expect $expect queue {} active 0 failures {} \
-        root [::otter::path build run [dict get $options -label]]]
+        root [::otter::path build run [dict get $options -label] [pid]]]
     set pool(results) [lrepeat [llength $decks] {}]
     set pool(entries) {}
 

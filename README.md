@@ -9,10 +9,13 @@ writes beside each Liberty the output crossing times that the driver model of
 the effective-capacitance method reads. Every table value comes from the
 project's own ngspice runs.
 
-What is built today is the cell side: extraction and characterisation of
-clkinv_1 and nand2_4 at both corners. The net reduction, the effective
-capacitance method, the stage and ring predictions and their writers are
-listed in `signoff/pending` with the reason each is open.
+What is built today is the cell side: extraction of the six driver cells and
+characterisation of clkinv_1 and nand2_4. The written library holds
+tt_025C_1v80. The ss_100C_1v60 library is built but left out, because its
+median error against the PDK's tables misses the 10 % bound (see
+`signoff/pending`). The net reduction, the effective capacitance method, the
+stage and ring predictions and their writers are listed in `signoff/pending`
+with the reason each is open.
 
 ## Commands on a fresh machine
 
@@ -22,7 +25,7 @@ sky130A PDK under `$PDK_ROOT`.
 
 | purpose | command |
 |---|---|
-| main job: extract and characterise the default cells (clkinv_1, nand2_4) at both corners into `lib/` | `bin/otter char` |
+| main job: extract and characterise the default cells (clkinv_1, nand2_4) at the written corner into `lib/` | `bin/otter char` |
 | tests | `tclsh tests/all.tcl` |
 
 `bin/otter char` extracts any cell whose netlist is missing from
