@@ -23,7 +23,7 @@ exist yet is named with the row of ``signoff/pending`` that holds it.
      - The SPEF holds the wire alone, so a tree without sink pins is up to 29 % light.
      - high
      - Sink pin capacitance from the project's Liberty, per corner, edge and side state. Pin capacitance is written per pin and edge as charge over swing.
-     - Pin capacitance against a quasi-static second measurement (``tests/pincap.test``). Tree builder not built yet (``ceff:method:spef``).
+     - Pin capacitance against a small-signal sweep over the input swing (``tests/pincap.test``, within 5 %). Tree builder not built yet (``ceff:method:spef``).
    * - R3
      - One finger of a driver moves the shielded stage delay by under 2 %, which no bound catches.
      - high
@@ -53,12 +53,12 @@ exist yet is named with the row of ``signoff/pending`` that holds it.
      - The kit's 7 by 7 grid misses by more than 2 ps at the midpoints of the last slew intervals.
      - medium
      - Midpoint rule: every interval's midpoint is simulated and the interval is split where bilinear interpolation misses by more than a third of the bound, until none does.
-     - ``tests/grid.test`` on the written tables; ``signoff run`` arcs check between grid points.
+     - ``tests/grid.test`` (the rule on made-up arcs, with misses just past and just inside the limit); ``signoff run`` arcs check between grid points of the written library. Grids of 12 by 12 to 18 by 16 resulted (``doc/reports/cells-2026-12-19.rst``).
    * - R9
      - CI took about 55 of 60 minutes on 2 cores.
      - medium
      - Sessions carry many points, a fixed deck size keeps cache keys stable, and the time of each CI step is printed.
-     - ``.ci/run`` step times.
+     - ``.ci/run`` prints the time of each step (``doc/reports/cells-2026-12-19.rst``: 8 minutes on 2 cores so far).
    * - R10
      - A wave through five levels misreads 20 to 80 % slew by 4 to 13 % and cuts off a long tail.
      - high

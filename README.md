@@ -50,6 +50,7 @@ runs `signoff run` whole and prints the pending list.
 
 ## Packages
 
-Every package that the design names is served here. The SHA-256 of the cache
-keys comes from tcllib's `sha256`, which `tcllib-critcl` speeds up about
-three hundredfold on the PDK's model files.
+The SHA-256 of the cache keys comes from tcllib's `sha256`, which
+`tcllib-critcl` speeds up about three hundredfold on the PDK's model files.
+`gnuplot`, which the design names for the error histograms, is not installed
+yet, because the histograms are not built.
