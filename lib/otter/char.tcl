@@ -542,12 +542,15 @@ proc ::otter::char::requests {job} {
     return $requests
 }
 
-proc ::otter::char::misses {simulated interpolated} {
+proc ::otter::char::bound {simulated} {
     variable bound_pct
     variable bound_abs
+    return [expr {max($bound_pct / 100.0 * abs($simulated), $bound_abs)}]
+}
+
+proc ::otter::char::misses {simulated interpolated} {
     variable miss_share
-    set bound [expr {max($bound_pct / 100.0 * abs($simulated), $bound_abs)}]
-    return [expr {abs($interpolated - $simulated) > $miss_share * $bound}]
+    return [expr {abs($interpolated - $simulated) > $miss_share * [bound $simulated]}]
 }
 
 # one pass of the grid rule: the intervals to split, and the worst miss
@@ -570,7 +573,7 @@ proc ::otter::char::splits {job} {
                 if {[misses $simulated $interpolated]} {
                     dict set split_${axis}s [list $a $b] 1
                 }
-                set share [expr {abs($interpolated - $simulated) / max(0.05 * abs($simulated), 2e-12)}]
+                set share [expr {abs($interpolated - $simulated) / [bound $simulated]}]
                 set worst [expr {max($worst, $share)}]
             }
         }
@@ -782,7 +785,6 @@ proc ::otter::char::run {cells corners out} {
                 }
             }
             set info [::otter::liberty::kit_cell $corner $cell]
-            set pins {}
             foreach input [dict get $info inputs] {
                 if {![dict exists $caps [list $name $input]]} {
                     error "$name: no arc from $input, so no pin capacitance"
