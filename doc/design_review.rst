@@ -3,7 +3,10 @@ Design review
 
 Each finding of the design review, and each case of the second review of the
 plan, with the fix and the test or run that covers it. A part that does not
-exist yet is named with the row of ``signoff/pending`` that holds it.
+exist yet is named with the row of ``signoff/pending`` that holds it. Figures
+in the failing-case column are those of the design review's own runs. Figures
+in the last column come from this project's runs, reported in
+``doc/reports/cells-2026-12-19.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +51,7 @@ exist yet is named with the row of ``signoff/pending`` that holds it.
      - The kit's tables were made with older device models, so the median error of extracted cells could miss 10 % at either corner.
      - high
      - The extracted median is measured at both corners on the first cells. A corner that misses is left out of the written library and listed with its median.
-     - ``signoff run`` reference check in CI. Measured on 2026-12-19 with both corners listed: 4.6 % at tt_025C_1v80 and 12.5 % at ss_100C_1v60, so ss_100C_1v60 is left out and stands in ``signoff/pending`` as ``otter:liberty:ss_100C_1v60/present``.
+     - ``signoff run`` reference check in CI. Measured by ``signoff run`` on 2026-12-19 with both corners listed: 4.6 % at tt_025C_1v80 and 12.5 % at ss_100C_1v60, so ss_100C_1v60 is left out and stands in ``signoff/pending`` as ``otter:liberty:ss_100C_1v60/present``.
    * - R8
      - The kit's 7 by 7 grid misses by more than 2 ps at the midpoints of the last slew intervals.
      - medium

@@ -50,7 +50,7 @@ runs `signoff run` whole and prints the pending list.
 
 ## Packages
 
-The SHA-256 of the cache keys comes from tcllib's `sha256`, which
-`tcllib-critcl` speeds up about three hundredfold on the PDK's model files.
+The SHA-256 of the cache keys comes from tcllib's `sha256`, whose compiled
+form in `tcllib-critcl` keeps the hashing of the PDK's model files short.
 `gnuplot`, which the design names for the error histograms, is not installed
 yet, because the histograms are not built.
