@@ -133,3 +133,14 @@ proc ::otter::kit::area {cell} {
     }
     return [expr {$width * $height}]
 }
+
+# the project's Liberty of a corner: the written library, or the build
+# folder where the corner is left out of it
+proc ::otter::kit::library {corner} {
+    variable left_out
+    corner $corner
+    if {$corner in $left_out} {
+        return [::otter::path build lib $corner otter_hd__$corner.lib]
+    }
+    return [::otter::path lib $corner otter_hd__$corner.lib]
+}
