@@ -6,7 +6,7 @@ plan, with the fix and the test or run that covers it. A part that does not
 exist yet is named with the row of ``signoff/pending`` that holds it. Figures
 in the failing-case column are those of the design review's own runs. Figures
 in the last column come from this project's runs, reported in
-``doc/reports/cells-2026-12-19.rst``.
+``doc/reports/cells-2026-12-19.rst`` and ``doc/nets.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ in the last column come from this project's runs, reported in
      - The SPEF holds the wire alone, so a tree without sink pins is up to 29 % light.
      - high
      - Sink pin capacitance from the project's Liberty, per corner, edge and side state. Pin capacitance is written per pin and edge as charge over swing.
-     - Pin capacitance against a small-signal sweep over the input swing (``tests/pincap.test``, within 5 %). Tree builder not built yet (``ceff:method:spef``).
+     - Pin capacitance against a small-signal sweep over the input swing (``tests/pincap.test``, within 5 %). The tree builder adds each sink's ``rise_capacitance`` or ``fall_capacitance`` at its node and nowhere else (``tests/tree.test``, ``tree-branch-caps`` and ``tree-branch-total``). On every net case both edges' totals with pins equal OpenSTA's ``report_net`` of the same SPEF and Liberty (``tests/nets.test``, ``nets-sta-*``). The pi model's C1 + C2 against that total comes with the pi fit (``ceff:method:pi``).
    * - R3
      - One finger of a driver moves the shielded stage delay by under 2 %, which no bound catches.
      - high
@@ -41,12 +41,12 @@ in the last column come from this project's runs, reported in
      - A sink one resistor from the root has a single pole, and the two-pole fit becomes 0/0.
      - medium
      - Single-pole rule for abs(m2 - m1^2) below 1e-6 m1^2.
-     - Not built yet (``ceff:method:two-pole``).
+     - ``tests/response.test``: a sink one resistor from the root beside a 200-section branch takes the single pole with finite delay and slew and its neighbour a stable two-pole fit (``response-single-*``), and moments just inside and just past the limit take the two rules. ``tests/nets.test`` (``nets-shielded-tree-single-pole``): on the extracted shielded tree, whose near sink is one 7.0 ohm resistor from the driver beside 2,000 um of met1, the near sink takes the single pole and the first node of the long branch a stable fit.
    * - R6
      - OpenSTA stops on a SPEF without ``*L_UNIT`` or an ``*R_NET`` without ``*LOADS``.
      - medium
      - Full IEEE 1481 header and ``*LOADS`` in every written file; the reader requires the header.
-     - Not built yet (``ceff:method:spef``, ``ceff:output:reduced-spef``).
+     - The net cases' SPEF carries the full header with ``*L_UNIT 1 HENRY``, and OpenSTA reads every one with no warning (``tests/nets.test``, ``nets-sta-*``). The reader rejects a file without ``*L_UNIT`` with its file and line (``tests/spef.test``, ``spef-fail-no_l_unit``) and every other missing or misordered unit line. Reduced SPEF with ``*LOADS`` not built yet (``ceff:output:reduced-spef``).
    * - R7
      - The kit's tables were made with older device models, so the median error of extracted cells could miss 10 % at either corner.
      - high

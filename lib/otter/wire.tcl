@@ -689,7 +689,7 @@ proc ::otter::wire::write_spef {file case netlist version date} {
         set total [expr {$total + $text}]
         lappend caps [list [node_name $node] $text]
     }
-    lappend out "*D_NET *1 [format %.6g $total]" "" "*CONN"
+    lappend out "*D_NET *1 [format %.9g $total]" "" "*CONN"
     foreach {pin direction} [dict get $netlist pins] {
         set line "*I $pin $direction"
         if {$direction eq "O"} {

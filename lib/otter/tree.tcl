@@ -1,0 +1,319 @@
+namespace eval ::otter::tree {}
+
+# A tree is a dict with
+#   root      the driver pin's node
+#   order     every node, the root first and each parent before its children
+#   parent    node -> parent node (the root's is empty)
+#   children  node -> list of child nodes
+#   r         node -> resistance to its parent in ohm (the root's is 0)
+#   c         node -> capacitance to ground in F
+# A branch is {node parent ohm}; caps is a dict node -> F, and a node that
+# it does not name holds no capacitance.
+proc ::otter::tree::make {root branches caps} {
+    set parent [dict create $root ""]
+    set r [dict create $root 0.0]
+    set children [dict create $root {}]
+    foreach branch $branches {
+        if {[llength $branch] != 3} {
+            error "branch \"$branch\" is not {node parent ohm}"
+        }
+        lassign $branch node up ohm
+        if {![string is double -strict $ohm] || $ohm <= 0} {
+            error "resistance $ohm from $up to $node is not positive"
+        }
+        if {$node eq $root} {
+            error "the root $root has a parent"
+        }
+        if {[dict exists $parent $node]} {
+            error "node $node has two parents"
+        }
+        dict set parent $node $up
+        dict set r $node [expr {double($ohm)}]
+        dict set children $node {}
+    }
+    dict for {node up} $parent {
+        if {$node eq $root} {
+            continue
+        }
+        if {![dict exists $parent $up]} {
+            error "node $up is named as a parent but has no branch to the root"
+        }
+        dict lappend children $up $node
+    }
+
+    # breadth first from the root; a node never reached hangs on a loop
+    set order [list $root]
+    for {set i 0} {$i < [llength $order]} {incr i} {
+        lappend order {*}[dict get $children [lindex $order $i]]
+    }
+    if {[llength $order] != [dict size $parent]} {
+        set lost [lsort [lmap node [dict keys $parent] {expr {$node in $order ? [continue] : $node}}]]
+        error "nodes [join $lost {, }] are not connected to the root $root"
+    }
+
+    set c {}
+    foreach node $order {
+        dict set c $node 0.0
+    }
+    dict for {node farad} $caps {
+        if {![dict exists $c $node]} {
+            error "capacitance on $node, which is not in the tree"
+        }
+        if {![string is double -strict $farad] || $farad < 0} {
+            error "capacitance $farad on $node is not a number of zero or more"
+        }
+        dict set c $node [expr {double($farad)}]
+    }
+    return [dict create root $root order $order parent $parent children $children r $r c $c]
+}
+
+# resistance from the root to a node
+proc ::otter::tree::path_resistance {tree node} {
+    set sum 0.0
+    while {$node ne [dict get $tree root]} {
+        set sum [expr {$sum + [dict get $tree r $node]}]
+        set node [dict get $tree parent $node]
+    }
+    return $sum
+}
+
+proc ::otter::tree::total_cap {tree} {
+    set sum 0.0
+    foreach farad [dict values [dict get $tree c]] {
+        set sum [expr {$sum + $farad}]
+    }
+    return $sum
+}
+
+# Pin capacitance in F of a cell's input pin on the edge arriving at it
+# (rise reads rise_capacitance, fall reads fall_capacitance).
+proc ::otter::tree::pin_cap {liberty cell pin edge} {
+    set library [::otter::liberty::parse_file $liberty]
+    set unit [dict get [::otter::liberty::header_file $liberty] cap_unit]
+    return [library_pin_cap $liberty $library $unit $cell $pin $edge]
+}
+
+proc ::otter::tree::library_pin_cap {file library unit cell pin edge} {
+    if {$edge ni {rise fall}} {
+        error "edge \"$edge\" is neither rise nor fall"
+    }
+    set name [::otter::kit::full_name $cell]
+    set cells [::otter::liberty::subgroups $library cell $name]
+    if {[llength $cells] != 1} {
+        error "$file: [llength $cells] cell groups named $name"
+    }
+    set pins [::otter::liberty::subgroups [lindex $cells 0] pin $pin]
+    if {[llength $pins] != 1} {
+        error "$file: $name has [llength $pins] pin groups named $pin"
+    }
+    set attribute ${edge}_capacitance
+    set value [::otter::liberty::attribute [lindex $pins 0] $attribute]
+    if {$value eq ""} {
+        error "$file: $name pin $pin has no $attribute"
+    }
+    if {![::otter::spef::is_number $value] || $value <= 0} {
+        error "$file: $name pin $pin $attribute \"$value\" is not a positive number"
+    }
+    return [expr {$value * $unit}]
+}
+
+# The tree of one net of ::otter::spef::read, rooted at its driver pin:
+#   build NET -edge EDGE -pins PINCAPS
+#   build NET -edge EDGE -cells CELLS -corner CORNER
+#   build NET -edge EDGE -cells CELLS -liberty FILE
+# EDGE (rise or fall) is the edge arriving at the sinks. PINCAPS is a dict
+# sink pin -> F. CELLS is a dict instance -> cell, and each sink's pin
+# capacitance is then read for EDGE from the project's Liberty of CORNER or
+# from FILE. The dict of make gains net, file, edge, sinks (pin -> dict node,
+# cell, cap in the order of *CONN) and wire_cap (node -> the SPEF's own
+# capacitance).
+proc ::otter::tree::build {net args} {
+    if {[llength $args] % 2} {
+        error "usage: build NET -edge EDGE (-pins PINCAPS | -cells CELLS (-corner CORNER | -liberty FILE))"
+    }
+    set options {}
+    foreach {option value} $args {
+        if {$option ni {-edge -pins -cells -corner -liberty}} {
+            error "unknown option $option: expected -edge, -pins, -cells, -corner or -liberty"
+        }
+        dict set options $option $value
+    }
+    if {![dict exists $options -edge] || [dict get $options -edge] ni {rise fall}} {
+        error "-edge must be rise or fall"
+    }
+    set edge [dict get $options -edge]
+    set by_pins [dict exists $options -pins]
+    set sources [expr {[dict exists $options -cells] + [dict exists $options -corner] + [dict exists $options -liberty]}]
+    if {$by_pins ? $sources != 0 : $sources != 2 || ![dict exists $options -cells]} {
+        error "give either -pins, or -cells with one of -corner and -liberty"
+    }
+
+    set file [dict get $net file]
+    set name [dict get $net name]
+    set start [dict get $net line]
+
+    # wire capacitance against the *D_NET total
+    set wire {}
+    set sum 0.0
+    foreach cap [dict get $net caps] {
+        set node [dict get $cap node]
+        set before [expr {[dict exists $wire $node] ? [dict get $wire $node] : 0.0}]
+        dict set wire $node [expr {$before + [dict get $cap value]}]
+        set sum [expr {$sum + [dict get $cap value]}]
+    }
+    set total [dict get $net total_cap]
+    set limit [expr {max(1e-6 * abs($total), 1e-21)}]
+    if {abs($sum - $total) > $limit} {
+        ::otter::spef::fail $file $start [format "the *CAP entries of net %s sum to %.9g F, %.3g F from the *D_NET total %.9g F (limit %.3g F)" \
+            $name $sum [expr {$sum - $total}] $total $limit]
+    }
+
+    # driver and sinks
+    set root ""
+    set sinks {}
+    foreach conn [dict get $net conns] {
+        set pin [dict get $conn pin]
+        set line [dict get $conn line]
+        if {[dict get $conn kind] ne "I"} {
+            ::otter::spef::fail $file $line "port $pin: the tree is built on instance pins (*I) alone"
+        }
+        switch -- [dict get $conn direction] {
+            O {
+                if {$root ne ""} {
+                    ::otter::spef::fail $file $line "net $name has a second driver $pin (the first is $root)"
+                }
+                set root $pin
+            }
+            I {
+                dict set sinks $pin [dict create node $pin cell [dict get $conn cell] line $line]
+            }
+            default {
+                ::otter::spef::fail $file $line "pin $pin is bidirectional, so net $name has no single driver"
+            }
+        }
+    }
+    if {$root eq ""} {
+        ::otter::spef::fail $file $start "net $name has no driver (a *CONN pin of direction O)"
+    }
+
+    # sink pin capacitance
+    if {$by_pins} {
+        set pin_caps [dict get $options -pins]
+        dict for {pin farad} $pin_caps {
+            if {![dict exists $sinks $pin]} {
+                error "pin capacitance given for $pin, which is not a sink of net $name"
+            }
+            if {![::otter::spef::is_number $farad] || $farad < 0} {
+                error "pin capacitance \"$farad\" of $pin is not a number of zero or more"
+            }
+        }
+        dict for {pin sink} $sinks {
+            if {![dict exists $pin_caps $pin]} {
+                ::otter::spef::fail $file [dict get $sink line] "no pin capacitance given for sink $pin"
+            }
+            dict set sinks $pin cap [expr {double([dict get $pin_caps $pin])}]
+        }
+    } else {
+        set liberty [expr {[dict exists $options -liberty] ? [dict get $options -liberty]
+                           : [::otter::kit::library [dict get $options -corner]]}]
+        set library [::otter::liberty::parse_file $liberty]
+        set unit [dict get [::otter::liberty::header_file $liberty] cap_unit]
+        set cells [dict get $options -cells]
+        set delimiter [dict get $net delimiter]
+        dict for {pin sink} $sinks {
+            set line [dict get $sink line]
+            set cut [string last $delimiter $pin]
+            set instance [string range $pin 0 [expr {$cut - 1}]]
+            if {![dict exists $cells $instance]} {
+                ::otter::spef::fail $file $line "no cell given for instance $instance of sink $pin"
+            }
+            set cell [::otter::kit::full_name [dict get $cells $instance]]
+            set named [dict get $sink cell]
+            if {$named ne "" && [::otter::kit::full_name $named] ne $cell} {
+                ::otter::spef::fail $file $line "sink $pin is a $named in the SPEF but a $cell in the net case"
+            }
+            dict set sinks $pin cell $cell
+            dict set sinks $pin cap [library_pin_cap $liberty $library $unit $cell \
+                [string range $pin [expr {$cut + 1}] end] $edge]
+        }
+    }
+
+    # first mention of every node, for errors; *CAP comes before *RES
+    set mention {}
+    foreach cap [dict get $net caps] {
+        if {![dict exists $mention [dict get $cap node]]} {
+            dict set mention [dict get $cap node] [dict get $cap line]
+        }
+    }
+    set adjacent {}
+    foreach resistor [dict get $net resistors] {
+        foreach end {a b} {
+            set node [dict get $resistor $end]
+            if {![dict exists $mention $node]} {
+                dict set mention $node [dict get $resistor line]
+            }
+            dict lappend adjacent $node $resistor
+        }
+    }
+    dict for {pin sink} $sinks {
+        if {![dict exists $mention $pin]} {
+            dict set mention $pin [dict get $sink line]
+        }
+    }
+
+    # Breadth first from the driver. Each resistor is taken once, so one that
+    # meets a node already reached closes a loop.
+    set reached [dict create $root ""]
+    set used {}
+    set branches {}
+    set queue [list $root]
+    for {set i 0} {$i < [llength $queue]} {incr i} {
+        set node [lindex $queue $i]
+        if {![dict exists $adjacent $node]} {
+            continue
+        }
+        foreach resistor [dict get $adjacent $node] {
+            set id [dict get $resistor id]
+            if {[dict exists $used $id]} {
+                continue
+            }
+            dict set used $id 1
+            set other [expr {[dict get $resistor a] eq $node ? [dict get $resistor b] : [dict get $resistor a]}]
+            if {[dict exists $reached $other]} {
+                ::otter::spef::fail $file [dict get $resistor line] \
+                    "resistor $id between [dict get $resistor a] and [dict get $resistor b] closes a loop"
+            }
+            dict set reached $other $node
+            lappend branches [list $other $node [dict get $resistor value]]
+            lappend queue $other
+        }
+    }
+    set lost {}
+    dict for {node line} $mention {
+        if {![dict exists $reached $node]} {
+            lappend lost [list $line $node]
+        }
+    }
+    if {[llength $lost]} {
+        lassign [lindex [lsort -integer -index 0 $lost] 0] line node
+        ::otter::spef::fail $file $line "node $node is not connected to the driver $root"
+    }
+
+    # node capacitance: wire plus pin at each sink
+    set caps {}
+    set wire_cap {}
+    foreach node $queue {
+        set farad [expr {[dict exists $wire $node] ? [dict get $wire $node] : 0.0}]
+        dict set wire_cap $node $farad
+        if {[dict exists $sinks $node]} {
+            set farad [expr {$farad + [dict get $sinks $node cap]}]
+        }
+        dict set caps $node $farad
+    }
+
+    set tree [make $root $branches $caps]
+    dict for {pin sink} $sinks {
+        dict set sinks $pin [dict remove $sink line]
+    }
+    return [dict merge $tree [dict create net $name file $file edge $edge sinks $sinks wire_cap $wire_cap]]
+}

@@ -1,0 +1,29 @@
+*SPEF "IEEE 1481-1998"
+*DESIGN "tree"
+*DATE "Sun Dec 20 2026"
+*VENDOR "otter-ceff"
+*PROGRAM "otter wire"
+*VERSION "0.1"
+*DESIGN_FLOW "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 PS
+*C_UNIT 1 FF
+*R_UNIT 1 KOHM
+*L_UNIT 1 HENRY
+
+*D_NET e 0.3
+
+*CONN
+*P out O
+*I x1:A I
+
+*CAP
+1 e:1 0.2
+2 x1:A 0.1
+
+*RES
+1 out e:1 0.1
+2 e:1 x1:A 0.1
+*END

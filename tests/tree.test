@@ -1,0 +1,200 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require otter
+
+set cases [file join [file dirname [file normalize [info script]]] cases spef]
+set liberty [::otter::path lib tt_025C_1v80 otter_hd__tt_025C_1v80.lib]
+
+proc case {name} {
+    return [file join $::cases $name.spef]
+}
+
+proc net {name} {
+    return [lindex [dict get [::otter::spef::read [case $name]] nets] 0]
+}
+
+proc figures {values} {
+    dict map {key value} $values {format %.6g $value}
+}
+
+# A pin attribute read from the Liberty text by pattern, apart from the
+# Liberty parser, and scaled by the file's capacitive_load_unit.
+proc text_pin_cap {file cell pin attribute} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*"?(ff|pf)"?\s*\)} $text -> number unit]} {
+        error "$file: no capacitive_load_unit"
+    }
+    set start [string first "cell (\"sky130_fd_sc_hd__$cell\")" $text]
+    set start [string first "pin (\"$pin\")" $text $start]
+    if {$start < 0 || ![regexp -start $start "$attribute : (\[0-9.eE+-\]+);" $text -> value]} {
+        error "$file: no $attribute on $cell $pin"
+    }
+    return [expr {$value * $number * ($unit eq "pf" ? 1e-12 : 1e-15)}]
+}
+
+# The branching case, resistors written leaf first and against the walk:
+#   x0:Y -100- b:1, b:1 -300- x2:B, b:1 -200- x1:A
+# wire 0.1, 0.4, 0.2, 0.3 fF at x0:Y, b:1, x1:A, x2:B
+set pins {x1:A 2e-15 x2:B 3e-15}
+
+test tree-branch-order "rooted at the driver, each parent before its children, in walk order" -body {
+    set tree [::otter::tree::build [net tree_branch] -edge rise -pins $pins]
+    list [dict get $tree root] [dict get $tree order] [dict get $tree parent] [dict get $tree children]
+} -result {x0:Y {x0:Y b:1 x2:B x1:A} {x0:Y {} b:1 x0:Y x2:B b:1 x1:A b:1} {x0:Y b:1 b:1 {x2:B x1:A} x2:B {} x1:A {}}}
+
+test tree-branch-resistance "branch and path resistances in ohm" -body {
+    set tree [::otter::tree::build [net tree_branch] -edge rise -pins $pins]
+    list [figures [dict get $tree r]] \
+        [lmap node {b:1 x1:A x2:B} {format %.6g [::otter::tree::path_resistance $tree $node]}]
+} -result {{x0:Y 0 b:1 100 x2:B 300 x1:A 200} {100 300 400}}
+
+test tree-branch-caps "pin capacitance at the sink nodes and nowhere else" -body {
+    set tree [::otter::tree::build [net tree_branch] -edge rise -pins $pins]
+    set added [dict map {node farad} [dict get $tree c] {
+        format %.6g [expr {$farad - [dict get $tree wire_cap $node]}]
+    }]
+    list [figures [dict get $tree wire_cap]] [figures [dict get $tree c]] $added
+} -result {{x0:Y 1e-16 b:1 4e-16 x2:B 3e-16 x1:A 2e-16} {x0:Y 1e-16 b:1 4e-16 x2:B 3.3e-15 x1:A 2.2e-15} {x0:Y 0 b:1 0 x2:B 3e-15 x1:A 2e-15}}
+
+test tree-branch-total "total capacitance is the *D_NET total plus the pins" -body {
+    set net [net tree_branch]
+    set tree [::otter::tree::build $net -edge rise -pins $pins]
+    list [format %.6g [::otter::tree::total_cap $tree]] \
+        [expr {abs([::otter::tree::total_cap $tree] - [dict get $net total_cap] - 5e-15) <= 1e-9 * 6e-15}]
+} -result {6e-15 1}
+
+test tree-branch-keys "net, file, edge and sinks in *CONN order, the cell from *D" -body {
+    set tree [::otter::tree::build [net tree_branch] -edge fall -pins $pins]
+    list [dict get $tree net] [file tail [dict get $tree file]] [dict get $tree edge] [dict get $tree sinks]
+} -result {b tree_branch.spef fall {x1:A {node x1:A cell sky130_fd_sc_hd__clkinv_1 cap 2e-15} x2:B {node x2:B cell {} cap 3e-15}}}
+
+test tree-good "the name-mapped line is a chain of two 4.46 ohm sections" -body {
+    set tree [::otter::tree::build [net good] -edge rise -pins {x1:A 3.5e-15}]
+    list [dict get $tree order] [figures [dict get $tree r]] [figures [dict get $tree c]]
+} -result {{x0:Y m1_line_100:1 x1:A} {x0:Y 0 m1_line_100:1 4.46 x1:A 4.46} {x0:Y 1.23e-17 m1_line_100:1 4.201e-16 x1:A 3.5151e-15}}
+
+# sink pin capacitance from a Liberty
+foreach {cell pin} {clkinv_1 A nand2_4 A nand2_4 B} {
+    foreach edge {rise fall} {
+        test tree-pin-cap-$cell-$pin-$edge "$cell $pin ${edge}_capacitance from the tt Liberty in F" -body {
+            set read [::otter::tree::pin_cap $liberty $cell $pin $edge]
+            set text [text_pin_cap $liberty $cell $pin ${edge}_capacitance]
+            list [expr {abs($read - $text) <= 1e-9 * $text}] [expr {$read > 1e-16 && $read < 1e-13}]
+        } -result {1 1}
+    }
+}
+
+test tree-pin-cap-unit "a Liberty in fF: 3.25 fF" -body {
+    format %.6g [::otter::tree::pin_cap [file join $cases no_fall.lib] sky130_fd_sc_hd__clkinv_1 A rise]
+} -result 3.25e-15
+
+test tree-pin-cap-no-attribute "a pin without the edge's attribute fails and names the file" -body {
+    ::otter::tree::pin_cap [file join $cases no_fall.lib] clkinv_1 A fall
+} -returnCodes error -match glob -result {*/no_fall.lib: sky130_fd_sc_hd__clkinv_1 pin A has no fall_capacitance}
+
+test tree-pin-cap-no-pin "a missing pin fails and names the file" -body {
+    ::otter::tree::pin_cap $liberty clkinv_1 B rise
+} -returnCodes error -match glob -result {*/otter_hd__tt_025C_1v80.lib: sky130_fd_sc_hd__clkinv_1 has 0 pin groups named B}
+
+test tree-pin-cap-no-cell "a missing cell fails and names the file" -body {
+    ::otter::tree::pin_cap $liberty nor2_1 A rise
+} -returnCodes error -match glob -result {*/otter_hd__tt_025C_1v80.lib: 0 cell groups named sky130_fd_sc_hd__nor2_1}
+
+test tree-pin-cap-edge "an edge other than rise or fall fails" -body {
+    ::otter::tree::pin_cap $liberty clkinv_1 A both
+} -returnCodes error -result {edge "both" is neither rise nor fall}
+
+test tree-liberty-edges "sinks of the branching case take the named edge's capacitance" -body {
+    set cells {x1 sky130_fd_sc_hd__clkinv_1 x2 sky130_fd_sc_hd__nand2_4}
+    set found {}
+    foreach edge {rise fall} {
+        set tree [::otter::tree::build [net tree_branch] -edge $edge -cells $cells -liberty $liberty]
+        set x1 [expr {2e-16 + [text_pin_cap $liberty clkinv_1 A ${edge}_capacitance]}]
+        set x2 [expr {3e-16 + [text_pin_cap $liberty nand2_4 B ${edge}_capacitance]}]
+        lappend found [expr {abs([dict get $tree c x1:A] - $x1) <= 1e-9 * $x1}] \
+            [expr {abs([dict get $tree c x2:B] - $x2) <= 1e-9 * $x2}] \
+            [dict get $tree sinks x2:B cell] [figures [dict filter [dict get $tree c] key x0:Y b:1]]
+    }
+    set found
+} -result {1 1 sky130_fd_sc_hd__nand2_4 {x0:Y 1e-16 b:1 4e-16} 1 1 sky130_fd_sc_hd__nand2_4 {x0:Y 1e-16 b:1 4e-16}}
+
+test tree-corner "a corner reads the project's Liberty of that corner" -body {
+    set cells {x1 clkinv_1 x2 nand2_4}
+    set by_corner [::otter::tree::build [net tree_branch] -edge fall -cells $cells -corner tt_025C_1v80]
+    set by_file [::otter::tree::build [net tree_branch] -edge fall -cells $cells -liberty $liberty]
+    expr {[dict get $by_corner c] eq [dict get $by_file c]}
+} -result 1
+
+test tree-unknown-corner "an unknown corner fails" -body {
+    ::otter::tree::build [net tree_branch] -edge rise -cells {x1 clkinv_1 x2 nand2_4} -corner nokit_corner
+} -returnCodes error -match glob -result {unknown corner "nokit_corner"*}
+
+test tree-no-cell "a sink whose instance has no cell fails at its *CONN line" -body {
+    ::otter::tree::build [net tree_branch] -edge rise -cells {x1 clkinv_1} -liberty $liberty
+} -returnCodes error -match glob -result {*/tree_branch.spef:21: no cell given for instance x2 of sink x2:B}
+
+test tree-cell-mismatch "a sink cell other than its *D fails" -body {
+    ::otter::tree::build [net tree_branch] -edge rise -cells {x1 nand2_4 x2 nand2_4} -liberty $liberty
+} -returnCodes error -match glob -result {*/tree_branch.spef:20: sink x1:A is a sky130_fd_sc_hd__clkinv_1 in the SPEF but a sky130_fd_sc_hd__nand2_4 in the net case}
+
+test tree-pins-missing "a sink left out of -pins fails at its *CONN line" -body {
+    ::otter::tree::build [net tree_branch] -edge rise -pins {x1:A 2e-15}
+} -returnCodes error -match glob -result {*/tree_branch.spef:21: no pin capacitance given for sink x2:B}
+
+test tree-pins-spare "a pin capacitance for a pin that is no sink fails" -body {
+    ::otter::tree::build [net tree_branch] -edge rise -pins {x1:A 2e-15 x2:B 3e-15 x0:Y 1e-15}
+} -returnCodes error -result {pin capacitance given for x0:Y, which is not a sink of net b}
+
+test tree-pins-garbled "a pin capacitance that is not a number fails" -body {
+    ::otter::tree::build [net tree_branch] -edge rise -pins {x1:A 2e-15 x2:B 3e-1x}
+} -returnCodes error -result {pin capacitance "3e-1x" of x2:B is not a number of zero or more}
+
+test tree-options "an edge is required, and one source of pin capacitance" -body {
+    set net [net tree_branch]
+    list [catch {::otter::tree::build $net -pins $::pins} a] $a \
+        [catch {::otter::tree::build $net -edge rise -pins $::pins -liberty $::liberty} b] $b \
+        [catch {::otter::tree::build $net -edge rise -cells {x1 clkinv_1}} c] $c
+} -result {1 {-edge must be rise or fall} 1 {give either -pins, or -cells with one of -corner and -liberty} 1 {give either -pins, or -cells with one of -corner and -liberty}}
+
+# nets that cannot be a tree
+foreach {name line message} {
+    tree_loop         30 {resistor 3 between l:2 and x1:A closes a loop}
+    tree_disconnected 24 {node d:2 is not connected to the driver x0:Y}
+    tree_sink_alone   21 {node x2:A is not connected to the driver x0:Y}
+    tree_no_driver    16 {net e has no driver (a \*CONN pin of direction O)}
+    tree_two_drivers  20 {net e has a second driver x1:A (the first is x0:Y)}
+    tree_port         19 {port out: the tree is built on instance pins (\*I) alone}
+    tree_bidir        20 {pin x1:A is bidirectional, so net e has no single driver}
+    tree_bad_total    16 {the \*CAP entries of net t sum to 3e-16 F, -2e-16 F from the \*D_NET total 5e-16 F (limit 1e-21 F)}
+} {
+    test $name "$name.spef fails at line $line" -body {
+        set sinks [lmap conn [dict get [net $name] conns] {
+            expr {[dict get $conn direction] eq "I" ? "[dict get $conn pin] 1e-15" : [continue]}}]
+        ::otter::tree::build [net $name] -edge rise -pins [join $sinks]
+    } -returnCodes error -match glob -result "*/$name.spef:$line: $message"
+}
+
+# the *D_NET total against the sum of the *CAP entries: 1e-6 of 20 fF, and
+# 1e-21 F on a net of 1e-19 F, each just inside and just past on both sides
+proc total_check {name factor offset} {
+    set net [net $name]
+    set sum 0.0
+    foreach cap [dict get $net caps] {
+        set sum [expr {$sum + [dict get $cap value]}]
+    }
+    dict set net total_cap [expr {$sum * $factor + $offset}]
+    return [catch {::otter::tree::build $net -edge rise -pins {x1:A 1e-15}}]
+}
+
+test tree-total-relative "20 fF net: 0.9e-6 apart passes, 1.1e-6 apart fails, above and below" -body {
+    lmap factor {1.0000009 0.9999991 1.0000011 0.9999989} {total_check plain $factor 0}
+} -result {0 0 1 1}
+
+test tree-total-absolute "1e-19 F net: 0.9e-21 F apart passes, 1.1e-21 F apart fails, above and below" -body {
+    lmap offset {0.9e-21 -0.9e-21 1.1e-21 -1.1e-21} {total_check tree_tiny 1 $offset}
+} -result {0 0 1 1}
+
+cleanupTests

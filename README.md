@@ -9,13 +9,17 @@ writes beside each Liberty the output crossing times that the driver model of
 the effective-capacitance method reads. Every table value comes from the
 project's own ngspice runs.
 
-What is built today is the cell side: extraction of the six driver cells and
-characterisation of clkinv_1 and nand2_4. The written library holds
-tt_025C_1v80. The ss_100C_1v60 library is built but left out, because its
-median error against the PDK's tables misses the 10 % bound (see
-`signoff/pending`). The net reduction, the effective capacitance method, the
-stage and ring predictions and their writers are listed in `signoff/pending`
-with the reason each is open.
+What is built today is the cell side and the net side up to each sink's delay
+and slew. The six driver cells are extracted, and clkinv_1 and nand2_4 are
+characterised. The written library holds tt_025C_1v80. The ss_100C_1v60
+library is built but left out, because its median error against the PDK's
+tables misses the 10 % bound (see `signoff/pending`). Sixteen net cases
+(met1 and met2 lines, trees, resistively shielded nets) are drawn and
+extracted with Magic into committed SPEF and SPICE files, and the method reads
+them into RC trees with the sinks' pin capacitance, moments, Elmore delays and
+two-pole sink responses (`doc/nets.rst`). The pi model, the effective
+capacitance method, the stage and ring predictions and their writers are
+listed in `signoff/pending` with the reason each is open.
 
 ## Commands on a fresh machine
 
@@ -36,6 +40,8 @@ sky130A PDK under `$PDK_ROOT`.
 |---|---|
 | `bin/otter extract CELL ...` | extracts each cell with Magic into `build/extracted/sky130_fd_sc_hd__CELL.spice` |
 | `bin/otter char ?-cells LIST? ?-corners LIST? ?-out DIR? ?--all?` | characterises into `DIR/CORNER/otter_hd__CORNER.lib` and `.wave` |
+| `bin/otter wire ?-out DIR? -all \| NAME ...` | draws and extracts the net case `tests/cases/nets/NAME.net` with Magic into `NAME.spef` and `NAME.spice` beside it |
+| `bin/otter reduce SPEF -corner CORNER -ramp TIME ?-edge rise\|fall?` | prints m1 to m3, the Elmore delay, the two-pole delay and slew and the fit of every sink |
 | `bin/otter header CORNER` | prints the PDK Liberty header values that the kit uses |
 
 ## Sign-off
