@@ -76,6 +76,32 @@ join met1 and met2, a pin that no path reaches, and overlapping cells.
 Sinks are clkinv_1 and nand2_4 inputs. A nand2_4 sink is flipped so that its
 A input faces the incoming wire.
 
+A resistively shielded net has wire resistance at least the driver's output
+resistance and far capacitance at least twice the near. ``tests/nets.test``
+measures both on the shielded cases at tt_025C_1v80, with the driver's
+resistance taken as the slope of its Liberty delay against load (ring input,
+middle slew, the net's load) and C1 and C2 from the admittance moments. The
+figures below are from its run of 2026-12-20:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - wire to the farthest sink
+     - nand2_4 rising, falling
+     - C1, C2 (falling)
+   * - ``shielded_line``
+     - 1,800 ohm
+     - 1,872 ohm, 1,431 ohm
+     - 32.6 fF, 163.9 fF
+   * - ``shielded_tree``
+     - 1,786 ohm
+     - 1,872 ohm, 1,431 ohm
+     - 34.4 fF, 149.5 fF
+
+Both meet the capacitance half of the definition, and the resistance half on
+the falling edge only. The rising edge stands in ``signoff/pending``.
+
 Drawing and extraction
 ----------------------
 

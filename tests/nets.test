@@ -160,6 +160,58 @@ foreach name $names {
     } -result {}
 }
 
+# A resistively shielded net has wire resistance at least the driver's
+# output resistance and far capacitance at least twice the near. Here the
+# wire resistance is that to the farthest sink, the driver's resistance the
+# slope of its Liberty delay against load on the ring input's arc for the
+# edge, at the middle slew and the net's total capacitance (plus and minus
+# 5 %), and C2 = y2^2 / y3 and C1 = y1 - C2 of the pi model worked here from
+# the admittance moments.
+#
+# The wires of 1.79 and 1.80 kohm fall short of nand2_4's rising slope of
+# about 1.87 kohm, so both shielded cases meet the resistance half of the
+# definition on the falling edge only. The test holds that outcome, and the
+# miss stands in signoff/pending.
+
+proc drive_resistance {cell edge load} {
+    set related [dict get [::otter::kit::cell $cell] ring]
+    foreach arc [::otter::liberty::read_tables [::otter::kit::library $::corner]] {
+        if {[dict get $arc cell] eq [::otter::kit::full_name $cell] && [dict get $arc related_pin] eq $related
+                && [dict get $arc when] eq ""} {
+            set table [dict get $arc cell_$edge]
+            set slews [dict get $table index_1]
+            set slew [lindex $slews [expr {[llength $slews] / 2}]]
+            return [expr {([::otter::table::lookup $table $slew [expr {1.05 * $load}]]
+                           - [::otter::table::lookup $table $slew [expr {0.95 * $load}]]) / (0.1 * $load)}]
+        }
+    }
+    error "no arc from $related of $cell in the Liberty"
+}
+
+foreach name $names {
+    if {[dict get [case $name] class] ne "shielded"} {
+        continue
+    }
+    test nets-shielded-class-$name "$name: wire resistance against the driver's, far capacitance against the near" -body {
+        set outcome {}
+        foreach edge {rise fall} {
+            set tree [tree $name $edge]
+            set farthest 0.0
+            dict for {pin sink} [dict get $tree sinks] {
+                set farthest [expr {max($farthest, [::otter::tree::path_resistance $tree [dict get $sink node]])}]
+            }
+            lassign [::otter::moments::admittance $tree [::otter::moments::compute $tree 2]] y1 y2 y3
+            set c2 [expr {$y2 * $y2 / $y3}]
+            set c1 [expr {$y1 - $c2}]
+            set driver [drive_resistance [dict get [case $name] driver cell] $edge [::otter::tree::total_cap $tree]]
+            puts [format "%s %s: wire %.0f ohm, driver %.0f ohm, C1 %.2f fF, C2 %.2f fF" \
+                $name $edge $farthest $driver [expr {$c1 * 1e15}] [expr {$c2 * 1e15}]]
+            lappend outcome $edge [expr {$farthest >= $driver}] [expr {$c2 >= 2 * $c1}]
+        }
+        set outcome
+    } -result {rise 0 1 fall 1 1}
+}
+
 # The sink one section from the driver on the shielded tree has a single
 # pole; it and the first node of the long branch beside it give finite,
 # stable delays and slews.

@@ -50,6 +50,27 @@ test wire-layout-flip "a flipped sink is placed from the right" -body {
     list [lindex [dict get $layout cells] 1] [dict get $layout vias] [dict get $layout lengths]
 } -result {{x1 sky130_fd_sc_hd__nand2_4 4691 -238 flip} 2 {met1 0 met2 4000}}
 
+# breakpoints along the segment from 5 um (1000) to the next corner
+proc inside {layout} {
+    set xs {}
+    foreach label [dict get $layout labels] {
+        lassign $label text layer x y
+        if {[string match bp_* $text] && $x > 1000 && $x < 3000} {
+            lappend xs $x
+        }
+    }
+    return [lsort -integer $xs]
+}
+
+test wire-layout-pitch-at "a segment of exactly 10 um has no breakpoint inside" -body {
+    inside [::otter::wire::layout [::otter::wire::read_case [case pitch_at.net]]]
+} -result {}
+
+# the middle of 1000 and 3001 is rounded to 2001
+test wire-layout-pitch-past "a segment 0.005 um past 10 um is split in two" -body {
+    inside [::otter::wire::layout [::otter::wire::read_case [case pitch_past.net]]]
+} -result {2001}
+
 test wire-layout-pitch "every committed case: breakpoints at most 10 um apart along each segment" -body {
     set faults {}
     foreach file [lsort [glob -directory $nets *.net]] {

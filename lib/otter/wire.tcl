@@ -433,24 +433,32 @@ proc ::otter::wire::quoted {where word} {
     return $inner
 }
 
+# the lines of one of Magic's files as {FILE:LINE words}
+proc ::otter::wire::records {file missing} {
+    if {![file readable $file]} {
+        error "$file: $missing"
+    }
+    set channel [open $file r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set records {}
+    set number 0
+    foreach line $lines {
+        incr number
+        lappend records [list $file:$number [regexp -all -inline {\S+} $line]]
+    }
+    return $records
+}
+
 # rnode and resist lines of a .res.ext file: nodes name -> {weight x y},
 # resistors {a b ohm}. The second field of an rnode line is the node's
 # share of the capacitance that extresist read, which is in proportion to
 # the node's area.
 proc ::otter::wire::read_res_ext {file} {
-    if {![file readable $file]} {
-        error "$file: no resistance network"
-    }
-    set channel [open $file r]
-    set lines [split [read $channel] \n]
-    close $channel
     set nodes {}
     set resistors {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set where $file:$number
-        set words [regexp -all -inline {\S+} $line]
+    foreach record [records $file "no resistance network"] {
+        lassign $record where words
         switch -- [lindex $words 0] {
             rnode {
                 if {[llength $words] != 7} {
@@ -480,19 +488,10 @@ proc ::otter::wire::read_res_ext {file} {
 
 # capacitance of the one net of a wire drawn alone, in F
 proc ::otter::wire::read_wire_cap {file} {
-    if {![file readable $file]} {
-        error "$file: no extraction of the wire"
-    }
-    set channel [open $file r]
-    set lines [split [read $channel] \n]
-    close $channel
     set scale ""
     set nets {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set where $file:$number
-        set words [regexp -all -inline {\S+} $line]
+    foreach record [records $file "no extraction of the wire"] {
+        lassign $record where words
         switch -- [lindex $words 0] {
             scale {
                 set scale [number $where [lindex $words 2]]
