@@ -340,4 +340,5 @@ time step are a fiftieth of the sink's Elmore delay, and the source's edge
 is a fiftieth of the least Elmore delay of the net. A single RC section in
 the same deck gives 0.693 of its Elmore delay. Over all sinks of all cases
 the worst ratio of the ngspice step delay to the Elmore delay was 0.758
-(``tests/nets.test``, 2026-12-20).
+(``tests/nets.test``, 2026-12-20). The figures of every case and sink are
+in ``doc/reports/nets-2026-12-20.rst``.

@@ -21,16 +21,9 @@ proc net {name} {
     return [lindex [dict get [::otter::spef::read [file join $::nets $name.spef]] nets] 0]
 }
 
-proc cells {case} {
-    set cells {}
-    foreach entry [list [dict get $case driver] {*}[dict get $case sinks]] {
-        dict set cells [dict get $entry instance] [dict get $entry cell]
-    }
-    return $cells
-}
-
 proc tree {name edge} {
-    return [::otter::tree::build [net $name] -edge $edge -cells [cells [case $name]] -corner $::corner]
+    set cells [::otter::report::case_cells [file join $::nets $name.net]]
+    return [::otter::tree::build [net $name] -edge $edge -cells $cells -corner $::corner]
 }
 
 # Hand check of every case: total resistance within 5 % of sheet resistance
@@ -67,6 +60,9 @@ foreach name $names {
         if {$length > 50 && $largest > 0.25 * $total} {
             lappend faults [format "one node holds %.1f %% of the capacitance" [expr {100 * $largest / $total}]]
         }
+        puts [format "hand %-14s R %9.3f ohm, hand %9.3f ohm (%+.2f %%); C %8.3f fF, hand %8.3f fF (%+.2f %%); largest node %.1f %%" \
+            $name $resistance [dict get $hand resistance] [expr {100 * $r_error}] [expr {$total * 1e15}] \
+            [expr {[dict get $hand capacitance] * 1e15}] [expr {100 * $c_error}] [expr {100 * $largest / $total}]]
         set faults
     } -result {}
 }
@@ -358,6 +354,7 @@ foreach name $names {
         set faults {}
         foreach edge {rise fall} {
             dict for {pin ratio} [step_ratios $name $edge] {
+                puts [format "step %-14s %-5s %s %.4f" $name $pin $edge $ratio]
                 set ::worst_step [expr {max($::worst_step, $ratio)}]
                 if {$ratio > 1} {
                     lappend faults [format "%s %s: step delay %.4f of Elmore" $pin $edge $ratio]

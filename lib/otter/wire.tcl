@@ -61,17 +61,13 @@ proc ::otter::wire::read_case {file} {
     close $channel
 
     set case [dict create file $file name [file rootname [file tail $file]] class "" \
-        driver "" sinks {} paths {} vias {} comment {}]
+        driver "" sinks {} paths {} vias {}]
     set instances {}
     set number 0
     foreach line [split $text \n] {
         incr number
         set where $file:$number
-        if {[regexp {^\s*#\s?(.*)$} $line -> comment]} {
-            dict lappend case comment $comment
-            continue
-        }
-        if {[string trim $line] eq ""} {
+        if {[regexp {^\s*(#|$)} $line]} {
             continue
         }
         if {[catch {llength $line}]} {

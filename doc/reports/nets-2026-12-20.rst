@@ -1,0 +1,253 @@
+Net cases, 2026-12-20
+=====================
+
+Figures of ``tclsh tests/all.tcl -file nets.test``, run on 2026-12-20 on the
+net cases committed with this report (extracted with Magic 8.3.629), at
+tt_025C_1v80 for the sinks' pin capacitance. The hand figures and the step
+check are described in ``doc/nets.rst``.
+
+Hand check
+----------
+
+Resistance is the sum of every resistor of the SPEF, capacitance its
+``*D_NET`` total (the wire alone), and the largest node that node's share of
+the total. Bounds: 5 %, 10 % and, on nets longer than 50 um, 25 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - R (ohm)
+     - hand (ohm)
+     - error
+     - C (fF)
+     - hand (fF)
+     - error
+     - largest node
+   * - ``m1_line_100``
+     - 89.152
+     - 89.286
+     - -0.15 %
+     - 8.593
+     - 8.595
+     - -0.02 %
+     - 9.8 %
+   * - ``m1_line_1000``
+     - 892.723
+     - 892.857
+     - -0.02 %
+     - 84.868
+     - 84.869
+     - -0.00 %
+     - 1.0 %
+   * - ``m1_line_20``
+     - 17.723
+     - 17.857
+     - -0.75 %
+     - 1.814
+     - 1.815
+     - -0.08 %
+     - 43.8 %
+   * - ``m1_line_2000``
+     - 1785.580
+     - 1785.714
+     - -0.01 %
+     - 169.617
+     - 169.618
+     - -0.00 %
+     - 0.5 %
+   * - ``m1_line_500``
+     - 446.295
+     - 446.429
+     - -0.03 %
+     - 42.493
+     - 42.495
+     - -0.00 %
+     - 2.0 %
+   * - ``m2_line_100``
+     - 98.125
+     - 98.286
+     - -0.16 %
+     - 8.023
+     - 8.028
+     - -0.06 %
+     - 11.4 %
+   * - ``m2_line_1000``
+     - 901.696
+     - 901.857
+     - -0.02 %
+     - 78.196
+     - 78.201
+     - -0.01 %
+     - 1.2 %
+   * - ``m2_line_20``
+     - 26.696
+     - 26.857
+     - -0.60 %
+     - 1.786
+     - 1.791
+     - -0.28 %
+     - 58.6 %
+   * - ``m2_line_2000``
+     - 1794.553
+     - 1794.714
+     - -0.01 %
+     - 156.166
+     - 156.171
+     - -0.00 %
+     - 0.6 %
+   * - ``m2_line_500``
+     - 455.268
+     - 455.429
+     - -0.04 %
+     - 39.211
+     - 39.216
+     - -0.01 %
+     - 2.4 %
+   * - ``shielded_line``
+     - 1822.696
+     - 1823.214
+     - -0.03 %
+     - 172.933
+     - 173.275
+     - -0.20 %
+     - 0.8 %
+   * - ``shielded_tree``
+     - 1792.589
+     - 1792.857
+     - -0.01 %
+     - 170.332
+     - 170.338
+     - -0.00 %
+     - 0.5 %
+   * - ``tree_comb``
+     - 347.696
+     - 348.214
+     - -0.15 %
+     - 33.266
+     - 33.269
+     - -0.01 %
+     - 3.8 %
+   * - ``tree_fork``
+     - 178.121
+     - 178.571
+     - -0.25 %
+     - 17.116
+     - 17.118
+     - -0.01 %
+     - 7.4 %
+   * - ``tree_mixed``
+     - 525.482
+     - 526.929
+     - -0.27 %
+     - 46.343
+     - 46.371
+     - -0.06 %
+     - 3.3 %
+   * - ``tree_uneven``
+     - 294.317
+     - 294.643
+     - -0.11 %
+     - 28.133
+     - 28.136
+     - -0.01 %
+     - 4.5 %
+
+The largest nodes of the 20 um lines (43.8 % and 58.6 %) fall under no bound,
+because those nets are shorter than 50 um.
+
+Step delay against Elmore delay
+-------------------------------
+
+Ratio of the ngspice 50 % delay of an ideal step into the wire subcircuit to
+the sink's Elmore delay, with the sink loaded by its rise or fall pin
+capacitance. The two edges differ by 1e-4 at most, so one figure is given
+(the larger). The bound is 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - sink
+     - ratio
+   * - ``m1_line_100``
+     - ``x1:A``
+     - 0.7220
+   * - ``m1_line_1000``
+     - ``x1:A``
+     - 0.7549
+   * - ``m1_line_20``
+     - ``x1:A``
+     - 0.7069
+   * - ``m1_line_2000``
+     - ``x1:A``
+     - 0.7574
+   * - ``m1_line_500``
+     - ``x1:A``
+     - 0.7559
+   * - ``m2_line_100``
+     - ``x1:A``
+     - 0.7425
+   * - ``m2_line_1000``
+     - ``x1:A``
+     - 0.7571
+   * - ``m2_line_20``
+     - ``x1:A``
+     - 0.7006
+   * - ``m2_line_2000``
+     - ``x1:A``
+     - 0.7567
+   * - ``m2_line_500``
+     - ``x1:A``
+     - 0.7497
+   * - ``shielded_line``
+     - ``x1:A``
+     - 0.7534
+   * - ``shielded_line``
+     - ``x2:A``
+     - 0.7534
+   * - ``shielded_line``
+     - ``x3:A``
+     - 0.7533
+   * - ``shielded_tree``
+     - ``x1:A``
+     - 0.6931
+   * - ``shielded_tree``
+     - ``x2:A``
+     - 0.7568
+   * - ``tree_comb``
+     - ``x1:A``
+     - 0.4137
+   * - ``tree_comb``
+     - ``x2:A``
+     - 0.7337
+   * - ``tree_comb``
+     - ``x3:A``
+     - 0.7408
+   * - ``tree_fork``
+     - ``x1:A``
+     - 0.6587
+   * - ``tree_fork``
+     - ``x2:A``
+     - 0.7428
+   * - ``tree_mixed``
+     - ``x1:A``
+     - 0.7041
+   * - ``tree_mixed``
+     - ``x2:A``
+     - 0.7579
+   * - ``tree_mixed``
+     - ``x3:A``
+     - 0.7125
+   * - ``tree_mixed``
+     - ``x4:A``
+     - 0.4290
+   * - ``tree_uneven``
+     - ``x1:A``
+     - 0.2775
+   * - ``tree_uneven``
+     - ``x2:A``
+     - 0.7457
+
+The worst ratio over all sinks is 0.7579 (``tree_mixed``, ``x2:A``). The
+single-pole sink of ``shielded_tree`` gives 0.6931, ln 2 to four digits.
