@@ -113,9 +113,10 @@ writes them elsewhere. Both files name their generator in their first lines.
 them into one layout, and erases the cells' own labels, which name each pin
 several times. It then paints an mcon with a 0.29 um met1 pad at each pin, a
 via1 with 0.32 um met1 and met2 pads where met2 reaches a pin and at each
-``via`` line, and the segments. Labels are placed on the pin contacts
-(``pin_N``) and along every segment at its ends and at most 10 um apart
-(``bp_N``), because ``extresist`` gives an unbroken wire a single node. The
+``via`` line, and the segments. Each pin contact is labelled with its
+instance-qualified name (``x0:Y``), and breakpoint labels (``bp_N``) are
+placed along every segment at its ends and at most 10 um apart, because
+``extresist`` gives an unbroken wire a single node. The
 layout is saved as ``build/layout/NAME.mag``, and the wire alone as
 ``build/layout/NAME_wire.mag``.
 

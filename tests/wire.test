@@ -41,7 +41,7 @@ test wire-layout-line "a 20 um line: placements, one breakpoint, no via" -body {
     set layout [::otter::wire::layout [::otter::wire::read_case [file join $nets m1_line_20.net]]]
     list [dict get $layout cells] [dict get $layout labels] [dict get $layout lengths] \
         [dict get $layout mcons] [dict get $layout vias]
-} -result {{{x0 sky130_fd_sc_hd__clkinv_1 -230 -170 {}} {x1 sky130_fd_sc_hd__clkinv_1 3954 -102 {}}} {{pin_0 mcon 0 0} {pin_1 mcon 4000 0} {bp_0 metal1 2000 0}} {met1 4000 met2 0} 2 0}
+} -result {{{x0 sky130_fd_sc_hd__clkinv_1 -230 -170 {}} {x1 sky130_fd_sc_hd__clkinv_1 3954 -102 {}}} {{x0:Y mcon 0 0} {x1:A mcon 4000 0} {bp_0 metal1 2000 0}} {met1 4000 met2 0} 2 0}
 
 # nand2_4's A spot is at (674, 221) and its outline 828 wide, so a flipped
 # sink with A at (4000, 0) has its child origin at 4000 + 691.

@@ -251,7 +251,7 @@ proc ::otter::wire::layout {case} {
             lassign [place $where $entry $want] origin orientation
             lappend cells [list [dict get $entry instance] [dict get $entry cell] {*}$origin $orientation]
             set name [dict get $entry instance]/[dict get $entry pin]
-            dict set pins $name [dict create at [dict get $entry at] label pin_$index \
+            dict set pins $name [dict create at [dict get $entry at] label [dict get $entry instance]:[dict get $entry pin] \
                 instance [dict get $entry instance] cell [dict get $entry cell] pin [dict get $entry pin] \
                 direction [expr {$want eq "output" ? "O" : "I"}] layers {}]
             incr index
@@ -516,8 +516,12 @@ proc ::otter::wire::read_wire_cap {file} {
 # terminal is the cell's and is left to the cell's netlist.
 proc ::otter::wire::elements {layout nodes resistors total} {
     set labels {}
+    set driver ""
     dict for {name pin} [dict get $layout pins] {
         dict set labels [dict get $pin label] $name
+        if {[dict get $pin direction] eq "O"} {
+            set driver [dict get $pin label]
+        }
     }
     foreach label [dict keys $labels] {
         if {![dict exists $nodes $label]} {
@@ -525,30 +529,12 @@ proc ::otter::wire::elements {layout nodes resistors total} {
         }
     }
 
-    set neighbours {}
-    foreach resistor $resistors {
-        lassign $resistor a b
-        dict lappend neighbours $a $b
-        dict lappend neighbours $b $a
-    }
+    set neighbours [neighbours $resistors]
 
     # the net, then its parts between the pins
-    set net [list pin_0]
-    set seen [dict create pin_0 1]
-    for {set i 0} {$i < [llength $net]} {incr i} {
-        set node [lindex $net $i]
-        if {![dict exists $neighbours $node]} {
-            continue
-        }
-        foreach next [dict get $neighbours $node] {
-            if {![dict exists $seen $next]} {
-                dict set seen $next 1
-                lappend net $next
-            }
-        }
-    }
+    set net [walk $neighbours $driver]
     foreach label [dict keys $labels] {
-        if {![dict exists $seen $label]} {
+        if {$label ni $net} {
             error "pin [dict get $labels $label] is not connected to the driver in the extracted net"
         }
     }
@@ -604,7 +590,36 @@ proc ::otter::wire::elements {layout nodes resistors total} {
     foreach node $wire {
         dict set caps $node [expr {$total * [lindex [dict get $nodes $node] 0] / $sum}]
     }
-    return [dict create labels $labels nodes $wire resistors $kept caps $caps]
+    return [dict create labels $labels driver $driver nodes $wire resistors $kept caps $caps]
+}
+
+proc ::otter::wire::neighbours {resistors} {
+    set neighbours {}
+    foreach resistor $resistors {
+        lassign $resistor a b
+        dict lappend neighbours $a $b
+        dict lappend neighbours $b $a
+    }
+    return $neighbours
+}
+
+# nodes in breadth-first order from a start, neighbours in dictionary order
+proc ::otter::wire::walk {neighbours start} {
+    set order [list $start]
+    set seen [dict create $start 1]
+    for {set i 0} {$i < [llength $order]} {incr i} {
+        set node [lindex $order $i]
+        if {![dict exists $neighbours $node]} {
+            continue
+        }
+        foreach next [lsort -dictionary [dict get $neighbours $node]] {
+            if {![dict exists $seen $next]} {
+                dict set seen $next 1
+                lappend order $next
+            }
+        }
+    }
+    return $order
 }
 
 # element list with the case's names: pins as INSTANCE:PIN in the order of
@@ -617,25 +632,11 @@ proc ::otter::wire::netlist {case layout elements} {
         dict set names $label $name
         lappend pins $name [dict get $layout pins $pin direction]
     }
-    set neighbours {}
-    foreach resistor [dict get $elements resistors] {
-        lassign $resistor a b
-        dict lappend neighbours $a $b
-        dict lappend neighbours $b $a
-    }
-    set order [list pin_0]
-    set seen [dict create pin_0 1]
+    set order [walk [neighbours [dict get $elements resistors]] [dict get $elements driver]]
     set count 0
-    for {set i 0} {$i < [llength $order]} {incr i} {
-        set node [lindex $order $i]
+    foreach node $order {
         if {![dict exists $names $node]} {
             dict set names $node [incr count]
-        }
-        foreach next [lsort -dictionary [dict get $neighbours $node]] {
-            if {![dict exists $seen $next]} {
-                dict set seen $next 1
-                lappend order $next
-            }
         }
     }
     if {[llength $order] != [llength [dict get $elements nodes]]} {
