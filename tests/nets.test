@@ -22,7 +22,7 @@ proc net {name} {
 }
 
 proc tree {name edge} {
-    set cells [::otter::report::case_cells [file join $::nets $name.net]]
+    set cells [::otter::wire::case_cells [::otter::wire::read_case [file join $::nets $name.net]]]
     return [::otter::tree::build [net $name] -edge $edge -cells $cells -corner $::corner]
 }
 

@@ -47,7 +47,7 @@ test report-levels "rising levels as given, falling levels read from the top" -b
 foreach edge {rise fall} {
     test report-single-rc-$edge "single RC, $edge: Elmore, step delay and slew by hand" -body {
         set net [lindex [dict get [::otter::spef::read [file join $cases single_rc.spef]] nets] 0]
-        set cells [::otter::report::case_cells [file join $cases single_rc.net]]
+        set cells [::otter::wire::case_cells [::otter::wire::read_case [file join $cases single_rc.net]]]
         set rc [expr {1e3 * (2e-15 + [liberty_value clkinv_1 A ${edge}_capacitance])}]
         set step [::otter::report::reduce_net $net $cells $corner $edge 0.0]
         set ramp [::otter::report::reduce_net $net $cells $corner $edge 100e-12]

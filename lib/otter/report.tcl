@@ -11,16 +11,6 @@ proc ::otter::report::time_value {text} {
     return [expr {$number * [dict get $time_units $unit]}]
 }
 
-# instance -> cell of a net case
-proc ::otter::report::case_cells {file} {
-    set case [::otter::wire::read_case $file]
-    set cells {}
-    foreach entry [list [dict get $case driver] {*}[dict get $case sinks]] {
-        dict set cells [dict get $entry instance] [dict get $entry cell]
-    }
-    return $cells
-}
-
 # Delay and slew levels of a sink edge, as fractions of a rising response:
 # a linear network falls as it rises, so a falling edge reads its
 # thresholds from the top.
@@ -90,7 +80,7 @@ proc ::otter::report::reduce_main {arguments} {
         }
     }
     set corner [dict get $options -corner]
-    set cells [case_cells [dict get $options -case]]
+    set cells [::otter::wire::case_cells [::otter::wire::read_case [dict get $options -case]]]
 
     ::otter::response::reset_count
     puts [format "%-12s %-4s %-10s %11s %11s %11s %9s %9s %9s %s" \

@@ -145,6 +145,15 @@ proc ::otter::wire::read_case {file} {
     return $case
 }
 
+# instance -> cell of a case, the driver first
+proc ::otter::wire::case_cells {case} {
+    set cells {}
+    foreach entry [list [dict get $case driver] {*}[dict get $case sinks]] {
+        dict set cells [dict get $entry instance] [dict get $entry cell]
+    }
+    return $cells
+}
+
 # kit cells: outline and pin contact spots from the PDK's mag view. The spot
 # of a pin is its first label on locali, where Magic also places the port of
 # the extracted cell.
@@ -647,11 +656,7 @@ proc ::otter::wire::netlist {case layout elements} {
         lassign $resistor a b ohm
         list [dict get $names $a] [dict get $names $b] $ohm
     }]
-    set cells {}
-    foreach entry [list [dict get $case driver] {*}[dict get $case sinks]] {
-        dict set cells [dict get $entry instance] [dict get $entry cell]
-    }
-    return [dict create name [dict get $case name] pins $pins cells $cells caps $caps resistors $resistors]
+    return [dict create name [dict get $case name] pins $pins cells [case_cells $case] caps $caps resistors $resistors]
 }
 
 proc ::otter::wire::write_text {file text} {
