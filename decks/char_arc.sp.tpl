@@ -1,6 +1,5 @@
 * otter char @CELL@ @CORNER@ @RELATED@ to @PIN@ with @STATE@
-.lib "@MODELS@" @SECTION@
-.include "@NETLIST@"
+@SETUP@
 .temp @TEMP@
 
 vvpwr vpwr 0 @VDD@

@@ -55,9 +55,22 @@ with the related input driven by a straight ramp and the output loaded by a
 capacitor. The ramp's full swing lasts the slew times the slew derate divided
 by the share of the swing between the PDK's slew thresholds (0.6 for 20 and
 80 %). The input rises, holds, then falls, so one transient gives both output
-edges. The hold is 5 ns plus three input ramps plus 100 ns per pF of load, and
-the output must be within 0.5 % of the rail before the next edge and at the
-end, or the point fails.
+edges. The hold after each edge depends on the point's role. The screening
+points (the four corners and the centre of the PDK's grid) are held 5 ns plus
+three input ramps plus 100 ns per pF of load. Every other point is held twice
+its 95 % crossing time plus two input ramps plus 100 ps, where the 95 %
+crossing is interpolated bilinearly between the screening corners of the same
+side state. The output must be within 0.5 % of the rail before the next edge
+and at the end, or the point fails.
+
+The largest time step of a point is a fiftieth of its longer input ramp or of
+5 kohm times its load, whichever is longer, capped at 5 ps. Where the
+screening points show an output edge (10 to 95 %, the shorter of the two
+edges, interpolated bilinearly) longer than 250 ps, the cap is a fiftieth of
+that edge instead. Without the cap, ngspice's step control let a fast output
+edge under a slow input ramp drift by up to 12 ps at its 10 and 95 %
+crossings, which the wave bench found on 2026-12-20 (report *Pin capacitance
+and the wave bench, 2026-12-20*).
 
 .. list-table:: Figures measured at every point
    :header-rows: 1
@@ -71,16 +84,23 @@ end, or the point fails.
    * - crossings
      - output crossings of 10, 20, 30, 50, 70, 80, 90 and 95 % of the swing, from the input's threshold crossing
    * - pin charge
-     - charge into the input over each edge, from the start of the ramp until the output has settled
+     - charge into the input while its ramp runs, from the start of the ramp to its end, for each edge
 
 Delay and slew are taken from the crossing times after they are rounded to
 the Liberty's resolution (10 fs), so that the ``.wave`` tables and the Liberty
 agree exactly: the 50 % crossing is the delay and the 20 to 80 % difference is
 the slew.
 
-Pin capacitance is the charge over the swing, per pin and edge, at the centre
-point of the PDK's grid with the side state of the pin's arc. ``capacitance``
-is the mean of ``rise_capacitance`` and ``fall_capacitance``.
+Pin capacitance is measured over the input edge. ``rise_capacitance`` is the
+charge that the input source delivers while its ramp rises, from the start of
+the ramp to its end, divided by the swing, and ``fall_capacitance`` the charge
+that it draws while the ramp falls. Both come from the point at the middle
+index of the PDK's slew and load axes (before the grid rule adds points), in
+the side state of the pin's arc. Charge that flows after the ramp has ended,
+while the output is still moving, is not counted, which is why the two edges
+differ. ``capacitance`` is the mean of the two, as in the PDK's Liberty. The
+charge from one settled state to the other is not measured, because charge
+conservation makes it equal on both edges and no model reads it.
 
 Points are simulated in decks of up to 150 that load the models once and step
 through their points with ``alter``. The deck size is fixed, so a deck and its
@@ -92,9 +112,10 @@ Grid rule
 The grid starts from the PDK's own index values of the cell (seven slews and
 seven loads). After each pass the midpoint of every interval is simulated,
 geometric in slew and arithmetic in load, at every grid value of the other
-axis. Where bilinear interpolation of any of the four tables misses the
-simulated midpoint by more than a third of the arc bound (5 % or 2 ps,
-whichever is larger), the interval is split at that midpoint. Passes repeat
+axis. Where bilinear interpolation of any of the four timing tables, or of
+the crossing table of any level, misses the simulated midpoint by more than a
+third of the arc bound (5 % or 2 ps, whichever is larger), the interval is
+split at that midpoint. Passes repeat
 until no midpoint misses. More than 8 passes, or more than 24 values on an
 axis, is an error for the arc.
 
@@ -109,7 +130,7 @@ Outputs
    * - ``lib/CORNER/otter_hd__CORNER.lib``
      - Liberty: header, one ``lu_table_template`` per arc grid, ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``, pin capacitances, area
    * - ``lib/CORNER/otter_hd__CORNER.wave``
-     - crossing times of every arc and output edge on the arc's grid, in the Liberty's time unit, as a Tcl list of keys and values
+     - crossing times of every arc and output edge on the arc's grid, in the Liberty's time unit, with the side state of the tables, as a Tcl list of keys and values
 
 Both files name their generator in their first lines and are committed. CI
 rebuilds the sample into ``build/lib`` and ``signoff`` compares it with the

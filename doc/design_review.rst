@@ -5,8 +5,9 @@ Each finding of the design review, and each case of the second review of the
 plan, with the fix and the test or run that covers it. A part that does not
 exist yet is named with the row of ``signoff/pending`` that holds it. Figures
 in the failing-case column are those of the design review's own runs. Figures
-in the last column come from this project's runs, reported in
-``doc/reports/cells-2026-12-19.rst`` and ``doc/nets.rst``.
+in the last column come from this project's runs, given in the reports
+*Sample cells, 2026-12-19*, *Net cases, 2026-12-20* and *Pin capacitance and
+the wave bench, 2026-12-20*, and in *Nets and their reduction*.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +26,8 @@ in the last column come from this project's runs, reported in
    * - R2
      - The SPEF holds the wire alone, so a tree without sink pins is up to 29 % light.
      - high
-     - Sink pin capacitance from the project's Liberty, per corner, edge and side state. Pin capacitance is written per pin and edge as charge over swing.
-     - Pin capacitance against a small-signal sweep over the input swing (``tests/pincap.test``, within 5 %). The tree builder adds each sink's ``rise_capacitance`` or ``fall_capacitance`` at its node and nowhere else (``tests/tree.test``, ``tree-branch-caps`` and ``tree-branch-total``). On every net case both edges' totals with pins equal OpenSTA's ``report_net`` of the same SPEF and Liberty (``tests/nets.test``, ``nets-sta-*``). The pi model's C1 + C2 against that total comes with the pi fit (``ceff:method:pi``).
+     - Sink pin capacitance from the project's Liberty, per corner, edge and side state. Pin capacitance is written per pin and edge as the charge over the input edge (R14).
+     - Pin capacitance per edge against a second simulation (R14). The tree builder adds each sink's ``rise_capacitance`` or ``fall_capacitance`` at its node and nowhere else (``tests/tree.test``, ``tree-branch-caps`` and ``tree-branch-total``). On every net case both edges' totals with pins equal OpenSTA's ``report_net`` of the same SPEF and Liberty (``tests/nets.test``, ``nets-sta-*``). The pi model's C1 + C2 against that total comes with the pi fit (``ceff:method:pi``).
    * - R3
      - One finger of a driver moves the shielded stage delay by under 2 %, which no bound catches.
      - high
@@ -51,17 +52,17 @@ in the last column come from this project's runs, reported in
      - The kit's tables were made with older device models, so the median error of extracted cells could miss 10 % at either corner.
      - high
      - The extracted median is measured at both corners on the first cells. A corner that misses is left out of the written library and listed with its median.
-     - ``signoff run`` reference check in CI. Measured by ``signoff run`` on 2026-12-19 with both corners listed: 4.6 % at tt_025C_1v80 and 12.5 % at ss_100C_1v60, so ss_100C_1v60 is left out and stands in ``signoff/pending`` as ``otter:liberty:ss_100C_1v60/present``.
+     - ``signoff run`` reference check in CI. Measured by ``signoff run`` on 2026-12-19 with both corners listed: 4.6 % at tt_025C_1v80 and 12.5 % at ss_100C_1v60, so ss_100C_1v60 is left out. After the finer time step of 2026-12-20 the figures are 4.0 % and 11.5 % (``signoff run --only reference`` on a copy of the configuration listing the ss Liberty), and the corner stands in ``signoff/pending`` as ``ceff:corner:ss_100C_1v60``.
    * - R8
      - The kit's 7 by 7 grid misses by more than 2 ps at the midpoints of the last slew intervals.
      - medium
      - Midpoint rule: every interval's midpoint is simulated and the interval is split where bilinear interpolation misses by more than a third of the bound, until none does.
-     - ``tests/grid.test`` (the rule on made-up arcs, with misses just past and just inside the limit); ``signoff run`` arcs check between grid points of the written library. Grids of 12 by 12 to 18 by 16 resulted (``doc/reports/cells-2026-12-19.rst``).
+     - ``tests/grid.test`` (the rule on made-up arcs, with misses just past and just inside the limit); ``signoff run`` arcs check between grid points of the written library. Grids of 12 by 12 to 18 by 16 resulted (report *Sample cells, 2026-12-19*).
    * - R9
      - CI took about 55 of 60 minutes on 2 cores.
      - medium
      - Sessions carry many points, a fixed deck size keeps cache keys stable, and the time of each CI step is printed.
-     - ``.ci/run`` prints the time of each step (``doc/reports/cells-2026-12-19.rst``: 8 minutes on 2 cores so far).
+     - ``.ci/run`` prints the time of each step (report *Sample cells, 2026-12-19*: 8 minutes on 2 cores then).
    * - R10
      - A wave through five levels misreads 20 to 80 % slew by 4 to 13 % and cuts off a long tail.
      - high
@@ -82,6 +83,16 @@ in the last column come from this project's runs, reported in
      - medium
      - Secant update on the vector of Ceffs, limit 100 with the count reported.
      - Not built yet (``ceff:method:ceff``).
+   * - R14
+     - Pin capacitance integrated from one settled state to the other is the same on both edges by charge conservation (clkinv_1 A 3.563 fF, against the kit's 3.251 fF rising and 2.903 fF falling), so the tree would load every sink 10 to 23 % heavy on one edge.
+     - high
+     - ``rise_capacitance`` and ``fall_capacitance`` are the charge over the input ramp, from its start to its end, over the swing, at the centre of the kit's grid. ``capacitance`` is their mean. At tt_025C_1v80 clkinv_1 A is now 3.270 and 3.103 fF, nand2_4 A 9.149 and 8.802 fF, nand2_4 B 9.539 and 8.813 fF (rising and falling).
+     - ``tests/pincap.test``: each edge of clkinv_1 A and nand2_4 A and B against the lumped capacitance of equal 50 % delay when the pin is driven through 10 kohm from a step, within 20 % and with rise and fall in the same order, at tt_025C_1v80 from the committed Liberty and at ss_100C_1v60 from the characteriser's own run. A swapped or doubled attribute fails it. nand2_4 A at ss_100C_1v60 is a listed miss (``ceff:cell:pin-capacitance/ss_100C_1v60/nand2_4/A``). ``tests/char.test`` runs the measurement on a behavioural cell against hand values, and the fault ``pin_charge_doubled`` must fail it.
+   * - R21
+     - The crossing tables are a model that neither OpenSTA nor Yosys reads, and ``signoff`` re-simulates only the Liberty's 50 % delay and 20 to 80 % slew, so a wrong 10, 30, 70, 90 or 95 % crossing would reach every stage's driver wave unproven.
+     - high
+     - The ``wave`` bench plays every level of the crossing tables back against fresh ngspice runs of the extracted cells at points between the table's indices, with its own decks, table reader and interpolation and the kit's thresholds. Its first runs found the 10 and 95 % crossings off by up to 12 ps at the largest slews, from the characteriser's time step, so the step is now capped at 5 ps and the grid rule judges every crossing level as well as delay and slew.
+     - ``signoff run`` (``wave.crossing_bound_ratio`` at most 1, ``wave.points`` at least 24) and ``tests/wavebench.test`` for the bench's reading, interpolation and selection of the worst ratio. ``tests/grid.test`` (``grid-level-only``) for the grid rule on a crossing level.
    * - S1
      - The locked limits hold no row for the method's accuracy, so bounds written in the project's own configuration could be eased, and no figure exists for ring period, timed path or step delay.
      - high

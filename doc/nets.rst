@@ -81,7 +81,8 @@ resistance and far capacitance at least twice the near. ``tests/nets.test``
 measures both on the shielded cases at tt_025C_1v80, with the driver's
 resistance taken as the slope of its Liberty delay against load (ring input,
 middle slew, the net's load) and C1 and C2 from the admittance moments. The
-figures below are from its run of 2026-12-20:
+figures below are from its run of 2026-12-20, with the pin capacitance per
+input edge:
 
 .. list-table::
    :header-rows: 1
@@ -93,11 +94,11 @@ figures below are from its run of 2026-12-20:
    * - ``shielded_line``
      - 1,800 ohm
      - 1,872 ohm, 1,431 ohm
-     - 32.6 fF, 163.9 fF
+     - 32.2 fF, 161.5 fF
    * - ``shielded_tree``
      - 1,786 ohm
      - 1,872 ohm, 1,431 ohm
-     - 34.4 fF, 149.5 fF
+     - 33.7 fF, 148.5 fF
 
 Both meet the capacitance half of the definition, and the resistance half on
 the falling edge only. The rising edge stands in ``signoff/pending``.
@@ -203,8 +204,8 @@ against figures worked from the case and the Magic technology file
 The values are read from the default extraction style of
 ``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`` (variant ``()``). On the
 committed cases (extracted on 2026-12-20 with Magic 8.3.629, figures from
-``tests/nets.test`` of 2026-12-20 in ``doc/reports/nets-2026-12-20.rst``) the resistance
-lay within -0.75 % and -0.01 % of the hand figure and the capacitance within
+``tests/nets.test`` of 2026-12-20 in the report *Net cases, 2026-12-20*) the
+resistance lay within -0.75 % and -0.01 % of the hand figure and the capacitance within
 -0.28 % and 0.00 %. The capacitance agrees so closely because the wire alone
 is extracted with the same area and perimeter rules, so this check mainly
 guards the units and the sharing of the total among the nodes.
@@ -343,4 +344,4 @@ is a fiftieth of the least Elmore delay of the net. A single RC section in
 the same deck gives 0.693 of its Elmore delay. Over all sinks of all cases
 the worst ratio of the ngspice step delay to the Elmore delay was 0.758
 (``tests/nets.test``, 2026-12-20). The figures of every case and sink are
-in ``doc/reports/nets-2026-12-20.rst``.
+in the report *Net cases, 2026-12-20*.

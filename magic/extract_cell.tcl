@@ -20,11 +20,10 @@ proc ::otter_extract::setting {name {default {}}} {
     return $default
 }
 
-# The kit's technology file is read in place and a copy with the diffusion
-# and diffusion contact resistance set to zero is written to the work folder.
-# extresist skip cannot be used instead: it drops the diffusion from the
-# connectivity, so every net that touches a source or drain loses its whole
-# resistance network ("Missing terminal connection of device").
+# Diffusion and diffusion contact resistance are zeroed in a copy of the
+# kit's technology file. extresist skip cannot do this, because it drops the
+# diffusion from the connectivity and every net that touches a source or
+# drain then loses its whole resistance network.
 proc ::otter_extract::models_tech {kit_tech work} {
     variable diffusion_lines
     set channel [open $kit_tech r]
@@ -55,10 +54,7 @@ proc ::otter_extract::models_tech {kit_tech work} {
     return $derived
 }
 
-# Magic runs this file in batch with the kit's magicrc. OTTER_CELL names the
-# cell, OTTER_WORK the scratch folder, OTTER_DIFFUSION (models or layout) the
-# source of diffusion resistance and OTTER_TECH_FILE (otter extract -tech,
-# for tests) another technology file to derive from.
+# batch run, settings from the environment
 proc ::otter_extract::run {} {
     variable tolerance
     set cell [setting OTTER_CELL]

@@ -3,9 +3,7 @@ namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require otter
 
-# A made-up arc whose crossing times are written straight into the
-# characteriser's memo, so that the grid rule and the side-state choice run
-# on known figures without ngspice.
+# made-up arc, its crossings put straight into the memo
 set header {time_scale 1e-9 slew_derate_from_library 1.0
     output_threshold_pct_rise 50 output_threshold_pct_fall 50
     slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
@@ -76,6 +74,44 @@ test grid-load-curve "a curve in load splits the load intervals that miss" -setu
     fill_memo $job {} {1e-11 + 1e18 * $c * $c}
     lrange [::otter::char::splits $job] 0 1
 } -result {{} {{1e-15 1e-13} {1e-13 2e-13}}}
+
+test grid-level-only "a miss at the 10% level alone splits its interval, delay and slew being linear" -setup {
+    set ::otter::char::memo {}
+} -body {
+    set job [fake_job {1e-11 1e-10 1e-9} {1e-15 1e-14} {{}}]
+    fill_memo $job {} {1e-11 + 0.3 * $s + 2e3 * $c}
+    set point [::otter::char::key $job {} [expr {sqrt(1e-10 * 1e-9)}] 1e-15]
+    set result [dict get $::otter::char::memo $point]
+    foreach edge {rise fall} {
+        dict set result $edge crossings 10 [expr {[dict get $result $edge crossings 10] + 20e-12}]
+    }
+    dict set ::otter::char::memo $point $result
+    lrange [::otter::char::splits $job] 0 1
+} -result {{{1e-10 1e-9}} {}}
+
+test grid-max-step "the time step is a fiftieth of the ramp or load scale, capped at 5 ps unless the output edge is slower" -body {
+    set job [fake_job {1e-11 1e-9} {1e-15 1e-13} {{}}]
+    set screen [list [::otter::char::max_step $job {} 1e-9 1e-15 2e-9] [::otter::char::max_step $job {} 1e-11 1e-15 1e-10]]
+    dict set job span {} [::otter::table::make {1e-11 1e-9} {1e-15 1e-13} {{40e-12 1e-9} {300e-12 2e-9}}]
+    set later [list [::otter::char::max_step $job {} 1e-11 1e-15 2e-9] [::otter::char::max_step $job {} 1e-9 1e-15 2e-9] \
+        [::otter::char::max_step $job {} 1e-9 1e-13 2e-9] [::otter::char::max_step $job {} 1e-9 1e-15 0.2e-9]]
+    lmap step [concat $screen $later] {format %.3g $step}
+} -result {5e-12 2e-12 5e-12 6e-12 4e-11 4e-12}
+
+test grid-screen-tables "settle takes the later 95% crossing and span the shorter 10 to 95% edge, whichever edge holds it" -setup {
+    set ::otter::char::memo {}
+} -body {
+    set job [fake_job {1e-11 1e-9} {1e-15 1e-13} {{}}]
+    foreach slew {1e-11 1e-9} first {rise fall} {
+        foreach load {1e-15 1e-13} {
+            set second [expr {$first eq "rise" ? "fall" : "rise"}]
+            set point [dict create $first [dict create crossings {10 10e-12 95 100e-12}] \
+                $second [dict create crossings {10 40e-12 95 90e-12}]]
+            dict set ::otter::char::memo [::otter::char::key $job {} $slew $load] $point
+        }
+    }
+    list [dict get [::otter::char::screen_table $job {} settle] values] [dict get [::otter::char::screen_table $job {} span] values]
+} -result {{{1e-10 1e-10} {1e-10 1e-10}} {{5e-11 5e-11} {5e-11 5e-11}}}
 
 test grid-split-axis "splitting is geometric in slew and arithmetic in load" -body {
     list [::otter::char::split_axis {1 100} {{1 100}} geometric] [::otter::char::split_axis {1 100} {{1 100}} arithmetic]

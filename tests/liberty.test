@@ -87,11 +87,21 @@ test arcs-nand2 "nand2 has two negative unate arcs, each with one side state" -b
     lmap arc $arcs {list [dict get $arc related] [dict get $arc sense] [dict get $arc states]}
 } -result {{A negative_unate {{B 1}}} {B negative_unate {{A 1}}}}
 
-test arcs-a21oi "a21oi's A1 arc has three side states" -body {
+test arcs-a21oi "a21oi's A1 arc has one side state, A2 high and B1 low" -body {
     set arcs [::otter::char::arcs {inputs {A1 A2 B1} outputs {Y {(!A1&!B1) | (!A2&!B1)}}}]
     set arc [lindex $arcs 0]
-    list [dict get $arc related] [dict get $arc sense] [llength [dict get $arc states]]
-} -result {A1 negative_unate 1}
+    list [dict get $arc related] [dict get $arc sense] [llength [dict get $arc states]] [dict get $arc states]
+} -result {A1 negative_unate 1 {{A2 1 B1 0}}}
+
+# A1 switches the output when A2 is high and neither B1&B2 nor C1&C2 holds:
+# three states of each pair, so nine
+test arcs-a222oi "a222oi's A1 arc lists all nine sensitising side states" -body {
+    set arcs [::otter::char::arcs {inputs {A1 A2 B1 B2 C1 C2} outputs {Y {!((A1&A2) | (B1&B2) | (C1&C2))}}}]
+    set arc [lindex $arcs 0]
+    list [dict get $arc related] [dict get $arc sense] [llength [dict get $arc states]] [dict get $arc states]
+} -result {A1 negative_unate 9 {{A2 1 B1 0 B2 0 C1 0 C2 0} {A2 1 B1 1 B2 0 C1 0 C2 0} {A2 1 B1 0 B2 1 C1 0 C2 0}\
+    {A2 1 B1 0 B2 0 C1 1 C2 0} {A2 1 B1 1 B2 0 C1 1 C2 0} {A2 1 B1 0 B2 1 C1 1 C2 0}\
+    {A2 1 B1 0 B2 0 C1 0 C2 1} {A2 1 B1 1 B2 0 C1 0 C2 1} {A2 1 B1 0 B2 1 C1 0 C2 1}}}
 
 test arcs-xnor "an xnor arc is non-unate, which is not built yet" -body {
     ::otter::char::arcs {inputs {A B} outputs {Y {!(A^B)}}}

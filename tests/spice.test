@@ -36,6 +36,21 @@ proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
 }
 
+# ngspice by hand, with start-up files unless -n is given
+proc hand_run {deck dir args} {
+    file mkdir $dir
+    file delete [file join $dir figures.txt]
+    write [file join $dir deck.sp] $deck
+    set here [pwd]
+    cd $dir
+    try {
+        exec ngspice {*}$args -b deck.sp </dev/null >& ngspice.log
+    } finally {
+        cd $here
+    }
+    return [lindex [::otter::spice::figures [fileutil::cat [file join $dir figures.txt]] tpd] 0]
+}
+
 # substitution
 test spice-fill-1 {a placeholder left unfilled fails} -body {
     ::otter::spice::fill "r1 a b @R@\nc1 b 0 @C@\n" {R 1k}
@@ -63,9 +78,30 @@ test spice-template-3 {a missing template fails} -body {
 } -returnCodes error -match glob -result {deck template */decks/nodeck.sp.tpl is missing}
 
 # tool and workers
-test spice-version-1 {the version line names the ngspice release} -body {
-    regexp {^ngspice-[0-9]+ } [::otter::spice::version]
+test spice-version-1 {the version text names the ngspice release} -body {
+    regexp -line {^\W*ngspice-[0-9]+ } [::otter::spice::version]
 } -result 1
+
+test spice-version-2 {the version text holds more than the release line} -body {
+    set lines [split [string trim [::otter::spice::version]] \n]
+    set others [lsearch -all -inline -not -regexp $lines {ngspice-[0-9]+|^[\s*]*$}]
+    list [expr {[llength $others] > 0}] [expr {[llength [lsearch -all -regexp $lines {Compiled with}]] == 1}]
+} -result {1 1}
+
+test spice-version-3 {an ngspice whose --version names no release fails} -setup {
+    set kept $::otter::spice::version_text
+    set path $env(PATH)
+    file mkdir [file join $scratch fakebin]
+    write [file join $scratch fakebin ngspice] "#!/bin/sh\necho \"** spice-3f5 : no release\"\n"
+    file attributes [file join $scratch fakebin ngspice] -permissions 0755
+    set env(PATH) [file join $scratch fakebin]:$path
+    set ::otter::spice::version_text ""
+} -body {
+    ::otter::spice::version
+} -cleanup {
+    set env(PATH) $path
+    set ::otter::spice::version_text $kept
+} -returnCodes error -result {ngspice --version names no ngspice-NN release}
 
 test spice-jobs-1 {OTTER_JOBS of 0 fails} -body {
     set env(OTTER_JOBS) 0
@@ -120,11 +156,91 @@ test spice-key-4 {a missing included file fails} -body {
     ::otter::spice::key "t\n.include \"[file join $scratch none.sp]\"\n"
 } -returnCodes error -match glob -result {included file */none.sp is missing}
 
+test spice-key-5 {another release misses the cache} -setup {
+    set kept [::otter::spice::version]
+} -body {
+    set deck [::otter::spice::template check_rc {R 1.3k C 1p}]
+    run_deck $deck -expect tpd
+    set key [::otter::spice::key $deck]
+    set runs [counter runs]
+    set ::otter::spice::version_text [regsub {ngspice-[0-9]+} $kept ngspice-999]
+    set other [::otter::spice::key $deck]
+    run_deck $deck -expect tpd
+    list [expr {$kept ne $::otter::spice::version_text}] [expr {$key ne $other}] [expr {[counter runs] - $runs}]
+} -cleanup {
+    set ::otter::spice::version_text $kept
+} -result {1 1 1}
+
+test spice-key-6 {a change of the version text off its release line changes the key} -setup {
+    set kept [::otter::spice::version]
+} -body {
+    set deck [::otter::spice::template check_rc {R 1.3k C 1p}]
+    set key [::otter::spice::key $deck]
+    set lines [split $kept \n]
+    set at [lsearch -regexp $lines {Compiled with}]
+    set ::otter::spice::version_text [join [lreplace $lines $at $at "** Compiled with Sparse Direct Linear Solver"] \n]
+    list [expr {$at >= 0}] [regexp {ngspice-[0-9]+} [lindex $lines $at]] \
+        [expr {$key ne [::otter::spice::key $deck]}]
+} -cleanup {
+    set ::otter::spice::version_text $kept
+} -result {1 0 1}
+
 # hand check of the measure path
 test spice-hand-1 {1 kohm x 1 pF step: 50% delay ln2 RC, 10-90% rise ln9 RC} -body {
     set figures [run_deck [::otter::spice::template check_rc {R 1k C 1p}] -expect {tpd trise}]
     list [near [dict get $figures tpd] [expr {log(2) * 1e-9}] 0.005] \
         [near [dict get $figures trise] [expr {log(9) * 1e-9}] 0.005]
+} -result {1 1}
+
+# start-up files
+test spice-init-1 {a .spiceinit in HOME changes a hand run, neither the figure nor the key of a run} -setup {
+    set home $env(HOME)
+    set env(HOME) [file join $scratch home]
+    file mkdir $env(HOME)
+    write [file join $env(HOME) .spiceinit] "option rshunt=1e4\n"
+} -body {
+    set deck [::otter::spice::template check_rc {R 1k C 1p}]
+    set read [dict get [hand_run $deck [file join $scratch hand-home]] tpd]
+    set runs [counter runs]
+    set with [dict get [::otter::spice::run $deck -expect tpd -cache [file join $scratch cache-home] -label spice-test] tpd]
+    set key_with [::otter::spice::key $deck]
+    set env(HOME) $home
+    set without [dict get [::otter::spice::run $deck -expect tpd -cache [file join $scratch cache-plain] -label spice-test] tpd]
+    set key_without [::otter::spice::key $deck]
+
+    # The 10 kohm shunt makes the final level 10/11 V and the time constant
+    # 10/11 ns, so 0.5 V is reached at 10/11 ln(1/0.45) ns.
+    list [near $read [expr {10.0 / 11 * log(1 / 0.45) * 1e-9}] 0.001] \
+        [near $without [expr {log(2) * 1e-9}] 0.001] [expr {$with == $without}] \
+        [expr {$key_with eq $key_without}] [expr {[counter runs] - $runs}]
+} -cleanup {
+    set env(HOME) $home
+} -result {1 1 1 1 2}
+
+test spice-init-2 {a .spiceinit in SPICE_USERINIT_DIR changes a hand run, not a run} -setup {
+    set userinit [file join $scratch userinit]
+    file mkdir $userinit
+    write [file join $userinit .spiceinit] "option rshunt=1e4\n"
+    set outer [array get env SPICE_USERINIT_DIR]
+    set env(SPICE_USERINIT_DIR) $userinit
+} -body {
+    set deck [::otter::spice::template check_rc {R 1k C 2p}]
+    set read [dict get [hand_run $deck [file join $scratch hand-userinit]] tpd]
+    set run [dict get [::otter::spice::run $deck -expect tpd -cache [file join $scratch cache-userinit] -label spice-test] tpd]
+    list [near $read [expr {2 * 10.0 / 11 * log(1 / 0.45) * 1e-9}] 0.001] [near $run [expr {2 * log(2) * 1e-9}] 0.001]
+} -cleanup {
+    unset env(SPICE_USERINIT_DIR)
+    array set env $outer
+} -result {1 1}
+
+test spice-init-3 {-n keeps ngspice from reading a .spiceinit in its own folder} -body {
+    set deck [::otter::spice::template check_rc {R 1k C 1p}]
+    set dir [file join $scratch hand-folder]
+    file mkdir $dir
+    write [file join $dir .spiceinit] "option rshunt=1e4\n"
+    set read [dict get [hand_run $deck $dir] tpd]
+    set skipped [dict get [hand_run $deck $dir -n] tpd]
+    list [near $read [expr {10.0 / 11 * log(1 / 0.45) * 1e-9}] 0.001] [near $skipped [expr {log(2) * 1e-9}] 0.001]
 } -result {1 1}
 
 # figure protocol

@@ -3,8 +3,7 @@ namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require otter
 
-# every cell of this table has four different corners; the expected values
-# are worked by hand from the bilinear formula
+# unequal corners in every cell, results worked by hand
 set grid [::otter::table::make {1 2 4} {10 20 50} {{1 3 9} {2 5 14} {6 11 30}}]
 
 test table-grid "a grid point gives its own value" -body {

@@ -79,12 +79,12 @@ the same run.
 The same run passed the arcs check (delay and slew re-simulated on and
 between grid points) at both corners. clkinv_1's rising output is slower than
 the kit's at tt by 16 % at the median. Its cause is not known. Diffusion
-resistance is not it (``doc/extraction.rst``).
+resistance is not it (*Cell extraction*).
 
 Grids
 -----
 
-The grid rule of ``doc/characterisation.rst`` ended with these grids
+The grid rule of *Characterisation* ended with these grids
 (the characterisation step of the ``.ci/run`` below, ``bin/otter char -cells
 "clkinv_1 nand2_4" -corners "tt_025C_1v80 ss_100C_1v60" -out build/lib``). The worst midpoint is the
 largest interpolation error at the last pass's midpoints, as a share of the

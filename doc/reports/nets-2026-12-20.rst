@@ -2,9 +2,10 @@ Net cases, 2026-12-20
 =====================
 
 Figures of ``tclsh tests/all.tcl -file nets.test``, run on 2026-12-20 on the
-net cases committed with this report (extracted with Magic 8.3.629), at
-tt_025C_1v80 for the sinks' pin capacitance. The hand figures and the step
-check are described in ``doc/nets.rst``.
+net cases committed with this report (extracted with Magic 8.3.629). The
+sinks' pin capacitance is that of the tt_025C_1v80 Liberty as rebuilt on the
+same day, with rise and fall capacitance measured over the input edge. The
+hand figures and the step check are described in *Nets and their reduction*.
 
 Hand check
 ----------
@@ -161,7 +162,7 @@ Step delay against Elmore delay
 
 Ratio of the ngspice 50 % delay of an ideal step into the wire subcircuit to
 the sink's Elmore delay, with the sink loaded by its rise or fall pin
-capacitance. The two edges differ by 1e-4 at most, so one figure is given
+capacitance. The two edges differ by 0.0037 at most, so one figure is given
 (the larger). The bound is 1.
 
 .. list-table::
@@ -172,82 +173,82 @@ capacitance. The two edges differ by 1e-4 at most, so one figure is given
      - ratio
    * - ``m1_line_100``
      - ``x1:A``
-     - 0.7220
+     - 0.7244
    * - ``m1_line_1000``
      - ``x1:A``
-     - 0.7549
+     - 0.7554
    * - ``m1_line_20``
      - ``x1:A``
-     - 0.7069
+     - 0.7084
    * - ``m1_line_2000``
      - ``x1:A``
      - 0.7574
    * - ``m1_line_500``
      - ``x1:A``
-     - 0.7559
+     - 0.7563
    * - ``m2_line_100``
      - ``x1:A``
-     - 0.7425
+     - 0.7448
    * - ``m2_line_1000``
      - ``x1:A``
-     - 0.7571
+     - 0.7572
    * - ``m2_line_20``
      - ``x1:A``
-     - 0.7006
+     - 0.7015
    * - ``m2_line_2000``
      - ``x1:A``
-     - 0.7567
+     - 0.7568
    * - ``m2_line_500``
      - ``x1:A``
-     - 0.7497
+     - 0.7510
    * - ``shielded_line``
      - ``x1:A``
-     - 0.7534
+     - 0.7540
    * - ``shielded_line``
      - ``x2:A``
-     - 0.7534
+     - 0.7541
    * - ``shielded_line``
      - ``x3:A``
-     - 0.7533
+     - 0.7540
    * - ``shielded_tree``
      - ``x1:A``
      - 0.6931
    * - ``shielded_tree``
      - ``x2:A``
-     - 0.7568
+     - 0.7569
    * - ``tree_comb``
      - ``x1:A``
-     - 0.4137
+     - 0.4177
    * - ``tree_comb``
      - ``x2:A``
-     - 0.7337
+     - 0.7341
    * - ``tree_comb``
      - ``x3:A``
-     - 0.7408
+     - 0.7422
    * - ``tree_fork``
      - ``x1:A``
-     - 0.6587
+     - 0.6643
    * - ``tree_fork``
      - ``x2:A``
-     - 0.7428
+     - 0.7438
    * - ``tree_mixed``
      - ``x1:A``
-     - 0.7041
+     - 0.7060
    * - ``tree_mixed``
      - ``x2:A``
-     - 0.7579
+     - 0.7578
    * - ``tree_mixed``
      - ``x3:A``
-     - 0.7125
+     - 0.7143
    * - ``tree_mixed``
      - ``x4:A``
-     - 0.4290
+     - 0.4247
    * - ``tree_uneven``
      - ``x1:A``
-     - 0.2775
+     - 0.2725
    * - ``tree_uneven``
      - ``x2:A``
-     - 0.7457
+     - 0.7474
 
-The worst ratio over all sinks is 0.7579 (``tree_mixed``, ``x2:A``). The
+The worst ratio over all sinks is 0.7578 (``tree_mixed``, ``x2:A``). The
 single-pole sink of ``shielded_tree`` gives 0.6931, ln 2 to four digits.

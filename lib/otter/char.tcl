@@ -18,7 +18,15 @@ namespace eval ::otter::char {
     variable hold_fixed 5e-9
     variable hold_per_farad 1e5
 
+    # Largest time step where the output edge is fast. Above a few ps the
+    # step control lets a fast output edge under a slow input ramp drift by
+    # up to 12 ps at its 10 and 95 % crossings.
+    variable step_cap 5e-12
+
     variable memo {}
+
+    # ngspice cache, the build folder's when empty
+    variable cache ""
 }
 
 # Liberty function to Tcl expression
@@ -198,8 +206,7 @@ proc ::otter::char::edge_levels {header edge} {
     return [list $delay $lower $upper]
 }
 
-# full 0 to 100% duration of an input ramp whose slew is measured between
-# the kit's thresholds
+# input ramp, 0 to 100 %
 proc ::otter::char::ramp {header edge slew} {
     set span [expr {[dict get $header slew_upper_threshold_pct_$edge] - [dict get $header slew_lower_threshold_pct_$edge]}]
     return [expr {$slew * [dict get $header slew_derate_from_library] * 100.0 / $span}]
@@ -222,11 +229,9 @@ proc ::otter::char::output_edges {sense} {
     return {rise fall}
 }
 
-# Settling time after each input edge. The screen points are simulated
-# with a generous hold; every later point takes twice the 95% crossing that
-# the screen gives by bilinear interpolation, plus two input ramps, so that
-# small points do not step through nanoseconds of flat wave. The settle
-# check of every point still applies.
+# Screen points are held long. Later points are held twice the 95 %
+# crossing interpolated from the screen, so that small points do not step
+# through nanoseconds of flat wave.
 proc ::otter::char::hold {job state slew load ramp} {
     variable hold_fixed
     variable hold_per_farad
@@ -237,7 +242,9 @@ proc ::otter::char::hold {job state slew load ramp} {
     return [expr {$hold_fixed + 3.0 * $ramp + $hold_per_farad * $load}]
 }
 
-proc ::otter::char::settle_table {job state} {
+# Tables over the four screen corners: the later 95 % crossing of the two
+# edges (settle), and the shorter 10 to 95 % span of the two (span).
+proc ::otter::char::screen_table {job state which} {
     set slews [dict get $job slews]
     set loads [dict get $job loads]
     set rows {}
@@ -245,7 +252,14 @@ proc ::otter::char::settle_table {job state} {
         set row {}
         foreach load [list [lindex $loads 0] [lindex $loads end]] {
             set result [result $job $state $slew $load]
-            lappend row [expr {max([dict get $result rise crossings 95], [dict get $result fall crossings 95])}]
+            set values {}
+            foreach edge {rise fall} {
+                set t10 [dict get $result $edge crossings 10]
+                set t95 [dict get $result $edge crossings 95]
+                lappend values [expr {$which eq "settle" ? $t95 : $t95 - $t10}]
+            }
+            lappend row [expr {$which eq "settle" ? max([lindex $values 0], [lindex $values 1])
+                : min([lindex $values 0], [lindex $values 1])}]
         }
         lappend rows $row
     }
@@ -253,13 +267,33 @@ proc ::otter::char::settle_table {job state} {
         [list [lindex $loads 0] [lindex $loads end]] $rows]
 }
 
-# one deck: the points of one arc and side state at one corner
+# Largest time step: a fiftieth of the ramp or of 5 kohm times the load,
+# capped at 5 ps, or at a fiftieth of the output edge where the screen shows
+# a slower edge.
+proc ::otter::char::max_step {job state slew load ramp} {
+    variable step_cap
+    set scale [expr {max($ramp, $load * 5e3)}]
+    set cap $step_cap
+    if {[dict exists $job span $state]} {
+        set span [::otter::table::lookup [dict get $job span $state] $slew $load]
+        set cap [expr {max($step_cap, $span / 50.0)}]
+    }
+    return [expr {min($cap, max(1e-12, $scale / 50.0))}]
+}
 
-proc ::otter::char::ports {cell related pin state} {
-    set netlist [::otter::kit::extracted $cell]
-    set ports [::otter::extract::cdl_ports [::otter::kit::cdl_file] [::otter::kit::full_name $cell]]
+# cell as the decks see it
+proc ::otter::char::setup {cell corner} {
+    set conditions [::otter::kit::corner $corner]
+    set name [::otter::kit::full_name $cell]
+    set lines ".lib \"[::otter::kit::models]\" [dict get $conditions section]\n.include \"[::otter::kit::extracted $cell]\""
+    return [dict create lines $lines subckt $name \
+        ports [::otter::extract::cdl_ports [::otter::kit::cdl_file] $name] \
+        temp [dict get $conditions temp] vdd [dict get $conditions vdd]]
+}
+
+proc ::otter::char::ports {setup related pin state} {
     set nodes {}
-    foreach port $ports {
+    foreach port [dict get $setup ports] {
         switch -glob -- $port {
             VPWR - VPB { lappend nodes vpwr }
             VGND - VNB { lappend nodes 0 }
@@ -279,15 +313,14 @@ proc ::otter::char::ports {cell related pin state} {
     return $nodes
 }
 
+# deck of one arc and side state
 proc ::otter::char::deck {job state points} {
     variable levels
-    set cell [dict get $job cell]
-    set corner [dict get $job corner]
+    set setup [dict get $job setup]
     set header [dict get $job header]
     set related [dict get $job related]
     set pin [dict get $job pin]
-    set conditions [::otter::kit::corner $corner]
-    set vdd [dict get $conditions vdd]
+    set vdd [dict get $setup vdd]
     set input in_$related
     set output out_$pin
     lassign [output_edges [dict get $job sense]] first second
@@ -305,16 +338,15 @@ proc ::otter::char::deck {job state points} {
         set t2 [expr {$t1 + $hold}]
         set t3 [expr {$t2 + $tf}]
         set tstop [expr {$t3 + $hold}]
-        set scale [expr {max($tr, $tf, $load * 5e3)}]
-        set tmax [expr {max(1e-12, $scale / 50.0)}]
+        set tmax [max_step $job $state $slew $load [expr {max($tr, $tf)}]]
         set p p$k
         lappend lines "alter cl = [number $load]"
         lappend lines "alter @vin\[pwl\] = \[ 0 0 [number $t0] 0 [number $t1] $vdd [number $t2] $vdd [number $t3] 0 \]"
         lappend lines "tran [number $tmax] [number $tstop] 0 [number $tmax]"
         set vin_rise [expr {$vdd * [dict get $header input_threshold_pct_rise] / 100.0}]
         set vin_fall [expr {$vdd * [dict get $header input_threshold_pct_fall] / 100.0}]
-        lappend lines "meas tran ${p}_in1 when v($input)=$vin_rise rise=1 td=0"
-        lappend lines "meas tran ${p}_in2 when v($input)=$vin_fall fall=1 td=[number $t2]"
+        lappend lines "meas tran ${p}_in1 when v($input)=[format %.6g $vin_rise] rise=1 td=0"
+        lappend lines "meas tran ${p}_in2 when v($input)=[format %.6g $vin_fall] fall=1 td=[number $t2]"
         lappend names ${p}_in1 ${p}_in2
         foreach edge [list $first $second] n {1 2} start [list 0 $t2] {
             foreach level $levels {
@@ -324,33 +356,32 @@ proc ::otter::char::deck {job state points} {
                 lappend names ${p}_o${n}_$level
             }
         }
-        lappend lines "meas tran ${p}_q1 integ i(vin) from=[number $t0] to=[number $t2]"
-        lappend lines "meas tran ${p}_q2 integ i(vin) from=[number $t2] to=[number $tstop]"
+        # input charge over each input ramp, start to end
+        lappend lines "meas tran ${p}_qr integ i(vin) from=[number $t0] to=[number $t1]"
+        lappend lines "meas tran ${p}_qf integ i(vin) from=[number $t2] to=[number $t3]"
         lappend lines "meas tran ${p}_v1 find v($output) at=[number $t2]"
         lappend lines "meas tran ${p}_v2 find v($output) at=[number [expr {$t3 + 0.99 * $hold}]]"
-        lappend names ${p}_q1 ${p}_q2 ${p}_v1 ${p}_v2
+        lappend names ${p}_qr ${p}_qf ${p}_v1 ${p}_v2
         lappend lines "print [join [lrange $names end-[expr {3 + 2 + 2 * [llength $levels]}] end] { }] >> figures.txt"
         incr k
     }
 
     set subst [dict create \
-        CELL [::otter::kit::full_name $cell] CORNER $corner RELATED $related PIN $pin \
-        STATE [state_label $state] MODELS [::otter::kit::models] SECTION [dict get $conditions section] \
-        NETLIST [::otter::kit::extracted $cell] TEMP [dict get $conditions temp] VDD $vdd \
-        INPUT $input OUTPUT $output PORTS [join [ports $cell $related $pin $state] { }] \
-        SUBCKT [::otter::kit::full_name $cell] POINTS [join $lines \n]]
+        CELL [dict get $job cell] CORNER [dict get $job corner] RELATED $related PIN $pin \
+        STATE [state_label $state] SETUP [dict get $setup lines] TEMP [dict get $setup temp] VDD $vdd \
+        INPUT $input OUTPUT $output PORTS [join [ports $setup $related $pin $state] { }] \
+        SUBCKT [dict get $setup subckt] POINTS [join $lines \n]]
     return [list [::otter::spice::template char_arc $subst] $names]
 }
 
-# figures of one point into delays, slews, crossings and pin charge
+# figures of one point
 proc ::otter::char::point_result {job figures k} {
     variable levels
-    set header [dict get $job header]
-    set vdd [dict get [::otter::kit::corner [dict get $job corner]] vdd]
+    set vdd [dict get $job setup vdd]
     set p p$k
     set result {}
 
-    # every output edge must have settled before the next input edge and at the end
+    # settle check
     lassign [output_edges [dict get $job sense]] first second
     foreach edge [list $first $second] n {1 2} {
         set v [dict get $figures ${p}_v$n]
@@ -368,10 +399,9 @@ proc ::otter::char::point_result {job figures k} {
         }
         dict set result $edge crossings $crossings
     }
-    set q1 [expr {-[dict get $figures ${p}_q1]}]
-    set q2 [expr {-[dict get $figures ${p}_q2]}]
-    dict set result cap_rise [expr {$q1 / $vdd}]
-    dict set result cap_fall [expr {-$q2 / $vdd}]
+    # ngspice counts a source's current into its positive node
+    dict set result cap_rise [expr {-[dict get $figures ${p}_qr] / $vdd}]
+    dict set result cap_fall [expr {[dict get $figures ${p}_qf] / $vdd}]
     return $result
 }
 
@@ -432,7 +462,9 @@ proc ::otter::char::simulate {requests} {
     if {[llength $decks] == 0} {
         return 0
     }
-    if {[catch {::otter::spice::batch $decks -expect $expects -label char} results options]} {
+    variable cache
+    set folder [expr {$cache eq "" ? [::otter::path build cache] : $cache}]
+    if {[catch {::otter::spice::batch $decks -expect $expects -cache $folder -label char} results options]} {
         fail_points $owners $results $options
     }
     foreach owner $owners figures $results {
@@ -451,7 +483,7 @@ proc ::otter::char::simulate {requests} {
     return [llength $decks]
 }
 
-# a failed batch as one error naming each failed point and its reason
+# failed points
 proc ::otter::char::fail_points {owners message options} {
     set code [dict get $options -errorcode]
     if {[lrange $code 0 2] ne {OTTER SPICE FAILED}} {
@@ -486,11 +518,15 @@ proc ::otter::char::result {job state slew load} {
     return [dict get $memo [key $job $state $slew $load]]
 }
 
-# table of one figure over the job's grid, from its side state for that edge
+# delay, slew or one level's crossing at a point
 proc ::otter::char::figure {job edge which slew load} {
     set state [dict get $job state_$edge]
     set crossings [dict get [result $job $state $slew $load] $edge crossings]
-    lassign [edge_figures [dict get $job header] $edge $crossings] delay transition
+    set header [dict get $job header]
+    if {[string is integer -strict $which]} {
+        return [expr {[rounded $header [dict get $crossings $which]] * [dict get $header time_scale]}]
+    }
+    lassign [edge_figures $header $edge $crossings] delay transition
     return [expr {$which eq "delay" ? $delay : $transition}]
 }
 
@@ -553,11 +589,13 @@ proc ::otter::char::misses {simulated interpolated} {
     return [expr {abs($interpolated - $simulated) > $miss_share * [bound $simulated]}]
 }
 
-# one pass of the grid rule: the intervals to split, and the worst miss
+# one pass of the grid rule
 proc ::otter::char::splits {job} {
+    variable levels
+    set figures [concat delay slew $levels]
     set tables {}
     foreach edge {rise fall} {
-        foreach which {delay slew} {
+        foreach which $figures {
             dict set tables $edge,$which [table $job $edge $which]
         }
     }
@@ -567,7 +605,7 @@ proc ::otter::char::splits {job} {
     foreach point [midpoints $job] {
         lassign $point axis a b slew load
         foreach edge {rise fall} {
-            foreach which {delay slew} {
+            foreach which $figures {
                 set simulated [figure $job $edge $which $slew $load]
                 set interpolated [::otter::table::lookup [dict get $tables $edge,$which] $slew $load]
                 if {[misses $simulated $interpolated]} {
@@ -589,9 +627,7 @@ proc ::otter::char::split_axis {axis intervals rule} {
     return [lsort -real $axis]
 }
 
-# jobs of one cell at one corner: every arc with its slowest side state
-# for each output edge, and a when arc for a differing ring state
-
+# jobs of one cell at one corner
 proc ::otter::char::jobs {cell corner} {
     set header [::otter::liberty::header $corner]
     set info [::otter::liberty::kit_cell $corner $cell]
@@ -599,7 +635,8 @@ proc ::otter::char::jobs {cell corner} {
     set jobs {}
     foreach arc [arcs $info] {
         set job [dict merge $arc [dict create cell [::otter::kit::full_name $cell] corner $corner \
-            header $header slews [dict get $info slews] loads [dict get $info loads] when {}]]
+            header $header setup [setup $cell $corner] slews [dict get $info slews] loads [dict get $info loads] \
+            kit_slews [dict get $info slews] kit_loads [dict get $info loads] when {}]]
         dict set job state_rise [lindex [dict get $arc states] 0]
         dict set job state_fall [lindex [dict get $arc states] 0]
         lappend jobs $job
@@ -607,9 +644,7 @@ proc ::otter::char::jobs {cell corner} {
     return [list $jobs $ring]
 }
 
-# Every side state of every arc is simulated at the four corners and the
-# centre of the grid. Where an arc has more than one, the slowest for each
-# output edge (greatest summed delay) is characterised.
+# slowest side state of each output edge
 proc ::otter::char::screen {jobs} {
     set requests {}
     foreach job $jobs {
@@ -623,7 +658,8 @@ proc ::otter::char::screen {jobs} {
     set screened {}
     foreach job $jobs {
         foreach state [dict get $job states] {
-            dict set job settle $state [settle_table $job $state]
+            dict set job settle $state [screen_table $job $state settle]
+            dict set job span $state [screen_table $job $state span]
         }
         foreach edge {rise fall} {
             set best {}
@@ -678,8 +714,7 @@ proc ::otter::char::ring_jobs {jobs ring} {
     return $extra
 }
 
-# grid passes over all jobs until no midpoint misses
-
+# grid passes
 proc ::otter::char::refine {jobs} {
     variable max_passes
     variable max_axis
@@ -726,21 +761,26 @@ proc ::otter::char::job_name {job} {
     return $name
 }
 
-# pin capacitance: charge over swing at the centre of the kit's grid, with
-# the side state of the pin's first arc
+# pin capacitance over each input edge, at the kit grid's centre
+proc ::otter::char::pin_point {job} {
+    set slews [dict get $job kit_slews]
+    set loads [dict get $job kit_loads]
+    return [list [lindex $slews [expr {[llength $slews] / 2}]] [lindex $loads [expr {[llength $loads] / 2}]]]
+}
+
 proc ::otter::char::pin_caps {jobs} {
     set requests {}
     foreach job $jobs {
         if {[dict get $job when] ne ""} {
             continue
         }
-        lappend requests [list $job [dict get $job state_rise] {*}[lindex [screen_points $job] end]]
+        lappend requests [list $job [dict get $job state_rise] {*}[pin_point $job]]
     }
     simulate $requests
     set caps {}
     foreach request $requests {
         lassign $request job state slew load
-        set key [list [dict get $job cell] [dict get $job related]]
+        set key [list [dict get $job corner] [dict get $job cell] [dict get $job related]]
         if {[dict exists $caps $key]} {
             continue
         }
@@ -786,13 +826,13 @@ proc ::otter::char::run {cells corners out} {
             }
             set info [::otter::liberty::kit_cell $corner $cell]
             foreach input [dict get $info inputs] {
-                if {![dict exists $caps [list $name $input]]} {
+                if {![dict exists $caps [list $corner $name $input]]} {
                     error "$name: no arc from $input, so no pin capacitance"
                 }
             }
             lappend cell_data [dict create name $name area [::otter::kit::area $cell] \
                 inputs [dict get $info inputs] outputs [dict get $info outputs] arcs $arcs \
-                caps [dict filter $caps script {key value} {expr {[lindex $key 0] eq $name}}]]
+                caps [dict filter $caps script {key value} {expr {[lrange $key 0 1] eq [list $corner $name]}}]]
         }
         set folder [file join $out $corner]
         file mkdir $folder

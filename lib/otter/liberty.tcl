@@ -31,8 +31,7 @@ proc ::otter::liberty::unquote {token} {
     return $token
 }
 
-# A group is a dict: type, args, attributes (name -> value, or a list of
-# values for a complex attribute given as name(...)), groups (a list).
+# group dict of type, args, attributes, complex and groups
 proc ::otter::liberty::parse {text {source text}} {
     variable toks [tokens $text]
     variable at 0
@@ -291,8 +290,7 @@ proc ::otter::liberty::cell_group {file cell} {
     return [lindex $statement 1]
 }
 
-# Pins, functions and the index ranges of the kit's own delay tables: the
-# ranges are taken over, every table value is simulated afresh.
+# pins, functions and table axes of a kit cell
 proc ::otter::liberty::kit_cell {corner cell} {
     set file [::otter::kit::liberty_file $corner]
     set header [header_file $file]
@@ -428,7 +426,7 @@ proc ::otter::liberty::write_library {file corner header cells} {
             lappend out "        \}"
         }
         foreach input [dict get $cell inputs] {
-            lassign [dict get $cell caps [list [dict get $cell name] $input]] rise fall
+            lassign [dict get $cell caps [list $corner [dict get $cell name] $input]] rise fall
             lappend out "        pin (\"$input\") \{"
             lappend out "            direction : input;"
             lappend out "            capacitance : [format %.6f [expr {0.5 * ($rise + $fall) / $cap}]];"
@@ -483,9 +481,7 @@ proc ::otter::liberty::write_text {file text} {
     close $channel
 }
 
-# Crossing-time tables: for every arc and output edge, the time from the
-# input's threshold crossing to the output's crossing of each level, in the
-# Liberty's time unit, on the arc's grid.
+# crossing tables of every arc and edge
 proc ::otter::liberty::write_wave {file corner header cells} {
     set time [dict get $header time_scale]
     set cap [dict get $header cap_unit]
@@ -500,7 +496,7 @@ proc ::otter::liberty::write_wave {file corner header cells} {
             foreach edge {rise fall} {
                 lappend out "arc \{"
                 lappend out "    cell [dict get $cell name] related_pin [dict get $arc related] pin [dict get $arc pin]"
-                lappend out "    when {[dict get $arc when]} edge $edge"
+                lappend out "    when {[dict get $arc when]} edge $edge state {[dict get $arc $edge state]}"
                 lappend out "    index_1 {[list_text [scaled [dict get $arc slews] $time] %.7g]}"
                 lappend out "    index_2 {[list_text [scaled [dict get $arc loads] $cap] %.7g]}"
                 lappend out "    crossings \{"
@@ -554,7 +550,7 @@ proc ::otter::liberty::read_wave {file} {
                 if {$time eq "" || $cap eq ""} {
                     error "$file: an arc comes before the unit lines"
                 }
-                foreach field {cell related_pin pin when edge index_1 index_2 crossings} {
+                foreach field {cell related_pin pin when edge state index_1 index_2 crossings} {
                     if {![dict exists $value $field]} {
                         error "$file: an arc has no $field"
                     }

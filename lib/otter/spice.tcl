@@ -2,7 +2,7 @@ package require sha256
 package require fileutil
 
 namespace eval ::otter::spice {
-    variable release ""
+    variable version_text ""
     variable files [dict create]
     variable visiting {}
     variable touched {}
@@ -35,18 +35,20 @@ proc ::otter::spice::template {name subst} {
     return [fill [fileutil::cat $path] $subst]
 }
 
+# Every line of ngspice --version enters the cache key, so that another build
+# of the same release (solver, build date) misses the cache.
 proc ::otter::spice::version {} {
-    variable release
-    if {$release eq ""} {
+    variable version_text
+    if {$version_text eq ""} {
         if {[catch {exec ngspice --version 2>@1} out]} {
             error "ngspice does not run: $out"
         }
-        if {![regexp -line {ngspice-[0-9]+[^\n]*} $out line]} {
+        if {![regexp -line {ngspice-[0-9]+} $out]} {
             error "ngspice --version names no ngspice-NN release"
         }
-        set release [string trim $line]
+        set version_text $out
     }
-    return $release
+    return $version_text
 }
 
 proc ::otter::spice::jobs {} {
@@ -210,7 +212,11 @@ proc ::otter::spice::start {worker} {
             set deck [rewrite [lindex $pool(decks) $index] $here {format {"%s"}}]
             fileutil::writeFile [file join $dir deck.sp] $deck
             cd $dir
-            set channel [open |[list ngspice -b deck.sp </dev/null 2>@1] r]
+
+            # ngspice runs with -n, so that no .spiceinit or spice.rc in the run
+            # folder, HOME or SPICE_USERINIT_DIR is read. Their options change
+            # figures, and the cache key does not cover them.
+            set channel [open |[list ngspice -n -b deck.sp </dev/null 2>@1] r]
         } on error {message} {
             finish $index "" [list [list "ngspice does not start: $message" *]]
             continue

@@ -2,8 +2,7 @@ namespace eval ::otter::table {
     variable extrapolated 0
 }
 
-# A table is a dict with index_1, index_2 (increasing) and values, one row
-# of values for each index_1 entry.
+# table from increasing axes, one row per index_1 entry
 proc ::otter::table::make {index1 index2 values} {
     check_axis index_1 $index1
     check_axis index_2 $index2
@@ -39,8 +38,8 @@ proc ::otter::table::check_axis {name axis} {
     }
 }
 
-# interval of x on an axis: index of its left end, clamped to the first
-# and last interval so that points outside extrapolate linearly
+# A point outside the axis takes its first or last interval, so that it
+# extrapolates linearly.
 proc ::otter::table::interval {axis x} {
     set n [llength $axis]
     set i 0

@@ -1,4 +1,4 @@
-library ("case_pincap") {
+library ("case_pincap_doubled") {
     delay_model : "table_lookup";
     time_unit : "1ps";
     capacitive_load_unit(1.0, "pf");
@@ -18,11 +18,32 @@ library ("case_pincap") {
         area : 3.75;
         pin ("A") {
             direction : input;
-            rise_capacitance : 0.0015;
+            capacitance : 0.004725;
+            rise_capacitance : 0.006500;
+            fall_capacitance : 0.002950;
         }
         pin ("Y") {
             direction : output;
             function : "!A";
+        }
+    }
+    cell ("sky130_fd_sc_hd__nand2_4") {
+        area : 12.5;
+        pin ("A") {
+            direction : input;
+            capacitance : 0.008975;
+            rise_capacitance : 0.009150;
+            fall_capacitance : 0.008800;
+        }
+        pin ("B") {
+            direction : input;
+            capacitance : 0.009175;
+            rise_capacitance : 0.009550;
+            fall_capacitance : 0.008800;
+        }
+        pin ("Y") {
+            direction : output;
+            function : "(!A) | (!B)";
         }
     }
 }

@@ -1,0 +1,121 @@
+# Stand-in for ngspice in tests/wavebench.test. It simulates nothing: it
+# reads the input ramps of the deck's pwl source and answers each measure
+# as if every cell inverted, with the output's L % level crossing L ps after
+# the midpoint of the input ramp and the output at a rail elsewhere.
+# WAVEBENCH_FAKE spoils one figure: p0_o1_30 (missing, garbled, nan,
+# failed), p0_s1 (unsettled) or the exit status (status).
+
+if {[lindex $argv 0] eq "--version"} {
+    puts "******\n** ngspice-45 : stand-in for tests/wavebench.test\n******"
+    exit 0
+}
+set mode good
+if {[info exists env(WAVEBENCH_FAKE)]} {
+    set mode $env(WAVEBENCH_FAKE)
+}
+set channel [open [lindex $argv end] r]
+set deck [read $channel]
+close $channel
+
+proc refuse {message} {
+    puts "stand-in ngspice: $message"
+    exit 1
+}
+
+if {![string match {\**} $deck]} {
+    refuse "the deck has no title line"
+}
+if {![regexp -line {^set num_threads=1$} $deck]} {
+    refuse "the deck does not set num_threads=1"
+}
+if {![regexp -line {^vpwr\s+vpwr\s+0\s+(\S+)$} $deck -> vdd]} {
+    refuse "no supply in the deck"
+}
+
+# first crossing of v after td in the given direction, on the pwl
+proc ramp_crossing {pwl v direction td} {
+    foreach {ta va} [lrange $pwl 0 end-2] {tb vb} [lrange $pwl 2 end] {
+        if {$tb eq "" || $va == $vb || $tb < $td} {
+            continue
+        }
+        if {($direction eq "rise") != ($vb > $va)} {
+            continue
+        }
+        if {($va - $v) * ($vb - $v) <= 0} {
+            set t [expr {$ta + ($v - $va) / ($vb - $va) * ($tb - $ta)}]
+            if {$t >= $td} {
+                return $t
+            }
+        }
+    }
+    return ""
+}
+
+set values {}
+set out {}
+foreach line [split $deck \n] {
+    if {[regexp {^alter @vin\[pwl\] = \[ (.*) \]$} $line -> numbers]} {
+        set pwl $numbers
+        lassign $pwl - - t0 - t1 - t2 - t3 -
+        set edges [list [expr {($t0 + $t1) / 2.0}] fall [expr {($t2 + $t3) / 2.0}] rise]
+    } elseif {[regexp {^meas tran (\S+) when v\(in\)=(\S+) (rise|fall)=1 td=(\S+)$} $line -> name v direction td]} {
+        dict set values $name [ramp_crossing $pwl $v $direction $td]
+    } elseif {[regexp {^meas tran (\S+) when v\(out\)=(\S+) (rise|fall)=1 td=(\S+)$} $line -> name v direction td]} {
+        set level [expr {$direction eq "rise" ? 100.0 * $v / $vdd : 100.0 * (1.0 - $v / $vdd)}]
+        set value ""
+        foreach {middle edge} $edges {
+            if {$edge eq $direction && $middle >= $td} {
+                set value [expr {$middle + $level * 1e-12}]
+                break
+            }
+        }
+        dict set values $name $value
+    } elseif {[regexp {^meas tran (\S+) find v\(out\) at=(\S+)$} $line -> name at]} {
+        set value $vdd
+        foreach {middle edge} $edges {
+            if {$at > $middle} {
+                set value [expr {$edge eq "rise" ? $vdd : 0.0}]
+            }
+        }
+        dict set values $name $value
+    } elseif {[regexp {^print (.*) >> figures\.txt$} $line -> names]} {
+        set lines {}
+        set failed 0
+        foreach name $names {
+            set value [dict get $values $name]
+            if {$value eq ""} {
+                puts "Error: measure  $name  when(WHEN) : out of interval"
+                puts " meas tran $name failed!"
+                set failed 1
+                continue
+            }
+            set value [format %.10e $value]
+            if {$name eq "p0_o1_30"} {
+                switch -- $mode {
+                    missing { continue }
+                    garbled { set value 1.2.3e-11 }
+                    nan { set value nan }
+                    failed {
+                        puts "Error: measure  $name  when(WHEN) : out of interval"
+                        puts " meas tran $name when v(out)=1.26 fall=1 failed!"
+                        set failed 1
+                    }
+                }
+            }
+            if {$name eq "p0_s1" && $mode eq "unsettled"} {
+                set value [format %.10e [expr {$value + 0.01 * $vdd}]]
+            }
+            lappend lines "$name = $value"
+        }
+        if {!$failed} {
+            lappend out {*}$lines
+        }
+    }
+}
+set channel [open figures.txt a]
+puts $channel [join $out \n]
+close $channel
+puts "stand-in ngspice: [llength $out] figures"
+if {$mode eq "status"} {
+    exit 1
+}

@@ -1,0 +1,574 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root verify wave.tcl]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] otter-wavebench-[pid]]
+file delete -force $scratch
+file mkdir [file join $scratch bin]
+set cases [file join $root tests cases wavebench]
+
+# the stand-in ngspice comes first on the path
+set channel [open [file join $scratch bin ngspice] w]
+puts $channel "#!/bin/sh\nexec [info nameofexecutable] [file join $cases ngspice.tcl] \"\$@\""
+close $channel
+file attributes [file join $scratch bin ngspice] -permissions 0755
+set env(PATH) [file join $scratch bin]:$env(PATH)
+
+proc ps {seconds} {
+    return [expr {$seconds * 1e-12}]
+}
+
+proc entry {label ratio} {
+    return [dict create label $label ratio $ratio]
+}
+
+# header of the tt_025C_1v80 kit Liberty, as the bench reads it
+set tt_header [dict create nom_voltage 1.8 nom_temperature 25 \
+    input_threshold_pct_rise 50 input_threshold_pct_fall 50 \
+    slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20 \
+    slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80 slew_derate_from_library 1]
+
+# a bench run on the cases, in a folder of its own
+proc run_case {name wave {mode good} {liberty small.lib} {vdd 1.8}} {
+    global env cases scratch
+    set env(WAVEBENCH_FAKE) $mode
+    set dir [file join $scratch $name]
+    file mkdir $dir
+    return [::verify::wave::run tt_025C_1v80 [file join $cases $liberty] [file join $cases $wave] \
+        [file join $cases cells.spice] [file join $cases header.spice] $dir $vdd 25]
+}
+
+proc figure {lines name} {
+    foreach line $lines {
+        if {[regexp "^$name = (\\S+)$" $line -> value]} {
+            return $value
+        }
+    }
+    error "no figure $name"
+}
+
+# the whole script, as signoff runs it
+proc bench {name mode args} {
+    global root cases scratch
+    set settings [dict create SIGNOFF_CORNER tt_025C_1v80 SIGNOFF_VDD 1.8 SIGNOFF_TEMP 25 \
+        SIGNOFF_DIR [file join $scratch $name] SIGNOFF_HEADER [file join $cases header.spice] \
+        SIGNOFF_NETLIST [file join $cases cells.spice] WAVEBENCH_FAKE $mode {*}$args]
+    set status 0
+    if {[catch {exec env {*}[lmap {key value} $settings {string cat $key = $value}] \
+            [info nameofexecutable] [file join $root verify wave.tcl] 2>@1} out options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    return [list $status $out]
+}
+
+# error over bound
+test wavebench-ratio-share-past "an error just past 5 % of the simulated time is above 1" -body {
+    expr {[::verify::wave::ratio [ps 100] [ps 105.01]] > 1.0}
+} -result 1
+
+test wavebench-ratio-share-inside "an error just inside 5 % is below 1" -body {
+    expr {[::verify::wave::ratio [ps 100] [ps 104.99]] < 1.0}
+} -result 1
+
+test wavebench-ratio-floor-past "an error just past the 2 ps floor is above 1" -body {
+    expr {[::verify::wave::ratio [ps 10] [ps 7.99]] > 1.0}
+} -result 1
+
+test wavebench-ratio-floor-inside "an error just inside the 2 ps floor is below 1" -body {
+    expr {[::verify::wave::ratio [ps 10] [ps 11.99]] < 1.0}
+} -result 1
+
+test wavebench-ratio-negative "a crossing before the input's takes the bound of its magnitude" -body {
+    format %.4f [::verify::wave::ratio [ps -100] [ps -106]]
+} -result 1.2000
+
+test wavebench-ratio-garbled "a crossing time that is not a number fails" -body {
+    ::verify::wave::ratio 1e-11 1.2.3e-11
+} -returnCodes error -result {crossing time "1.2.3e-11" is not a number}
+
+test wavebench-ratio-nan "a crossing time of NaN fails" -body {
+    ::verify::wave::ratio NaN 1e-11
+} -returnCodes error -result {crossing time "NaN" is not a number}
+
+# worst of several
+test wavebench-worst-middle "the worst is picked in the middle" -body {
+    dict get [::verify::wave::worst [list [entry a 0.2] [entry b 0.9] [entry c 0.5]]] label
+} -result b
+
+test wavebench-worst-first "the worst is picked first" -body {
+    dict get [::verify::wave::worst [list [entry b 0.9] [entry a 0.2] [entry c 0.5]]] label
+} -result b
+
+test wavebench-worst-last "the worst is picked last" -body {
+    dict get [::verify::wave::worst [list [entry c 0.5] [entry a 0.2] [entry b 0.9]]] label
+} -result b
+
+test wavebench-worst-above-one "a ratio just above 1 beats one just below in both orders" -body {
+    list [dict get [::verify::wave::worst [list [entry a 0.9999] [entry b 1.0001]]] label] \
+        [dict get [::verify::wave::worst [list [entry b 1.0001] [entry a 0.9999]]] label]
+} -result {b b}
+
+test wavebench-worst-empty "nothing judged fails" -body {
+    ::verify::wave::worst {}
+} -returnCodes error -result {no crossing was judged}
+
+test wavebench-worst-garbled "a ratio that is not a number fails" -body {
+    ::verify::wave::worst [list [entry a 0.2] [entry b x]]
+} -returnCodes error -result {ratio "x" is not a number}
+
+# Interpolation on a table whose corners all differ in every cell, off the
+# grid in both axes. Hand values: in the cell of slews 2 to 4 and loads 20
+# to 40 at slew 3.5 and load 25, u = 0.75 and v = 0.25, so
+# 0.25 * 0.75 * 5.5 + 0.25 * 0.25 * 9 + 0.75 * 0.75 * 12 + 0.75 * 0.25 * 21
+# = 12.28125; with the axes swapped it would be 10.78125.
+set slews {1.0 2.0 4.0}
+set loads {10.0 20.0 40.0}
+set rows {{1.0 2.0 4.5} {3.0 5.5 9.0} {7.0 12.0 21.0}}
+
+test wavebench-interpolate-first "off the grid in the first interval of both axes" -body {
+    ::verify::wave::interpolate $slews $loads $rows 1.5 15.0
+} -result 2.875
+
+test wavebench-interpolate-last "off the grid in the last interval of both axes, unequal weights" -body {
+    ::verify::wave::interpolate $slews $loads $rows 3.5 25.0
+} -result 12.28125
+
+test wavebench-interpolate-mixed "first slew interval and last load interval" -body {
+    ::verify::wave::interpolate $slews $loads $rows 1.25 35.0
+} -result 4.9375
+
+test wavebench-interpolate-linear "linear in the index value, not in its log: slew 2.5 is a quarter of 2 to 4" -body {
+    ::verify::wave::interpolate $slews $loads $rows 2.5 20.0
+} -result 7.125
+
+test wavebench-interpolate-grid "grid points and the table's far edge give the table's values" -body {
+    list [::verify::wave::interpolate $slews $loads $rows 2.0 20.0] [::verify::wave::interpolate $slews $loads $rows 4.0 40.0] \
+        [::verify::wave::interpolate $slews $loads $rows 1.0 40.0]
+} -result {5.5 21.0 4.5}
+
+test wavebench-interpolate-outside "a point just outside the table in either axis fails" -body {
+    set found {}
+    foreach {slew load} {0.999 20.0 4.001 20.0 2.0 9.99 2.0 40.01} {
+        lappend found [catch {::verify::wave::interpolate $slews $loads $rows $slew $load} message] $message
+    }
+    set found
+} -result {1 {slew 0.999 lies outside the table's 1.0 to 4.0} 1 {slew 4.001 lies outside the table's 1.0 to 4.0}\
+    1 {load 9.99 lies outside the table's 10.0 to 40.0} 1 {load 40.01 lies outside the table's 10.0 to 40.0}}
+
+# points
+test wavebench-points "first, middle and last intervals, one point each where the middle is the first, geometric in slew and arithmetic in load" -body {
+    set record [lindex [::verify::wave::records [file join $cases good.wave] tt_025C_1v80] 0]
+    lmap point [::verify::wave::points $record] {
+        list [format %.4f [expr {[lindex $point 0] * 1e12}]] [format %.4f [expr {[lindex $point 1] * 1e15}]]}
+} -result {{31.6228 55.0000} {31.6228 5.5000} {316.2278 5.5000} {316.2278 55.0000}}
+
+test wavebench-middle "the middle interval of an odd count is the centre one, of an even count the lower" -body {
+    list [::verify::wave::middle arithmetic {0 1 2 3} middle] [::verify::wave::middle arithmetic {0 1 2 3 4} middle] \
+        [format %.6f [::verify::wave::middle geometric {1 2 4 8} middle]] [::verify::wave::middle arithmetic {0 1 2 3} last]
+} -result {1.5 1.5 2.828427 2.5}
+
+test wavebench-points-off-grid "no point of the committed tables lies on an index, and the last intervals are reached" -body {
+    set found {}
+    set reached {}
+    set files [glob -directory [file join $root lib] */otter_hd__*.wave]
+    foreach file $files {
+        set corner [file tail [file dirname $file]]
+        foreach record [::verify::wave::records $file $corner] {
+            set slews [dict get $record slews]
+            set loads [dict get $record loads]
+            set arc "$corner [::verify::wave::arc_name $record] [dict get $record edge]"
+            dict set reached $arc {}
+            foreach point [::verify::wave::points $record] {
+                lassign $point slew load
+                foreach index $slews {
+                    if {abs($slew - $index) < 1e-6 * $index} {
+                        lappend found "$arc slew $slew"
+                    }
+                }
+                foreach index $loads {
+                    if {abs($load - $index) < 1e-6 * $index} {
+                        lappend found "$arc load $load"
+                    }
+                }
+                set last_slew [expr {$slew > [lindex $slews end-1]}]
+                set last_load [expr {$load > [lindex $loads end-1]}]
+                foreach {name flag} [list slew $last_slew load $last_load both [expr {$last_slew && $last_load}]] {
+                    if {$flag} {
+                        dict set reached $arc $name 1
+                    }
+                }
+            }
+        }
+    }
+    list [expr {[llength $files] > 0}] $found [lsort -unique [lmap {arc names} $reached {lsort [dict keys $names]}]]
+} -result {1 {} {{both load slew}}}
+
+# kit's Liberty
+test wavebench-header-kit "the kit's header at both corners" -body {
+    lmap corner {tt_025C_1v80 ss_100C_1v60} {
+        set file [::verify::wave::kit_liberty $corner]
+        set header [::verify::wave::liberty_header $file [::verify::wave::read_text $file]]
+        lmap key {nom_voltage nom_temperature input_threshold_pct_rise input_threshold_pct_fall
+            slew_lower_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library} {
+            expr {double([dict get $header $key])}
+        }
+    }
+} -result {{1.8 25.0 50.0 50.0 20.0 80.0 1.0} {1.6 100.0 50.0 50.0 20.0 80.0 1.0}}
+
+test wavebench-header-missing "a header without one of the slew thresholds fails" -body {
+    set file [file join $cases no_threshold.lib]
+    ::verify::wave::liberty_header $file [::verify::wave::read_text $file]
+} -returnCodes error -match glob -result {*no_threshold.lib: no slew_upper_threshold_pct_fall in the library header}
+
+test wavebench-header-garbled "a threshold that is not a number fails" -body {
+    set text [::verify::wave::read_text [file join $cases small.lib]]
+    ::verify::wave::liberty_header small.lib [string map {"input_threshold_pct_rise : 50;" "input_threshold_pct_rise : 5O;"} $text]
+} -returnCodes error -result {small.lib: input_threshold_pct_rise "5O" is not a number}
+
+test wavebench-header-cell "an attribute inside a cell group is not the header's" -body {
+    set text [::verify::wave::read_text [file join $cases no_threshold.lib]]
+    set text [string map [list "cell (\"sky130_fd_sc_hd__clkinv_1\") \{" \
+        "cell (\"sky130_fd_sc_hd__clkinv_1\") \{\n        slew_upper_threshold_pct_fall : 80;"] $text]
+    ::verify::wave::liberty_header no_threshold.lib $text
+} -returnCodes error -result {no_threshold.lib: no slew_upper_threshold_pct_fall in the library header}
+
+test wavebench-function-kit "the function of nand2_4 Y in the kit's Liberty, past its power_down_function" -body {
+    set file [::verify::wave::kit_liberty tt_025C_1v80]
+    ::verify::wave::cell_function $file [::verify::wave::read_text $file] sky130_fd_sc_hd__nand2_4 Y
+} -result {(!A) | (!B)}
+
+test wavebench-function-missing-cell "a cell that the Liberty does not hold fails" -body {
+    set file [file join $cases small.lib]
+    ::verify::wave::cell_function $file [::verify::wave::read_text $file] sky130_fd_sc_hd__buf_8 X
+} -returnCodes error -match glob -result {*small.lib: no cell sky130_fd_sc_hd__buf_8}
+
+test wavebench-function-missing-pin "a pin that the cell does not have fails" -body {
+    set file [file join $cases small.lib]
+    ::verify::wave::cell_function $file [::verify::wave::read_text $file] sky130_fd_sc_hd__clkinv_1 X
+} -returnCodes error -match glob -result {*small.lib: cell sky130_fd_sc_hd__clkinv_1 has no pin X}
+
+test wavebench-arc-values "output values with the related input low and high" -body {
+    list [::verify::wave::arc_values "(!A) | (!B)" A {B 1}] [::verify::wave::arc_values "(A)" A {}] \
+        [::verify::wave::arc_values "(!A1&!B1&!C1) | (!A1&!B1&!C2) | (!A1&!B2&!C1) | (!A2&!B1&!C1) | (!A1&!B2&!C2) | (!A2&!B1&!C2) | (!A2&!B2&!C1) | (!A2&!B2&!C2)" \
+            A1 {A2 1 B1 0 B2 0 C1 0 C2 0}] [::verify::wave::arc_values "(A^B)" A {B 1}]
+} -result {{1 0} {0 1} {1 0} {1 0}}
+
+test wavebench-arc-blocked "a state that does not sensitise the arc fails" -body {
+    ::verify::wave::arc_values "(!A) | (!B)" A {B 0}
+} -returnCodes error -result {function "(!A) | (!B)" stays 1 whatever A is with B=0}
+
+test wavebench-arc-unset "a side input that the state leaves unset fails" -body {
+    ::verify::wave::arc_values "(!A) | (!B)" A {}
+} -returnCodes error -result {function "(!A) | (!B)" reads B, which the arc leaves unset}
+
+test wavebench-arc-garbled "a function with a token the bench does not read fails" -body {
+    ::verify::wave::arc_values "(A')" A {}
+} -returnCodes error -result {function "(A')" holds "'", which the bench does not read}
+
+test wavebench-arc-syntax "a function that is not an expression fails" -body {
+    ::verify::wave::arc_values "(A B)" A {B 1}
+} -returnCodes error -result {function "(A B)" is not understood}
+
+test wavebench-when "a when is a product of pins" -body {
+    ::verify::wave::when_state A2&!B1&B2
+} -result {A2 1 B1 0 B2 1}
+
+test wavebench-when-garbled "a when that is not a product of pins fails" -body {
+    ::verify::wave::when_state {A2|B1}
+} -returnCodes error -result {when "A2|B1" is not a product of pins}
+
+# netlist
+test wavebench-ports "ports are read across a continuation line and an include" -body {
+    list [::verify::wave::subckt_ports [file join $cases cells.spice] sky130_fd_sc_hd__clkinv_1] \
+        [::verify::wave::subckt_ports [file join $cases cells.spice] sky130_fd_sc_hd__nand2_4]
+} -result {{A VGND VNB VPB VPWR Y} {A B VGND VNB VPB VPWR Y}}
+
+test wavebench-ports-missing-cell "a cell that the netlist does not hold fails" -body {
+    ::verify::wave::subckt_ports [file join $cases cells.spice] sky130_fd_sc_hd__buf_8
+} -returnCodes error -match glob -result {*cells.spice: no subcircuit sky130_fd_sc_hd__buf_8}
+
+test wavebench-ports-missing-include "an included file that is missing fails" -body {
+    ::verify::wave::subckt_ports [file join $cases broken_include.spice] sky130_fd_sc_hd__clkinv_1
+} -returnCodes error -match glob -result {*nocell.spice: no such netlist}
+
+test wavebench-nodes "supplies to the rails, the related input driven, the pin loaded, side inputs from the state" -body {
+    list [::verify::wave::nodes nand2_4 {A B VGND VNB VPB VPWR Y} A Y {B 1}] \
+        [::verify::wave::nodes nand2_4 {A B VGND VNB VPB VPWR Y} B Y {A 0}]
+} -result {{in vpwr 0 0 vpwr vpwr out} {0 in 0 0 vpwr vpwr out}}
+
+test wavebench-nodes-untied "a port that is neither supply, input, output nor side input fails" -body {
+    ::verify::wave::nodes nand2_4 {A B VGND VNB VPB VPWR Y} A Y {}
+} -returnCodes error -result {port B of nand2_4 is not a supply, A, Y or a side input that the state ties (no side inputs)}
+
+test wavebench-nodes-missing "a state pin that the subcircuit lacks fails" -body {
+    ::verify::wave::nodes clkinv_1 {A VGND VNB VPB VPWR Y} A Y {B 1}
+} -returnCodes error -result {subcircuit clkinv_1 has no port B}
+
+# tables
+test wavebench-wave-units "indices and crossings are read in the file's units" -body {
+    set record [lindex [::verify::wave::records [file join $cases good.wave] tt_025C_1v80] 0]
+    list [lmap x [dict get $record slews] {format %.6g $x}] [lmap x [dict get $record loads] {format %.6g $x}] \
+        [format %.6g [lindex [dict get $record crossings 20] 2 1]] [dict get $record state]
+} -result {{1e-11 1e-10 1e-09} {1e-15 1e-14 1e-13} 2.1e-11 {}}
+
+test wavebench-wave-committed "the committed tables of the written corner carry the state of each edge" -body {
+    set records [::verify::wave::records [file join $root lib tt_025C_1v80 otter_hd__tt_025C_1v80.wave] tt_025C_1v80]
+    lsort -unique [lmap record $records {list [dict get $record cell] [dict get $record related_pin] [dict get $record state]}]
+} -result {{sky130_fd_sc_hd__clkinv_1 A {}} {sky130_fd_sc_hd__nand2_4 A {B 1}} {sky130_fd_sc_hd__nand2_4 B {A 1}}}
+
+test wavebench-wave-missing "a missing table file fails" -body {
+    ::verify::wave::records [file join $cases absent.wave] tt_025C_1v80
+} -returnCodes error -match glob -result {*absent.wave: no such file}
+
+test wavebench-wave-garbled "a garbled crossing time fails" -body {
+    ::verify::wave::records [file join $cases garbled.wave] tt_025C_1v80
+} -returnCodes error -match glob -result {*garbled.wave: sky130_fd_sc_hd__clkinv_1 A to Y rise level 50 %: "0.0x51" is not a number}
+
+test wavebench-wave-level "an edge without one of its levels fails" -body {
+    ::verify::wave::records [file join $cases missing_level.wave] tt_025C_1v80
+} -returnCodes error -match glob -result {*missing_level.wave: sky130_fd_sc_hd__clkinv_1 A to Y rise has levels 10, 20, 30, 50, 80, 90, 95, not 10, 20, 30, 50, 70, 80, 90, 95}
+
+test wavebench-wave-edge "an arc without its fall edge fails" -body {
+    ::verify::wave::records [file join $cases one_edge.wave] tt_025C_1v80
+} -returnCodes error -match glob -result {*one_edge.wave: sky130_fd_sc_hd__clkinv_1 A to Y has the edges rise, not one rise and one fall}
+
+test wavebench-wave-state "an edge without its state fails" -body {
+    ::verify::wave::records [file join $cases missing_state.wave] tt_025C_1v80
+} -returnCodes error -match glob -result {*missing_state.wave: sky130_fd_sc_hd__clkinv_1 A to Y fall has no state}
+
+test wavebench-wave-when "an edge whose when does not match its state fails" -body {
+    ::verify::wave::records [file join $cases when_state.wave] tt_025C_1v80
+} -returnCodes error -match glob -result {*when_state.wave: sky130_fd_sc_hd__clkinv_1 A to Y rise: when A does not match state ""}
+
+test wavebench-wave-unit "tables without a time_unit line fail" -body {
+    ::verify::wave::records [file join $cases no_time_unit.wave] tt_025C_1v80
+} -returnCodes error -match glob -result {*no_time_unit.wave: no time_unit line}
+
+test wavebench-wave-unit-scales "units with and without a space, in upper and lower case" -body {
+    list [::verify::wave::unit_scale x.wave time_unit 1ns] [::verify::wave::unit_scale x.wave time_unit {10 PS}] \
+        [::verify::wave::unit_scale x.wave capacitive_load_unit {1.0000000000 pf}] [::verify::wave::unit_scale x.wave capacitive_load_unit 1ff]
+} -result {1e-9 1e-11 1e-12 1e-15}
+
+test wavebench-wave-unit-garbled "a unit that is not understood fails" -body {
+    ::verify::wave::unit_scale x.wave capacitive_load_unit {1.0 pico}
+} -returnCodes error -result {x.wave: capacitive_load_unit "1.0 pico" is not understood}
+
+test wavebench-wave-corner "tables of the other corner fail" -body {
+    ::verify::wave::records [file join $cases other_corner.wave] tt_025C_1v80
+} -returnCodes error -match glob -result {*other_corner.wave: tables of corner ss_100C_1v60, not tt_025C_1v80}
+
+test wavebench-wave-no-corner "tables without a corner line fail" -body {
+    ::verify::wave::records [file join $cases no_corner.wave] tt_025C_1v80
+} -returnCodes error -match glob -result {*no_corner.wave: no corner line}
+
+test wavebench-wave-no-arc "tables without an arc fail" -body {
+    ::verify::wave::records [file join $cases no_arc.wave] tt_025C_1v80
+} -returnCodes error -match glob -result {*no_arc.wave: no arc}
+
+test wavebench-wave-path "the tables of a corner lie beside its Liberty" -body {
+    list [::verify::wave::wave_file tt_025C_1v80] [::verify::wave::wave_file ss_100C_1v60]
+} -result [list [file join $root lib tt_025C_1v80 otter_hd__tt_025C_1v80.wave] \
+    [file join $root build lib ss_100C_1v60 otter_hd__ss_100C_1v60.wave]]
+
+# deck
+test wavebench-ramp "the input ramp's 0 to 100 % duration from the slew thresholds and the derate" -body {
+    set header [dict merge $tt_header {slew_lower_threshold_pct_rise 30 slew_upper_threshold_pct_rise 70
+        slew_lower_threshold_pct_fall 10 slew_upper_threshold_pct_fall 90 slew_derate_from_library 0.6}]
+    list [format %.4g [::verify::wave::ramp $header rise 100e-12]] [format %.4g [::verify::wave::ramp $header fall 100e-12]]
+} -result {1.5e-10 7.5e-11}
+
+# Hand values at slew 60 ps, load 10 fF: ramps 100 ps, hold
+# 2 ns + 200 ps + 600 ps, step 1 ps (the 5 ps cap is not reached), stop
+# 10 steps past the last settle point.
+test wavebench-deck "deck of an inverting arc: thresholds, levels in the output's direction, ramps and settle points" -body {
+    set header [dict merge $tt_header {input_threshold_pct_rise 40 input_threshold_pct_fall 60}]
+    set group [dict create cell sky130_fd_sc_hd__nand2_4 related A pin Y state {B 1} values {1 0} \
+        nodes {in vpwr 0 0 vpwr vpwr out} points {{60e-12 10e-15}}]
+    lassign [::verify::wave::deck $group $header tt_025C_1v80 1.8 /h.spice /n.spice] text names
+    set lines [split $text \n]
+    list [lindex $lines 0] [llength $names] [lsearch -inline -all -regexp $lines {^(xdut|\.include|vpwr|set num_threads|alter|tran)}] \
+        [lsearch -inline -all -regexp $lines {^meas tran p0_(in1|in2|o1_10|o1_95|o2_10|o2_95|s0|s1|s2) }]
+} -result [list {* wave bench sky130_fd_sc_hd__nand2_4 A to Y with B=1 at tt_025C_1v80} 21 \
+    [list {.include "/h.spice"} {.include "/n.spice"} {vpwr vpwr 0 1.8} {xdut in vpwr 0 0 vpwr vpwr out sky130_fd_sc_hd__nand2_4} \
+        {set num_threads=1} {alter cl = 1.000000e-14} \
+        {alter @vin[pwl] = [ 0 0 1.000000e-10 0 2.000000e-10 1.8 3.000000e-09 1.8 3.100000e-09 0 ]} \
+        {tran 1.000000e-12 5.910000e-09 0 1.000000e-12}] \
+    [list {meas tran p0_in1 when v(in)=0.72 rise=1 td=0} {meas tran p0_in2 when v(in)=1.08 fall=1 td=3.000000e-09} \
+        {meas tran p0_o1_10 when v(out)=1.62 fall=1 td=1.000000e-10} {meas tran p0_o1_95 when v(out)=0.09 fall=1 td=1.000000e-10} \
+        {meas tran p0_o2_10 when v(out)=0.18 rise=1 td=3.000000e-09} {meas tran p0_o2_95 when v(out)=1.71 rise=1 td=3.000000e-09} \
+        {meas tran p0_s0 find v(out) at=1.000000e-10} {meas tran p0_s1 find v(out) at=3.000000e-09} \
+        {meas tran p0_s2 find v(out) at=5.900000e-09}]]
+
+# settle check and crossings of one point, inverting: output high, low, high
+proc point_figures {s0 s1 s2} {
+    set figures [dict create p0_in1 1e-10 p0_in2 3e-9 p0_s0 $s0 p0_s1 $s1 p0_s2 $s2]
+    foreach level $::verify::wave::levels {
+        dict set figures p0_o1_$level [expr {1e-10 + $level * 1e-12}]
+        dict set figures p0_o2_$level [expr {3e-9 + 2 * $level * 1e-12}]
+    }
+    return $figures
+}
+set inverting [dict create values {1 0}]
+
+test wavebench-settle-inside "outputs 0.49 % off their rails pass, and each edge is taken from its own input edge" -body {
+    set result [::verify::wave::point_result $inverting [point_figures [expr {1.8 * 0.9951}] [expr {1.8 * 0.0049}] [expr {1.8 * 0.9951}]] 0 1.8]
+    list [format %.3g [dict get $result fall 30]] [format %.3g [dict get $result rise 30]]
+} -result {3e-11 6e-11}
+
+test wavebench-settle-past "an output 0.51 % off its rail fails, at each of the three checks" -body {
+    set found {}
+    foreach figures [list [point_figures [expr {1.8 * 0.9949}] 0 1.8] [point_figures 1.8 [expr {1.8 * 0.0051}] 1.8] \
+            [point_figures 1.8 0 [expr {1.8 * 0.9949}]]] {
+        catch {::verify::wave::point_result $inverting $figures 0 1.8} message
+        lappend found $message
+    }
+    set found
+} -result {{output not settled before the first input edge: 1.7908 V against 1.8000 V}\
+    {output not settled before the second input edge: 0.0092 V against 0.0000 V}\
+    {output not settled at the end: 1.7908 V against 1.8000 V}}
+
+# judging
+proc stand_in {records} {
+    set simulated {}
+    foreach record $records {
+        foreach point [::verify::wave::points $record] {
+            foreach level $::verify::wave::levels {
+                foreach edge {rise fall} {
+                    dict set simulated [::verify::wave::group_key $record] [::verify::wave::point_key $point] \
+                        $edge $level [expr {$level * 1e-12}]
+                }
+            }
+        }
+    }
+    return $simulated
+}
+
+test wavebench-judge-orders "the worst edge is found whether it comes last or first" -body {
+    set records [::verify::wave::records [file join $cases good.wave] tt_025C_1v80]
+    set found {}
+    foreach order [list $records [lreverse $records]] {
+        lassign [::verify::wave::judge $order [stand_in $records]] worst count
+        lappend found [dict get $worst edge] [dict get $worst level] [format %.4f [dict get $worst ratio]] $count
+    }
+    set found
+} -result {fall 95 1.2221 64 fall 95 1.2221 64}
+
+test wavebench-judge-missing "a point without its simulation fails" -body {
+    set records [::verify::wave::records [file join $cases good.wave] tt_025C_1v80]
+    set simulated [stand_in $records]
+    set record [lindex $records 1]
+    dict unset simulated [::verify::wave::group_key $record] [::verify::wave::point_key [lindex [::verify::wave::points $record] end]]
+    ::verify::wave::judge $records $simulated
+} -returnCodes error -result {sky130_fd_sc_hd__clkinv_1 A to Y rise: no simulation at slew 3.162e-10 s, load 5.5e-14 F}
+
+test wavebench-judge-level "a point without one simulated level fails" -body {
+    set records [::verify::wave::records [file join $cases good.wave] tt_025C_1v80]
+    set simulated [stand_in $records]
+    set record [lindex $records 1]
+    dict unset simulated [::verify::wave::group_key $record] [::verify::wave::point_key [lindex [::verify::wave::points $record] 0]] fall 80
+    ::verify::wave::judge $records $simulated
+} -returnCodes error -result {sky130_fd_sc_hd__clkinv_1 A to Y fall: no simulated 80 % crossing at slew 3.162e-11 s, load 5.5e-14 F}
+
+# Whole runs on the stand-in ngspice. Every level is 1 ps early against
+# the tables, so the bound's 2 ps floor gives 0.5 up to the 30 % level,
+# where rounding decides the worst of equal ratios.
+# The 95 % fall table is 40 ps higher at its last corner, which the point
+# in both last intervals sees with the weight u v = 0.240253 * 0.5, so
+# (1 + 40 * 0.1201265) ps over 4.75 ps.
+test wavebench-run-good "the worst crossing is the 95 % fall in the last intervals" -body {
+    set lines [run_case good good.wave]
+    list [figure $lines crossing_bound_ratio] [figure $lines points] \
+        [regexp {A to Y \(no side inputs\) rise: worst level (10|20|30) %, .*, ratio 0.500} $lines] \
+        [regexp {A to Y \(no side inputs\) fall: worst level 95 %, slew 316.23 ps, load 55.00 fF, table 100.81 ps, ngspice 95.00 ps, ratio 1.222} $lines]
+} -result {1.2221 64 1 1}
+
+test wavebench-run-missing "a figure missing from ngspice's results fails" -body {
+    run_case missing good.wave missing
+} -returnCodes error -match glob -result {*figure p0_o1_30 is missing*}
+
+test wavebench-run-garbled "a garbled figure fails" -body {
+    run_case garbled good.wave garbled
+} -returnCodes error -match glob -result {*"p0_o1_30 = 1.2.3e-11" is not NAME = NUMBER*}
+
+test wavebench-run-nan "a figure of nan fails" -body {
+    run_case nan good.wave nan
+} -returnCodes error -match glob -result {*"p0_o1_30 = nan" is not NAME = NUMBER*}
+
+test wavebench-run-failed "a failed measure fails" -body {
+    run_case failed good.wave failed
+} -returnCodes error -match glob -result {*measure p0_o1_30 failed*}
+
+test wavebench-run-status "a non-zero exit of ngspice fails" -body {
+    run_case status good.wave status
+} -returnCodes error -match glob -result {*ngspice exit status 1*}
+
+test wavebench-run-unsettled "an output that has not settled before the second edge fails" -body {
+    run_case unsettled good.wave unsettled
+} -returnCodes error -match glob -result {sky130_fd_sc_hd__clkinv_1 A to Y with no side inputs at slew 3.162e-11 s, load 5.5e-14 F: output not settled before the second input edge: 0.0180 V against 0.0000 V*}
+
+test wavebench-run-sense "a function read as a buffer, against the inverting stand-in, fails the second edge's measures" -body {
+    run_case sense good.wave good buffer.lib
+} -returnCodes error -match glob -result {*measure p0_o2_10 failed*}
+
+test wavebench-run-folders "a run keeps one folder a deck under its own folder, and a garbled run leaves nothing to the next" -body {
+    set garbled [catch {run_case folders good.wave garbled}]
+    set lines [run_case folders good.wave]
+    list $garbled [figure $lines crossing_bound_ratio] [lsort [glob -tails -directory [file join $scratch folders] *]] \
+        [glob -tails -directory [file join $scratch folders runs] *]
+} -result {1 1.2221 runs 00-sky130_fd_sc_hd__clkinv_1-A-Y}
+
+test wavebench-run-no-ngspice "an ngspice that cannot be started fails" -body {
+    set saved $env(PATH)
+    set env(PATH) [file join $scratch nothing]
+    try {
+        run_case no-ngspice good.wave
+    } finally {
+        set env(PATH) $saved
+    }
+} -returnCodes error -match glob -result {*ngspice does not run: couldn't execute "ngspice"*}
+
+test wavebench-run-vdd "a supply other than the kit Liberty's fails" -body {
+    run_case vdd good.wave good small.lib 1.6
+} -returnCodes error -match glob -result {*small.lib: nom_voltage 1.8 does not match the corner's 1.6}
+
+# the script's exit status, on the committed tables and the kit's Liberty
+test wavebench-exit-good "the script prints its figures and exits 0" -body {
+    lassign [bench exit-good good] status out
+    list $status [regexp -line {^crossing_bound_ratio = [0-9.]+$} $out] [regexp -line {^points = [1-9][0-9]*$} $out]
+} -result {0 1 1}
+
+test wavebench-exit-garbled "a garbled ngspice figure makes the script exit 1" -body {
+    lassign [bench exit-garbled garbled] status out
+    list $status [string match "wave: *is not NAME = NUMBER*" $out] [regexp -line {^crossing_bound_ratio} $out]
+} -result {1 1 0}
+
+test wavebench-exit-missing "a missing ngspice figure makes the script exit 1" -body {
+    lassign [bench exit-missing missing] status out
+    list $status [string match "wave: *figure p0_o1_30 is missing*" $out]
+} -result {1 1}
+
+test wavebench-exit-failed "a failed measure makes the script exit 1" -body {
+    lassign [bench exit-failed failed] status out
+    list $status [string match "wave: *measure p0_o1_30 failed*" $out]
+} -result {1 1}
+
+test wavebench-exit-vdd "a corner supply other than the kit's makes the script exit 1" -body {
+    lassign [bench exit-vdd good SIGNOFF_VDD 1.6] status out
+    list $status [string match "wave: *sky130_fd_sc_hd__tt_025C_1v80.lib: nom_voltage 1.8000000000 does not match the corner's 1.6\n*" $out]
+} -result {1 1}
+
+test wavebench-exit-unset "a missing SIGNOFF_NETLIST makes the script exit 1" -body {
+    lassign [bench exit-unset good SIGNOFF_NETLIST {}] status out
+    list $status [string match "wave: SIGNOFF_NETLIST is not set*" $out]
+} -result {1 1}
+
+test wavebench-exit-unset-each "each missing SIGNOFF variable makes the script exit 1" -body {
+    lmap name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_DIR SIGNOFF_HEADER} {
+        lassign [bench exit-unset-$name good $name {}] status out
+        list $status [string match "wave: $name is not set*" $out]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1}}
+
+file delete -force $scratch
+cleanupTests
