@@ -58,7 +58,7 @@ by the share of the swing between the PDK's slew thresholds (0.6 for 20 and
 edges. The hold after each edge depends on the point's role. The screening
 points (the four corners and the centre of the PDK's grid) are held 5 ns plus
 three input ramps plus 100 ns per pF of load. Every other point is held twice
-its 95 % crossing time plus two input ramps plus 100 ps, where the 95 %
+its 95 % crossing time plus half an input ramp plus 100 ps, where the 95 %
 crossing is interpolated bilinearly between the screening corners of the same
 side state. The output must be within 0.5 % of the rail before the next edge
 and at the end, or the point fails.

@@ -7,7 +7,7 @@ over the input edge, a time step capped at 5 ps and a grid rule that judges
 every crossing level, as described in *Characterisation*. The
 characterisation run was ``bin/otter char -cells "clkinv_1 nand2_4" -corners
 "tt_025C_1v80 ss_100C_1v60" -out build/lib`` with an empty cache and 6
-workers (290 s).
+workers (191 s).
 
 Pin capacitance
 ---------------
@@ -230,3 +230,18 @@ After the finer step the median error against the kit's tables is 4.0 % at
 tt_025C_1v80 and 11.5 % at ss_100C_1v60 (``signoff run --only reference`` on
 a copy of the configuration that lists the ss Liberty), against 4.6 % and
 12.5 % before. The pin capacitances did not change by more than 0.01 fF.
+
+Run time
+--------
+
+The 5 ps cap and the extended grid rule took the sample characterisation
+from 332 s to 554 s in a clean-clone run of ``.ci/run`` on 2 cores, over the
+8 minutes that the design allows the step. Points after the screen were held
+twice their 95 % crossing plus two input ramps, so a slow ramp was followed by
+nanoseconds of settled wave stepped at 5 ps. The hold is now twice the 95 %
+crossing plus half a ramp plus 100 ps, which leaves the output a full ramp
+plus its 95 % crossing time to settle after that crossing, and every point
+still has to pass the settle check. With 6 workers and an empty cache the run
+went from 290 s (18.9 minutes of processor time) to 191 s (13.1 minutes),
+with the same grids. Crossing times moved by at most 1.1 ps, at the largest
+loads, where the delays are 1 to 8 ns.

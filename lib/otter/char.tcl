@@ -237,7 +237,7 @@ proc ::otter::char::hold {job state slew load ramp} {
     variable hold_per_farad
     if {[dict exists $job settle $state]} {
         set t95 [::otter::table::lookup [dict get $job settle $state] $slew $load]
-        return [expr {2.0 * $t95 + 2.0 * $ramp + 100e-12}]
+        return [expr {2.0 * $t95 + 0.5 * $ramp + 100e-12}]
     }
     return [expr {$hold_fixed + 3.0 * $ramp + $hold_per_farad * $load}]
 }
