@@ -245,3 +245,25 @@ still has to pass the settle check. With 6 workers and an empty cache the run
 went from 290 s (18.9 minutes of processor time) to 191 s (13.1 minutes),
 with the same grids. Crossing times moved by at most 1.1 ps, at the largest
 loads, where the delays are 1 to 8 ns.
+
+The clean-clone run of ``.ci/run`` on 2 cores that followed took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time
+   * - install packages
+     - 2 s
+   * - tests (617 cases, one listed miss skipped)
+     - 28 s
+   * - extract clkinv_1 and nand2_4
+     - 3 s
+   * - characterise the sample
+     - 428 s
+   * - ``signoff run``, with the wave bench and six faults
+     - 22 s
+
+``signoff run`` ended with ``SIGNOFF PASS``. ``signoff/pending`` still holds
+the parts of the specification that are not built, under the project's own
+keys, so nothing is released.
