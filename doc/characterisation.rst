@@ -97,14 +97,19 @@ the ramp to its end, divided by the swing, and ``fall_capacitance`` the charge
 that it draws while the ramp falls. Both come from the point at the middle
 index of the PDK's slew and load axes (before the grid rule adds points), in
 the side state of the pin's arc. Charge that flows after the ramp has ended,
-while the output is still moving, is not counted, which is why the two edges
+while the output is still moving, is not counted, so the two edges can
 differ. ``capacitance`` is the mean of the two, as in the PDK's Liberty. The
 charge from one settled state to the other is not measured, because charge
 conservation makes it equal on both edges and no model reads it.
 
 Points are simulated in decks of up to 150 that load the models once and step
 through their points with ``alter``. The deck size is fixed, so a deck and its
-cache key do not depend on the number of workers.
+cache key do not depend on the number of workers. The key is taken over the
+deck, every file that it includes and the whole output of ``ngspice
+--version``, and ngspice runs with ``-n``, so that no ``.spiceinit`` in the
+run folder or the home folder can change a figure behind the key. The
+installed ``spinit`` of ngspice, which loads its code models and sets no
+simulator option, is still read and is not part of the key.
 
 Grid rule
 ---------
