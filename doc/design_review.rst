@@ -86,12 +86,12 @@ the wave bench, 2026-12-20*, and in *Nets and their reduction*.
    * - R14
      - Pin capacitance integrated from one settled state to the other is the same on both edges by charge conservation (clkinv_1 A 3.563 fF, against the kit's 3.251 fF rising and 2.903 fF falling), so the tree would load every sink 10 to 23 % heavy on one edge.
      - high
-     - ``rise_capacitance`` and ``fall_capacitance`` are the charge over the input ramp, from its start to its end, over the swing, at the centre of the kit's grid. ``capacitance`` is their mean. At tt_025C_1v80 clkinv_1 A is now 3.270 and 3.103 fF, nand2_4 A 9.149 and 8.802 fF, nand2_4 B 9.539 and 8.813 fF (rising and falling).
+     - ``rise_capacitance`` and ``fall_capacitance`` are the charge over the input ramp, from its start to its end, over the swing, at the centre of the kit's grid. ``capacitance`` is their mean. In the characterisation run of 2026-12-20 at tt_025C_1v80, clkinv_1 A gave 3.270 and 3.103 fF, nand2_4 A 9.149 and 8.802 fF and nand2_4 B 9.539 and 8.813 fF (rising and falling).
      - ``tests/pincap.test``: each edge of clkinv_1 A and nand2_4 A and B against the lumped capacitance of equal 50 % delay when the pin is driven through 10 kohm from a step, within 20 % and with rise and fall in the same order, at tt_025C_1v80 from the committed Liberty and at ss_100C_1v60 from the characteriser's own run. A swapped or doubled attribute fails it. nand2_4 A at ss_100C_1v60 is a listed miss (``ceff:cell:pin-capacitance/ss_100C_1v60/nand2_4/A``). ``tests/char.test`` runs the measurement on a behavioural cell against hand values, and the fault ``pin_charge_doubled`` must fail it.
    * - R21
      - The crossing tables are a model that neither OpenSTA nor Yosys reads, and ``signoff`` re-simulates only the Liberty's 50 % delay and 20 to 80 % slew, so a wrong 10, 30, 70, 90 or 95 % crossing would reach every stage's driver wave unproven.
      - high
-     - The ``wave`` bench plays every level of the crossing tables back against fresh ngspice runs of the extracted cells at points between the table's indices, with its own decks, table reader and interpolation and the kit's thresholds. Its first runs found the 10 and 95 % crossings off by up to 12 ps at the largest slews, from the characteriser's time step, so the step is now capped at 5 ps and the grid rule judges every crossing level as well as delay and slew.
+     - The ``wave`` bench plays every level of the crossing tables back against fresh ngspice runs of the extracted cells at points between the table's indices, with its own decks, table reader and interpolation and the kit's thresholds. Its first runs, on 2026-12-20, found the 10 and 95 % crossings off by up to 12 ps at the largest slews, from the characteriser's time step, so the step is now capped at 5 ps and the grid rule judges every crossing level as well as delay and slew.
      - ``signoff run`` (``wave.crossing_bound_ratio`` at most 1, ``wave.points`` at least 24) and ``tests/wavebench.test`` for the bench's reading, interpolation and selection of the worst ratio. ``tests/grid.test`` (``grid-level-only``) for the grid rule on a crossing level.
    * - S1
      - The locked limits hold no row for the method's accuracy, so bounds written in the project's own configuration could be eased, and no figure exists for ring period, timed path or step delay.

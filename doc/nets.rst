@@ -205,10 +205,11 @@ The values are read from the default extraction style of
 ``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`` (variant ``()``). On the
 committed cases (extracted on 2026-12-20 with Magic 8.3.629, figures from
 ``tests/nets.test`` of 2026-12-20 in the report *Net cases, 2026-12-20*) the
-resistance lay within -0.75 % and -0.01 % of the hand figure and the capacitance within
--0.28 % and 0.00 %. The capacitance agrees so closely because the wire alone
-is extracted with the same area and perimeter rules, so this check mainly
-guards the units and the sharing of the total among the nodes.
+resistance lay within -0.75 % and -0.01 % of the hand figure and the
+capacitance within -0.28 % and 0.00 %. The capacitance agrees so closely
+because the wire alone is extracted with the same area and perimeter rules, so
+this check mainly guards the units and the sharing of the total among the
+nodes.
 
 Reduction
 ---------

@@ -13,7 +13,8 @@ set channel [open [file join $scratch bin ngspice] w]
 puts $channel "#!/bin/sh\nexec [info nameofexecutable] [file join $cases ngspice.tcl] \"\$@\""
 close $channel
 file attributes [file join $scratch bin ngspice] -permissions 0755
-set env(PATH) [file join $scratch bin]:$env(PATH)
+set path $env(PATH)
+set env(PATH) [file join $scratch bin]:$path
 
 proc ps {seconds} {
     return [expr {$seconds * 1e-12}]
@@ -570,5 +571,6 @@ test wavebench-exit-unset-each "each missing SIGNOFF variable makes the script e
     }
 } -result {{1 1} {1 1} {1 1} {1 1} {1 1}}
 
+set env(PATH) $path
 file delete -force $scratch
 cleanupTests

@@ -14,14 +14,14 @@ and slew. The six driver cells are extracted, and clkinv_1 and nand2_4 are
 characterised, with rise and fall pin capacitance measured over the input
 edge. The written library holds tt_025C_1v80. The ss_100C_1v60 library is
 built but left out, because its median error against the PDK's tables misses
-the 10 % bound (see `signoff/pending`). A wave bench under `signoff run`
-plays every level of the crossing tables back against fresh ngspice runs. Sixteen net cases
-(met1 and met2 lines, trees, resistively shielded nets) are drawn and
-extracted with Magic into committed SPEF and SPICE files, and the method reads
-them into RC trees with the sinks' pin capacitance, moments, Elmore delays and
-two-pole sink responses (*Nets and their reduction*). The pi model, the effective
-capacitance method, the stage and ring predictions and their writers are
-listed in `signoff/pending` with the reason each is open.
+the 10 % bound (see `signoff/pending`). A wave bench under `signoff run` plays
+every level of the crossing tables back against fresh ngspice runs. Sixteen
+net cases (met1 and met2 lines, trees, resistively shielded nets) are drawn
+and extracted with Magic into committed SPEF and SPICE files, and the method
+reads them into RC trees with the sinks' pin capacitance, moments, Elmore
+delays and two-pole sink responses (*Nets and their reduction*). The pi model,
+the effective capacitance method, the stage and ring predictions and their
+writers are listed in `signoff/pending` with the reason each is open.
 
 ## Commands on a fresh machine
 
@@ -37,8 +37,9 @@ sky130A PDK under `$PDK_ROOT`.
 `bin/otter char` extracts any cell whose netlist is missing from
 `build/extracted/`. With `--all` it takes all six driver cells, and it stops
 with an error at mux2i_2, before any simulation, because the arc from S to Y
-of mux2i_2 is non-unate and the characteriser builds unate arcs only so far. Runs are spread over `nproc` ngspice workers, or over
-`OTTER_JOBS` where that is set, and cached under `build/cache/`.
+of mux2i_2 is non-unate and the characteriser builds unate arcs only so far.
+Runs are spread over `nproc` ngspice workers, or over `OTTER_JOBS` where that
+is set, and cached under `build/cache/`.
 
 | command | does |
 |---|---|
