@@ -62,7 +62,7 @@ the wave bench, 2026-12-20*, and in *Nets and their reduction*.
      - CI took about 55 of 60 minutes on 2 cores.
      - medium
      - Sessions carry many points, a fixed deck size keeps cache keys stable, and the time of each CI step is printed.
-     - ``.ci/run`` prints the time of each step (report *Sample cells, 2026-12-19*: 8 minutes on 2 cores then; report *Pin capacitance and the wave bench, 2026-12-20*: tests 28 s, sample characterisation 428 s and ``signoff run`` with the wave bench 22 s in a clean-clone run on 2 cores).
+     - ``.ci/run`` prints the time of each step (report *Sample cells, 2026-12-19*: 8 minutes on 2 cores then; report *Pin capacitance and the wave bench, 2026-12-20*: tests 28 s, sample characterisation 428 s and ``signoff run`` with the wave bench 22 s in a clean-clone run on 2 cores, and 438 to 499 s for the sample in three later runs).
    * - R10
      - A wave through five levels misreads 20 to 80 % slew by 4 to 13 % and cuts off a long tail.
      - high

@@ -264,6 +264,11 @@ The clean-clone run of ``.ci/run`` on 2 cores that followed took:
    * - ``signoff run``, with the wave bench and six faults
      - 22 s
 
+Three more clean-clone runs of later commits on 2 cores, with the same
+characterisation code, took 438, 445 and 499 s for the sample, so the step
+sits at its 8-minute line on this machine. Loading the device models takes
+4.5 s of each of the 49 decks of a run with an empty cache.
+
 ``signoff run`` ended with ``SIGNOFF PASS``. ``signoff/pending`` still holds
 the parts of the specification that are not built, under the project's own
 keys, so nothing is released.
