@@ -102,6 +102,18 @@ differ. ``capacitance`` is the mean of the two, as in the PDK's Liberty. The
 charge from one settled state to the other is not measured, because charge
 conservation makes it equal on both edges and no model reads it.
 
+The same ramp is split at its own input threshold crossing into a receiver
+capacitance before and after the crossing, as the CCS receiver model splits
+it: the charge over each part of the ramp divided by that part's share of
+the swing. Most of the Miller charge through a receiver flows after its
+threshold crossing, so the capacitance before it is the lower one (nand2_4
+A falling at tt_025C_1v80: about 7.4 fF before and 9 to 12 fF after, against
+a Liberty ``fall_capacitance`` near 8.8 fF, in scratch ngspice runs on 2026-12-20 of the extracted
+cell at 30 to 400 ps input slews and 2 to 50 fF output loads). The stage
+method loads its trees with these figures (*Effective capacitance and stage
+delay*). They are written to the ``.wave`` file as ``receiver`` records, and
+the Liberty keeps its NLDM pin capacitance alone.
+
 Points are simulated in decks of up to 150 that load the models once and step
 through their points with ``alter``. The deck size is fixed, so a deck and its
 cache key do not depend on the number of workers. The key is taken over the
@@ -135,7 +147,7 @@ Outputs
    * - ``lib/CORNER/otter_hd__CORNER.lib``
      - Liberty: header, one ``lu_table_template`` per arc grid, ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``, pin capacitances, area
    * - ``lib/CORNER/otter_hd__CORNER.wave``
-     - crossing times of every arc and output edge on the arc's grid, in the Liberty's time unit, with the side state of the tables, as a Tcl list of keys and values
+     - crossing times of every arc and output edge on the arc's grid, in the Liberty's time unit, with the side state of the tables, and the receiver capacitance of every input pin (``rise_before``, ``rise_after``, ``fall_before``, ``fall_after``) in the Liberty's capacitance unit, as a Tcl list of keys and values
 
 Both files name their generator in their first lines and are committed. CI
 rebuilds the sample into ``build/lib`` and ``signoff`` compares it with the

@@ -4,10 +4,12 @@ Design review
 Each finding of the design review, and each case of the second review of the
 plan, with the fix and the test or run that covers it. A part that does not
 exist yet is named with the row of ``signoff/pending`` that holds it. Figures
-in the failing-case column are those of the design review's own runs. Figures
-in the last column come from this project's runs, given in the reports
-*Sample cells, 2026-12-19*, *Net cases, 2026-12-20* and *Pin capacitance and
-the wave bench, 2026-12-20*, and in *Nets and their reduction*.
+in the failing-case column are those of the design review's own runs, except
+in the rows that this project's runs added (R22, R23). Figures in the last
+column come from this project's runs, given in the reports *Sample cells,
+2026-12-19*, *Net cases, 2026-12-20*, *Pin capacitance and the wave bench,
+2026-12-20* and *Stage, shielded and step benches, 2026-12-20*, and in *Nets
+and their reduction*.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +24,7 @@ the wave bench, 2026-12-20*, and in *Nets and their reduction*.
      - On a resistively shielded net, an ideal-ramp or Thevenin driver misses stage delay and sink slew by 5 to 42 %, because the driver pin's wave has a long tail.
      - high
      - Pin wave built from charge-matched segments read from crossing-time tables. The tables (10 to 95 % crossings of every arc, slew and load) are written beside each Liberty.
-     - ``tests/wave.test`` (tables equal the Liberty at 50 % and 20 to 80 %). Driver wave and shielded bench not built yet (``ceff:method:driver``, ``ceff:bench:shielded``).
+     - ``tests/wave.test`` (tables equal the Liberty at 50 % and 20 to 80 %). The shielded bench under ``signoff run`` at both corners (``shielded.*`` rows). Worst ratios of the method at tt_025C_1v80: delay 0.764, slew 1.055, Ceff 1.176 (the last two miss, R23); at ss_100C_1v60: 0.453, 0.661, 0.555. The textbook two-step figures on the same points: delay 2.007 and slew 8.867 at tt_025C_1v80, 0.770 and 6.816 at ss_100C_1v60.
    * - R2
      - The SPEF holds the wire alone, so a tree without sink pins is up to 29 % light.
      - high
@@ -31,13 +33,13 @@ the wave bench, 2026-12-20*, and in *Nets and their reduction*.
    * - R3
      - One finger of a driver moves the shielded stage delay by under 2 %, which no bound catches.
      - high
-     - The fault doubles the length of the whole device.
-     - Not built yet (``ceff:fault:driver_length``).
+     - The fault doubles the length of the whole device: every finger of nand2_4's input-A pull-down (``MMN0``, m = 4, in the kit's CDL), 0.15 to 0.30 um. Measured with ngspice on 2026-12-20: +21.3 % falling delay into 170 fF, +16.4 % falling stage delay on the shielded line with the driver alone changed.
+     - ``[[fault]]`` ``driver_length`` in ``signoff run``, whose ``build`` re-extracts nand2_4 in the copy and which must fail ``shielded.delay_bound_ratio``.
    * - R4
      - Predictions made before ``signoff run`` hide faults that change the method.
      - high
      - Each fault has a ``build`` with relative paths, and benches call ``bin/otter`` at run time.
-     - Not built yet (``ceff:bench:stage``, four fault rows).
+     - The stage and shielded benches call ``bin/otter stage`` and the step bench ``bin/otter reduce`` in the copy under test. ``[[fault]]`` entries ``pi_swap_shielded`` and ``kohm_as_ohm_shielded`` fail ``shielded.delay_bound_ratio`` through the method alone, with the reference runs from the shared cache, and ``driver_length`` through a re-extracted netlist.
    * - R5
      - A sink one resistor from the root has a single pole, and the two-pole fit becomes 0/0.
      - medium
@@ -62,17 +64,17 @@ the wave bench, 2026-12-20*, and in *Nets and their reduction*.
      - CI took about 55 of 60 minutes on 2 cores.
      - medium
      - Sessions carry many points, a fixed deck size keeps cache keys stable, and the time of each CI step is printed.
-     - ``.ci/run`` prints the time of each step (report *Sample cells, 2026-12-19*: 8 minutes on 2 cores then; report *Pin capacitance and the wave bench, 2026-12-20*: tests 28 s, sample characterisation 428 s and ``signoff run`` with the wave bench 22 s in a clean-clone run on 2 cores, and 438 to 499 s for the sample in three later runs).
+     - ``.ci/run`` prints the time of each step (report *Sample cells, 2026-12-19*: 8 minutes on 2 cores then; report *Pin capacitance and the wave bench, 2026-12-20*: tests 28 s, sample characterisation 428 s and ``signoff run`` with the wave bench 22 s in a clean-clone run on 2 cores, and 438 to 499 s for the sample in three later runs). The stage bench reads its Ceff reference from one sweep of 12 lumped loads per driver, slew and corner, shared by all nets, and caches its runs under ``build/verify-cache/``; the shielded bench and the method faults take every reference run from that cache (report *Stage, shielded and step benches, 2026-12-20*).
    * - R10
      - A wave through five levels misreads 20 to 80 % slew by 4 to 13 % and cuts off a long tail.
      - high
      - Crossing tables hold 10, 20, 30, 50, 70, 80, 90 and 95 %.
-     - ``tests/wave.test``. Zero-resistance test not built yet (``ceff:method:driver``).
+     - ``tests/wave.test``. ``tests/driver.test`` (``driver-zero-resistance-*``): a net of zero resistance gives back the Liberty's delay and slew to 1e-9 at every grid point of both ring arcs and edges, with the load at the driver or behind R = 0.
    * - R11
      - Segment durations from lumped runs are out of step with a slow input ramp.
      - high
      - Crossings up to 50 % at their absolute table times.
-     - Not built yet (``ceff:method:driver``).
+     - Stage bench at the midpoints of the last slew intervals (1,351.3 ps at tt_025C_1v80, 4,392.8 and 4,686.6 ps at ss_100C_1v60). On nand2_4 and the shielded line at tt_025C_1v80 and 1,351.3 ps, the far sink's stage delay was -1.8 % (falling) against ngspice.
    * - R12
      - buf_8's reported Ceff is 7 to 12 % low on the shielded net while its delay is within 1 %.
      - high
@@ -81,8 +83,8 @@ the wave bench, 2026-12-20*, and in *Nets and their reduction*.
    * - R13
      - A plain fixed-point Ceff loop needs up to 40 passes.
      - medium
-     - Secant update on the vector of Ceffs, limit 100 with the count reported.
-     - Not built yet (``ceff:method:ceff``).
+     - Secant update on each entry of the vector of Ceffs, limit 100 with the count reported. A secant step that would put the crossings out of order, or that follows a step on which the worst mismatch grew, is replaced by the plain step: without that guard 13 of a scan of 720 pi models failed (crossings out of order or no settling within 100).
+     - ``tests/driver.test``: a scan of 720 pi models (both ring drivers and edges, three slews, C1 1 and 10 fF, R 10 ohm to 10 kohm, C2 1 to 150 fF) settles within 34 iterations, and its slowest model fails with the limit one below its count (``driver-scan-limit``, ``driver-past-limit``). ``otter stage`` prints the most iterations of a run.
    * - R14
      - Pin capacitance integrated from one settled state to the other is the same on both edges by charge conservation (clkinv_1 A 3.563 fF, against the kit's 3.251 fF rising and 2.903 fF falling), so the tree would load every sink 10 to 23 % heavy on one edge.
      - high
@@ -93,11 +95,36 @@ the wave bench, 2026-12-20*, and in *Nets and their reduction*.
      - high
      - The ``wave`` bench plays every level of the crossing tables back against fresh ngspice runs of the extracted cells at points between the table's indices, with its own decks, table reader and interpolation and the kit's thresholds. Its first runs, on 2026-12-20, found the 10 and 95 % crossings off by up to 12 ps at the largest slews, from the characteriser's time step, so the step is now capped at 5 ps and the grid rule judges every crossing level as well as delay and slew.
      - ``signoff run`` (``wave.crossing_bound_ratio`` at most 1, ``wave.points`` at least 24) and ``tests/wavebench.test`` for the bench's reading, interpolation and selection of the worst ratio. ``tests/grid.test`` (``grid-level-only``) for the grid rule on a crossing level.
+   * - R16
+     - A step that ngspice rounds to its time step makes a short line's 50 % delay equal its Elmore delay, so an edge error decides the step bench's row.
+     - high
+     - Each sink has its own run, with the step's edge and the maximum time step at 1/50 of that sink's Elmore delay, and each sink's capacitance exactly the figure and edge that ``otter reduce`` printed for its Elmore delay. A single RC is run with the same rule and must give ln 2.
+     - Step bench under ``signoff run``: ``step.elmore_ratio`` 0.7578 at tt_025C_1v80 and 0.7577 at ss_100C_1v60, 52 points each, single-RC ratio 0.6931 (runs of 2026-12-20). ``tests/stepbench.test`` for the edge rule, the ln 2 check and the selection of the worst ratio.
+   * - R17
+     - At a written corner CI builds only the sample, so a bench that reads ``build/lib`` there finds arcs missing.
+     - high
+     - Predictions read ``lib/CORNER/`` at a written corner and ``build/lib/CORNER/`` at a left-out one.
+     - ``tests/stage.test`` (``stage-tables-*``); stage and shielded benches at tt_025C_1v80 from ``lib/`` and at ss_100C_1v60 from ``build/lib/``.
+   * - R19
+     - More arcs at a left-out corner and the benches could push CI past its budget.
+     - medium
+     - Every CI step is timed on 2 cores against the budget table.
+     - CI step times in the report *Stage, shielded and step benches, 2026-12-20*. The sample characterisation stays over its 8 minutes (``ceff:ci:characterisation-time``).
+   * - R22
+     - A receiver takes much less charge before its input's threshold crossing than its Liberty pin capacitance, and more after it (Miller charge). With the Liberty's figure at every sink, the stage bench's Ceff missed by up to 3.0 times the bound on 20 um lines into nand2_4 (10.49 fF against a delay-matched 9.13 fF), and a receiver with an open output gave a sink slew of 95.8 ps where one loaded as characterised gave 79.5 ps.
+     - high
+     - The characteriser splits each pin's input charge at the ramp's threshold crossing into a receiver capacitance before and after it, at every slew of the kit's axis and the centre load, as the CCS receiver model does, and writes it to the ``.wave`` file. The method loads the tree of the wave up to 50 % and of the sink crossings up to 50 % with the capacitance before, the rest with the capacitance after, each at the sink's own slew, repeating until no sink slew moves by 0.1 %. The stage bench loads each receiver's output with the kit's centre load of that cell.
+     - ``tests/char.test`` (``char-receiver-caps``) against hand values of the behavioural cell at two slews; ``tests/stage.test`` (``stage-receiver-*``, ``stage-slew-passes``). Stage bench at tt_025C_1v80: worst delay, slew and Ceff ratios 1.310, 1.339 and 2.724 with the Liberty's pin capacitance and loaded receivers, 0.764, 1.055 and 1.176 with the receiver model (runs of 2026-12-20).
+   * - R23
+     - nand2_4 driving 2,000 um of met1 or met2 at tt_025C_1v80 with a 150.9 ps input slew, falling output: Ceff is 5.1 to 5.9 % below the delay-matched reference (shielded line 104.6 against 111.1 fF), and on the shielded tree at 1,351.3 ps the near sink's slew is 5.3 % short. The method's pin wave meets ngspice's within 0.1 ps at 10 to 30 % and 0.4 ps at 70 %, but crosses 50 % 9.4 ps early. On the true pin wave the pi model takes 108.1 fF of charge to 50 % and the linear tree 108.4 fF, against 109.7 fF measured, and the crossing tables at 109.7 fF place 50 % 2 ps early; the charge-matching loop doubles that.
+     - high
+     - Open. The rows ``stage.ceff_bound_ratio``, ``shielded.ceff_bound_ratio`` and ``shielded.slew_bound_ratio`` fail at tt_025C_1v80. The candidate fix is that of R12, crossing tables taken into pi loads for the drivers that need them. Leaving nand2_4 out of the written library at tt_025C_1v80 was not done, because nand2_4 is also a receiver on most net cases and the trees read its pin and receiver capacitance from the written library.
+     - Stage and shielded benches at tt_025C_1v80 (runs of 2026-12-20); a scratch ngspice run of the true pin wave on 2026-12-20.
    * - S1
      - The locked limits hold no row for the method's accuracy, so bounds written in the project's own configuration could be eased, and no figure exists for ring period, timed path or step delay.
      - high
-     - The locked file can only be changed by its owners. The rows are written in ``signoff/otter.toml`` with the benches that print their figures (delay, slew, Ceff, period, timed-path and step ratios at most 1, point counts from below), and a tcltest holds every such row to those bounds, so an eased row fails CI.
-     - Not built yet (``ceff:bench:stage``, ``ceff:bench:ring``, ``ceff:bench:path``, ``ceff:bench:step``).
+     - The rows stand in locked files, one a bench, which ``signoff/otter.toml`` includes in the change that lands the bench, and ``signoff run`` compares every locked file with its source, so a row cannot be eased in the project.
+     - ``signoff/otter.stage.toml`` and ``signoff/otter.step.toml`` are included with the stage, shielded and step benches. Ring and path benches not built yet (``ceff:bench:ring``, ``ceff:bench:path``).
    * - S2
      - A reduced ``*D_NET`` that joins every sink to the pi model's far node gives the near and far sinks of a shielded tree the same Elmore delay, and OpenSTA applies an ``*R_NET``'s pi model to rising outputs only.
      - high

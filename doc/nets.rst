@@ -294,6 +294,8 @@ bisection to 1e-4 of their time.
      - moments at the sink (m0 = 1 everywhere)
    * - ``elmore/ps``
      - Elmore delay from the driver pin
+   * - ``pin/fF``
+     - the sink's pin capacitance for the edge, as the tree holds it
    * - ``delay/ps``
      - two-pole delay from the driver pin ramp's input threshold to the
        sink's output threshold

@@ -216,6 +216,34 @@ test char-pin-caps "pin capacitance is the charge at the centre of the kit's gri
         [agree $fall [hand_cap [hand_edge 160e-12 6e-15 rise]] $charge_share]
 } -match glob -result {{{hand testinv A}} {1 *} {1 *}}
 
+# Receiver capacitance before and after the input's threshold crossing:
+# cin takes its share of vdd, and cm that share plus the output's travel by
+# the crossing; the rest of the charge falls after it. The crossing is at
+# 40 % of the ramp on both edges (40 % rising, 60 % falling).
+proc hand_receiver {edge} {
+    global vdd cin cm
+    set share 0.4
+    set before [expr {$cin + $cm * (1.0 + [hand_travel $edge [dict get $edge threshold]] / ($share * $vdd))}]
+    set after [expr {([hand_cap $edge] - $share * $before) / (1.0 - $share)}]
+    return [list $before $after]
+}
+
+test char-receiver-caps "receiver capacitance before and after the threshold crossing at both slews, 6 fF" -body {
+    set caps [::otter::char::pin_caps [list $job]]
+    lassign [dict get $caps {hand testinv A}] - - axis rise_before rise_after fall_before fall_after
+    set result {}
+    foreach slew $axis k {0 1} {
+        lassign [hand_receiver [hand_edge $slew 6e-15 fall]] hand_rise_before hand_rise_after
+        lassign [hand_receiver [hand_edge $slew 6e-15 rise]] hand_fall_before hand_fall_after
+        lappend result [agree [lindex $rise_before $k] $hand_rise_before $charge_share] \
+            [agree [lindex $rise_after $k] $hand_rise_after $charge_share] \
+            [agree [lindex $fall_before $k] $hand_fall_before $charge_share] \
+            [agree [lindex $fall_after $k] $hand_fall_after $charge_share]
+    }
+    puts "receiver capacitance at [join $axis {, }] s: [join [lmap entry $result {lindex $entry 1}] {; }]"
+    list $axis $result
+} -match glob -result {{40e-12 160e-12} {{1 *} {1 *} {1 *} {1 *} {1 *} {1 *} {1 *} {1 *}}}
+
 # Settling. The output must be within 0.5% of vdd of its rail when the next
 # input edge starts (first edge) and at 0.99 of the hold (second edge). The
 # drive resistance is set by hand so that the worse edge ends at a given

@@ -518,20 +518,28 @@ foreach corner [::otter::kit::shipped_corners] {
 }
 
 # characteriser's pin figures, one pin at two corners
-test pincap-corners {pin capacitances of one pin at two corners stay apart} -setup {
+test pincap-corners {pin capacitances of one pin at two corners stay apart; receiver capacitance at every kit slew} -setup {
     set kept $::otter::char::memo
     set jobs {}
     foreach corner {tt_025C_1v80 ss_100C_1v60} rise {3e-15 2.9e-15} fall {2e-15 1.9e-15} {
         set job [dict create cell sky130_fd_sc_hd__clkinv_1 corner $corner related A pin Y when {} state_rise {} \
             kit_slews {1e-10 2e-10 4e-10} kit_loads {1e-15 2e-15 4e-15}]
-        dict set ::otter::char::memo [::otter::char::key $job {} 2e-10 2e-15] [dict create cap_rise $rise cap_fall $fall]
+        foreach slew {1e-10 2e-10 4e-10} scale {1.0 1.1 1.2} {
+            dict set ::otter::char::memo [::otter::char::key $job {} $slew 2e-15] [dict create \
+                cap_rise [expr {$rise * $scale}] cap_fall [expr {$fall * $scale}] \
+                cap_rise_before [expr {$rise * 0.9 * $scale}] cap_rise_after [expr {$rise * 1.1 * $scale}] \
+                cap_fall_before [expr {$fall * 0.8 * $scale}] cap_fall_after [expr {$fall * 1.2 * $scale}]]
+        }
         lappend jobs $job
     }
 } -body {
-    lsort [dict values [::otter::char::pin_caps $jobs]]
+    set caps [::otter::char::pin_caps $jobs]
+    lmap key [lsort [dict keys $caps]] {
+        lmap entry [dict get $caps $key] {lmap cap $entry {format %.4g $cap}}
+    }
 } -cleanup {
     set ::otter::char::memo $kept
-} -result {{2.9e-15 1.9e-15} {3e-15 2e-15}}
+} -result {{3.19e-15 2.09e-15 {1e-10 2e-10 4e-10} {2.61e-15 2.871e-15 3.132e-15} {3.19e-15 3.509e-15 3.828e-15} {1.52e-15 1.672e-15 1.824e-15} {2.28e-15 2.508e-15 2.736e-15}} {3.3e-15 2.2e-15 {1e-10 2e-10 4e-10} {2.7e-15 2.97e-15 3.24e-15} {3.3e-15 3.63e-15 3.96e-15} {1.6e-15 1.76e-15 1.92e-15} {2.4e-15 2.64e-15 2.88e-15}}}
 
 # made-up Liberty against the tt step figures
 proc made_up {file} {

@@ -76,6 +76,33 @@ test report-command "otter reduce prints a row for each sink and edge" -body {
     list [llength $rows] [lmap row $rows {lindex $row end}]
 } -result {4 {single pade single pade}}
 
+# Each row's pin capacitance is the tree's own for that edge, and its Elmore
+# delay is printed to nine digits. nand2_4 A differs by edge (9.149 fF
+# rising, 8.802 fF falling at tt), so a swapped edge shows.
+test report-command-pin-cap "otter reduce prints each sink's pin capacitance of its own edge and a nine-digit Elmore delay" -body {
+    set spef [::otter::path tests cases nets tree_mixed.spef]
+    set out [exec [::otter::path bin otter] reduce $spef -corner $corner -ramp 0ps]
+    set net [lindex [dict get [::otter::spef::read $spef] nets] 0]
+    set cells [::otter::wire::case_cells [::otter::wire::read_case [::otter::path tests cases nets tree_mixed.net]]]
+    set faults {}
+    set caps {}
+    foreach edge {rise fall} {
+        set tree [::otter::tree::build $net -edge $edge -cells $cells -corner $corner]
+        set row [lsearch -inline -regexp [split $out \n] "^tree_mixed\\s+$edge\\s+x2:A\\s"]
+        lassign [lrange $row 6 7] elmore pin
+        set cap [dict get $tree sinks x2:A cap]
+        set tree_elmore [::otter::moments::elmore $tree [dict get $tree sinks x2:A node]]
+        lappend caps [format %.3f [expr {$cap * 1e15}]]
+        if {abs($pin * 1e-15 / $cap - 1) > 1e-9} {
+            lappend faults "$edge: pin $pin fF printed, $cap F in the tree"
+        }
+        if {abs($elmore * 1e-12 / $tree_elmore - 1) > 1e-8} {
+            lappend faults "$edge: Elmore $elmore ps printed, $tree_elmore s in the tree"
+        }
+    }
+    list $caps $faults
+} -result {{9.149 8.802} {}}
+
 test report-command-no-corner "otter reduce without a corner fails" -body {
     exec [::otter::path bin otter] reduce [::otter::path tests cases nets shielded_tree.spef] -ramp 100ps
 } -returnCodes error -match glob -result {*-corner is missing*}

@@ -271,6 +271,9 @@ proc ::verify::wave::records {file corner} {
             arc {
                 lappend arcs $value
             }
+            receiver {
+                # receiver capacitance, not a crossing table
+            }
             default {
                 error "$file: unknown key \"$key\""
             }

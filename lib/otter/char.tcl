@@ -356,13 +356,18 @@ proc ::otter::char::deck {job state points} {
                 lappend names ${p}_o${n}_$level
             }
         }
-        # input charge over each input ramp, start to end
+        # input charge over each input ramp, start to end, and up to the
+        # ramp's own threshold crossing
+        set t_rise [expr {$t0 + $tr * [dict get $header input_threshold_pct_rise] / 100.0}]
+        set t_fall [expr {$t2 + $tf * (1.0 - [dict get $header input_threshold_pct_fall] / 100.0)}]
         lappend lines "meas tran ${p}_qr integ i(vin) from=[number $t0] to=[number $t1]"
         lappend lines "meas tran ${p}_qf integ i(vin) from=[number $t2] to=[number $t3]"
+        lappend lines "meas tran ${p}_qr1 integ i(vin) from=[number $t0] to=[number $t_rise]"
+        lappend lines "meas tran ${p}_qf1 integ i(vin) from=[number $t2] to=[number $t_fall]"
         lappend lines "meas tran ${p}_v1 find v($output) at=[number $t2]"
         lappend lines "meas tran ${p}_v2 find v($output) at=[number [expr {$t3 + 0.99 * $hold}]]"
-        lappend names ${p}_qr ${p}_qf ${p}_v1 ${p}_v2
-        lappend lines "print [join [lrange $names end-[expr {3 + 2 + 2 * [llength $levels]}] end] { }] >> figures.txt"
+        lappend names ${p}_qr ${p}_qf ${p}_qr1 ${p}_qf1 ${p}_v1 ${p}_v2
+        lappend lines "print [join [lrange $names end-[expr {5 + 2 + 2 * [llength $levels]}] end] { }] >> figures.txt"
         incr k
     }
 
@@ -402,7 +407,25 @@ proc ::otter::char::point_result {job figures k} {
     # ngspice counts a source's current into its positive node
     dict set result cap_rise [expr {-[dict get $figures ${p}_qr] / $vdd}]
     dict set result cap_fall [expr {[dict get $figures ${p}_qf] / $vdd}]
-    return $result
+    return [dict merge $result [receiver_caps $job $figures $p]]
+}
+
+# Receiver capacitance of each input edge before and after its threshold
+# crossing: the charge over that part of the ramp over its share of the
+# swing, as the CCS receiver model splits it. Most of the Miller charge
+# arrives after the crossing.
+proc ::otter::char::receiver_caps {job figures p} {
+    set vdd [dict get $job setup vdd]
+    set header [dict get $job header]
+    set rise [expr {[dict get $header input_threshold_pct_rise] / 100.0}]
+    set fall [expr {1.0 - [dict get $header input_threshold_pct_fall] / 100.0}]
+    set qr [expr {-[dict get $figures ${p}_qr]}]
+    set qr1 [expr {-[dict get $figures ${p}_qr1]}]
+    set qf [dict get $figures ${p}_qf]
+    set qf1 [dict get $figures ${p}_qf1]
+    return [dict create \
+        cap_rise_before [expr {$qr1 / ($rise * $vdd)}] cap_rise_after [expr {($qr - $qr1) / ((1.0 - $rise) * $vdd)}] \
+        cap_fall_before [expr {$qf1 / ($fall * $vdd)}] cap_fall_after [expr {($qf - $qf1) / ((1.0 - $fall) * $vdd)}]]
 }
 
 # Crossing times are rounded to the Liberty's own resolution before delay
@@ -768,24 +791,38 @@ proc ::otter::char::pin_point {job} {
     return [list [lindex $slews [expr {[llength $slews] / 2}]] [lindex $loads [expr {[llength $loads] / 2}]]]
 }
 
+# Pin capacitance of each pin, and its receiver capacitance at every slew
+# of the kit's axis at the centre load: a dict {corner cell pin} ->
+# {rise fall slews rise_before rise_after fall_before fall_after}, the last
+# four being lists over slews.
 proc ::otter::char::pin_caps {jobs} {
     set requests {}
+    set owners {}
     foreach job $jobs {
         if {[dict get $job when] ne ""} {
             continue
         }
-        lappend requests [list $job [dict get $job state_rise] {*}[pin_point $job]]
+        set key [list [dict get $job corner] [dict get $job cell] [dict get $job related]]
+        if {[dict exists $owners $key]} {
+            continue
+        }
+        dict set owners $key $job
+        lassign [pin_point $job] centre load
+        foreach slew [lsort -real -unique [concat [dict get $job kit_slews] [list $centre]]] {
+            lappend requests [list $job [dict get $job state_rise] $slew $load]
+        }
     }
     simulate $requests
     set caps {}
-    foreach request $requests {
-        lassign $request job state slew load
-        set key [list [dict get $job corner] [dict get $job cell] [dict get $job related]]
-        if {[dict exists $caps $key]} {
-            continue
+    dict for {key job} $owners {
+        set state [dict get $job state_rise]
+        lassign [pin_point $job] centre load
+        set result [result $job $state $centre $load]
+        set entry [list [dict get $result cap_rise] [dict get $result cap_fall] [dict get $job kit_slews]]
+        foreach name {cap_rise_before cap_rise_after cap_fall_before cap_fall_after} {
+            lappend entry [lmap slew [dict get $job kit_slews] {dict get [result $job $state $slew $load] $name}]
         }
-        set result [result $job $state $slew $load]
-        dict set caps $key [list [dict get $result cap_rise] [dict get $result cap_fall]]
+        dict set caps $key $entry
     }
     return $caps
 }

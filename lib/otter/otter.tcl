@@ -16,7 +16,7 @@ proc ::otter::path {args} {
     return [file join $root {*}$args]
 }
 
-foreach part {kit table liberty spice extract char spef tree moments response wire report} {
+foreach part {kit table liberty spice extract char spef tree moments response pi driver wire report ceff} {
     set file [file join $::otter::libdir $part.tcl]
     if {[file exists $file]} {
         source $file

@@ -83,19 +83,23 @@ proc ::otter::report::reduce_main {arguments} {
     set cells [::otter::wire::case_cells [::otter::wire::read_case [dict get $options -case]]]
 
     ::otter::response::reset_count
-    puts [format "%-12s %-4s %-10s %11s %11s %11s %9s %9s %9s %s" \
-        net edge sink m1/s m2/s2 m3/s3 elmore/ps delay/ps slew/ps fit]
+    # The Elmore delay and the pin capacitance are printed to nine digits
+    # because the step bench reads them back as its reference.
+    puts [format "%-12s %-4s %-10s %11s %11s %11s %15s %15s %9s %9s %s" \
+        net edge sink m1/s m2/s2 m3/s3 elmore/ps pin/fF delay/ps slew/ps fit]
     foreach net [dict get [::otter::spef::read $spef] nets] {
         foreach edge [dict get $options -edge] {
             set result [reduce_net $net $cells $corner $edge $tr]
+            set tree [dict get $result tree]
             foreach row [dict get $result rows] {
-                puts [format "%-12s %-4s %-10s %11.4e %11.4e %11.4e %9.3f %9.3f %9.3f %s" \
-                    [dict get $net name] $edge [dict get $row pin] \
+                set pin [dict get $row pin]
+                puts [format "%-12s %-4s %-10s %11.4e %11.4e %11.4e %15.9g %15.9g %9.3f %9.3f %s" \
+                    [dict get $net name] $edge $pin \
                     [dict get $row m1] [dict get $row m2] [dict get $row m3] \
-                    [expr {[dict get $row elmore] * 1e12}] [expr {[dict get $row delay] * 1e12}] \
+                    [expr {[dict get $row elmore] * 1e12}] \
+                    [expr {[dict get $tree sinks $pin cap] * 1e15}] [expr {[dict get $row delay] * 1e12}] \
                     [expr {[dict get $row slew] * 1e12}] [dict get $row kind]]
             }
-            set tree [dict get $result tree]
             puts [format "%-12s %-4s total %.4f fF (wire %.4f fF), y1 %.4e F, y2 %.4e F s, y3 %.4e F s2" \
                 [dict get $net name] $edge [expr {[::otter::tree::total_cap $tree] * 1e15}] \
                 [expr {[dict get $net total_cap] * 1e15}] {*}[dict get $result admittance]]

@@ -1,0 +1,308 @@
+namespace eval ::otter::ceff {
+    # tables of each corner, read once a process
+    variable models {}
+
+    # passes over the receivers' slews
+    variable slew_limit 20
+
+    variable columns {
+        net driver input_slew/ps edge sink c1/fF r/ohm c2/fF ceff/fF iterations gate/ps
+        driver_slew/ps delay/ps slew/ps textbook_delay/ps textbook_slew/ps
+    }
+}
+
+# header, Liberty tables and crossing tables of a corner: the written
+# library, or the build folder where the corner is left out of it
+proc ::otter::ceff::models {corner} {
+    variable models
+    if {![dict exists $models $corner]} {
+        set liberty [::otter::kit::library $corner]
+        set wave [file rootname $liberty].wave
+        foreach file [list $liberty $wave] {
+            if {![file readable $file]} {
+                error "$file: no such file (otter char builds it)"
+            }
+        }
+        dict set models $corner [dict create liberty $liberty wave $wave \
+            header [::otter::liberty::header_file $liberty] \
+            arcs [::otter::liberty::read_tables $liberty] waves [::otter::liberty::read_wave $wave] \
+            receivers [::otter::liberty::read_receivers $wave]]
+    }
+    return [dict get $models $corner]
+}
+
+proc ::otter::ceff::same_state {a b} {
+    if {[dict size $a] != [dict size $b]} {
+        return 0
+    }
+    dict for {pin value} $a {
+        if {![dict exists $b $pin] || [dict get $b $pin] != $value} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The ring arc of a driver cell for one output edge: the crossing tables
+# of the side state that the ring ties, and the Liberty arc written from
+# the same runs (with its when, or the plain arc where that state is the
+# slowest).
+proc ::otter::ceff::ring_arc {models cell edge} {
+    if {$edge ni {rise fall}} {
+        error "edge \"$edge\" is neither rise nor fall"
+    }
+    set info [::otter::kit::cell $cell]
+    set name [::otter::kit::full_name $cell]
+    set related [dict get $info ring]
+    set side [dict get $info side]
+    set records {}
+    foreach record [dict get $models waves] {
+        if {[dict get $record cell] eq $name && [dict get $record related_pin] eq $related
+                && [dict get $record edge] eq $edge && [same_state [dict get $record state] $side]} {
+            lappend records $record
+        }
+    }
+    if {[llength $records] != 1} {
+        error "[dict get $models wave]: [llength $records] crossing tables of $name from $related,\
+            output $edge, with [::otter::char::state_label $side]"
+    }
+    set record [lindex $records 0]
+    set pin [dict get $record pin]
+    set when [dict get $record when]
+    set arcs {}
+    foreach arc [dict get $models arcs] {
+        if {[dict get $arc cell] eq $name && [dict get $arc related_pin] eq $related
+                && [dict get $arc pin] eq $pin && [dict get $arc when] eq $when} {
+            lappend arcs $arc
+        }
+    }
+    if {[llength $arcs] != 1} {
+        error "[dict get $models liberty]: [llength $arcs] arcs of $name from $related to $pin with when \"$when\""
+    }
+    set arc [lindex $arcs 0]
+    return [dict create cell $name related $related pin $pin when $when edge $edge \
+        crossings [dict get $record crossings] delay [dict get $arc cell_$edge] \
+        transition [dict get $arc ${edge}_transition]]
+}
+
+# One stage: the driver arc at an input slew into the trees of its net, for
+# the output edge of the arc. trees holds the same net three times, with
+# the sinks' capacitance of the Liberty (liberty), and of the receiver
+# model before (before) and after (after) their threshold crossing.
+# Returns the pi model, the wave, Ceff, the gate figures and one row a sink
+# with the method's and the textbook figures.
+proc ::otter::ceff::stage {trees arc header slew} {
+    set edge [dict get $arc edge]
+    foreach part {liberty before after} {
+        if {![dict exists $trees $part]} {
+            error "no tree with the sinks' $part capacitance"
+        }
+        if {[dict get $trees $part edge] ne $edge} {
+            error "the $part tree holds pin capacitance for the [dict get $trees $part edge] edge, the arc drives $edge"
+        }
+    }
+    lassign [::otter::report::levels $header $edge] input output lower upper
+    set derate [dict get $header slew_derate_from_library]
+
+    foreach part {liberty before after} {
+        set tree [dict get $trees $part]
+        set moments($part) [::otter::moments::compute $tree]
+        set pi($part) [::otter::pi::of_tree $tree $moments($part)]
+    }
+    set wave [::otter::driver::wave [dict get $arc crossings] $slew \
+        [dict get $pi(before) c1] [dict get $pi(before) r] [dict get $pi(before) c2] $pi(after)]
+    set ceff [::otter::driver::ceff $wave $::otter::driver::charge_level]
+    set gate [::otter::driver::wave_crossing $wave $output]
+    set driver_slew [::otter::table::lookup [dict get $arc transition] $slew $ceff]
+
+    # textbook two-step: one saturated ramp at Ceff into the Liberty's pins
+    set textbook_gate [::otter::table::lookup [dict get $arc delay] $slew $ceff]
+    set ramp [expr {$driver_slew * $derate / ($upper - $lower)}]
+    set start [expr {$textbook_gate - $output * $ramp}]
+
+    set rows {}
+    dict for {pin sink} [dict get $trees liberty sinks] {
+        foreach part {liberty before after} {
+            set node [dict get $trees $part sinks $pin node]
+            set model($part) [::otter::response::fit {*}[lrange [dict get $moments($part) $node] 0 2]]
+        }
+
+        # crossings up to the charge level from the tree of the receivers'
+        # early capacitance, above it from the tree of their late one
+        set at {}
+        foreach level [list $output $lower $upper] {
+            set part [expr {$level * 100.0 <= $::otter::driver::charge_level ? "before" : "after"}]
+            lappend at [::otter::driver::crossing $model($part) $wave $level]
+        }
+        lassign $at delay low high
+        set textbook_delay [expr {$start + [::otter::response::crossing $model(liberty) $ramp $output]}]
+        set textbook_slew [expr {([::otter::response::crossing $model(liberty) $ramp $upper]
+                                  - [::otter::response::crossing $model(liberty) $ramp $lower]) / $derate}]
+        lappend rows [dict create sink $pin delay $delay slew [expr {($high - $low) / $derate}] \
+            textbook_delay $textbook_delay textbook_slew $textbook_slew kind [dict get $model(before) kind]]
+    }
+    return [dict create pi $pi(before) pi_after $pi(after) pi_liberty $pi(liberty) wave $wave ceff $ceff \
+        iterations [dict get $wave iterations] gate $gate driver_slew $driver_slew textbook_gate $textbook_gate rows $rows]
+}
+
+# Receiver capacitance of a cell's pin at an input slew, by linear
+# interpolation over the slews of its record, extrapolated from the end
+# intervals.
+proc ::otter::ceff::receiver_cap {models cell pin name slew} {
+    set receivers [dict get $models receivers]
+    if {![dict exists $receivers $cell $pin]} {
+        error "[dict get $models wave]: no receiver capacitance of $cell pin $name"
+    }
+    set record [dict get $receivers $cell $pin]
+    set slews [dict get $record slews]
+    set values [dict get $record $name]
+    set i [::otter::table::interval $slews $slew]
+    set x0 [lindex $slews $i]
+    set x1 [lindex $slews $i+1]
+    set y0 [lindex $values $i]
+    set y1 [lindex $values $i+1]
+    return [expr {$y0 + ($y1 - $y0) * ($slew - $x0) / ($x1 - $x0)}]
+}
+
+# The trees of one net and edge: sink capacitance from the Liberty, and
+# from the receiver model before and after the threshold crossing at each
+# sink's own slew (a dict pin -> slew, or one slew for every sink).
+proc ::otter::ceff::trees {net cells models edge sink_slews} {
+    set trees [dict create liberty [::otter::tree::build $net -edge $edge -cells $cells -liberty [dict get $models liberty]]]
+    foreach part {before after} {
+        set pins {}
+        dict for {pin sink} [dict get $trees liberty sinks] {
+            set slew [expr {[llength $sink_slews] == 1 ? $sink_slews : [dict get $sink_slews $pin]}]
+            set name [lindex [split $pin [dict get $net delimiter]] end]
+            dict set pins $pin [receiver_cap $models [dict get $sink cell] $name ${edge}_$part $slew]
+        }
+        dict set trees $part [::otter::tree::build $net -edge $edge -pins $pins]
+    }
+    return $trees
+}
+
+# A stage whose receivers take their capacitance at their own input slew,
+# which is the sink slew of the stage: the first pass reads them at the
+# stage's input slew, and passes repeat until no sink slew moves by more
+# than a tenth of a percent. More than the limit of passes is an error.
+proc ::otter::ceff::settled_stage {net cells models arc header slew} {
+    variable slew_limit
+    set sink_slews $slew
+    for {set pass 1} {$pass <= $slew_limit} {incr pass} {
+        set trees [trees $net $cells $models [dict get $arc edge] $sink_slews]
+        set result [stage $trees $arc $header $slew]
+        set moved 0
+        set next {}
+        foreach row [dict get $result rows] {
+            set pin [dict get $row sink]
+            set new [dict get $row slew]
+            set old [expr {[llength $sink_slews] == 1 ? $sink_slews : [dict get $sink_slews $pin]}]
+            if {abs($new - $old) > 1e-3 * $new} {
+                set moved 1
+            }
+            dict set next $pin $new
+        }
+        if {!$moved} {
+            return [dict merge $result [dict create passes $pass]]
+        }
+        set sink_slews $next
+    }
+    error "the sink slews of [dict get $net name] did not settle within $slew_limit passes"
+}
+
+# stages of one net case at a corner: every edge and slew, its own driver
+# or the one given
+proc ::otter::ceff::net_stages {spef corner slews edges {driver ""}} {
+    set case [::otter::wire::read_case [file rootname $spef].net]
+    set cells [::otter::wire::case_cells $case]
+    if {$driver ne ""} {
+        dict set cells [dict get $case driver instance] [::otter::kit::short_name $driver]
+    }
+    set cell [::otter::kit::short_name [dict get $cells [dict get $case driver instance]]]
+    set models [models $corner]
+    set header [dict get $models header]
+    set nets [dict get [::otter::spef::read $spef] nets]
+    if {[llength $nets] != 1} {
+        error "$spef: [llength $nets] nets, a net case holds one"
+    }
+    set net [lindex $nets 0]
+    set results {}
+    foreach edge $edges {
+        set arc [ring_arc $models $cell $edge]
+        foreach slew $slews {
+            lappend results [dict merge [settled_stage $net $cells $models $arc $header $slew] \
+                [dict create net [dict get $net name] driver $cell edge $edge slew $slew]]
+        }
+    }
+    return $results
+}
+
+proc ::otter::ceff::stage_main {arguments} {
+    variable columns
+    variable slew_limit
+    set usage "usage: otter stage -corner CORNER -slew TIME\[,TIME...\] ?-driver CELL? ?-edge rise|fall? SPEF ..."
+    set options [dict create -edge {rise fall} -driver ""]
+    while {[llength $arguments] && [string index [lindex $arguments 0] 0] eq "-"} {
+        set arguments [lassign $arguments option value]
+        if {$option ni {-corner -slew -driver -edge}} {
+            error "unknown option \"$option\"\n$usage"
+        }
+        if {$value eq ""} {
+            error "$option needs a value\n$usage"
+        }
+        dict set options $option $value
+    }
+    foreach option {-corner -slew} {
+        if {![dict exists $options $option]} {
+            error "$option is missing\n$usage"
+        }
+    }
+    if {![llength $arguments]} {
+        error "no SPEF file given\n$usage"
+    }
+    foreach edge [dict get $options -edge] {
+        if {$edge ni {rise fall}} {
+            error "-edge must be rise or fall, not \"$edge\""
+        }
+    }
+    set slews {}
+    foreach text [split [dict get $options -slew] ,] {
+        set slew [::otter::report::time_value [string trim $text]]
+        if {$slew <= 0} {
+            error "input slew $text is not positive"
+        }
+        lappend slews $slew
+    }
+    set corner [dict get $options -corner]
+    ::otter::kit::corner $corner
+
+    ::otter::table::reset_count
+    ::otter::response::reset_count
+    set lines [list [join $columns " "]]
+    set most 0
+    set passes 0
+    foreach spef $arguments {
+        foreach result [net_stages $spef $corner $slews [dict get $options -edge] [dict get $options -driver]] {
+            set pi [dict get $result pi]
+            set most [expr {max($most, [dict get $result iterations])}]
+            set passes [expr {max($passes, [dict get $result passes])}]
+            foreach row [dict get $result rows] {
+                lappend lines [format "%s %s %.4f %s %s %.5f %.4f %.5f %.5f %d %.4f %.4f %.4f %.4f %.4f %.4f" \
+                    [dict get $result net] [dict get $result driver] [expr {[dict get $result slew] * 1e12}] \
+                    [dict get $result edge] [dict get $row sink] \
+                    [expr {[dict get $pi c1] * 1e15}] [dict get $pi r] [expr {[dict get $pi c2] * 1e15}] \
+                    [expr {[dict get $result ceff] * 1e15}] [dict get $result iterations] \
+                    [expr {[dict get $result gate] * 1e12}] [expr {[dict get $result driver_slew] * 1e12}] \
+                    [expr {[dict get $row delay] * 1e12}] [expr {[dict get $row slew] * 1e12}] \
+                    [expr {[dict get $row textbook_delay] * 1e12}] [expr {[dict get $row textbook_slew] * 1e12}]]
+            }
+        }
+    }
+    set models [models $corner]
+    puts "# otter stage at $corner: tables [dict get $models liberty] and [dict get $models wave]"
+    puts [join $lines \n]
+    puts "# most iterations of the Ceff vector [format %d $most] (limit $::otter::driver::limit),\
+        most passes over the receivers' slews $passes (limit $slew_limit),\
+        table lookups outside the grid [::otter::table::extrapolated],\
+        sinks on the fallback fit [::otter::response::fallbacks]"
+}

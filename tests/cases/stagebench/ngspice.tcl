@@ -1,0 +1,149 @@
+# Stand-in for ngspice in tests/stagebench.test. It simulates nothing: it
+# reads the input ramps of each transient and answers each measure as if
+# every driver inverted. Times after the midpoint of the input edge: a
+# lumped load l<k> of C fF crosses 50 % at 10 + C ps, a driver pin p<k> at
+# 20 + 5 k ps, a sink s<k>_<j> at 40 + 5 k + 10 j ps, and a sink's level
+# L % of its swing (L - 50) ps later. The charge into a net is 12 fF times
+# half the supply, and every node sits at its rail outside the edges.
+# STAGEBENCH_FAKE spoils t0_s0_0_m1 (missing, garbled, nan, text, failed),
+# t0_p0_v1 (unsettled), the sweep's order (unsorted) or the exit status
+# (status).
+
+if {[lindex $argv 0] eq "--version"} {
+    puts "******\n** ngspice-45 : stand-in for tests/stagebench.test\n******"
+    exit 0
+}
+set mode good
+if {[info exists env(STAGEBENCH_FAKE)]} {
+    set mode $env(STAGEBENCH_FAKE)
+}
+set channel [open [lindex $argv end] r]
+set deck [read $channel]
+close $channel
+
+proc refuse {message} {
+    puts "stand-in ngspice: $message"
+    exit 1
+}
+
+if {![string match {\**} $deck]} {
+    refuse "the deck has no title line"
+}
+if {![regexp -line {^set num_threads=1$} $deck]} {
+    refuse "the deck does not set num_threads=1"
+}
+if {![regexp -line {^vpwr\s+vpwr\s+0\s+(\S+)$} $deck -> vdd]} {
+    refuse "no supply in the deck"
+}
+set loads {}
+foreach {- k value} [regexp -all -inline -line {^c(\d+) l\d+ 0 (\S+)$} $deck] {
+    dict set loads $k [expr {$value * 1e15}]
+}
+
+# first crossing of v after td in the given direction, on the pwl
+proc ramp_crossing {pwl v direction td} {
+    foreach {ta va} [lrange $pwl 0 end-2] {tb vb} [lrange $pwl 2 end] {
+        if {$tb eq "" || $va == $vb || $tb < $td} {
+            continue
+        }
+        if {($direction eq "rise") != ($vb > $va)} {
+            continue
+        }
+        if {($va - $v) * ($vb - $v) <= 0} {
+            set t [expr {$ta + ($v - $va) / ($vb - $va) * ($tb - $ta)}]
+            if {$t >= $td} {
+                return $t
+            }
+        }
+    }
+    return ""
+}
+
+proc offset {node} {
+    global loads mode
+    if {[regexp {^l(\d+)$} $node -> k]} {
+        set delay [expr {10.0 + [dict get $loads $k]}]
+        if {$mode eq "unsorted" && $k == 1} {
+            set delay 5.0
+        }
+        return $delay
+    }
+    if {[regexp {^p(\d+)$} $node -> k]} {
+        return [expr {20.0 + 5 * $k}]
+    }
+    if {[regexp {^s(\d+)_(\d+)$} $node -> k j]} {
+        return [expr {40.0 + 5 * $k + 10 * $j}]
+    }
+    refuse "node $node is not a load, pin or sink"
+}
+
+set values {}
+set out {}
+foreach line [split $deck \n] {
+    if {[regexp {^alter @vin\[pwl\] = \[ (.*) \]$} $line -> numbers]} {
+        set pwl $numbers
+        lassign $pwl - - t0 - t1 - t2 - t3 -
+        set edges [list [expr {($t0 + $t1) / 2.0}] fall [expr {($t2 + $t3) / 2.0}] rise]
+    } elseif {[regexp {^meas tran (\S+) when v\(in\)=(\S+) (rise|fall)=1 td=(\S+)$} $line -> name v direction td]} {
+        dict set values $name [ramp_crossing $pwl $v $direction $td]
+    } elseif {[regexp {^meas tran (\S+) when v\((\w+)\)=(\S+) (rise|fall)=1 td=(\S+)$} $line -> name node v direction td]} {
+        set level [expr {$direction eq "rise" ? 100.0 * $v / $vdd : 100.0 * (1.0 - $v / $vdd)}]
+        set value ""
+        foreach {middle edge} $edges {
+            if {$edge eq $direction && $middle >= $td} {
+                set value [expr {$middle + ([offset $node] + $level - 50.0) * 1e-12}]
+                break
+            }
+        }
+        dict set values $name $value
+    } elseif {[regexp {^meas tran (\S+) integ i\(vs\d+\) from=(\S+) to=\$&(\S+)$} $line -> name from to]} {
+        set t [dict get $values $to]
+        set sign [expr {$t > [lindex $edges 2] ? 1.0 : -1.0}]
+        dict set values $name [expr {$sign * 12e-15 * 0.5 * $vdd}]
+    } elseif {[regexp {^meas tran (\S+) find v\(\w+\) at=(\S+)$} $line -> name at]} {
+        set value $vdd
+        foreach {middle edge} $edges {
+            if {$at > $middle} {
+                set value [expr {$edge eq "rise" ? $vdd : 0.0}]
+            }
+        }
+        dict set values $name $value
+    } elseif {[regexp {^meas } $line]} {
+        refuse "measure not understood: $line"
+    } elseif {[regexp {^print (.*) >> figures\.txt$} $line -> names]} {
+        set lines {}
+        foreach name $names {
+            set value [dict get $values $name]
+            if {$value eq ""} {
+                puts "Error: measure  $name  when(WHEN) : out of interval"
+                puts " meas tran $name failed!"
+                continue
+            }
+            set value [format %.10e $value]
+            if {$name eq "t0_s0_0_m1"} {
+                switch -- $mode {
+                    missing { continue }
+                    garbled { set value 1.2.3e-11 }
+                    nan { set value nan }
+                    text { set value early }
+                    failed {
+                        puts "Error: measure  $name  when(WHEN) : out of interval"
+                        puts " meas tran $name when v(s0_0)=0.9 fall=1 failed!"
+                    }
+                }
+            }
+            if {$name eq "t0_p0_v1" && $mode eq "unsettled"} {
+                set value [format %.10e [expr {$value + 0.01 * $vdd}]]
+            }
+            lappend lines "$name = $value"
+        }
+        lappend out {*}$lines
+    }
+}
+set channel [open figures.txt a]
+puts $channel [join $out \n]
+close $channel
+puts "stand-in ngspice: [llength $out] figures"
+if {$mode eq "status"} {
+    exit 1
+}

@@ -1,0 +1,313 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require otter
+
+set nets [::otter::path tests cases nets]
+set names [lmap file [lsort [glob -directory $nets *.net]] {file rootname [file tail $file]}]
+set corner tt_025C_1v80
+set models [::otter::ceff::models $corner]
+set header [dict get $models header]
+set vdd [dict get $header nom_voltage]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] otter-stage-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+set trees {}
+proc tree {name edge} {
+    if {[dict exists $::trees $name $edge]} {
+        return [dict get $::trees $name $edge]
+    }
+    set cells [::otter::wire::case_cells [::otter::wire::read_case [file join $::nets $name.net]]]
+    set net [lindex [dict get [::otter::spef::read [file join $::nets $name.spef]] nets] 0]
+    set tree [::otter::tree::build $net -edge $edge -cells $cells -liberty [dict get $::models liberty]]
+    dict set ::trees $name $edge $tree
+    return $tree
+}
+
+# C1 <= Ceff <= C_total on every case, edge and ring driver, at the first,
+# middle and last characterisation slew, with the receivers' capacitance
+# before their threshold crossing up to 50 % and after it above
+
+foreach name $names {
+    test stage-ceff-bounds-$name "$name: C1 <= Ceff <= C1 + C2 for both drivers, edges and three slews" -body {
+        set net [lindex [dict get [::otter::spef::read [file join $nets $name.spef]] nets] 0]
+        set cells [::otter::wire::case_cells [::otter::wire::read_case [file join $nets $name.net]]]
+        set faults {}
+        foreach edge {rise fall} {
+            foreach cell {clkinv_1 nand2_4} {
+                set arc [::otter::ceff::ring_arc $models $cell $edge]
+                set slews [dict get $arc delay index_1]
+                foreach slew [list [lindex $slews 0] [lindex $slews [expr {[llength $slews] / 2}]] [lindex $slews end]] {
+                    set trees [::otter::ceff::trees $net $cells $models $edge $slew]
+                    set pi [::otter::pi::of_tree [dict get $trees before]]
+                    set late [::otter::pi::of_tree [dict get $trees after]]
+                    set total [::otter::tree::total_cap [dict get $trees before]]
+                    set wave [::otter::driver::wave [dict get $arc crossings] $slew \
+                        [dict get $pi c1] [dict get $pi r] [dict get $pi c2] $late]
+                    set ceff [::otter::driver::ceff $wave 50]
+                    if {$ceff < [dict get $pi c1] || $ceff > $total * (1 + 1e-12)} {
+                        lappend faults [format "%s %s slew %.4g: Ceff %.5g fF outside %.5g to %.5g fF" $cell $edge $slew \
+                            [expr {$ceff * 1e15}] [expr {[dict get $pi c1] * 1e15}] [expr {$total * 1e15}]]
+                    }
+                }
+            }
+        }
+        set faults
+    } -result {}
+}
+
+# A second simulation of one stage: the method's pin wave as a PWL source
+# into the wire subcircuit with each sink's pin capacitance, in ngspice,
+# against the method's two-pole sink figures; and the textbook ramp against
+# the same run with that ramp. The Liberty's pin capacitance stands in all
+# three of the method's trees, so that linear capacitors stand for the
+# receivers. A swapped edge, a factor of 2 or a threshold read from the
+# wrong end would miss by far more than the bound here (2 % or 1 ps; the
+# two-pole fit itself is within about 1 ps of the ladder).
+
+proc read_text {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc second_simulation {name cell edge slew} {
+    set tree [tree $name $edge]
+    set arc [::otter::ceff::ring_arc $::models $cell $edge]
+    set result [::otter::ceff::stage [dict create liberty $tree before $tree after $tree] $arc $::header $slew]
+    lassign [::otter::report::levels $::header $edge] input output lower upper
+    set derate [dict get $::header slew_derate_from_library]
+
+    # waves in volts on the output's own edge, moved to start at 100 ps
+    set wave [dict get $result wave]
+    set shift [expr {100e-12 - [lindex [dict get $wave times] 0]}]
+    set points {}
+    foreach t [dict get $wave times] v [dict get $wave levels] {
+        set volts [expr {$edge eq "rise" ? $v * $::vdd : (1 - $v) * $::vdd}]
+        lappend points [format %.6e [expr {$t + $shift}]] [format %.6f $volts]
+    }
+    set ramp [expr {[dict get $result driver_slew] * $derate / ($upper - $lower)}]
+    set ramp_start [expr {[dict get $result textbook_gate] - $output * $ramp + $shift}]
+    set low [expr {$edge eq "rise" ? 0.0 : $::vdd}]
+    set high [expr {$edge eq "rise" ? $::vdd : 0.0}]
+    set ramp_points [list 0 $low [format %.6e $ramp_start] $low [format %.6e [expr {$ramp_start + $ramp}]] $high]
+    set stop [expr {[lindex $points end-1] + 20 * abs([::otter::moments::elmore $tree [lindex [dict get $tree order] end]]) + 2e-9}]
+
+    set text [list "* second simulation of $name, $cell, $edge"]
+    lappend text ".include [file join $::nets $name.spice]"
+    set ports [regexp -inline {\.subckt\s+\S+\s+([^\n]*)} [read_text [file join $::nets $name.spice]]]
+    set ports [lindex $ports 1]
+    foreach source {wave ramp} pwl [list $points $ramp_points] {
+        lappend text "v$source ${source}_[lindex $ports 0] 0 pwl([join $pwl { }])"
+        lappend text "x$source [join [lmap port $ports {string cat ${source}_ $port}] { }] $name"
+        dict for {pin sink} [dict get $tree sinks] {
+            set port [string map {: _} $pin]
+            lappend text "c${source}_$port ${source}_$port 0 [format %.6e [dict get $sink cap]]"
+        }
+    }
+    lappend text ".control" "set num_threads=1" "tran 0.5p [format %.4e $stop] 0 0.5p"
+    set names {}
+    set direction [expr {$edge eq "rise" ? "rise" : "fall"}]
+    set levels [list d $output l $lower u $upper]
+    dict for {pin sink} [dict get $tree sinks] {
+        set port [string map {: _} $pin]
+        foreach source {wave ramp} {
+            foreach {tag level} $levels {
+                set volts [expr {$edge eq "rise" ? $level * $::vdd : (1 - $level) * $::vdd}]
+                set figure [string tolower ${source}_${tag}_$port]
+                lappend text "meas tran $figure when v(${source}_$port)=$volts $direction=1"
+                lappend names $figure
+            }
+        }
+    }
+    lappend text "print [join $names { }] > figures.txt" ".endc" ".end"
+    set folder [file join $::scratch $name-$edge]
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join $text \n]
+    close $channel
+    exec sh -c "cd $folder && ngspice -n -b deck.sp > ngspice.log 2>&1"
+    lassign [::otter::spice::figures [read_text [file join $folder figures.txt]] $names] figures problems
+    if {[llength $problems]} {
+        error "second simulation in $folder: [join [lmap problem $problems {lindex $problem 0}] {; }]"
+    }
+
+    set faults {}
+    set report {}
+    foreach row [dict get $result rows] {
+        set port [string tolower [string map {: _} [dict get $row sink]]]
+        foreach source {wave ramp} prefix {{} textbook_} {
+            set delay [expr {[dict get $figures ${source}_d_$port] - $shift}]
+            set slew_sink [expr {([dict get $figures ${source}_u_$port] - [dict get $figures ${source}_l_$port]) / $derate}]
+            foreach what {delay slew} simulated [list $delay $slew_sink] {
+                set method [dict get $row $prefix$what]
+                set error [expr {$method - $simulated}]
+                lappend report [format "%s %s %s %s: method %.3f ps, ngspice %.3f ps" \
+                    [dict get $row sink] $source $what $edge [expr {$method * 1e12}] [expr {$simulated * 1e12}]]
+                if {abs($error) > max(0.02 * abs($simulated), 1e-12)} {
+                    lappend faults [lindex $report end]
+                }
+            }
+        }
+    }
+    puts [join $report \n]
+    return $faults
+}
+
+foreach edge {rise fall} {
+    test stage-second-simulation-$edge "shielded tree, nand2_4 at 100 ps, $edge: sink delay and slew against ngspice on the wire" -body {
+        second_simulation shielded_tree nand2_4 $edge 100e-12
+    } -result {}
+}
+
+# tables each corner reads: the written library, or the build folder where
+# the corner is left out of it
+
+test stage-tables-written "a corner of the written library reads lib/" -body {
+    string equal [::otter::kit::library tt_025C_1v80] [::otter::path lib tt_025C_1v80 otter_hd__tt_025C_1v80.lib]
+} -result 1
+
+test stage-tables-left-out "a corner left out of the written library reads build/lib/" -body {
+    string equal [::otter::kit::library ss_100C_1v60] [::otter::path build lib ss_100C_1v60 otter_hd__ss_100C_1v60.lib]
+} -result 1
+
+# receiver capacitance over the input slew: linear between the slews of
+# the record, off them in the first and last interval and beyond the last
+
+set receiver_models [dict create wave made-up.wave receivers [dict create cell_x [dict create A [dict create \
+    slews {10e-12 30e-12 100e-12} rise_before {2e-15 3e-15 4.5e-15} rise_after {5e-15 4e-15 6e-15} \
+    fall_before {1e-15 1.5e-15 2e-15} fall_after {3e-15 3.5e-15 5e-15}]]]]
+
+test stage-receiver-first "receiver capacitance in the first interval" -body {
+    format %.6g [::otter::ceff::receiver_cap $receiver_models cell_x A rise_after 15e-12]
+} -result 4.75e-15
+
+test stage-receiver-last "receiver capacitance in the last interval, unequal weights" -body {
+    format %.6g [::otter::ceff::receiver_cap $receiver_models cell_x A rise_before 65e-12]
+} -result 3.75e-15
+
+test stage-receiver-beyond "receiver capacitance past the last slew extrapolates the last interval" -body {
+    format %.6g [::otter::ceff::receiver_cap $receiver_models cell_x A fall_after 170e-12]
+} -result 6.5e-15
+
+test stage-receiver-missing "a pin without receiver capacitance fails" -body {
+    ::otter::ceff::receiver_cap $receiver_models cell_x B rise_before 20e-12
+} -returnCodes error -result {made-up.wave: no receiver capacitance of cell_x pin rise_before}
+
+proc wave_file {text} {
+    set file [file join $::scratch receivers.wave]
+    set channel [open $file w]
+    puts $channel "time_unit 1ns\ncapacitive_load_unit {1 pf}\n$text"
+    close $channel
+    return $file
+}
+
+test stage-receiver-read "a receiver record reads back in SI units" -body {
+    set receivers [::otter::liberty::read_receivers [wave_file "receiver {
+        cell cell_x pin A
+        index_1 {0.01, 0.1}
+        rise_before {0.002, 0.003}
+        rise_after {0.004, 0.005}
+        fall_before {0.001, 0.0015}
+        fall_after {0.006, 0.007}
+    }"]]
+    set record [dict get $receivers cell_x A]
+    list [lmap x [dict get $record slews] {format %.3g $x}] [lmap x [dict get $record fall_after] {format %.3g $x}]
+} -result {{1e-11 1e-10} {6e-15 7e-15}}
+
+test stage-receiver-short "a receiver row shorter than its slews fails" -body {
+    ::otter::liberty::read_receivers [wave_file "receiver {
+        cell cell_x pin A
+        index_1 {0.01, 0.1}
+        rise_before {0.002}
+        rise_after {0.004, 0.005}
+        fall_before {0.001, 0.0015}
+        fall_after {0.006, 0.007}
+    }"]
+} -returnCodes error -match glob -result {*receiver cell_x A rise_before has 1 values for 2 slews}
+
+test stage-receiver-garbled "a receiver value that is not a number fails" -body {
+    ::otter::liberty::read_receivers [wave_file "receiver {
+        cell cell_x pin A
+        index_1 {0.01, 0.1}
+        rise_before {0.002, abc}
+        rise_after {0.004, 0.005}
+        fall_before {0.001, 0.0015}
+        fall_after {0.006, 0.007}
+    }"]
+} -returnCodes error -match glob -result {*"abc" is not a number}
+
+test stage-receiver-negative "a receiver capacitance of zero or less fails" -body {
+    ::otter::liberty::read_receivers [wave_file "receiver {
+        cell cell_x pin A
+        index_1 {0.01, 0.1}
+        rise_before {0.002, 0.003}
+        rise_after {0.004, 0.005}
+        fall_before {0.001, -0.0015}
+        fall_after {0.006, 0.007}
+    }"]
+} -returnCodes error -match glob -result {*receiver cell_x A fall_before holds -1.5e-15 F, not a positive capacitance}
+
+test stage-receiver-no-field "a receiver without a field fails" -body {
+    ::otter::liberty::read_receivers [wave_file "receiver {
+        cell cell_x pin A
+        index_1 {0.01, 0.1}
+        rise_before {0.002, 0.003}
+        rise_after {0.004, 0.005}
+        fall_before {0.001, 0.0015}
+    }"]
+} -returnCodes error -match glob -result {*a receiver has no fall_after}
+
+# passes over the receivers' slews: the shielded tree's stage settles, and
+# the same stage with the limit one below its passes fails
+
+test stage-slew-passes "the receivers' slews of the shielded tree settle within the limit, not one below" -body {
+    set net [lindex [dict get [::otter::spef::read [file join $nets shielded_tree.spef]] nets] 0]
+    set cells [::otter::wire::case_cells [::otter::wire::read_case [file join $nets shielded_tree.net]]]
+    set arc [::otter::ceff::ring_arc $models nand2_4 fall]
+    set passes [dict get [::otter::ceff::settled_stage $net $cells $models $arc $header 150e-12] passes]
+    set saved $::otter::ceff::slew_limit
+    set ::otter::ceff::slew_limit [expr {$passes - 1}]
+    try {
+        set failed [catch {::otter::ceff::settled_stage $net $cells $models $arc $header 150e-12} message]
+    } finally {
+        set ::otter::ceff::slew_limit $saved
+    }
+    list [expr {$passes > 1 && $passes <= $saved}] $failed $message
+} -result {1 1 {the sink slews of shielded_tree did not settle within 2 passes}}
+
+# the command
+
+test stage-command "otter stage prints a header and one row for each sink, slew and edge" -body {
+    set out [exec [::otter::path bin otter] stage -corner $corner -slew 30ps,300ps -driver clkinv_1 \
+        [file join $nets shielded_tree.spef] [file join $nets m1_line_20.spef]]
+    set rows [lsearch -all -inline -not -regexp [split $out \n] {^#}]
+    list [lindex $rows 0] [llength $rows] [llength [lsearch -all -regexp $rows {^shielded_tree clkinv_1 300.0000 fall x2:A }]]
+} -result [list [join $::otter::ceff::columns " "] 13 1]
+
+test stage-command-no-corner "otter stage without a corner fails" -body {
+    exec [::otter::path bin otter] stage -slew 30ps [file join $nets m1_line_20.spef]
+} -returnCodes error -match glob -result {*-corner is missing*}
+
+test stage-command-unknown-corner "otter stage at a corner the kit does not have fails" -body {
+    exec [::otter::path bin otter] stage -corner nokit -slew 30ps [file join $nets m1_line_20.spef]
+} -returnCodes error -match glob -result {*unknown corner "nokit"*}
+
+test stage-command-bad-slew "a slew without a unit fails" -body {
+    exec [::otter::path bin otter] stage -corner $corner -slew 30 [file join $nets m1_line_20.spef]
+} -returnCodes error -match glob -result {*"30" is not a time*}
+
+test stage-command-no-tables "a driver without tables at the corner fails" -body {
+    exec [::otter::path bin otter] stage -corner $corner -slew 30ps -driver buf_8 [file join $nets m1_line_20.spef]
+} -returnCodes error -match glob -result {*0 crossing tables of sky130_fd_sc_hd__buf_8*}
+
+test stage-command-no-spef "otter stage without a SPEF fails" -body {
+    exec [::otter::path bin otter] stage -corner $corner -slew 30ps
+} -returnCodes error -match glob -result {*no SPEF file given*}
+
+if {![info exists env(OTTER_KEEP)]} {
+    file delete -force $scratch
+}
+cleanupTests

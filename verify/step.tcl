@@ -1,0 +1,507 @@
+package require sha256
+
+namespace eval ::verify::step {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable otter [list [info nameofexecutable] [file join $root bin otter]]
+    variable cache [file join $root build verify-cache step]
+
+    # The step's 0 to 100 % edge and the largest time step are a fiftieth of
+    # the Elmore delay judged, because a coarser edge pulls the 50 % delay
+    # towards the Elmore delay itself.
+    variable edge_share 50
+
+    # simulated time after the edge, in Elmore delays
+    variable stop_share 10
+
+    # own check of the edge: one RC section, ln 2 of RC within 0.5 %
+    variable check_ohms 1e3
+    variable check_farads 10e-15
+    variable check_pct 0.5
+}
+
+proc ::verify::step::real {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
+        && ![string match -nocase *inf* $value]}]
+}
+
+proc ::verify::step::read_text {file} {
+    if {![file isfile $file]} {
+        error "$file: no such file"
+    }
+    set channel [open $file r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+proc ::verify::step::write_text {file text} {
+    set channel [open $file w]
+    try {
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+}
+
+proc ::verify::step::number {x} {
+    return [format %.9g $x]
+}
+
+# the entry with the greatest ratio; the first of equal ones
+proc ::verify::step::worst {entries} {
+    if {[llength $entries] == 0} {
+        error "no sink was judged"
+    }
+    set found {}
+    foreach entry $entries {
+        set ratio [dict get $entry ratio]
+        if {![real $ratio]} {
+            error "ratio \"$ratio\" is not a number"
+        }
+        if {$found eq "" || $ratio > [dict get $found ratio]} {
+            set found $entry
+        }
+    }
+    return $found
+}
+
+# Elmore delays and pin capacitances
+
+# Rows of `otter reduce` for one net and edge: sink pin -> dict elmore (s)
+# and cap (F). Every line must be the
+# column header, a sink row, a net total or the closing line.
+proc ::verify::step::parse_reduce {text net edge} {
+    set lines [split [string trimright $text \n] \n]
+    set header [lindex $lines 0]
+    if {[catch {lrange $header 0 2} start] || $start ne {net edge sink}} {
+        error "otter reduce: first line \"$header\" is not the column header"
+    }
+    foreach column {elmore/ps pin/fF} {
+        set index($column) [lsearch -exact $header $column]
+        if {$index($column) < 0} {
+            error "otter reduce: no $column column in \"$header\""
+        }
+    }
+    set rows {}
+    set closed 0
+    foreach line [lrange $lines 1 end] {
+        if {$closed} {
+            error "otter reduce: \"$line\" after the closing line"
+        }
+        if {[regexp {^corner \S+, ramp } $line]} {
+            set closed 1
+            continue
+        }
+        if {[catch {llength $line}] || [lrange $line 0 1] ne [list $net $edge]} {
+            error "otter reduce: \"$line\" is not a row of net $net, edge $edge"
+        }
+        if {[lindex $line 2] eq "total"} {
+            continue
+        }
+        if {[llength $line] != [llength $header]} {
+            error "otter reduce: \"$line\" has [llength $line] columns, the header [llength $header]"
+        }
+        set pin [lindex $line 2]
+        set elmore [lindex $line $index(elmore/ps)]
+        set cap [lindex $line $index(pin/fF)]
+        foreach {name value} [list "Elmore delay" $elmore "pin capacitance" $cap] {
+            if {![real $value] || $value <= 0} {
+                error "otter reduce: $name \"$value\" of $pin is not a positive number"
+            }
+        }
+        if {[dict exists $rows $pin]} {
+            error "otter reduce: sink $pin is printed twice"
+        }
+        dict set rows $pin [dict create elmore [expr {$elmore * 1e-12}] cap [expr {$cap * 1e-15}]]
+    }
+    if {!$closed} {
+        error "otter reduce: the output ends before its closing line"
+    }
+    if {[dict size $rows] == 0} {
+        error "otter reduce: no sink of net $net, edge $edge"
+    }
+    return $rows
+}
+
+proc ::verify::step::reduce {spef net corner edge} {
+    variable otter
+    if {[catch {exec {*}$otter reduce $spef -corner $corner -ramp 0ps -edge $edge} out]} {
+        error "otter reduce $spef at $corner, $edge: [join [lrange [split $out \n] end-4 end] \n]"
+    }
+    if {[catch {parse_reduce $out $net $edge} rows]} {
+        error "$spef at $corner, $edge: $rows"
+    }
+    return $rows
+}
+
+# wire subcircuits
+
+# Ports of a net case's wire subcircuit, checked against its ports comment:
+# dict ports (in the .subckt's order), driver (port) and sinks (pin -> port).
+proc ::verify::step::wire_ports {file text name} {
+    set comment ""
+    set subckt ""
+    set joined {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $joined]} {
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+    foreach line $joined {
+        if {[regexp {^\*\s*ports:\s*(.*)$} $line -> list]} {
+            if {$comment ne ""} {
+                error "$file: second ports comment"
+            }
+            set comment [string trim $list]
+        } elseif {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> found ports]} {
+            if {$subckt ne ""} {
+                error "$file: second .subckt line"
+            }
+            if {$found ne $name} {
+                error "$file: subcircuit $found, expected $name"
+            }
+            set subckt [string trim $ports]
+        }
+    }
+    if {$comment eq ""} {
+        error "$file: no ports comment"
+    }
+    if {$subckt eq ""} {
+        error "$file: no .subckt line"
+    }
+    set expected {}
+    set driver ""
+    set sinks {}
+    foreach item [split $comment ,] {
+        if {[llength $item] != 2 || [lindex $item 1] ni {I O}} {
+            error "$file: port \"[string trim $item]\" is not PIN I or PIN O"
+        }
+        lassign $item pin direction
+        set port [string map {: _} $pin]
+        lappend expected $port
+        if {$direction eq "O"} {
+            if {$driver ne ""} {
+                error "$file: a second driver pin $pin"
+            }
+            set driver $port
+        } else {
+            dict set sinks $pin $port
+        }
+    }
+    if {$driver eq ""} {
+        error "$file: no driver pin"
+    }
+    if {[dict size $sinks] == 0} {
+        error "$file: no sink pin"
+    }
+    if {[join $subckt] ne [join $expected]} {
+        error "$file: .subckt ports \"$subckt\" against \"[join $expected]\" of the ports comment"
+    }
+    return [dict create ports $expected driver $driver sinks $sinks]
+}
+
+# decks
+
+# Times of one sink's transient: the edge, its start and the stop time.
+proc ::verify::step::timing {elmore} {
+    variable edge_share
+    variable stop_share
+    set edge [expr {$elmore / $edge_share}]
+    return [dict create edge $edge start $edge stop [expr {2 * $edge + $stop_share * $elmore}]]
+}
+
+proc ::verify::step::pwl {times} {
+    dict with times {}
+    return "0 0 [number $start] 0 [number [expr {$start + $edge}]] 1"
+}
+
+# Every sink has a transient of its own whose edge follows its own Elmore
+# delay. One edge for the whole net would have to follow its nearest sink
+# for ten times its farthest, which on the shielded tree is millions of
+# steps.
+# SINKS is a list of dicts port, label, cap (as written in the deck) and
+# elmore (s). Returns the deck and the figure names, one a sink in order.
+proc ::verify::step::deck {title wire net ports driver sinks} {
+    variable root
+    set loads {}
+    set runs {}
+    set names {}
+    set k 0
+    foreach sink $sinks {
+        incr k
+        set port [dict get $sink port]
+        set times [timing [dict get $sink elmore]]
+        if {$k == 1} {
+            set first $times
+        }
+        lappend loads "cpin$k $port 0 [dict get $sink cap]"
+        lappend runs "" "* s$k: [dict get $sink label], Elmore [number [dict get $sink elmore]] s" \
+            "alter @vstep\[pwl\] = \[ [pwl $times] \]" \
+            "tran [number [dict get $times edge]] [number [dict get $times stop]] 0 [number [dict get $times edge]]" \
+            "meas tran s$k trig v($driver) val=0.5 rise=1 targ v($port) val=0.5 rise=1" \
+            "print s$k >> figures.txt"
+        lappend names s$k
+    }
+    if {$k == 0} {
+        error "$net: no sink to simulate"
+    }
+    set template [read_text [file join $root verify step.sp.tpl]]
+    set text [string map [list @TITLE@ $title @WIRE@ [string trimright $wire \n] @DRIVER@ $driver \
+        @PWL@ [pwl $first] @PORTS@ [join $ports] @NET@ $net @LOADS@ [join $loads \n] \
+        @RUNS@ [join [lrange $runs 1 end] \n]] $template]
+    if {[regexp {@[A-Z]+@} $text left]} {
+        error "deck template: $left is not filled"
+    }
+    return [list $text $names]
+}
+
+# ngspice runs
+
+proc ::verify::step::ngspice_version {} {
+    if {[catch {exec ngspice --version </dev/null} out]} {
+        error "ngspice --version: $out"
+    }
+    return $out
+}
+
+# Figures printed as NAME = NUMBER: each name asked for exactly once and
+# nothing else. Returns the dict and the problems found.
+proc ::verify::step::parse_figures {text names} {
+    set figures {}
+    set problems {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || ![real $value]} {
+            lappend problems "\"[string trim $line]\" is not NAME = NUMBER"
+        } elseif {$name ni $names} {
+            lappend problems "figure $name was not asked for"
+        } elseif {[dict exists $figures $name]} {
+            lappend problems "figure $name is printed twice"
+        } else {
+            dict set figures $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            lappend problems "figure $name is missing"
+        }
+    }
+    return [list $figures $problems]
+}
+
+proc ::verify::step::fail {problems folder} {
+    set shown [join [lrange $problems 0 9] {; }]
+    if {[llength $problems] > 10} {
+        append shown " and [expr {[llength $problems] - 10}] more"
+    }
+    error "$shown (run folder $folder)"
+}
+
+# One run in its own folder: every figure asked for, else an error that
+# names each problem.
+proc ::verify::step::run_deck {folder text names} {
+    file delete -force $folder
+    file mkdir $folder
+    write_text [file join $folder deck.sp] $text
+
+    set problems {}
+    set here [pwd]
+    cd $folder
+    try {
+        if {[catch {exec ngspice -n -b deck.sp </dev/null >& ngspice.log} message options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] eq "CHILDSTATUS"} {
+                lappend problems "ngspice exit status [lindex $code 2]"
+            } else {
+                lappend problems "ngspice does not run: $message"
+            }
+        }
+    } finally {
+        cd $here
+    }
+
+    set log [file join $folder ngspice.log]
+    if {[file isfile $log]} {
+        foreach line [split [read_text $log] \n] {
+            if {[regexp -nocase {^\s*\.?meas\w*\s+\w+\s+(\S+)\s.*failed} $line -> name]} {
+                lappend problems "measure $name failed"
+            } elseif {[regexp -nocase {error|abort|too small|singular} $line]} {
+                lappend problems "ngspice: [string trim $line]"
+            }
+        }
+    } else {
+        lappend problems "no ngspice log"
+    }
+
+    set file [file join $folder figures.txt]
+    set text [expr {[file isfile $file] ? [read_text $file] : ""}]
+    lassign [parse_figures $text $names] figures found
+    lappend problems {*}$found
+    if {[llength $problems]} {
+        fail $problems $folder
+    }
+    return $figures
+}
+
+# A deck whose text and ngspice version were run before gives that run's
+# figures. Only a run that succeeded is written to the cache.
+proc ::verify::step::cached_run {folder text names version} {
+    variable cache
+    set key [sha2::sha256 -hex "$text\n$version"]
+    set file [file join $cache $key.txt]
+    if {[file isfile $file]} {
+        file delete -force $folder
+        file mkdir $folder
+        write_text [file join $folder deck.sp] $text
+        lassign [parse_figures [read_text $file] $names] figures problems
+        if {[llength $problems]} {
+            error "cache entry $file: [join $problems {; }]"
+        }
+        return [list $figures 1]
+    }
+    set figures [run_deck $folder $text $names]
+    file mkdir $cache
+    set lines [lmap name $names {string cat $name " = " [dict get $figures $name]}]
+    write_text $file.[pid] [join $lines \n]\n
+    file rename -force $file.[pid] $file
+    return [list $figures 0]
+}
+
+# own check of the edge
+
+proc ::verify::step::single_rc {folder version} {
+    variable check_ohms
+    variable check_farads
+    set elmore [expr {$check_ohms * $check_farads}]
+    set wire ".subckt single_rc d s\nr1 d s [number $check_ohms]\n.ends single_rc"
+    lassign [deck "single RC of [number $check_ohms] ohm and [number $check_farads] F" $wire single_rc {d s} d \
+        [list [dict create port s label "single RC" cap [number $check_farads] elmore $elmore]]] text names
+    lassign [cached_run $folder $text $names $version] figures hit
+    set delay [dict get $figures s1]
+    if {$delay <= 0} {
+        error "single RC: step delay $delay is not positive (run folder $folder)"
+    }
+    return [list [expr {$delay / $elmore}] $hit]
+}
+
+proc ::verify::step::check_single_rc {ratio} {
+    variable check_pct
+    if {![real $ratio]} {
+        error "single RC ratio \"$ratio\" is not a number"
+    }
+    if {abs($ratio / log(2) - 1) > $check_pct / 100.0} {
+        error "single RC ratio [format %.5f $ratio] is off ln 2 = [format %.5f [expr {log(2)}]]\
+            by more than $check_pct %, so the step's edge is broken"
+    }
+}
+
+# net cases
+
+# Both edges of one net case: an entry per sink and edge. The wire is
+# linear, so a rising step serves both edges, and the edge picks only the
+# pin capacitance that otter reduce used.
+proc ::verify::step::net_entries {spef corner runs version} {
+    set net [file rootname [file tail $spef]]
+    set file [file rootname $spef].spice
+    set wire [read_text $file]
+    set ports [wire_ports $file $wire $net]
+    set entries {}
+    set hits 0
+    foreach edge {rise fall} {
+        set rows [reduce $spef $net $corner $edge]
+        set pins [lsort [dict keys [dict get $ports sinks]]]
+        if {[lsort [dict keys $rows]] ne $pins} {
+            error "$net $edge: otter reduce prints sinks [lsort [dict keys $rows]], the subcircuit has $pins"
+        }
+        set sinks {}
+        dict for {pin row} $rows {
+            lappend sinks [dict create port [dict get $ports sinks $pin] label $pin \
+                cap [number [dict get $row cap]] elmore [dict get $row elmore]]
+        }
+        lassign [deck "$net $edge at $corner" $wire $net [dict get $ports ports] [dict get $ports driver] $sinks] \
+            text names
+        set folder [file join $runs $net-$edge]
+        lassign [cached_run $folder $text $names $version] figures hit
+        incr hits $hit
+        foreach sink $sinks name $names {
+            set delay [dict get $figures $name]
+            if {$delay <= 0} {
+                error "$net $edge [dict get $sink label]: step delay $delay is not positive (run folder $folder)"
+            }
+            set pin [dict get $sink label]
+            lappend entries [dict create net $net edge $edge pin $pin elmore [dict get $sink elmore] \
+                cap [dict get $rows $pin cap] delay $delay ratio [expr {$delay / [dict get $sink elmore]}]]
+        }
+    }
+    return [list $entries $hits]
+}
+
+proc ::verify::step::describe {entry} {
+    return [format "%s %s, ngspice %.6g ps, Elmore %.6g ps, pin %.4f fF, ratio %.4f" \
+        [dict get $entry pin] [dict get $entry edge] \
+        [expr {[dict get $entry delay] * 1e12}] [expr {[dict get $entry elmore] * 1e12}] \
+        [expr {[dict get $entry cap] * 1e15}] [dict get $entry ratio]]
+}
+
+# whole bench at one corner over the given net cases: the lines to print
+proc ::verify::step::run {corner dir spefs} {
+    if {[llength $spefs] == 0} {
+        error "no net case to judge"
+    }
+    set runs [file join $dir runs]
+    file delete -force $runs
+    set version [ngspice_version]
+
+    lassign [single_rc [file join $runs single_rc] $version] check hits
+    check_single_rc $check
+
+    set all {}
+    set lines {}
+    set decks 1
+    foreach spef $spefs {
+        lassign [net_entries $spef $corner $runs $version] entries hit
+        incr hits $hit
+        incr decks 2
+        lappend lines "# [file rootname [file tail $spef]]: worst sink [describe [worst $entries]]"
+        lappend all {*}$entries
+    }
+    set worst [worst $all]
+
+    set out [list "# step bench at $corner: [llength $spefs] net cases, both edges, an ideal step into each wire\
+        subcircuit with the pin capacitance of otter reduce; $decks ngspice decks run one after another,\
+        $hits of them from the cache"]
+    lappend out "single_rc_ratio = [format %.4f $check]"
+    lappend out {*}$lines
+    lappend out "# worst sink of all: [dict get $worst net] [describe $worst]"
+    lappend out "elmore_ratio = [format %.4f [dict get $worst ratio]]"
+    lappend out "points = [llength $all]"
+    return $out
+}
+
+proc ::verify::step::main {} {
+    global env
+    variable root
+    foreach name {SIGNOFF_CORNER SIGNOFF_DIR} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    set dir [file normalize $env(SIGNOFF_DIR)]
+    file mkdir $dir
+    set start [clock milliseconds]
+    set out [run $env(SIGNOFF_CORNER) $dir [lsort [glob -nocomplain [file join $root tests cases nets *.spef]]]]
+    puts [join [linsert $out end-2 [format "# %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]] \n]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::verify::step::main} message]} {
+        puts stderr "step: $message"
+        exit 1
+    }
+}

@@ -9,19 +9,26 @@ writes beside each Liberty the output crossing times that the driver model of
 the effective-capacitance method reads. Every table value comes from the
 project's own ngspice runs.
 
-What is built today is the cell side and the net side up to each sink's delay
-and slew. The six driver cells are extracted, and clkinv_1 and nand2_4 are
+What is built today is the cell side, the net side and the method for one
+stage. The six driver cells are extracted, and clkinv_1 and nand2_4 are
 characterised, with rise and fall pin capacitance measured over the input
-edge. The written library holds tt_025C_1v80. The ss_100C_1v60 library is
+edge and a receiver capacitance before and after each input's threshold
+crossing. The written library holds tt_025C_1v80. The ss_100C_1v60 library is
 built but left out, because its median error against the PDK's tables misses
-the 10 % bound (see `signoff/pending`). A wave bench under `signoff run` plays
-every level of the crossing tables back against fresh ngspice runs. Sixteen
-net cases (met1 and met2 lines, trees, resistively shielded nets) are drawn
-and extracted with Magic into committed SPEF and SPICE files, and the method
-reads them into RC trees with the sinks' pin capacitance, moments, Elmore
-delays and two-pole sink responses (*Nets and their reduction*). The pi model,
-the effective capacitance method, the stage and ring predictions and their
-writers are listed in `signoff/pending` with the reason each is open.
+the 10 % bound (see `signoff/pending`). Sixteen net cases (met1 and met2
+lines, trees, resistively shielded nets) are drawn and extracted with Magic
+into committed SPEF and SPICE files. The method reads them into RC trees,
+fits a pi model, builds the driver pin's waveform from the crossing-time
+tables at charge-matched effective capacitances, and predicts each sink's
+stage delay and slew (*Effective capacitance and stage delay*). Under
+`signoff run`, the wave bench plays the crossing tables back against
+ngspice, the stage and shielded benches prove the stage figures against
+full transistor-level runs at both corners, and the step bench holds every
+sink's step delay to its Elmore delay. At tt_025C_1v80 the stage and
+shielded benches still miss their slew and Ceff rows on nand2_4 driving
+2,000 um lines (design review R23), so `signoff run` does not pass yet. The
+ring prediction and the writers are listed in `signoff/pending` with the
+reason each is open.
 
 ## Commands on a fresh machine
 
@@ -46,7 +53,8 @@ is set, and cached under `build/cache/`.
 | `bin/otter extract CELL ...` | extracts each cell with Magic into `build/extracted/sky130_fd_sc_hd__CELL.spice` |
 | `bin/otter char ?-cells LIST? ?-corners LIST? ?-out DIR? ?--all?` | characterises into `DIR/CORNER/otter_hd__CORNER.lib` and `.wave` |
 | `bin/otter wire ?-out DIR? -all \| NAME ...` | draws and extracts the net case `tests/cases/nets/NAME.net` with Magic into `NAME.spef` and `NAME.spice` beside it |
-| `bin/otter reduce SPEF -corner CORNER -ramp TIME ?-edge rise\|fall?` | prints m1 to m3, the Elmore delay, the two-pole delay and slew and the fit of every sink |
+| `bin/otter reduce SPEF -corner CORNER -ramp TIME ?-edge rise\|fall?` | prints m1 to m3, the Elmore delay, the pin capacitance, the two-pole delay and slew and the fit of every sink |
+| `bin/otter stage -corner CORNER -slew TIME[,TIME...] ?-driver CELL? ?-edge rise\|fall? SPEF ...` | prints the pi model, Ceff, gate delay and each sink's stage delay and slew, with the textbook two-step figures beside them (*Effective capacitance and stage delay*) |
 | `bin/otter header CORNER` | prints the PDK Liberty header values that the kit uses |
 
 ## Sign-off
