@@ -105,7 +105,8 @@ conservation makes it equal on both edges and no model reads it.
 The same ramp is split at its own input threshold crossing into a receiver
 capacitance before and after the crossing, as the CCS receiver model splits
 it: the charge over each part of the ramp divided by that part's share of
-the swing. Most of the Miller charge through a receiver flows after its
+the swing. It is taken at every slew of the PDK's axis at the middle index
+of its load axis, points that the grid holds in any case. Most of the Miller charge through a receiver flows after its
 threshold crossing, so the capacitance before it is the lower one (nand2_4
 A falling at tt_025C_1v80: about 7.4 fF before and 9 to 12 fF after, against
 a Liberty ``fall_capacitance`` near 8.8 fF, in scratch ngspice runs on 2026-12-20 of the extracted

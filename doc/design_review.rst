@@ -116,9 +116,9 @@ and their reduction*.
      - The characteriser splits each pin's input charge at the ramp's threshold crossing into a receiver capacitance before and after it, at every slew of the kit's axis and the centre load, as the CCS receiver model does, and writes it to the ``.wave`` file. The method loads the tree of the wave up to 50 % and of the sink crossings up to 50 % with the capacitance before, the rest with the capacitance after, each at the sink's own slew, repeating until no sink slew moves by 0.1 %. The stage bench loads each receiver's output with the kit's centre load of that cell.
      - ``tests/char.test`` (``char-receiver-caps``) against hand values of the behavioural cell at two slews; ``tests/stage.test`` (``stage-receiver-*``, ``stage-slew-passes``). Stage bench at tt_025C_1v80: worst delay, slew and Ceff ratios 1.310, 1.339 and 2.724 with the Liberty's pin capacitance and loaded receivers, 0.764, 1.055 and 1.176 with the receiver model (runs of 2026-12-20).
    * - R23
-     - nand2_4 driving 2,000 um of met1 or met2 at tt_025C_1v80 with a 150.9 ps input slew, falling output: Ceff is 5.1 to 5.9 % below the delay-matched reference (shielded line 104.6 against 111.1 fF), and on the shielded tree at 1,351.3 ps the near sink's slew is 5.3 % short. The method's pin wave meets ngspice's within 0.1 ps at 10 to 30 % and 0.4 ps at 70 %, but crosses 50 % 9.4 ps early. On the true pin wave the pi model takes 108.1 fF of charge to 50 % and the linear tree 108.4 fF, against 109.7 fF measured, and the crossing tables at 109.7 fF place 50 % 2 ps early; the charge-matching loop doubles that.
+     - nand2_4 driving 2,000 um of met1 or met2 at tt_025C_1v80 with a 150.9 ps input slew, falling output: Ceff is 5.1 to 5.9 % below the delay-matched reference (shielded line 104.6 against 111.1 fF), and on the shielded tree at 1,351.3 ps the near sink's slew is 5.3 % short, because the wave's 70 and 80 % crossings come 17.5 and 29.6 ps early while the input is still rising. The method's pin wave meets ngspice's within 0.1 ps at 10 to 30 % and 0.4 ps at 70 %, but crosses 50 % 9.4 ps early. On the true pin wave the pi model takes 108.1 fF of charge to 50 % and the linear tree 108.4 fF, against 109.7 fF measured, and the crossing tables at 109.7 fF place 50 % 2 ps early; the charge-matching loop doubles that.
      - high
-     - Open. The rows ``stage.ceff_bound_ratio``, ``shielded.ceff_bound_ratio`` and ``shielded.slew_bound_ratio`` fail at tt_025C_1v80. The candidate fix is that of R12, crossing tables taken into pi loads for the drivers that need them. Leaving nand2_4 out of the written library at tt_025C_1v80 was not done, because nand2_4 is also a receiver on most net cases and the trees read its pin and receiver capacitance from the written library.
+     - Open. The rows ``stage.slew_bound_ratio``, ``stage.ceff_bound_ratio``, ``shielded.slew_bound_ratio`` and ``shielded.ceff_bound_ratio`` fail at tt_025C_1v80. Segments above 50 % read at the time-aligned lumped load met the slew at tt_025C_1v80 but missed at ss_100C_1v60 on a 20 um line at 4.7 ns, and were not kept (report *Stage, shielded and step benches, 2026-12-20*). The candidate fix is that of R12, crossing tables taken into pi loads for the drivers that need them. Leaving nand2_4 out of the written library at tt_025C_1v80 was not done, because nand2_4 is also a receiver on most net cases and the trees read its pin and receiver capacitance from the written library.
      - Stage and shielded benches at tt_025C_1v80 (runs of 2026-12-20); a scratch ngspice run of the true pin wave on 2026-12-20.
    * - S1
      - The locked limits hold no row for the method's accuracy, so bounds written in the project's own configuration could be eased, and no figure exists for ring period, timed path or step delay.

@@ -196,6 +196,18 @@ durations above, moved the 50 % crossing to 223.8 ps (ngspice 229.7 ps) and
 the far sink's delay by +16.5 ps. It was not kept, because it gives up the
 absolute placement up to 50 % that slow inputs need (R11).
 
+For the remaining slew miss, ngspice's pin wave on the shielded tree at
+1,351.3 ps was read at every level: the method's 70 and 80 % crossings were
+17.5 and 29.6 ps early, while the input ramp was still rising through them.
+A scratch version of the wave read each segment above 50 % at the load whose
+lumped wave crosses the segment's first level at the same time, scaled by
+the segment's Ceff over that load. It met the near sink's slew (595.4
+against 597.3 ps) and brought the tt_025C_1v80 slew ratio to 0.877, but
+raised the ss_100C_1v60 one to 1.293 (nand2_4 on 20 um of met2 at
+4,686.6 ps: 610.5 against 573.5 ps), because at such slews the crossing
+times hardly move with load and the aligned load is ill-conditioned. Ceff
+stayed at 1.176. It was not kept.
+
 Step bench
 ----------
 
