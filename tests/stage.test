@@ -194,7 +194,7 @@ test stage-receiver-beyond "receiver capacitance past the last slew extrapolates
 
 test stage-receiver-missing "a pin without receiver capacitance fails" -body {
     ::otter::ceff::receiver_cap $receiver_models cell_x B rise_before 20e-12
-} -returnCodes error -result {made-up.wave: no receiver capacitance of cell_x pin rise_before}
+} -returnCodes error -result {made-up.wave: no receiver capacitance of cell_x pin B}
 
 proc wave_file {text} {
     set file [file join $::scratch receivers.wave]

@@ -151,7 +151,7 @@ proc ::otter::ceff::stage {trees arc header slew} {
 proc ::otter::ceff::receiver_cap {models cell pin name slew} {
     set receivers [dict get $models receivers]
     if {![dict exists $receivers $cell $pin]} {
-        error "[dict get $models wave]: no receiver capacitance of $cell pin $name"
+        error "[dict get $models wave]: no receiver capacitance of $cell pin $pin"
     }
     set record [dict get $receivers $cell $pin]
     set slews [dict get $record slews]

@@ -16,6 +16,7 @@ namespace eval ::otter::driver {
 #   times       the crossing time of each level, from the input's threshold
 #               crossing, in s
 #   far         the pi model's far node at each of those times
+#   far_late    the same for the pi model of the segments above 50 %
 #   ceffs       the Ceff of each table level in F: for levels up to 50 %
 #               from the charge since the start of the swing, above it
 #               from the charge over the segment that ends there
