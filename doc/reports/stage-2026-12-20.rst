@@ -224,3 +224,42 @@ ratio to 14.3, and ``kohm_as_ohm`` to 10.34 and 14.9, at tt_025C_1v80 on
 scratch copies with every reference run from the cache. ``driver_length``
 (nand2_4 input-A pull-down at twice its length) moved the falling delay into
 170 fF by +21.3 % in a scratch ngspice run.
+
+CI step times
+-------------
+
+A clean clone of commit 477b495 ran ``.ci/run`` with an empty HOME under
+``taskset -c 2,3`` (2 cores), with no other work on the machine. The
+signoff step fails on the four rows above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - budget on 2 cores
+     - measured
+   * - tcltest suite
+     - 5 min
+     - 128 s
+   * - extraction of clkinv_1 and nand2_4
+     - 3 min
+     - 7 s
+   * - sample characterisation
+     - 8 min
+     - 1,174 s
+   * - ``signoff run`` (benches 802 s, ten faults 316 s)
+     - 27 min
+     - 1,119 s
+   * - total
+     - under 45 min
+     - 2,432 s
+
+The sample characterisation ran the same 49 decks as in the runs of the
+report *Pin capacitance and the wave bench, 2026-12-20* (428 to 547 s then).
+One of its decks (59 points, nand2_4 at ss_100C_1v60) took 29.4 s as built
+and 28.3 s without the two charge measures that the receiver capacitance
+added, run side by side afterwards, so the decks do not explain the growth.
+Every other step was slower in that run too (the tests took 128 s against
+28 s then). The step stays over its budget
+(``ceff:ci:characterisation-time``).
+
