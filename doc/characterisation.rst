@@ -82,7 +82,7 @@ and the wave bench, 2026-12-20*).
    * - slew
      - time between the output's crossings of the lower and upper slew thresholds, divided by the slew derate
    * - crossings
-     - output crossings of 10, 20, 30, 50, 70, 80, 90 and 95 % of the swing, from the input's threshold crossing
+     - output crossings of 10, 20, 30, 40, 50, 60, 70, 80, 90 and 95 % of the swing, from the input's threshold crossing
    * - pin charge
      - charge into the input while its ramp runs, from the start of the ramp to its end, for each edge
 

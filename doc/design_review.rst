@@ -24,7 +24,7 @@ and their reduction*.
      - On a resistively shielded net, an ideal-ramp or Thevenin driver misses stage delay and sink slew by 5 to 42 %, because the driver pin's wave has a long tail.
      - high
      - Pin wave built from charge-matched segments read from crossing-time tables. The tables (10 to 95 % crossings of every arc, slew and load) are written beside each Liberty.
-     - ``tests/wave.test`` (tables equal the Liberty at 50 % and 20 to 80 %). The shielded bench under ``signoff run`` at both corners (``shielded.*`` rows). Worst ratios of the method at tt_025C_1v80: delay 0.764, slew 1.055, Ceff 1.176 (the last two miss, R23); at ss_100C_1v60: 0.453, 0.661, 0.555. The textbook two-step figures on the same points: delay 2.007 and slew 8.867 at tt_025C_1v80, 0.770 and 6.816 at ss_100C_1v60.
+     - ``tests/wave.test`` (tables equal the Liberty at 50 % and 20 to 80 %). The shielded bench under ``signoff run`` at both corners (``shielded.*`` rows). Worst ratios of the method at tt_025C_1v80: delay 0.647, slew 0.591, Ceff 0.847; at ss_100C_1v60: 0.405, 0.740, 0.501. The textbook two-step figures on the same points: delay 1.823 and slew 8.767 at tt_025C_1v80, 0.737 and 6.804 at ss_100C_1v60 (``signoff run`` of 2026-12-20, after R23).
    * - R2
      - The SPEF holds the wire alone, so a tree without sink pins is up to 29 % light.
      - high
@@ -68,13 +68,13 @@ and their reduction*.
    * - R10
      - A wave through five levels misreads 20 to 80 % slew by 4 to 13 % and cuts off a long tail.
      - high
-     - Crossing tables hold 10, 20, 30, 50, 70, 80, 90 and 95 %.
+     - Crossing tables hold 10, 20, 30, 40, 50, 60, 70, 80, 90 and 95 % (40 and 60 % since R23).
      - ``tests/wave.test``. ``tests/driver.test`` (``driver-zero-resistance-*``): a net of zero resistance gives back the Liberty's delay and slew to 1e-9 at every grid point of both ring arcs and edges, with the load at the driver or behind R = 0.
    * - R11
      - Segment durations from lumped runs are out of step with a slow input ramp.
      - high
-     - Crossings up to 50 % at their absolute table times.
-     - Stage bench at the midpoints of the last slew intervals (1,351.3 ps at tt_025C_1v80, 4,392.8 and 4,686.6 ps at ss_100C_1v60). On nand2_4 and the shielded line at tt_025C_1v80 and 1,351.3 ps, the far sink's stage delay was -1.8 % (falling) against ngspice.
+     - Crossings up to 50 % at their absolute table times. Each segment above 50 % carries its charge at the driver's current of its own middle time, read from the lumped wave whose middle time of that segment is the same (R23).
+     - Stage bench at the midpoints of the last slew intervals (1,351.3 ps at tt_025C_1v80, 4,392.8 and 4,686.6 ps at ss_100C_1v60). On nand2_4 and the shielded line at tt_025C_1v80 and 1,351.3 ps, the far sink's stage delay was -1.8 % (falling) against ngspice with segment durations read at their Ceff alone. ``tests/driver.test`` (``driver-duration-*``): the middle-time rule against hand values on made-up tables, a start on the lumped wave, a current that time does not change, the clamp at both ends of the loads, a segment that does not rise and the step limit.
    * - R12
      - buf_8's reported Ceff is 7 to 12 % low on the shielded net while its delay is within 1 %.
      - high
@@ -83,8 +83,8 @@ and their reduction*.
    * - R13
      - A plain fixed-point Ceff loop needs up to 40 passes.
      - medium
-     - Secant update on each entry of the vector of Ceffs, limit 100 with the count reported. A secant step that would put the crossings out of order, or that follows a step on which the worst mismatch grew, is replaced by the plain step: without that guard 13 of a scan of 720 pi models failed (crossings out of order or no settling within 100).
-     - ``tests/driver.test``: a scan of 720 pi models (both ring drivers and edges, three slews, C1 1 and 10 fF, R 10 ohm to 10 kohm, C2 1 to 150 fF) settles within 34 iterations, and its slowest model fails with the limit one below its count (``driver-scan-limit``, ``driver-past-limit``). ``otter stage`` prints the most iterations of a run.
+     - Secant update on each entry of the vector of Ceffs, limit 100 with the count reported. A secant step that would put the crossings out of order, or that follows a step on which the worst mismatch grew, is replaced by the plain step: without that guard 13 of a scan of 720 pi models failed (crossings out of order or no settling within 100) in a scratch run of 2026-12-20 with the eight-level wave; that run was not repeated with the ten-level wave.
+     - ``tests/driver.test``: a scan of 720 pi models (both ring drivers and edges, three slews, C1 1 and 10 fF, R 10 ohm to 10 kohm, C2 1 to 150 fF) settles within 46 iterations (34 with the eight-level wave before R23), and its slowest model fails with the limit one below its count (``driver-scan-limit``, ``driver-past-limit``). ``otter stage`` prints the most iterations of a run.
    * - R14
      - Pin capacitance integrated from one settled state to the other is the same on both edges by charge conservation (clkinv_1 A 3.563 fF, against the kit's 3.251 fF rising and 2.903 fF falling), so the tree would load every sink 10 to 23 % heavy on one edge.
      - high
@@ -114,12 +114,12 @@ and their reduction*.
      - A receiver takes much less charge before its input's threshold crossing than its Liberty pin capacitance, and more after it (Miller charge). With the Liberty's figure at every sink, the stage bench's Ceff missed by up to 3.0 times the bound on 20 um lines into nand2_4 (10.49 fF against a delay-matched 9.13 fF), and a receiver with an open output gave a sink slew of 95.8 ps where one loaded as characterised gave 79.5 ps.
      - high
      - The characteriser splits each pin's input charge at the ramp's threshold crossing into a receiver capacitance before and after it, at every slew of the kit's axis and the centre load, as the CCS receiver model does, and writes it to the ``.wave`` file. The method loads the tree of the wave up to 50 % and of the sink crossings up to 50 % with the capacitance before, the rest with the capacitance after, each at the sink's own slew, repeating until no sink slew moves by 0.1 %. The stage bench loads each receiver's output with the kit's centre load of that cell.
-     - ``tests/char.test`` (``char-receiver-caps``) against hand values of the behavioural cell at two slews; ``tests/stage.test`` (``stage-receiver-*``, ``stage-slew-passes``). Stage bench at tt_025C_1v80: worst delay, slew and Ceff ratios 1.310, 1.339 and 2.724 with the Liberty's pin capacitance and loaded receivers, 0.764, 1.055 and 1.176 with the receiver model (runs of 2026-12-20).
+     - ``tests/char.test`` (``char-receiver-caps``) against hand values of the behavioural cell at two slews; ``tests/stage.test`` (``stage-receiver-*``, ``stage-slew-passes``). Stage bench at tt_025C_1v80: worst delay, slew and Ceff ratios 1.310, 1.339 and 2.724 with the Liberty's pin capacitance and loaded receivers, 0.764, 1.055 and 1.176 with the receiver model, and 0.647, 0.734 and 0.847 with the wave of R23 (runs of 2026-12-20).
    * - R23
-     - nand2_4 driving 2,000 um of met1 or met2 at tt_025C_1v80 with a 150.9 ps input slew, falling output: Ceff is 5.1 to 5.9 % below the delay-matched reference (shielded line 104.6 against 111.1 fF), and on the shielded tree at 1,351.3 ps the near sink's slew is 5.3 % short, because the wave's 70 and 80 % crossings come 17.5 and 29.6 ps early while the input is still rising. The method's pin wave meets ngspice's within 0.1 ps at 10 to 30 % and 0.4 ps at 70 %, but crosses 50 % 9.4 ps early. On the true pin wave the pi model takes 108.1 fF of charge to 50 % and the linear tree 108.4 fF, against 109.7 fF measured, and the crossing tables at 109.7 fF place 50 % 2 ps early; the charge-matching loop doubles that.
+     - nand2_4 driving 2,000 um of met1 or met2 at tt_025C_1v80, falling output. At 150.9 ps input slew, Ceff was 5.1 to 5.9 % below the delay-matched reference (shielded line 104.6 against 111.1 fF), because the straight segment from 30 to 50 % cuts the bend where the far capacitance starts to draw current: the pi model took 108.2 fF of charge to 50 % on the piecewise wave through ngspice's own crossings and 109.4 fF on ngspice's dense wave, and the charge-matching loop about doubles that shortfall. At 1,351.3 ps on the shielded tree, the near sink's slew was 5.3 % short, because each segment above 50 % took the duration of the lumped wave of its Ceff, which runs through the segment later in the input ramp, at a stronger current.
      - high
-     - Open. The rows ``stage.slew_bound_ratio``, ``stage.ceff_bound_ratio``, ``shielded.slew_bound_ratio`` and ``shielded.ceff_bound_ratio`` fail at tt_025C_1v80. Segments above 50 % read at the time-aligned lumped load met the slew at tt_025C_1v80 but missed at ss_100C_1v60 on a 20 um line at 4.7 ns, and were not kept (report *Stage, shielded and step benches, 2026-12-20*). The candidate fix is that of R12, crossing tables taken into pi loads for the drivers that need them. Leaving nand2_4 out of the written library at tt_025C_1v80 was not done, because nand2_4 is also a receiver on most net cases and the trees read its pin and receiver capacitance from the written library.
-     - Stage and shielded benches at tt_025C_1v80 (runs of 2026-12-20); a scratch ngspice run of the true pin wave on 2026-12-20.
+     - Fixed. The crossing tables gained the 40 and 60 % levels (with them the pi model takes 109.1 fF to 50 % on ngspice's crossings). Each segment above 50 % carries its charge Ceff dv at the lumped waves' current of its own middle time (*Effective capacitance and stage delay*, section Driver waveform). The shielded line's Ceff is now 107.1 fF (-3.6 %), and the shielded tree's near sink slew 592.5 against 597.3 ps (-0.8 %). Reading each segment at the load whose lumped wave crosses its first level at the same time, scaled by Ceff over that load, was tried first and not kept: it missed by 6.5 % on 20 um of met2 at ss_100C_1v60 and 4,686.6 ps, where crossing times hardly move with load; the middle-time rule gives +4.2 % there.
+     - Stage and shielded benches under ``signoff run`` at both corners (run of 2026-12-20): worst ratios at tt_025C_1v80 delay 0.647, slew 0.734, Ceff 0.847 (stage) and 0.647, 0.591, 0.847 (shielded); at ss_100C_1v60 0.405, 0.848, 0.501 and 0.405, 0.740, 0.501. The charge figures come from scratch ngspice runs of the true pin wave on 2026-12-20. ``tests/driver.test`` (``driver-duration-*``).
    * - S1
      - The locked limits hold no row for the method's accuracy, so bounds written in the project's own configuration could be eased, and no figure exists for ring period, timed path or step delay.
      - high

@@ -67,23 +67,42 @@ Driver waveform
 ---------------
 
 The driver pin's waveform is piecewise linear through its crossings at 10,
-20, 30, 50, 70, 80, 90 and 95 % of the swing, in the output's own direction
-(``lib/otter/driver.tcl``). It is extended to 0 % along its first segment and
-to 100 % along its last. Each crossing is read from the crossing-time tables
-of the driver's ring arc (``otter_hd__CORNER.wave``) at the input slew and an
-effective capacitance of its own:
+20, 30, 40, 50, 60, 70, 80, 90 and 95 % of the swing, in the output's own
+direction (``lib/otter/driver.tcl``). It is extended to 0 % along its first
+segment and to 100 % along its last. Each crossing is read from the
+crossing-time tables of the driver's ring arc (``otter_hd__CORNER.wave``) at
+the input slew and an effective capacitance of its own:
 
 - Up to 50 %, the crossing is the table's absolute time at the Ceff that
   matches the pi model's charge from the start of the swing to that level,
   C1 + C2 v2 / v.
-- Above 50 %, the segment that ends at the level takes the table's duration
-  between its two levels at the Ceff that matches the charge over that
-  segment alone, C1 + C2 dv2 / dv.
+- Above 50 %, the segment that ends at the level carries the charge
+  Ceff dv, with the Ceff that matches the charge over that segment alone,
+  C1 + C2 dv2 / dv, at the driver's current in the middle of the segment.
+  The lumped waves of the tables cross the segment's two levels at Ta(C) and
+  Tb(C), so their mean current over the segment, C dv / (Tb - Ta), stands
+  at their middle time (Ta + Tb) / 2. The segment takes the load C* whose
+  middle time is its own, start + D / 2, and lasts
+  D = Ceff / C* (Tb(C*) - Ta(C*)). A segment that starts on the lumped wave
+  of its Ceff takes that wave's duration, and so does any segment once the
+  input ramp has ended and the current no longer changes with time. While
+  the input still rises, a segment that starts later than the lumped wave of
+  its Ceff meets the stronger current of that later time. C* is found by
+  regula falsi (Illinois) from Ceff to 1e-9 of the duration, within the
+  same limit of steps as the Ceff vector, and is the nearer end of the
+  tables' loads where the middle times of all lie on one side.
+
+The 40 and 60 % levels bound the wave's bend where the far capacitance
+starts to draw current behind a resistive shield: on the shielded line at
+tt_025C_1v80 (nand2_4, 150.9 ps input slew, falling output), the pi model
+took 108.2 fF of charge to 50 % on the piecewise wave through ngspice's own
+crossings without them, 109.1 fF with them, and 109.4 fF on ngspice's
+dense wave (scratch runs on 2026-12-20, design review R23).
 
 The far node's voltage v2 follows the wave through R C2 from rest, solved
 exactly on each linear piece. The levels up to 50 % read the pi model of the
 tree before the receivers' crossing, and the segments above it the pi model
-of the tree after it. The eight Ceffs start at C1 + C2 and are
+of the tree after it. The ten Ceffs start at C1 + C2 and are
 updated by a secant step on each entry until the charge matched on the wave
 differs from the Ceff it was read at by at most 0.01 % on every entry. A
 secant step that would put the Ceffs up to 50 % out of rising order or the

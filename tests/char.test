@@ -134,7 +134,7 @@ test char-levels "both edges measure delay at 50% and slew from 30 to 70% of the
 
 test char-levels-garbled "an output threshold that is no crossing level fails" -body {
     ::otter::char::edge_levels [dict replace $header output_threshold_pct_rise 45.0] rise
-} -returnCodes error -result {threshold 45.0% of the swing is not one of the crossing levels 10 20 30 50 70 80 90 95}
+} -returnCodes error -result {threshold 45.0% of the swing is not one of the crossing levels 10 20 30 40 50 60 70 80 90 95}
 
 test char-ramp "a slew of 30 to 70% derated by 0.5 is 1.25 times the full ramp" -body {
     list [format %.6g [::otter::char::ramp $header rise 40e-12]] [format %.6g [::otter::char::ramp $header fall 160e-12]]

@@ -30,21 +30,87 @@ test driver-far-no-resistance "tau of zero makes the far node follow the wave" -
 # A wave straight from 0 at t = 0 to 1 at T = 100 ps into C1 = 10 fF,
 # tau = 50 ps, C2 = 40 fF, with v2(t) = t/T - (tau/T)(1 - exp(-t/tau)):
 # at 50 %, v2 = 0.5 - 0.5 (1 - exp(-1)) = 0.18393972 and Ceff = C1 + C2 v2 / 0.5
-# = 24.715178 fF; over 50 to 70 %, dv2 = 0.2 - 0.5 (exp(-1) - exp(-1.4))
-# = 0.13935876 and Ceff = C1 + C2 dv2 / 0.2 = 37.871752 fF.
-test driver-charge-hand "charge-matched Ceff of the 50 % level and the 50 to 70 % segment" -body {
-    set levels {0 0.1 0.2 0.3 0.5 0.7 0.8 0.9 0.95 1}
+# = 24.715178 fF; over 50 to 60 %, dv2 = 0.1 - 0.5 (exp(-1) - exp(-1.2))
+# = 0.06665739 and Ceff = C1 + C2 dv2 / 0.1 = 36.662954 fF.
+test driver-charge-hand "charge-matched Ceff of the 50 % level and the 50 to 60 % segment" -body {
+    set levels {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95 1}
     set times [lmap v $levels {expr {$v * 100e-12}}]
     set far [::otter::driver::far $levels $times 50e-12]
     set ceffs [::otter::driver::charge_ceffs 10e-15 40e-15 $levels $far]
-    format "%.6f %.6f" [expr {[lindex $ceffs 3] * 1e15}] [expr {[lindex $ceffs 4] * 1e15}]
-} -result {24.715178 37.871752}
+    format "%.6f %.6f" [expr {[lindex $ceffs 4] * 1e15}] [expr {[lindex $ceffs 5] * 1e15}]
+} -result {24.715178 36.662954}
+
+# Duration of a segment above 50 %, worked by hand on made-up crossing
+# tables that are bilinear in slew and load, so that interpolation is exact
+# off the grid; slews 10, 100 and 1000 ps, loads 1, 10 and 100 fF, and no
+# two corners of a table alike. In ps and fF:
+#   Ta = 0.2 slew + C and Tb = Ta + 100 (a duration that the load does not
+#   change, as while the input still rises): at slew 50 ps, Ceff 10 fF and a
+#   start at 30 ps, 10 ps after the lumped wave of 10 fF, the middle-time
+#   rule C* + 30 - 500 / C* = 0 gives C* = (-30 + sqrt(2900)) / 2 =
+#   11.925824 fF and D = 10 / C* 100 = 83.851648 ps;
+#   Ta = 0.2 slew + 2 C and Tb = 0.2 slew + 5 C (a current that time does
+#   not change): D = 3 Ceff whatever the start.
+proc bilinear_table {slope load_a load_b} {
+    set slews {10e-12 100e-12 1000e-12}
+    set loads {1e-15 10e-15 100e-15}
+    set values [lmap s $slews {
+        lmap c $loads {expr {$slope * $s + $load_a * $c * 1e3 + $load_b}}
+    }]
+    return [dict create index_1 $slews index_2 $loads values $values]
+}
+
+test driver-duration-hand "a late start on a table whose duration the load does not change" -body {
+    set before [bilinear_table 0.2 1.0 0.0]
+    set after [bilinear_table 0.2 1.0 100e-12]
+    format %.6f [expr {[::otter::driver::duration $before $after 50e-12 30e-12 10e-15] * 1e12}]
+} -result 83.851648
+
+test driver-duration-on-lumped "a start on the lumped wave of Ceff takes that wave's duration" -body {
+    set before [bilinear_table 0.2 1.0 0.0]
+    set after [bilinear_table 0.2 1.0 100e-12]
+    format %.6f [expr {[::otter::driver::duration $before $after 50e-12 20e-12 10e-15] * 1e12}]
+} -result 100.000000
+
+test driver-duration-steady-current "a current that time does not change gives the duration at Ceff from any start" -body {
+    set before [bilinear_table 0.2 2.0 0.0]
+    set after [bilinear_table 0.2 5.0 0.0]
+    lmap start {-500e-12 40e-12 130e-12 2000e-12} {
+        format %.6f [expr {[::otter::driver::duration $before $after 550e-12 $start 30e-15] * 1e12}]
+    }
+} -result {90.000000 90.000000 90.000000 90.000000}
+
+test driver-duration-clamped "a start past every lumped wave takes the nearer end of the loads" -body {
+    set before [bilinear_table 0.2 1.0 0.0]
+    set after [bilinear_table 0.2 1.0 100e-12]
+    lmap start {-1000e-12 1000e-12} {
+        format %.6f [expr {[::otter::driver::duration $before $after 50e-12 $start 10e-15] * 1e12}]
+    }
+} -result {1000.000000 10.000000}
+
+test driver-duration-not-rising "a segment whose end comes before its start fails" -body {
+    set before [bilinear_table 0.2 1.0 100e-12]
+    set after [bilinear_table 0.2 1.0 0.0]
+    ::otter::driver::duration $before $after 50e-12 30e-12 10e-15
+} -returnCodes error -match glob -result {the crossing tables' segment at load * does not rise with time}
+
+test driver-duration-past-limit "a root that needs more steps than the limit fails" -body {
+    set before [bilinear_table 0.2 1.0 0.0]
+    set after [bilinear_table 0.2 1.0 100e-12]
+    set saved $::otter::driver::limit
+    set ::otter::driver::limit 1
+    try {
+        ::otter::driver::duration $before $after 50e-12 30e-12 10e-15
+    } finally {
+        set ::otter::driver::limit $saved
+    }
+} -returnCodes error -match glob -result {the segment's load was not found within 1 steps *}
 
 test driver-wave-crossing-between "the wave's own crossing between two levels, off its breakpoints" -body {
-    set wave [dict create levels {0 0.1 0.2 0.3 0.5 0.7 0.8 0.9 0.95 1} \
-        times {0 10 25 40 70 100 120 150 170 200}]
-    format "%.6f %.6f" [::otter::driver::wave_crossing $wave 0.4] [::otter::driver::wave_crossing $wave 0.97]
-} -result {55.000000 182.000000}
+    set wave [dict create levels {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95 1} \
+        times {0 10 25 40 50 70 80 100 120 150 170 200}]
+    format "%.6f %.6f" [::otter::driver::wave_crossing $wave 0.45] [::otter::driver::wave_crossing $wave 0.97]
+} -result {60.000000 182.000000}
 
 # A net of zero resistance: the wave must give back the Liberty's delay and
 # slew at every grid point of both ring arcs, on both edges, whether the

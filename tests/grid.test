@@ -18,7 +18,7 @@ proc fake_job {slews loads states} {
 # delay and 20 to 80% slew, both in seconds, into crossings at every level
 proc fake_point {delay slew} {
     set crossings {}
-    foreach level {10 20 30 50 70 80 90 95} {
+    foreach level {10 20 30 40 50 60 70 80 90 95} {
         dict set crossings $level [expr {$delay + ($level - 50) / 60.0 * $slew}]
     }
     return [dict create rise [dict create crossings $crossings] fall [dict create crossings $crossings]]

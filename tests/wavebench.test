@@ -328,7 +328,7 @@ test wavebench-wave-garbled "a garbled crossing time fails" -body {
 
 test wavebench-wave-level "an edge without one of its levels fails" -body {
     ::verify::wave::records [file join $cases missing_level.wave] tt_025C_1v80
-} -returnCodes error -match glob -result {*missing_level.wave: sky130_fd_sc_hd__clkinv_1 A to Y rise has levels 10, 20, 30, 50, 80, 90, 95, not 10, 20, 30, 50, 70, 80, 90, 95}
+} -returnCodes error -match glob -result {*missing_level.wave: sky130_fd_sc_hd__clkinv_1 A to Y rise has levels 10, 20, 30, 40, 50, 60, 80, 90, 95, not 10, 20, 30, 40, 50, 60, 70, 80, 90, 95}
 
 test wavebench-wave-edge "an arc without its fall edge fails" -body {
     ::verify::wave::records [file join $cases one_edge.wave] tt_025C_1v80
@@ -390,7 +390,7 @@ test wavebench-deck "deck of an inverting arc: thresholds, levels in the output'
     set lines [split $text \n]
     list [lindex $lines 0] [llength $names] [lsearch -inline -all -regexp $lines {^(xdut|\.include|vpwr|set num_threads|alter|tran)}] \
         [lsearch -inline -all -regexp $lines {^meas tran p0_(in1|in2|o1_10|o1_95|o2_10|o2_95|s0|s1|s2) }]
-} -result [list {* wave bench sky130_fd_sc_hd__nand2_4 A to Y with B=1 at tt_025C_1v80} 21 \
+} -result [list {* wave bench sky130_fd_sc_hd__nand2_4 A to Y with B=1 at tt_025C_1v80} 25 \
     [list {.include "/h.spice"} {.include "/n.spice"} {vpwr vpwr 0 1.8} {xdut in vpwr 0 0 vpwr vpwr out sky130_fd_sc_hd__nand2_4} \
         {set num_threads=1} {alter cl = 1.000000e-14} \
         {alter @vin[pwl] = [ 0 0 1.000000e-10 0 2.000000e-10 1.8 3.000000e-09 1.8 3.100000e-09 0 ]} \
@@ -453,7 +453,7 @@ test wavebench-judge-orders "the worst edge is found whether it comes last or fi
         lappend found [dict get $worst edge] [dict get $worst level] [format %.4f [dict get $worst ratio]] $count
     }
     set found
-} -result {fall 95 1.2221 64 fall 95 1.2221 64}
+} -result {fall 95 1.2221 80 fall 95 1.2221 80}
 
 test wavebench-judge-missing "a point without its simulation fails" -body {
     set records [::verify::wave::records [file join $cases good.wave] tt_025C_1v80]
@@ -482,7 +482,7 @@ test wavebench-run-good "the worst crossing is the 95 % fall in the last interva
     list [figure $lines crossing_bound_ratio] [figure $lines points] \
         [regexp {A to Y \(no side inputs\) rise: worst level (10|20|30) %, .*, ratio 0.500} $lines] \
         [regexp {A to Y \(no side inputs\) fall: worst level 95 %, slew 316.23 ps, load 55.00 fF, table 100.81 ps, ngspice 95.00 ps, ratio 1.222} $lines]
-} -result {1.2221 64 1 1}
+} -result {1.2221 80 1 1}
 
 test wavebench-run-missing "a figure missing from ngspice's results fails" -body {
     run_case missing good.wave missing

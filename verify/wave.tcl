@@ -6,7 +6,7 @@ namespace eval ::verify::wave {
     variable bound_abs 2e-12
 
     # output crossing levels, in percent of the swing
-    variable levels {10 20 30 50 70 80 90 95}
+    variable levels {10 20 30 40 50 60 70 80 90 95}
 
     # attributes read from the kit's Liberty header
     variable header_keys {

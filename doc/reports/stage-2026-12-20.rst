@@ -4,10 +4,12 @@ Stage, shielded and step benches, 2026-12-20
 The stage method (*Effective capacitance and stage delay*) was run against
 full transistor-level ngspice runs of the extracted clkinv_1 and nand2_4
 driving every net case into the extracted receivers, at both corners. The
-figures below come from ``tclsh verify/stage.tcl`` run by hand at each corner
-with the header and netlist files that ``signoff`` writes, and from
-``signoff run signoff/otter.toml`` on the same tree, which printed the same
-figures from the shared cache.
+figures below come from ``signoff run signoff/otter.toml`` on the tree of
+the ten-level wave with the middle-time rule (section The fix), which
+printed the same figures as ``tclsh verify/stage.tcl`` run by hand at each
+corner with the header and netlist files that ``signoff`` writes. The
+figures of the eight-level wave that the first runs used are given where
+they are compared.
 
 Points
 ------
@@ -39,54 +41,56 @@ slew, max(5 %, 0.5 fF) for Ceff.
      - slew, textbook
    * - tt_025C_1v80
      - line
-     - 0.313
-     - 0.740
-     - 1.024
-     - 1.664
-     - 8.329
+     - 0.266
+     - 0.730
+     - 0.750
+     - 1.520
+     - 8.237
    * - tt_025C_1v80
      - tree
-     - 0.166
-     - 0.742
-     - 0.116
-     - 0.137
-     - 2.734
+     - 0.167
+     - 0.734
+     - 0.088
+     - 0.145
+     - 2.715
    * - tt_025C_1v80
      - shielded
-     - 0.764
-     - 1.055
-     - 1.176
-     - 2.007
-     - 8.867
+     - 0.647
+     - 0.591
+     - 0.847
+     - 1.823
+     - 8.767
    * - ss_100C_1v60
      - line
-     - 0.175
-     - 0.759
-     - 0.503
-     - 0.629
-     - 6.176
+     - 0.173
+     - 0.848
+     - 0.448
+     - 0.595
+     - 6.164
    * - ss_100C_1v60
      - tree
-     - 0.154
-     - 0.665
-     - 0.091
-     - 0.149
-     - 1.781
+     - 0.153
+     - 0.460
+     - 0.073
+     - 0.151
+     - 1.771
    * - ss_100C_1v60
      - shielded
-     - 0.453
-     - 0.661
-     - 0.555
-     - 0.770
-     - 6.816
+     - 0.405
+     - 0.740
+     - 0.501
+     - 0.737
+     - 6.804
 
-The locked rows hold at ss_100C_1v60. At tt_025C_1v80 three rows miss:
-``stage.slew_bound_ratio`` and ``shielded.slew_bound_ratio`` (1.055, the near
-sink of the shielded tree, nand2_4 falling at 1,351.3 ps: 565.7 ps against
-597.3 ps), and ``stage.ceff_bound_ratio`` and ``shielded.ceff_bound_ratio``
-(1.176, nand2_4 on the shielded line, falling at 150.9 ps: 104.6 fF against
-a delay-matched 111.1 fF). The same Ceff miss reaches 1.024 on 2,000 um of
-met2. The design review holds the case as R23.
+Every locked row holds at both corners. With the eight-level wave, two
+pairs of rows missed at tt_025C_1v80: ``stage.slew_bound_ratio`` and
+``shielded.slew_bound_ratio`` (1.055, the near sink of the shielded tree,
+nand2_4 falling at 1,351.3 ps: 565.7 ps against 597.3 ps), and
+``stage.ceff_bound_ratio`` and ``shielded.ceff_bound_ratio`` (1.176,
+nand2_4 on the shielded line, falling at 150.9 ps: 104.6 fF against a
+delay-matched 111.1 fF, and 1.024 on 2,000 um of met2). The same points now
+give 592.5 ps and 107.1 fF (``bin/otter stage`` on the committed tables).
+The design review holds the case as R23.
 
 Shielded nets
 -------------
@@ -108,72 +112,72 @@ textbook figures as errors against ngspice.
    * - tt_025C_1v80
      - clkinv_1, shielded_line
      - x2:A rise, 28.4 ps
-     - -1.1 %
-     - -2.8 %
+     - -1.3 %
+     - -2.5 %
      - -0.3 %
-     - -21.2 %
-     - -1.6 %
+     - -20.8 %
+     - -1.2 % (rise, 28.4 ps)
    * - tt_025C_1v80
      - clkinv_1, shielded_tree
      - x1:A rise, 1,351.3 ps
-     - -0.6 %
-     - -0.6 %
-     - -1.9 %
-     - -15.3 %
-     - -1.6 %
+     - -0.5 %
+     - -0.5 %
+     - -2.0 %
+     - -15.2 %
+     - -1.3 % (rise, 28.4 ps)
    * - tt_025C_1v80
      - nand2_4, shielded_line
-     - x2:A fall, 1,351.3 ps
-     - -1.5 %
-     - +0.6 %
-     - -2.8 %
-     - -22.7 %
-     - -5.9 % (fall, 150.9 ps)
+     - x3:A fall, 28.4 ps
+     - +0.8 %
+     - -9.1 %
+     - +3.0 %
+     - -43.8 %
+     - -4.2 % (rise, 28.4 ps)
    * - tt_025C_1v80
      - nand2_4, shielded_tree
-     - x1:A fall, 1,351.3 ps
-     - -0.8 %
-     - -0.8 %
-     - -5.3 %
-     - -13.5 %
-     - -4.8 % (fall, 150.9 ps)
+     - x1:A rise, 28.4 ps
+     - -3.2 %
+     - -3.2 %
+     - -0.4 %
+     - -34.1 %
+     - -3.6 % (rise, 28.4 ps)
    * - ss_100C_1v60
      - clkinv_1, shielded_line
-     - x3:A rise, 4,392.8 ps
-     - -0.3 %
-     - -0.1 %
-     - -0.7 %
-     - -9.2 %
-     - -1.2 %
+     - x2:A rise, 36.5 ps
+     - -0.8 %
+     - -1.5 %
+     - -0.5 %
+     - -16.0 %
+     - -0.8 % (rise, 36.5 ps)
    * - ss_100C_1v60
      - clkinv_1, shielded_tree
      - x1:A rise, 4,392.8 ps
-     - -0.1 %
-     - -0.1 %
-     - -2.0 %
-     - -6.5 %
-     - -1.1 %
+     - -0.3 %
+     - -0.3 %
+     - -1.7 %
+     - -6.8 %
+     - -0.8 % (rise, 36.5 ps)
    * - ss_100C_1v60
      - nand2_4, shielded_line
-     - x3:A rise, 4,686.6 ps
-     - -0.6 %
-     - -0.1 %
-     - -2.7 %
-     - -9.0 %
-     - -2.8 %
+     - x3:A fall, 151.6 ps
+     - +0.6 %
+     - -2.2 %
+     - +3.7 %
+     - -34.0 %
+     - -2.5 % (rise, 36.5 ps)
    * - ss_100C_1v60
      - nand2_4, shielded_tree
-     - x1:A rise, 4,686.6 ps
-     - -0.2 %
-     - -0.2 %
-     - -3.3 %
-     - -5.6 %
-     - -2.4 %
+     - x2:A fall, 151.6 ps
+     - +0.2 %
+     - -1.8 %
+     - +2.6 %
+     - -30.0 %
+     - -2.1 % (rise, 36.5 ps)
 
 What was tried
 --------------
 
-The first full runs at tt_025C_1v80, with the Liberty's pin capacitance at
+The runs of this section used the eight-level wave. The first full runs at tt_025C_1v80, with the Liberty's pin capacitance at
 every sink, gave worst ratios of 1.343 (delay), 2.993 (slew) and 3.011
 (Ceff), all on 20 um lines. Two causes were found and fixed:
 
@@ -207,6 +211,36 @@ raised the ss_100C_1v60 one to 1.293 (nand2_4 on 20 um of met2 at
 4,686.6 ps: 610.5 against 573.5 ps), because at such slews the crossing
 times hardly move with load and the aligned load is ill-conditioned. Ceff
 stayed at 1.176. It was not kept.
+
+The fix
+-------
+
+Scratch ngspice runs of nand2_4 on the shielded line at 150.9 ps, with the
+true pin wave played back into the wire, split the Ceff shortfall. On the
+dense pin wave the linear tree with the receivers' capacitance before their
+crossing took 109.8 fF of charge to 50 %, the wire with the extracted
+receivers 109.7 fF and the pi model 109.4 fF, so neither the receiver model
+nor the pi model is the cause. On the piecewise wave through ngspice's own
+crossings the pi model took 108.2 fF, and 108.2 fF again with ngspice's own
+foot below 10 %, but 109.1 fF once a 40 % crossing was added: the straight
+segment from 30 to 50 % cuts the bend where the far capacitance starts to
+draw current. The charge-matching loop then about doubles the shortfall
+against the delay-matched 111.1 fF.
+
+The crossing tables therefore hold 40 and 60 % as well. The characteriser
+measured them in the same decks, the grids came out as before (13 by 15 to
+21 by 23 points) and the committed Liberty is unchanged.
+
+Each segment above 50 % now carries its charge at the driver's current of
+its own middle time, read from the lumped waves of the tables, rather than
+taking the duration of the lumped wave of its Ceff. Where the input ramp has
+ended, both rules give the same duration; while it still rises, the lumped
+wave of a larger Ceff runs through the segment later, at a stronger
+current. The shielded tree's near sink at 1,351.3 ps then met ngspice's pin
+wave within 2.8 ps at 60, 70 and 80 % and its slew within 0.8 %. On 20 um of
+met2 at ss_100C_1v60 and 4,686.6 ps, where the time-aligned scaling missed
+by 6.5 %, the middle-time rule gives +4.2 % (597.8 against 573.5 ps). The
+worst ratios of both corners are in the tables above.
 
 Step bench
 ----------

@@ -1,6 +1,6 @@
 namespace eval ::otter::char {
     # output crossing levels, in percent of the swing
-    variable levels {10 20 30 50 70 80 90 95}
+    variable levels {10 20 30 40 50 60 70 80 90 95}
 
     # grid rule: a midpoint misses when interpolation is off by more than
     # a third of the arc bound, max(5%, 2 ps)

@@ -1,8 +1,8 @@
 namespace eval ::otter::driver {
     # crossing levels of the wave, in percent of the swing; up to the
     # charge level each crossing takes its own absolute table time, above it
-    # each segment takes its table duration
-    variable levels {10 20 30 50 70 80 90 95}
+    # each segment takes a duration from the tables (see duration)
+    variable levels {10 20 30 40 50 60 70 80 90 95}
     variable charge_level 50
 
     # secant solve of the Ceff vector
@@ -37,8 +37,8 @@ proc ::otter::driver::times {crossings slew ceffs} {
         if {$level <= $charge_level} {
             set t [::otter::table::lookup $table $slew $ceff]
         } else {
-            set t [expr {[lindex $times end] + [::otter::table::lookup $table $slew $ceff]
-                         - [::otter::table::lookup [dict get $crossings $previous] $slew $ceff]}]
+            set t [expr {[lindex $times end]
+                         + [duration [dict get $crossings $previous] $table $slew [lindex $times end] $ceff]}]
         }
         if {[llength $times] && $t <= [lindex $times end]} {
             error "the $level % crossing ([format %.4g $t] s) is not after the $previous % crossing\
@@ -56,6 +56,92 @@ proc ::otter::driver::times {crossings slew ceffs} {
     set start [expr {$t1 - ($t2 - $t1) * $f1 / ($f2 - $f1)}]
     set end [expr {$u2 + ($u2 - $u1) * (1.0 - $g2) / ($g2 - $g1)}]
     return [list [list 0.0 {*}$fractions 1.0] [list $start {*}$times $end]]
+}
+
+# Duration of a segment above the charge level, from its start time and
+# its Ceff. The lumped waves of the tables cross the segment's two levels at
+# Ta(C) and Tb(C); their mean current over the segment, C dv / (Tb - Ta),
+# stands at the segment's middle time (Ta + Tb) / 2. The segment takes the
+# load C* whose middle time is its own, start + D / 2, with
+# D = Ceff / C* (Tb(C*) - Ta(C*)): the charge Ceff dv at that current. At a
+# start on the lumped wave of Ceff itself C* is Ceff, and where the current
+# does not change with time (input ramp ended) D is the table's duration at
+# Ceff; while the input still rises, a segment that starts later than the
+# lumped wave of Ceff takes the stronger current of a later time.
+# Outside the tables' loads C* is the nearer end. Regula falsi (Illinois)
+# from Ceff to 1e-9 of the duration; more than the limit of steps is an
+# error.
+proc ::otter::driver::duration {before after slew start ceff} {
+    variable limit
+    set loads [dict get $after index_2]
+    set first [lindex $loads 0]
+    set last [lindex $loads end]
+
+    # the bracket starts from Ceff itself, where a start on its lumped wave
+    # ends the search
+    set trial [expr {min(max($ceff, $first), $last)}]
+    set g [middle_offset $before $after $slew $start $ceff $trial]
+    set span [scaled_span $before $after $slew $ceff $trial]
+    if {abs($g) <= 1e-12 * $span} {
+        return $span
+    }
+    if {$g < 0.0} {
+        lassign [list $trial $g $last] low g_low high
+        set g_high [middle_offset $before $after $slew $start $ceff $high]
+        if {$g_high <= 0.0} {
+            return [scaled_span $before $after $slew $ceff $high]
+        }
+    } else {
+        lassign [list $trial $g $first] high g_high low
+        set g_low [middle_offset $before $after $slew $start $ceff $low]
+        if {$g_low >= 0.0} {
+            return [scaled_span $before $after $slew $ceff $low]
+        }
+    }
+    set side 0
+    for {set step 0} {$step < $limit} {incr step} {
+        set load [expr {$low - $g_low * ($high - $low) / ($g_high - $g_low)}]
+        set g [middle_offset $before $after $slew $start $ceff $load]
+        set span [scaled_span $before $after $slew $ceff $load]
+        if {abs($g) <= 1e-9 * $span} {
+            return $span
+        }
+        if {$g < 0.0} {
+            set low $load
+            set g_low $g
+            if {$side < 0} {
+                set g_high [expr {$g_high / 2.0}]
+            }
+            set side -1
+        } else {
+            set high $load
+            set g_high $g
+            if {$side > 0} {
+                set g_low [expr {$g_low / 2.0}]
+            }
+            set side 1
+        }
+    }
+    error "the segment's load was not found within $limit steps\
+        (start [format %.4g $start] s, Ceff [format %.4g $ceff] F, slew [format %.4g $slew] s)"
+}
+
+# table duration of a segment at a load, scaled to the charge of Ceff
+proc ::otter::driver::scaled_span {before after slew ceff load} {
+    set span [expr {[::otter::table::lookup $after $slew $load] - [::otter::table::lookup $before $slew $load]}]
+    if {$span <= 0.0} {
+        error "the crossing tables' segment at load [format %.4g $load] F and slew [format %.4g $slew] s\
+            does not rise with time"
+    }
+    return [expr {$ceff / $load * $span}]
+}
+
+# the lumped wave's middle time of a segment at a load, less the middle
+# time of a segment from start at the same current
+proc ::otter::driver::middle_offset {before after slew start ceff load} {
+    set ta [::otter::table::lookup $before $slew $load]
+    set tb [::otter::table::lookup $after $slew $load]
+    return [expr {($ta + $tb) / 2.0 - $start - [scaled_span $before $after $slew $ceff $load] / 2.0}]
 }
 
 # Far node of a pi model (R, C2) under a piecewise-linear wave from rest:

@@ -24,11 +24,11 @@ stage delay and slew (*Effective capacitance and stage delay*). Under
 `signoff run`, the wave bench plays the crossing tables back against
 ngspice, the stage and shielded benches prove the stage figures against
 full transistor-level runs at both corners, and the step bench holds every
-sink's step delay to its Elmore delay. At tt_025C_1v80 the stage and
-shielded benches still miss their slew and Ceff rows on nand2_4 driving
-2,000 um lines (design review R23), so `signoff run` does not pass yet. The
-ring prediction and the writers are listed in `signoff/pending` with the
-reason each is open.
+sink's step delay to its Elmore delay. Every locked row of those benches
+holds at both corners, and `signoff run` ends in `SIGNOFF PASS` on what is
+built. The ring prediction, the writers, the four other cells and the
+ss_100C_1v60 library are listed in `signoff/pending` with the reason each is
+open, and nothing is released while that list holds a row.
 
 ## Commands on a fresh machine
 
