@@ -109,7 +109,7 @@ and their reduction*.
      - More arcs at a left-out corner and the benches could push CI past its budget.
      - medium
      - Every CI step is timed on 2 cores against the budget table.
-     - CI step times in the report *Stage, shielded and step benches, 2026-12-20*: tests 128 s, extraction 7 s, sample characterisation 1,174 s, ``signoff run`` 1,119 s, 2,432 s in all, on 2 cores. The sample characterisation stays over its 8 minutes (``ceff:ci:characterisation-time``).
+     - CI step times in the report *Stage, shielded and step benches, 2026-12-20*: tests 217 s, extraction 7 s, sample characterisation 1,020 s, ``signoff run`` 1,261 s, 2,510 s in all, on 2 cores (clean-clone run of commit 45cd118). The sample characterisation stays over its 8 minutes (``ceff:ci:characterisation-time``).
    * - R22
      - A receiver takes much less charge before its input's threshold crossing than its Liberty pin capacitance, and more after it (Miller charge). With the Liberty's figure at every sink, the stage bench's Ceff missed by up to 3.0 times the bound on 20 um lines into nand2_4 (10.49 fF against a delay-matched 9.13 fF), and a receiver with an open output gave a sink slew of 95.8 ps where one loaded as characterised gave 79.5 ps.
      - high

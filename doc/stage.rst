@@ -183,7 +183,9 @@ Benches
 
 Three benches under ``signoff run`` prove the method. They share no code
 with the package and call ``bin/otter`` at run time, so a fault planted in a
-copy of the project reaches their predictions.
+copy of the project reaches their predictions. With the wave bench they
+share ``verify/common.tcl``: reading files, one ngspice run and the figures
+it prints, the ngspice version, and the kit Liberty's groups and ports.
 
 .. list-table::
    :header-rows: 1

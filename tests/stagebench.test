@@ -190,26 +190,26 @@ test stagebench-slews-rule "midpoints of the second interval, the one nearest 15
 
 test stagebench-slews-arc "the ring arc's axis: clkinv_1 A to Y, nand2_4 A to Y with when B, not its B to Y arc" -body {
     set file [file join $cases small.lib]
-    set text [::verify::stage::read_text $file]
+    set text [::verify::read_text $file]
     lmap cell {sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__nand2_4} {
         lmap slew [::verify::stage::slews [::verify::stage::arc_slews $file $text $cell]] {format %.1f [expr {$slew * 1e12}]}
     }
 } -result {{31.6 141.4 707.1} {52.0 155.9 467.7}}
 
 test stagebench-slews-two-arcs "two arcs of the ring input for its state fail" -body {
-    set text [::verify::stage::read_text [file join $cases small.lib]]
+    set text [::verify::read_text [file join $cases small.lib]]
     ::verify::stage::arc_slews small.lib [string map [list {related_pin : "B";} "related_pin : \"A\";\n when : \"B\";"] $text] \
         sky130_fd_sc_hd__nand2_4
 } -returnCodes error -result {small.lib: sky130_fd_sc_hd__nand2_4 has 2 arcs from A to Y for B=1, not one}
 
 test stagebench-slews-no-arc "a cell without the ring arc fails" -body {
-    set text [::verify::stage::read_text [file join $cases small.lib]]
+    set text [::verify::read_text [file join $cases small.lib]]
     ::verify::stage::arc_slews small.lib [string map {{related_pin : "A";} {related_pin : "C";}} $text] \
         sky130_fd_sc_hd__clkinv_1
 } -returnCodes error -result {small.lib: sky130_fd_sc_hd__clkinv_1 has 0 arcs from A to Y for no side inputs, not one}
 
 test stagebench-slews-garbled "an index that is not a number fails" -body {
-    set text [::verify::stage::read_text [file join $cases small.lib]]
+    set text [::verify::read_text [file join $cases small.lib]]
     ::verify::stage::arc_slews small.lib [string map {{0.01, 0.02, 0.05} {0.01, 0.0z, 0.05}} $text] \
         sky130_fd_sc_hd__clkinv_1
 } -returnCodes error -result {small.lib: sky130_fd_sc_hd__clkinv_1 A to Y: index_1 entry "0.0z" is not a positive number}
@@ -218,7 +218,7 @@ test stagebench-slews-off-grid "no verification slew of a built Liberty lies on 
     set found {}
     set files [glob -nocomplain [file join $root lib * otter_hd__*.lib] [file join $root build lib * otter_hd__*.lib]]
     foreach file $files {
-        set text [::verify::stage::read_text $file]
+        set text [::verify::read_text $file]
         foreach cell {sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__nand2_4} {
             set axis [::verify::stage::arc_slews $file $text $cell]
             set slews [::verify::stage::slews $axis]
@@ -241,7 +241,7 @@ test stagebench-slews-off-grid "no verification slew of a built Liberty lies on 
 test stagebench-ramp "the input ramp's 0 to 100 % time from the slew thresholds and the derate" -body {
     set header [dict merge $tt_header {slew_lower_threshold_pct_rise 10 slew_upper_threshold_pct_rise 90
         slew_derate_from_library 0.5}]
-    list [format %.4g [::verify::stage::ramp $tt_header fall [ps 150.9]]] [format %.4g [::verify::stage::ramp $header rise [ps 100]]]
+    list [format %.4g [::verify::ramp $tt_header fall [ps 150.9]]] [format %.4g [::verify::ramp $header rise [ps 100]]]
 } -result {2.515e-10 6.25e-11}
 
 # Hand values at 141.4 ps: the ramp runs 141.4 / 0.6 = 235.667 ps from
@@ -288,22 +288,22 @@ proc case_copy {name net spice} {
 }
 
 test stagebench-case-ports "a wire whose ports are not the case's pins fails" -body {
-    set spice [string map {x1_A x1_B} [::verify::stage::read_text [file join $cases nets line_a.spice]]]
+    set spice [string map {x1_A x1_B} [::verify::read_text [file join $cases nets line_a.spice]]]
     ::verify::stage::read_case [case_copy ports "" $spice] line_a
 } -returnCodes error -match glob -result {*line_a.spice: ports x0_Y x1_B, not the pins x0_Y x1_A of *line_a.net}
 
 test stagebench-case-class "a case without a class fails" -body {
-    set net [string map {"class line\n" ""} [::verify::stage::read_text [file join $cases nets line_a.net]]]
+    set net [string map {"class line\n" ""} [::verify::read_text [file join $cases nets line_a.net]]]
     ::verify::stage::read_case [case_copy class $net ""] line_a
 } -returnCodes error -match glob -result {*line_a.net: no class line}
 
 test stagebench-case-keyword "a case line with an unknown keyword fails" -body {
-    set net "[::verify::stage::read_text [file join $cases nets line_a.net]]bend {10 0}\n"
+    set net "[::verify::read_text [file join $cases nets line_a.net]]bend {10 0}\n"
     ::verify::stage::read_case [case_copy keyword $net ""] line_a
 } -returnCodes error -match glob -result {*line_a.net: unknown keyword "bend"}
 
 test stagebench-case-capacitor "a garbled capacitor of the wire fails" -body {
-    set spice [string map {"C2 n1 0 2.0e-15" "C2 n1 0 2.0q-15"} [::verify::stage::read_text [file join $cases nets line_a.spice]]]
+    set spice [string map {"C2 n1 0 2.0e-15" "C2 n1 0 2.0q-15"} [::verify::read_text [file join $cases nets line_a.spice]]]
     ::verify::stage::read_case [case_copy capacitor "" $spice] line_a
 } -returnCodes error -result {"2.0q-15" is not a SPICE value}
 
@@ -332,7 +332,7 @@ test stagebench-cell-nodes "supplies to the rails, the ring input and output on 
 
 test stagebench-cell-nodes-untied "a port that is neither supply, ring pin nor side input fails" -body {
     ::verify::stage::cell_nodes sky130_fd_sc_hd__clkinv_1 {A B VGND VNB VPB VPWR Y} in p0
-} -returnCodes error -result {port B of sky130_fd_sc_hd__clkinv_1 is not a supply, A, Y or a side input that the ring ties (no side inputs)}
+} -returnCodes error -result {port B of sky130_fd_sc_hd__clkinv_1 is not a supply, A, Y or a tied side input (no side inputs)}
 
 test stagebench-cell-nodes-unknown "a cell without a ring state fails" -body {
     ::verify::stage::cell_nodes sky130_fd_sc_hd__buf_8 {A VGND VNB VPB VPWR X} in p0
@@ -400,13 +400,13 @@ test stagebench-key-missing "an included file that is missing fails" -body {
 test stagebench-key-section "a .lib line that opens a section is kept as it is" -body {
     set ::verify::stage::hashes {}
     set file [key_file sections.spice ".lib tt\nr1 a b 1k\n.endl tt\n"]
-    ::verify::stage::hashed [::verify::stage::read_text $file] [file dirname $file] {}
+    ::verify::stage::hashed [::verify::read_text $file] [file dirname $file] {}
 } -result ".lib tt\nr1 a b 1k\n.endl tt\n"
 
 # parsing otter stage
 proc parse {file {slews {31.6e-12}}} {
     global cases
-    return [::verify::stage::predictions [::verify::stage::read_text [file join $cases $file]] \
+    return [::verify::stage::predictions [::verify::read_text [file join $cases $file]] \
         sky130_fd_sc_hd__clkinv_1 [list [case_named line_a]] $slews]
 }
 
@@ -432,7 +432,7 @@ test stagebench-otter-slew "a row at a slew that was not asked for fails" -body 
 } -returnCodes error -result {otter stage line 3: input slew 3.16e-11 s was not asked for}
 
 test stagebench-otter-short "a row with a field missing fails" -body {
-    ::verify::stage::predictions [string map {" 57.0000" ""} [::verify::stage::read_text [file join $cases otter_good.txt]]] \
+    ::verify::stage::predictions [string map {" 57.0000" ""} [::verify::read_text [file join $cases otter_good.txt]]] \
         sky130_fd_sc_hd__clkinv_1 [list [case_named line_a]] [list [ps 31.6]]
 } -returnCodes error -match glob -result {otter stage line 3 has 15 fields, not 16: line_a clkinv_1 31.6000 rise*}
 
@@ -539,6 +539,7 @@ test stagebench-run-class "a class without cases fails" -body {
 # stand-in cases, Liberty and otter, and a kit of stand-in files
 set project [file join $scratch project]
 foreach {from to} [list [file join $root verify stage.tcl] verify/stage.tcl [file join $root verify stage.sp.tpl] verify/stage.sp.tpl \
+        [file join $root verify common.tcl] verify/common.tcl \
         [file join $cases small.lib] lib/tt_025C_1v80/otter_hd__tt_025C_1v80.lib \
         [file join $cases kit.lib] pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
         [file join $cases nets] tests/cases/nets [file join $scratch bin otter] bin/otter] {
@@ -614,7 +615,7 @@ file delete -force $scratch
 
 test stagebench-centre-loads "each receiver drives the middle load index of its cell" -body {
     set file [file join $cases kit.lib]
-    set loads [::verify::stage::centre_loads $file [::verify::stage::read_text $file] \
+    set loads [::verify::stage::centre_loads $file [::verify::read_text $file] \
         {sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__nand2_4}]
     lmap value [dict values $loads] {format %.4g $value}
 } -result {8e-15 1.6e-14}

@@ -150,7 +150,7 @@ test stepbench-reduce-corner "otter reduce at an unknown corner fails" -body {
 # wire subcircuit ports
 test stepbench-ports "ports in the .subckt's order, checked against the ports comment" -body {
     set file [file join $cases fork_rc.spice]
-    ::verify::step::wire_ports $file [::verify::step::read_text $file] fork_rc
+    ::verify::step::wire_ports $file [::verify::read_text $file] fork_rc
 } -result {ports {x0_Y x2_A x1_A} driver x0_Y sinks {x2:A x2_A x1:A x1_A}}
 
 test stepbench-ports-continued "a .subckt line continued on a + line" -body {
@@ -191,13 +191,13 @@ test stepbench-deck-edge "each sink's edge and largest step are a fiftieth of it
 
 # figures of a run
 test stepbench-figures "figures of a run" -body {
-    ::verify::step::parse_figures "s1 = 1.5e-12\n\ns2 = 2e-12\n" {s1 s2}
+    ::verify::parse_figures "s1 = 1.5e-12\n\ns2 = 2e-12\n" {s1 s2}
 } -result {{s1 1.5e-12 s2 2e-12} {}}
 
 test stepbench-figures-bad "a missing, garbled, doubled or unasked figure is a problem" -body {
     lmap text {"s2 = 2e-12" "s1 = nan\ns2 = 2e-12" "s1 = abc\ns2 = 2e-12" "s1 = 1e-12\ns1 = 1e-12\ns2 = 2e-12"
             "s1 = 1e-12\ns2 = 2e-12\ns3 = 3e-12" "s1 1e-12\ns2 = 2e-12"} {
-        lindex [::verify::step::parse_figures $text {s1 s2}] 1
+        lindex [::verify::parse_figures $text {s1 s2}] 1
     }
 } -result {{{figure s1 is missing}} {{"s1 = nan" is not NAME = NUMBER} {figure s1 is missing}} {{"s1 = abc" is not NAME = NUMBER} {figure s1 is missing}} {{figure s1 is printed twice}} {{figure s3 was not asked for}} {{"s1 1e-12" is not NAME = NUMBER} {figure s1 is missing}}}
 
@@ -206,12 +206,12 @@ set two [::verify::step::deck t "* wire" w {a b c} a [list \
     [dict create port b label b cap 1e-15 elmore 1e-12] [dict create port c label c cap 2e-15 elmore 5e-11]]]
 
 test stepbench-run-good "a good run gives every figure" -body {
-    stand_in {} {::verify::step::run_deck [file join $scratch good] {*}$two}
+    stand_in {} {::verify::run_deck [file join $scratch good] {*}$two}
 } -result {s1 7.0000000e-13 s2 3.5000000e-11}
 
 test stepbench-run-bad "a missing, nan, garbled, doubled, unasked or failed figure, an error line or an exit status fails" -body {
     lmap mode {missing nan garbled twice extra failed error status} {
-        catch {stand_in [list STEPBENCH_FAKE $mode] {::verify::step::run_deck [file join $scratch $mode] {*}$two}} message
+        catch {stand_in [list STEPBENCH_FAKE $mode] {::verify::run_deck [file join $scratch $mode] {*}$two}} message
         regsub { \(run folder .*\)$} $message {}
     }
 } -result {{figure s1 is missing} {"s1 = nan" is not NAME = NUMBER; figure s1 is missing} {"s1 = abc" is not NAME = NUMBER; figure s1 is missing} {figure s1 is printed twice} {figure s99 was not asked for} {ngspice: Error: measure  s1  trig|targ : out of interval; measure s1 failed; figure s1 is missing} {ngspice: Error: unknown subckt: xwire} {ngspice exit status 1}}
@@ -220,13 +220,29 @@ test stepbench-run-no-ngspice "an ngspice that cannot be started fails" -body {
     set saved $env(PATH)
     set env(PATH) [file join $scratch nothing]
     try {
-        list [catch {::verify::step::run_deck [file join $scratch none] {*}$two} message] \
+        list [catch {::verify::run_deck [file join $scratch none] {*}$two} message] \
             [string match {*ngspice does not run: couldn't execute "ngspice"*} $message] \
-            [catch {::verify::step::ngspice_version} message] [string match {ngspice --version: *} $message]
+            [catch {::verify::ngspice_version} message] [string match {ngspice does not run: *} $message]
     } finally {
         set env(PATH) $saved
     }
 } -result {1 1 1 1}
+
+test stepbench-version "the whole version text is the version, and one without an ngspice-NN release fails" -body {
+    global env
+    set env(PATH) [file join $scratch bin]:$path
+    try {
+        set env(STEPBENCH_VERSION) "ngspice-45 : stand-in of one release"
+        set good [::verify::ngspice_version]
+        set env(STEPBENCH_VERSION) "stand-in of no release"
+        list $good [catch {::verify::ngspice_version} message] $message
+    } finally {
+        set env(PATH) $path
+        unset -nocomplain env(STEPBENCH_VERSION)
+    }
+} -result {{******
+** ngspice-45 : stand-in of one release
+******} 1 {ngspice --version names no ngspice-NN release}}
 
 test stepbench-cache "a good run is cached and read back, a failed run is not, and another ngspice version misses" -body {
     set ::verify::step::cache [file join $scratch cache-test]
@@ -270,7 +286,7 @@ test stepbench-single-rc-garbled "a single RC ratio that is not a number fails" 
 } -returnCodes error -result {single RC ratio "nan" is not a number}
 
 test stepbench-single-rc-ngspice "one RC section in ngspice gives ln 2 of RC within 0.05 %" -body {
-    lassign [::verify::step::single_rc [file join $scratch single_rc] [::verify::step::ngspice_version]] ratio
+    lassign [::verify::step::single_rc [file join $scratch single_rc] [::verify::ngspice_version]] ratio
     ::verify::step::check_single_rc $ratio
     expr {abs($ratio / log(2) - 1) < 5e-4}
 } -result 1
@@ -282,7 +298,7 @@ test stepbench-single-rc-coarse "a step edge of one RC fails the single RC check
     set saved $::verify::step::edge_share
     set ::verify::step::edge_share 1
     try {
-        lassign [::verify::step::single_rc [file join $scratch coarse] [::verify::step::ngspice_version]] ratio
+        lassign [::verify::step::single_rc [file join $scratch coarse] [::verify::ngspice_version]] ratio
     } finally {
         set ::verify::step::edge_share $saved
     }
@@ -295,7 +311,7 @@ test stepbench-single-rc-coarse "a step edge of one RC fails the single RC check
 # delay is ln 2 of that. The subcircuit lists the sinks in reverse order.
 test stepbench-net-hand "fork_rc on both edges: the step delay of each sink by hand" -body {
     lassign [::verify::step::net_entries $fork_spef $corner [file join $scratch fork] \
-        [::verify::step::ngspice_version]] entries
+        [::verify::ngspice_version]] entries
     set faults {}
     foreach entry $entries {
         dict with entry {}

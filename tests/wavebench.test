@@ -208,8 +208,8 @@ test wavebench-points-off-grid "no point of the committed tables lies on an inde
 # kit's Liberty
 test wavebench-header-kit "the kit's header at both corners" -body {
     lmap corner {tt_025C_1v80 ss_100C_1v60} {
-        set file [::verify::wave::kit_liberty $corner]
-        set header [::verify::wave::liberty_header $file [::verify::wave::read_text $file]]
+        set file [::verify::kit_liberty $corner]
+        set header [::verify::wave::liberty_header $file [::verify::read_text $file]]
         lmap key {nom_voltage nom_temperature input_threshold_pct_rise input_threshold_pct_fall
             slew_lower_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library} {
             expr {double([dict get $header $key])}
@@ -219,34 +219,34 @@ test wavebench-header-kit "the kit's header at both corners" -body {
 
 test wavebench-header-missing "a header without one of the slew thresholds fails" -body {
     set file [file join $cases no_threshold.lib]
-    ::verify::wave::liberty_header $file [::verify::wave::read_text $file]
+    ::verify::wave::liberty_header $file [::verify::read_text $file]
 } -returnCodes error -match glob -result {*no_threshold.lib: no slew_upper_threshold_pct_fall in the library header}
 
 test wavebench-header-garbled "a threshold that is not a number fails" -body {
-    set text [::verify::wave::read_text [file join $cases small.lib]]
+    set text [::verify::read_text [file join $cases small.lib]]
     ::verify::wave::liberty_header small.lib [string map {"input_threshold_pct_rise : 50;" "input_threshold_pct_rise : 5O;"} $text]
 } -returnCodes error -result {small.lib: input_threshold_pct_rise "5O" is not a number}
 
 test wavebench-header-cell "an attribute inside a cell group is not the header's" -body {
-    set text [::verify::wave::read_text [file join $cases no_threshold.lib]]
+    set text [::verify::read_text [file join $cases no_threshold.lib]]
     set text [string map [list "cell (\"sky130_fd_sc_hd__clkinv_1\") \{" \
         "cell (\"sky130_fd_sc_hd__clkinv_1\") \{\n        slew_upper_threshold_pct_fall : 80;"] $text]
     ::verify::wave::liberty_header no_threshold.lib $text
 } -returnCodes error -result {no_threshold.lib: no slew_upper_threshold_pct_fall in the library header}
 
 test wavebench-function-kit "the function of nand2_4 Y in the kit's Liberty, past its power_down_function" -body {
-    set file [::verify::wave::kit_liberty tt_025C_1v80]
-    ::verify::wave::cell_function $file [::verify::wave::read_text $file] sky130_fd_sc_hd__nand2_4 Y
+    set file [::verify::kit_liberty tt_025C_1v80]
+    ::verify::wave::cell_function $file [::verify::read_text $file] sky130_fd_sc_hd__nand2_4 Y
 } -result {(!A) | (!B)}
 
 test wavebench-function-missing-cell "a cell that the Liberty does not hold fails" -body {
     set file [file join $cases small.lib]
-    ::verify::wave::cell_function $file [::verify::wave::read_text $file] sky130_fd_sc_hd__buf_8 X
+    ::verify::wave::cell_function $file [::verify::read_text $file] sky130_fd_sc_hd__buf_8 X
 } -returnCodes error -match glob -result {*small.lib: no cell sky130_fd_sc_hd__buf_8}
 
 test wavebench-function-missing-pin "a pin that the cell does not have fails" -body {
     set file [file join $cases small.lib]
-    ::verify::wave::cell_function $file [::verify::wave::read_text $file] sky130_fd_sc_hd__clkinv_1 X
+    ::verify::wave::cell_function $file [::verify::read_text $file] sky130_fd_sc_hd__clkinv_1 X
 } -returnCodes error -match glob -result {*small.lib: cell sky130_fd_sc_hd__clkinv_1 has no pin X}
 
 test wavebench-arc-values "output values with the related input low and high" -body {
@@ -272,38 +272,38 @@ test wavebench-arc-syntax "a function that is not an expression fails" -body {
 } -returnCodes error -result {function "(A B)" is not understood}
 
 test wavebench-when "a when is a product of pins" -body {
-    ::verify::wave::when_state A2&!B1&B2
+    ::verify::when_state A2&!B1&B2
 } -result {A2 1 B1 0 B2 1}
 
 test wavebench-when-garbled "a when that is not a product of pins fails" -body {
-    ::verify::wave::when_state {A2|B1}
+    ::verify::when_state {A2|B1}
 } -returnCodes error -result {when "A2|B1" is not a product of pins}
 
 # netlist
 test wavebench-ports "ports are read across a continuation line and an include" -body {
-    list [::verify::wave::subckt_ports [file join $cases cells.spice] sky130_fd_sc_hd__clkinv_1] \
-        [::verify::wave::subckt_ports [file join $cases cells.spice] sky130_fd_sc_hd__nand2_4]
+    list [::verify::subckt_ports [list [file join $cases cells.spice]] sky130_fd_sc_hd__clkinv_1] \
+        [::verify::subckt_ports [list [file join $cases cells.spice]] sky130_fd_sc_hd__nand2_4]
 } -result {{A VGND VNB VPB VPWR Y} {A B VGND VNB VPB VPWR Y}}
 
 test wavebench-ports-missing-cell "a cell that the netlist does not hold fails" -body {
-    ::verify::wave::subckt_ports [file join $cases cells.spice] sky130_fd_sc_hd__buf_8
-} -returnCodes error -match glob -result {*cells.spice: no subcircuit sky130_fd_sc_hd__buf_8}
+    ::verify::subckt_ports [list [file join $cases cells.spice]] sky130_fd_sc_hd__buf_8
+} -returnCodes error -match glob -result {no subcircuit sky130_fd_sc_hd__buf_8 in *cells.spice}
 
 test wavebench-ports-missing-include "an included file that is missing fails" -body {
-    ::verify::wave::subckt_ports [file join $cases broken_include.spice] sky130_fd_sc_hd__clkinv_1
+    ::verify::subckt_ports [list [file join $cases broken_include.spice]] sky130_fd_sc_hd__clkinv_1
 } -returnCodes error -match glob -result {*nocell.spice: no such netlist}
 
 test wavebench-nodes "supplies to the rails, the related input driven, the pin loaded, side inputs from the state" -body {
-    list [::verify::wave::nodes nand2_4 {A B VGND VNB VPB VPWR Y} A Y {B 1}] \
-        [::verify::wave::nodes nand2_4 {A B VGND VNB VPB VPWR Y} B Y {A 0}]
+    list [::verify::port_nodes nand2_4 {A B VGND VNB VPB VPWR Y} A Y {B 1} in out] \
+        [::verify::port_nodes nand2_4 {A B VGND VNB VPB VPWR Y} B Y {A 0} in out]
 } -result {{in vpwr 0 0 vpwr vpwr out} {0 in 0 0 vpwr vpwr out}}
 
 test wavebench-nodes-untied "a port that is neither supply, input, output nor side input fails" -body {
-    ::verify::wave::nodes nand2_4 {A B VGND VNB VPB VPWR Y} A Y {}
-} -returnCodes error -result {port B of nand2_4 is not a supply, A, Y or a side input that the state ties (no side inputs)}
+    ::verify::port_nodes nand2_4 {A B VGND VNB VPB VPWR Y} A Y {} in out
+} -returnCodes error -result {port B of nand2_4 is not a supply, A, Y or a tied side input (no side inputs)}
 
 test wavebench-nodes-missing "a state pin that the subcircuit lacks fails" -body {
-    ::verify::wave::nodes clkinv_1 {A VGND VNB VPB VPWR Y} A Y {B 1}
+    ::verify::port_nodes clkinv_1 {A VGND VNB VPB VPWR Y} A Y {B 1} in out
 } -returnCodes error -result {subcircuit clkinv_1 has no port B}
 
 # tables
@@ -376,7 +376,7 @@ test wavebench-wave-path "the tables of a corner lie beside its Liberty" -body {
 test wavebench-ramp "the input ramp's 0 to 100 % duration from the slew thresholds and the derate" -body {
     set header [dict merge $tt_header {slew_lower_threshold_pct_rise 30 slew_upper_threshold_pct_rise 70
         slew_lower_threshold_pct_fall 10 slew_upper_threshold_pct_fall 90 slew_derate_from_library 0.6}]
-    list [format %.4g [::verify::wave::ramp $header rise 100e-12]] [format %.4g [::verify::wave::ramp $header fall 100e-12]]
+    list [format %.4g [::verify::ramp $header rise 100e-12]] [format %.4g [::verify::ramp $header fall 100e-12]]
 } -result {1.5e-10 7.5e-11}
 
 # Hand values at slew 60 ps, load 10 fF: ramps 100 ps, hold

@@ -1,6 +1,10 @@
 package require sha256
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval ::verify::stage {
+    namespace path ::verify
+
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # bounds of the specification: delay and slew within 5 % or 2 ps, Ceff
@@ -73,25 +77,8 @@ namespace eval ::verify::stage {
 
 # numbers
 
-proc ::verify::stage::real {value} {
-    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
-        && ![string match -nocase *inf* $value]}]
-}
-
 proc ::verify::stage::number {x} {
     return [format %.6e $x]
-}
-
-proc ::verify::stage::read_text {file} {
-    if {![file isfile $file]} {
-        error "$file: no such file"
-    }
-    set channel [open $file r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
 }
 
 # a SPICE value with its scale suffix
@@ -146,14 +133,6 @@ proc ::verify::stage::worst {entries key} {
 }
 
 # Liberty files
-
-proc ::verify::stage::kit_liberty {corner} {
-    global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    return [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$corner.lib]
-}
 
 # A corner of the written library has its folder under lib/; the Liberty of
 # a corner left out of it is read from build/lib/.
@@ -251,26 +230,6 @@ proc ::verify::stage::centre_loads {file text names} {
     return $loads
 }
 
-# the text inside the braces of the group that opens at or after start
-proc ::verify::stage::group_body {text start what} {
-    set open [string first "\{" $text $start]
-    if {$open < 0} {
-        error "$what has no group"
-    }
-    set depth 0
-    set i $open
-    while {[regexp -indices -start $i {[{}]} $text at]} {
-        set i [lindex $at 0]
-        if {[string index $text $i] eq "\{"} {
-            incr depth
-        } elseif {[incr depth -1] == 0} {
-            return [string range $text $open+1 $i-1]
-        }
-        incr i
-    }
-    error "$what is not closed"
-}
-
 proc ::verify::stage::named_group {file text kind name what} {
     set quoted [regsub -all {\W} $name {\\&}]
     if {![regexp -indices "\\m$kind\\s*\\(\\s*\"?$quoted\"?\\s*\\)\\s*\\\{" $text at]} {
@@ -343,25 +302,6 @@ proc ::verify::stage::arc_slews {file text cell} {
         error "$file: $cell $input to $output has [llength $axis] input slews, not at least 4"
     }
     return $axis
-}
-
-proc ::verify::stage::when_state {when} {
-    set state {}
-    foreach term [split $when &] {
-        set term [string trim $term]
-        if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $term -> bar pin]} {
-            error "when \"$when\" is not a product of pins"
-        }
-        dict set state $pin [expr {$bar eq "!" ? 0 : 1}]
-    }
-    return [lsort -stride 2 $state]
-}
-
-proc ::verify::stage::state_label {state} {
-    if {[dict size $state] == 0} {
-        return "no side inputs"
-    }
-    return [join [lmap {pin value} [lsort -stride 2 $state] {string cat $pin = $value}] " "]
 }
 
 # Geometric midpoints of the second interval, of the interval nearest the
@@ -558,32 +498,6 @@ proc ::verify::stage::used_files {files stages} {
     return $kept
 }
 
-# ports of a subcircuit in the files or the files they include
-proc ::verify::stage::subckt_ports {files name} {
-    set queue $files
-    set seen {}
-    while {[llength $queue]} {
-        set queue [lassign $queue file]
-        if {$file in $seen} {
-            continue
-        }
-        lappend seen $file
-        set text [regsub -all {\n\+} [read_text $file] " "]
-        foreach line [split $text \n] {
-            if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> found ports] && $found eq $name} {
-                if {[string match *=* $ports]} {
-                    error "$file: subcircuit $name has parameters, which the decks do not set"
-                }
-                return [regexp -all -inline {\S+} $ports]
-            }
-            if {[regexp -nocase {^\s*\.inc\w*\s+("[^"]*"|\S+)} $line -> included]} {
-                lappend queue [file normalize [file join [file dirname $file] [string trim $included \"]]]
-            }
-        }
-    }
-    error "no subcircuit $name in [join $files {, }]"
-}
-
 # nodes of a cell in its ring state: the ring input and output on the given
 # nodes, supplies and side inputs on the rails
 proc ::verify::stage::cell_nodes {cell ports in out} {
@@ -591,41 +505,11 @@ proc ::verify::stage::cell_nodes {cell ports in out} {
     if {![dict exists $cells $cell]} {
         error "$cell has no ring state in the bench"
     }
-    set input [dict get $cells $cell input]
-    set output [dict get $cells $cell output]
-    set state [dict get $cells $cell state]
-    foreach name [list $input $output {*}[dict keys $state]] {
-        if {$name ni $ports} {
-            error "subcircuit $cell has no port $name"
-        }
-    }
-    set nodes {}
-    foreach port $ports {
-        if {$port in {VPWR VPB}} {
-            lappend nodes vpwr
-        } elseif {$port in {VGND VNB}} {
-            lappend nodes 0
-        } elseif {$port eq $input} {
-            lappend nodes $in
-        } elseif {$port eq $output} {
-            lappend nodes $out
-        } elseif {[dict exists $state $port]} {
-            lappend nodes [expr {[dict get $state $port] ? "vpwr" : "0"}]
-        } else {
-            error "port $port of $cell is not a supply, $input, $output or a side input that the ring ties ([state_label $state])"
-        }
-    }
-    return $nodes
+    return [port_nodes $cell $ports [dict get $cells $cell input] [dict get $cells $cell output] \
+        [dict get $cells $cell state] $in $out]
 }
 
 # decks
-
-# input ramp from 0 to 100 % of the swing, whose time between the slew
-# thresholds is the slew times the derate
-proc ::verify::stage::ramp {header edge slew} {
-    set span [expr {[dict get $header slew_upper_threshold_pct_$edge] - [dict get $header slew_lower_threshold_pct_$edge]}]
-    return [expr {$slew * [dict get $header slew_derate_from_library] * 100.0 / $span}]
-}
 
 # Times of one transient: input edges start at t0 and t2 and end at t1 and
 # t3, and the last settle check is at t4. The run goes on a few steps past
@@ -782,13 +666,7 @@ proc ::verify::stage::deck {kind driver items slews header corner vdd spice_head
 proc ::verify::stage::version {} {
     variable version_text
     if {$version_text eq ""} {
-        if {[catch {exec ngspice --version 2>@1} out]} {
-            error "ngspice does not run: $out"
-        }
-        if {![regexp -line {ngspice-[0-9]+} $out]} {
-            error "ngspice --version names no ngspice-NN release"
-        }
-        set version_text $out
+        set version_text [ngspice_version]
     }
     return $version_text
 }
@@ -839,48 +717,11 @@ proc ::verify::stage::deck_key {text} {
 # every figure asked for, printed once as a number, else an error that
 # names each problem
 proc ::verify::stage::figures {text names} {
-    set figures {}
-    set problems {}
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || ![real $value]} {
-            lappend problems "\"[string trim $line]\" is not NAME = NUMBER"
-        } elseif {$name ni $names} {
-            lappend problems "figure $name was not asked for"
-        } elseif {[dict exists $figures $name]} {
-            lappend problems "figure $name is printed twice"
-        } else {
-            dict set figures $name $value
-        }
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            lappend problems "figure $name is missing"
-        }
-    }
+    lassign [parse_figures $text $names] figures problems
     if {[llength $problems]} {
         error [summary $problems]
     }
     return $figures
-}
-
-proc ::verify::stage::summary {problems} {
-    set more [expr {[llength $problems] > 10 ? " and [expr {[llength $problems] - 10}] more" : ""}]
-    return "[join [lrange $problems 0 9] {; }]$more"
-}
-
-proc ::verify::stage::log_problems {log} {
-    set problems {}
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*\.?meas\w*\s+\w+\s+(\S+)\s.*failed} $line -> name]} {
-            lappend problems "measure $name failed"
-        } elseif {[regexp -nocase {error|abort|too small|singular} $line]} {
-            lappend problems "ngspice: [string trim $line]"
-        }
-    }
-    return $problems
 }
 
 # Decks run at most jobs at a time, each in its own folder under
@@ -1523,11 +1364,7 @@ proc ::verify::stage::main {arguments} {
         }
         set class shielded
     }
-    foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
+    signoff_env {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
     set corner $env(SIGNOFF_CORNER)
     set dir [file normalize $env(SIGNOFF_DIR)]
     file mkdir $dir

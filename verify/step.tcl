@@ -1,6 +1,10 @@
 package require sha256
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval ::verify::step {
+    namespace path ::verify
+
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable otter [list [info nameofexecutable] [file join $root bin otter]]
     variable cache [file join $root build verify-cache step]
@@ -17,32 +21,6 @@ namespace eval ::verify::step {
     variable check_ohms 1e3
     variable check_farads 10e-15
     variable check_pct 0.5
-}
-
-proc ::verify::step::real {value} {
-    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
-        && ![string match -nocase *inf* $value]}]
-}
-
-proc ::verify::step::read_text {file} {
-    if {![file isfile $file]} {
-        error "$file: no such file"
-    }
-    set channel [open $file r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
-}
-
-proc ::verify::step::write_text {file text} {
-    set channel [open $file w]
-    try {
-        puts -nonewline $channel $text
-    } finally {
-        close $channel
-    }
 }
 
 proc ::verify::step::number {x} {
@@ -261,94 +239,6 @@ proc ::verify::step::deck {title wire net ports driver sinks} {
 
 # ngspice runs
 
-proc ::verify::step::ngspice_version {} {
-    if {[catch {exec ngspice --version </dev/null} out]} {
-        error "ngspice --version: $out"
-    }
-    return $out
-}
-
-# Figures printed as NAME = NUMBER: each name asked for exactly once and
-# nothing else. Returns the dict and the problems found.
-proc ::verify::step::parse_figures {text names} {
-    set figures {}
-    set problems {}
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || ![real $value]} {
-            lappend problems "\"[string trim $line]\" is not NAME = NUMBER"
-        } elseif {$name ni $names} {
-            lappend problems "figure $name was not asked for"
-        } elseif {[dict exists $figures $name]} {
-            lappend problems "figure $name is printed twice"
-        } else {
-            dict set figures $name $value
-        }
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            lappend problems "figure $name is missing"
-        }
-    }
-    return [list $figures $problems]
-}
-
-proc ::verify::step::fail {problems folder} {
-    set shown [join [lrange $problems 0 9] {; }]
-    if {[llength $problems] > 10} {
-        append shown " and [expr {[llength $problems] - 10}] more"
-    }
-    error "$shown (run folder $folder)"
-}
-
-# One run in its own folder: every figure asked for, else an error that
-# names each problem.
-proc ::verify::step::run_deck {folder text names} {
-    file delete -force $folder
-    file mkdir $folder
-    write_text [file join $folder deck.sp] $text
-
-    set problems {}
-    set here [pwd]
-    cd $folder
-    try {
-        if {[catch {exec ngspice -n -b deck.sp </dev/null >& ngspice.log} message options]} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] eq "CHILDSTATUS"} {
-                lappend problems "ngspice exit status [lindex $code 2]"
-            } else {
-                lappend problems "ngspice does not run: $message"
-            }
-        }
-    } finally {
-        cd $here
-    }
-
-    set log [file join $folder ngspice.log]
-    if {[file isfile $log]} {
-        foreach line [split [read_text $log] \n] {
-            if {[regexp -nocase {^\s*\.?meas\w*\s+\w+\s+(\S+)\s.*failed} $line -> name]} {
-                lappend problems "measure $name failed"
-            } elseif {[regexp -nocase {error|abort|too small|singular} $line]} {
-                lappend problems "ngspice: [string trim $line]"
-            }
-        }
-    } else {
-        lappend problems "no ngspice log"
-    }
-
-    set file [file join $folder figures.txt]
-    set text [expr {[file isfile $file] ? [read_text $file] : ""}]
-    lassign [parse_figures $text $names] figures found
-    lappend problems {*}$found
-    if {[llength $problems]} {
-        fail $problems $folder
-    }
-    return $figures
-}
-
 # A deck whose text and ngspice version were run before gives that run's
 # figures. Only a run that succeeded is written to the cache.
 proc ::verify::step::cached_run {folder text names version} {
@@ -487,11 +377,7 @@ proc ::verify::step::run {corner dir spefs} {
 proc ::verify::step::main {} {
     global env
     variable root
-    foreach name {SIGNOFF_CORNER SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
+    signoff_env {SIGNOFF_CORNER SIGNOFF_DIR}
     set dir [file normalize $env(SIGNOFF_DIR)]
     file mkdir $dir
     set start [clock milliseconds]

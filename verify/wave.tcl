@@ -1,4 +1,8 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval ::verify::wave {
+    namespace path ::verify
+
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # arc bound of the specification: 5 % of the simulated time, at least 2 ps
@@ -51,11 +55,6 @@ proc ::verify::wave::ratio {simulated table} {
     return [expr {abs($table - $simulated) / [bound $simulated]}]
 }
 
-proc ::verify::wave::real {value} {
-    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
-        && ![string match -nocase *inf* $value]}]
-}
-
 # the entry with the greatest ratio; the first of equal ones
 proc ::verify::wave::worst {entries} {
     if {[llength $entries] == 0} {
@@ -72,18 +71,6 @@ proc ::verify::wave::worst {entries} {
         }
     }
     return $found
-}
-
-proc ::verify::wave::read_text {file} {
-    if {![file isfile $file]} {
-        error "$file: no such file"
-    }
-    set channel [open $file r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
 }
 
 proc ::verify::wave::number {x} {
@@ -122,25 +109,6 @@ proc ::verify::wave::arc_name {record} {
         append name " when [dict get $record when]"
     }
     return $name
-}
-
-proc ::verify::wave::state_label {state} {
-    if {[dict size $state] == 0} {
-        return "no side inputs"
-    }
-    return [join [lmap {pin value} [lsort -stride 2 $state] {string cat $pin = $value}] " "]
-}
-
-proc ::verify::wave::when_state {when} {
-    set state {}
-    foreach term [split $when &] {
-        set term [string trim $term]
-        if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $term -> bar pin]} {
-            error "when \"$when\" is not a product of pins"
-        }
-        dict set state $pin [expr {$bar eq "!" ? 0 : 1}]
-    }
-    return $state
 }
 
 proc ::verify::wave::axis {file name key text scale} {
@@ -373,14 +341,6 @@ proc ::verify::wave::interpolate {slews loads rows slew load} {
 
 # kit's Liberty
 
-proc ::verify::wave::kit_liberty {corner} {
-    global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    return [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$corner.lib]
-}
-
 # header attributes, taken before the first cell group
 proc ::verify::wave::liberty_header {file text} {
     variable header_keys
@@ -418,26 +378,6 @@ proc ::verify::wave::liberty_header {file text} {
 
 proc ::verify::wave::same {a b} {
     return [expr {[real $a] && [real $b] && abs($a - $b) <= 1e-9 * max(1.0, abs($b))}]
-}
-
-# the text inside the braces of the group that opens at or after start
-proc ::verify::wave::group_body {text start what} {
-    set open [string first "\{" $text $start]
-    if {$open < 0} {
-        error "$what has no group"
-    }
-    set depth 0
-    set i $open
-    while {[regexp -indices -start $i {[{}]} $text at]} {
-        set i [lindex $at 0]
-        if {[string index $text $i] eq "\{"} {
-            incr depth
-        } elseif {[incr depth -1] == 0} {
-            return [string range $text $open+1 $i-1]
-        }
-        incr i
-    }
-    error "$what is not closed"
 }
 
 proc ::verify::wave::cell_function {file text cell pin} {
@@ -495,61 +435,6 @@ proc ::verify::wave::arc_values {function related state} {
 
 # netlist
 
-# ports of a subcircuit in the netlist or the files it includes
-proc ::verify::wave::subckt_ports {netlist name} {
-    set queue [list $netlist]
-    set seen {}
-    while {[llength $queue]} {
-        set queue [lassign $queue file]
-        if {$file in $seen} {
-            continue
-        }
-        lappend seen $file
-        if {![file isfile $file]} {
-            error "$file: no such netlist"
-        }
-        set text [read_text $file]
-        regsub -all {\n\+} $text { } text
-        foreach line [split $text \n] {
-            if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> found ports] && $found eq $name} {
-                if {[string match *=* $ports]} {
-                    error "$file: subcircuit $name has parameters, which the decks do not set"
-                }
-                return [regexp -all -inline {\S+} $ports]
-            }
-            if {[regexp -nocase {^\s*\.inc\w*\s+("[^"]*"|\S+)} $line -> included]} {
-                lappend queue [file join [file dirname $file] [string trim $included \"]]
-            }
-        }
-    }
-    error "$netlist: no subcircuit $name"
-}
-
-proc ::verify::wave::nodes {cell ports related pin state} {
-    foreach name [list $related $pin {*}[dict keys $state]] {
-        if {$name ni $ports} {
-            error "subcircuit $cell has no port $name"
-        }
-    }
-    set nodes {}
-    foreach port $ports {
-        if {$port in {VPWR VPB}} {
-            lappend nodes vpwr
-        } elseif {$port in {VGND VNB}} {
-            lappend nodes 0
-        } elseif {$port eq $related} {
-            lappend nodes in
-        } elseif {$port eq $pin} {
-            lappend nodes out
-        } elseif {[dict exists $state $port]} {
-            lappend nodes [expr {[dict get $state $port] ? "vpwr" : "0"}]
-        } else {
-            error "port $port of $cell is not a supply, $related, $pin or a side input that the state ties ([state_label $state])"
-        }
-    }
-    return $nodes
-}
-
 # decks
 
 proc ::verify::wave::group_key {record} {
@@ -569,9 +454,9 @@ proc ::verify::wave::groups {records liberty text netlist} {
         if {![dict exists $groups $key]} {
             lassign $key cell related pin state
             set function [cell_function $liberty $text $cell $pin]
-            set ports [subckt_ports $netlist $cell]
+            set ports [subckt_ports [list $netlist] $cell]
             dict set groups $key [dict create cell $cell related $related pin $pin state $state \
-                values [arc_values $function $related $state] nodes [nodes $cell $ports $related $pin $state] \
+                values [arc_values $function $related $state] nodes [port_nodes $cell $ports $related $pin $state in out] \
                 points {}]
         }
         foreach point [points $record] {
@@ -582,12 +467,6 @@ proc ::verify::wave::groups {records liberty text netlist} {
         }
     }
     return $groups
-}
-
-# input ramp from 0 to 100 % of the swing
-proc ::verify::wave::ramp {header edge slew} {
-    set span [expr {[dict get $header slew_upper_threshold_pct_$edge] - [dict get $header slew_lower_threshold_pct_$edge]}]
-    return [expr {$slew * [dict get $header slew_derate_from_library] * 100.0 / $span}]
 }
 
 proc ::verify::wave::hold {tr tf load} {
@@ -682,71 +561,6 @@ proc ::verify::wave::deck {group header corner vdd spice_header netlist} {
 }
 
 # ngspice runs
-
-# One run in its own folder; every figure that it was asked for, printed
-# once as a number, else an error that names each problem.
-proc ::verify::wave::run_deck {folder text names} {
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel $text
-    close $channel
-
-    set problems {}
-    set here [pwd]
-    cd $folder
-    try {
-        if {[catch {exec ngspice -n -b deck.sp </dev/null >& ngspice.log} message options]} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] eq "CHILDSTATUS"} {
-                lappend problems "ngspice exit status [lindex $code 2]"
-            } else {
-                lappend problems "ngspice does not run: $message"
-            }
-        }
-    } finally {
-        cd $here
-    }
-
-    set log [file join $folder ngspice.log]
-    if {[file isfile $log]} {
-        foreach line [split [read_text $log] \n] {
-            if {[regexp -nocase {^\s*\.?meas\w*\s+\w+\s+(\S+)\s.*failed} $line -> name]} {
-                lappend problems "measure $name failed"
-            } elseif {[regexp -nocase {error|abort|too small|singular} $line]} {
-                lappend problems "ngspice: [string trim $line]"
-            }
-        }
-    }
-
-    set figures {}
-    set file [file join $folder figures.txt]
-    if {[file isfile $file]} {
-        foreach line [split [read_text $file] \n] {
-            if {[string trim $line] eq ""} {
-                continue
-            }
-            if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || ![real $value]} {
-                lappend problems "\"[string trim $line]\" is not NAME = NUMBER"
-            } elseif {$name ni $names} {
-                lappend problems "figure $name was not asked for"
-            } elseif {[dict exists $figures $name]} {
-                lappend problems "figure $name is printed twice"
-            } else {
-                dict set figures $name $value
-            }
-        }
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            lappend problems "figure $name is missing"
-        }
-    }
-    if {[llength $problems]} {
-        error "[join [lrange $problems 0 9] {; }][expr {[llength $problems] > 10 ? " and [expr {[llength $problems] - 10}] more" : ""}] (run folder $folder)"
-    }
-    return $figures
-}
 
 # crossings of both output edges at point k, after the settle checks
 proc ::verify::wave::point_result {group figures k vdd} {
@@ -869,11 +683,7 @@ proc ::verify::wave::run {corner liberty wave netlist spice_header dir vdd temp}
 
 proc ::verify::wave::main {} {
     global env
-    foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
+    signoff_env {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
     set corner $env(SIGNOFF_CORNER)
     set dir [file normalize $env(SIGNOFF_DIR)]
     file mkdir $dir

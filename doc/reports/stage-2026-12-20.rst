@@ -262,9 +262,10 @@ scratch copies with every reference run from the cache. ``driver_length``
 CI step times
 -------------
 
-A clean clone of commit 477b495 ran ``.ci/run`` with an empty HOME under
-``taskset -c 2,3`` (2 cores), with no other work on the machine. The
-signoff step fails on the four rows above.
+A clean clone of commit 45cd118 (the fix above) ran ``.ci/run`` with an
+empty HOME under ``taskset -c 2,3`` (2 cores), with no simulation or test
+run beside it on the machine. It exited 0, and ``signoff run`` ended in ``SIGNOFF PASS`` (its lock
+check is not applicable in a clone without the shared lock folder beside it).
 
 .. list-table::
    :header-rows: 1
@@ -274,26 +275,27 @@ signoff step fails on the four rows above.
      - measured
    * - tcltest suite
      - 5 min
-     - 128 s
+     - 217 s
    * - extraction of clkinv_1 and nand2_4
      - 3 min
      - 7 s
    * - sample characterisation
      - 8 min
-     - 1,174 s
-   * - ``signoff run`` (benches 802 s, ten faults 316 s)
+     - 1,020 s
+   * - ``signoff run`` (benches 897 s, ten faults 362 s)
      - 27 min
-     - 1,119 s
+     - 1,261 s
    * - total
      - under 45 min
-     - 2,432 s
+     - 2,510 s
 
-The sample characterisation ran the same 49 decks as in the runs of the
-report *Pin capacitance and the wave bench, 2026-12-20* (428 to 547 s then).
-One of its decks (59 points, nand2_4 at ss_100C_1v60) took 29.4 s as built
-and 28.3 s without the two charge measures that the receiver capacitance
-added, run side by side afterwards, so the decks do not explain the growth.
-Every other step was slower in that run too (the tests took 128 s against
-28 s then). The step stays over its budget
-(``ceff:ci:characterisation-time``).
-
+The earlier clean-clone run of commit 477b495, with the eight-level wave,
+took 128, 7, 1,174 and 1,119 s for the same steps, 2,432 s in all. The
+sample characterisation ran the same 49 decks as in the runs of the report
+*Pin capacitance and the wave bench, 2026-12-20* (428 to 547 s then). One of
+its decks (59 points, nand2_4 at ss_100C_1v60) took 29.4 s as built and
+28.3 s without the two charge measures that the receiver capacitance added,
+run side by side afterwards, so the decks do not explain the growth. The
+step stays over its budget (``ceff:ci:characterisation-time``). The tcltest
+suite grew with the ten-level wave: the driver scan of 720 pi models takes
+up to 46 iterations where it took 34.

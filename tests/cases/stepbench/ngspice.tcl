@@ -6,29 +6,11 @@
 # not asked for (extra), prints an error line (error) or exits with status 1
 # (status).
 
-if {[lindex $argv 0] eq "--version"} {
-    set version "ngspice-45 : stand-in for tests/stepbench.test"
-    if {[info exists env(STEPBENCH_VERSION)]} {
-        set version $env(STEPBENCH_VERSION)
-    }
-    puts "******\n** $version\n******"
-    exit 0
-}
-set mode good
-if {[info exists env(STEPBENCH_FAKE)]} {
-    set mode $env(STEPBENCH_FAKE)
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] standin.tcl]
+lassign [standin_deck tests/stepbench.test STEPBENCH_FAKE STEPBENCH_VERSION] mode deck
 set ratio 0.7
 if {[info exists env(STEPBENCH_RATIO)]} {
     set ratio $env(STEPBENCH_RATIO)
-}
-set channel [open [lindex $argv end] r]
-set deck [read $channel]
-close $channel
-
-if {![string match {\**} $deck] || ![regexp -line {^set num_threads=1$} $deck]} {
-    puts "stand-in ngspice: no title line or no num_threads=1"
-    exit 1
 }
 
 set out {}
@@ -58,10 +40,4 @@ if {$mode eq "extra"} {
 if {$mode eq "error"} {
     puts "Error: unknown subckt: xwire"
 }
-set channel [open figures.txt a]
-puts $channel [join $out \n]
-close $channel
-puts "stand-in ngspice: [llength $out] figures"
-if {$mode eq "status"} {
-    exit 1
-}
+standin_finish $out $mode

@@ -5,51 +5,9 @@
 # WAVEBENCH_FAKE spoils one figure: p0_o1_30 (missing, garbled, nan,
 # failed), p0_s1 (unsettled) or the exit status (status).
 
-if {[lindex $argv 0] eq "--version"} {
-    puts "******\n** ngspice-45 : stand-in for tests/wavebench.test\n******"
-    exit 0
-}
-set mode good
-if {[info exists env(WAVEBENCH_FAKE)]} {
-    set mode $env(WAVEBENCH_FAKE)
-}
-set channel [open [lindex $argv end] r]
-set deck [read $channel]
-close $channel
-
-proc refuse {message} {
-    puts "stand-in ngspice: $message"
-    exit 1
-}
-
-if {![string match {\**} $deck]} {
-    refuse "the deck has no title line"
-}
-if {![regexp -line {^set num_threads=1$} $deck]} {
-    refuse "the deck does not set num_threads=1"
-}
-if {![regexp -line {^vpwr\s+vpwr\s+0\s+(\S+)$} $deck -> vdd]} {
-    refuse "no supply in the deck"
-}
-
-# first crossing of v after td in the given direction, on the pwl
-proc ramp_crossing {pwl v direction td} {
-    foreach {ta va} [lrange $pwl 0 end-2] {tb vb} [lrange $pwl 2 end] {
-        if {$tb eq "" || $va == $vb || $tb < $td} {
-            continue
-        }
-        if {($direction eq "rise") != ($vb > $va)} {
-            continue
-        }
-        if {($va - $v) * ($vb - $v) <= 0} {
-            set t [expr {$ta + ($v - $va) / ($vb - $va) * ($tb - $ta)}]
-            if {$t >= $td} {
-                return $t
-            }
-        }
-    }
-    return ""
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] standin.tcl]
+lassign [standin_deck tests/wavebench.test WAVEBENCH_FAKE] mode deck
+set vdd [standin_vdd $deck]
 
 set values {}
 set out {}
@@ -112,10 +70,4 @@ foreach line [split $deck \n] {
         }
     }
 }
-set channel [open figures.txt a]
-puts $channel [join $out \n]
-close $channel
-puts "stand-in ngspice: [llength $out] figures"
-if {$mode eq "status"} {
-    exit 1
-}
+standin_finish $out $mode
