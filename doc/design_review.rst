@@ -24,7 +24,7 @@ and their reduction*.
      - On a resistively shielded net, an ideal-ramp or Thevenin driver misses stage delay and sink slew by 5 to 42 %, because the driver pin's wave has a long tail.
      - high
      - Pin wave built from charge-matched segments read from crossing-time tables. The tables (10 to 95 % crossings of every arc, slew and load) are written beside each Liberty.
-     - ``tests/wave.test`` (tables equal the Liberty at 50 % and 20 to 80 %). The shielded bench under ``signoff run`` at both corners (``shielded.*`` rows). Worst ratios of the method at tt_025C_1v80: delay 0.647, slew 0.591, Ceff 0.847; at ss_100C_1v60: 0.405, 0.740, 0.501. The textbook two-step figures on the same points: delay 1.823 and slew 8.767 at tt_025C_1v80, 0.737 and 6.804 at ss_100C_1v60 (``signoff run`` of 2026-12-20, after R23).
+     - ``tests/wave.test`` (tables equal the Liberty at 50 % and 20 to 80 %). The shielded bench under ``signoff run`` at both corners (``shielded.*`` rows). Worst ratios of the method at tt_025C_1v80: delay 0.647, slew 0.591, Ceff 0.847; at ss_100C_1v60: 0.405, 0.740, 0.501. The textbook two-step figures on the same points: delay 1.823 and slew 8.767 at tt_025C_1v80, 0.737 and 6.804 at ss_100C_1v60 (``signoff run`` in the clean-clone CI run of commit 45cd118, after R23).
    * - R2
      - The SPEF holds the wire alone, so a tree without sink pins is up to 29 % light.
      - high
@@ -114,12 +114,12 @@ and their reduction*.
      - A receiver takes much less charge before its input's threshold crossing than its Liberty pin capacitance, and more after it (Miller charge). With the Liberty's figure at every sink, the stage bench's Ceff missed by up to 3.0 times the bound on 20 um lines into nand2_4 (10.49 fF against a delay-matched 9.13 fF), and a receiver with an open output gave a sink slew of 95.8 ps where one loaded as characterised gave 79.5 ps.
      - high
      - The characteriser splits each pin's input charge at the ramp's threshold crossing into a receiver capacitance before and after it, at every slew of the kit's axis and the centre load, as the CCS receiver model does, and writes it to the ``.wave`` file. The method loads the tree of the wave up to 50 % and of the sink crossings up to 50 % with the capacitance before, the rest with the capacitance after, each at the sink's own slew, repeating until no sink slew moves by 0.1 %. The stage bench loads each receiver's output with the kit's centre load of that cell.
-     - ``tests/char.test`` (``char-receiver-caps``) against hand values of the behavioural cell at two slews; ``tests/stage.test`` (``stage-receiver-*``, ``stage-slew-passes``). Stage bench at tt_025C_1v80: worst delay, slew and Ceff ratios 1.310, 1.339 and 2.724 with the Liberty's pin capacitance and loaded receivers, 0.764, 1.055 and 1.176 with the receiver model, and 0.647, 0.734 and 0.847 with the wave of R23 (runs of 2026-12-20).
+     - ``tests/char.test`` (``char-receiver-caps``) against hand values of the behavioural cell at two slews; ``tests/stage.test`` (``stage-receiver-*``, ``stage-slew-passes``). Stage bench at tt_025C_1v80: worst delay, slew and Ceff ratios 1.310, 1.339 and 2.724 with the Liberty's pin capacitance and loaded receivers, 0.764, 1.055 and 1.176 with the receiver model, and 0.647, 0.734 and 0.847 with the wave of R23 (runs of 2026-12-20, the last in the clean-clone CI run of commit 45cd118).
    * - R23
      - nand2_4 driving 2,000 um of met1 or met2 at tt_025C_1v80, falling output. At 150.9 ps input slew, Ceff was 5.1 to 5.9 % below the delay-matched reference (shielded line 104.6 against 111.1 fF), because the straight segment from 30 to 50 % cuts the bend where the far capacitance starts to draw current: the pi model took 108.2 fF of charge to 50 % on the piecewise wave through ngspice's own crossings and 109.4 fF on ngspice's dense wave, and the charge-matching loop about doubles that shortfall. At 1,351.3 ps on the shielded tree, the near sink's slew was 5.3 % short, because each segment above 50 % took the duration of the lumped wave of its Ceff, which runs through the segment later in the input ramp, at a stronger current.
      - high
      - Fixed. The crossing tables gained the 40 and 60 % levels (with them the pi model takes 109.1 fF to 50 % on ngspice's crossings). Each segment above 50 % carries its charge Ceff dv at the lumped waves' current of its own middle time (*Effective capacitance and stage delay*, section Driver waveform). The shielded line's Ceff is now 107.1 fF (-3.6 %), and the shielded tree's near sink slew 592.5 against 597.3 ps (-0.8 %). Reading each segment at the load whose lumped wave crosses its first level at the same time, scaled by Ceff over that load, was tried first and not kept: it missed by 6.5 % on 20 um of met2 at ss_100C_1v60 and 4,686.6 ps, where crossing times hardly move with load; the middle-time rule gives +4.2 % there.
-     - Stage and shielded benches under ``signoff run`` at both corners (run of 2026-12-20): worst ratios at tt_025C_1v80 delay 0.647, slew 0.734, Ceff 0.847 (stage) and 0.647, 0.591, 0.847 (shielded); at ss_100C_1v60 0.405, 0.848, 0.501 and 0.405, 0.740, 0.501. The charge figures come from scratch ngspice runs of the true pin wave on 2026-12-20. ``tests/driver.test`` (``driver-duration-*``).
+     - Stage and shielded benches under ``signoff run`` at both corners (clean-clone CI run of commit 45cd118): worst ratios at tt_025C_1v80 delay 0.647, slew 0.734, Ceff 0.847 (stage) and 0.647, 0.591, 0.847 (shielded); at ss_100C_1v60 0.405, 0.848, 0.501 and 0.405, 0.740, 0.501. The charge figures come from scratch ngspice runs of the true pin wave on 2026-12-20. ``tests/driver.test`` (``driver-duration-*``).
    * - S1
      - The locked limits hold no row for the method's accuracy, so bounds written in the project's own configuration could be eased, and no figure exists for ring period, timed path or step delay.
      - high

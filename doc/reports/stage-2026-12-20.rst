@@ -4,12 +4,13 @@ Stage, shielded and step benches, 2026-12-20
 The stage method (*Effective capacitance and stage delay*) was run against
 full transistor-level ngspice runs of the extracted clkinv_1 and nand2_4
 driving every net case into the extracted receivers, at both corners. The
-figures below come from ``signoff run signoff/otter.toml`` on the tree of
-the ten-level wave with the middle-time rule (section The fix), which
-printed the same figures as ``tclsh verify/stage.tcl`` run by hand at each
-corner with the header and netlist files that ``signoff`` writes. The
-figures of the eight-level wave that the first runs used are given where
-they are compared.
+figures below come from ``signoff run signoff/otter.toml`` in the
+clean-clone CI run of commit 45cd118, with the ten-level wave and the
+middle-time rule (section The fix). The CI run of commit a9b5d8c and
+``tclsh verify/stage.tcl`` run by hand at each corner, with the header and
+netlist files that ``signoff`` writes, printed the same figures. The figures
+of the eight-level wave that the first runs used are given where they are
+compared.
 
 Points
 ------
@@ -177,8 +178,9 @@ textbook figures as errors against ngspice.
 What was tried
 --------------
 
-The runs of this section used the eight-level wave. The first full runs at tt_025C_1v80, with the Liberty's pin capacitance at
-every sink, gave worst ratios of 1.343 (delay), 2.993 (slew) and 3.011
+The runs of this section used the eight-level wave. The first full runs at
+tt_025C_1v80, with the Liberty's pin capacitance at every sink, gave worst
+ratios of 1.343 (delay), 2.993 (slew) and 3.011
 (Ceff), all on 20 um lines. Two causes were found and fixed:
 
 - The receivers' outputs were open, so they switched fast and their Miller
@@ -245,27 +247,31 @@ worst ratios of both corners are in the tables above.
 Step bench
 ----------
 
-``step.elmore_ratio`` is 0.7578 at tt_025C_1v80 and 0.7577 at ss_100C_1v60,
-over 52 sink edges each (tree_mixed x2:A falling is the worst: 9.188 ps
+``step.elmore_ratio`` is 0.7578 at tt_025C_1v80 and 0.7577 at ss_100C_1v60
+over 52 sink edges each, in the bench runs of 2026-12-20 and again in the
+CI run of commit 45cd118 (tree_mixed x2:A falling is the worst: 9.188 ps
 against an Elmore delay of 12.125 ps at tt_025C_1v80). The single RC gave
 0.6931.
 
 Faults
 ------
 
-``pi_swap`` moved the shielded bench's delay ratio to 9.81 and its Ceff
-ratio to 14.3, and ``kohm_as_ohm`` to 10.34 and 14.9, at tt_025C_1v80 on
-scratch copies with every reference run from the cache. ``driver_length``
-(nand2_4 input-A pull-down at twice its length) moved the falling delay into
-170 fF by +21.3 % in a scratch ngspice run.
+With the eight-level wave, ``pi_swap`` moved the shielded bench's delay
+ratio to 9.81 and its Ceff ratio to 14.3, and ``kohm_as_ohm`` to 10.34 and
+14.9, at tt_025C_1v80 on scratch copies with every reference run from the
+cache; those copies were not run again with the ten-level wave. In the CI
+runs of commits 45cd118 and a9b5d8c all ten faults failed what they must.
+``driver_length`` (nand2_4 input-A pull-down at twice its length) moved the
+falling delay into 170 fF by +21.3 % in a scratch ngspice run.
 
 CI step times
 -------------
 
 A clean clone of commit 45cd118 (the fix above) ran ``.ci/run`` with an
 empty HOME under ``taskset -c 2,3`` (2 cores), with no simulation or test
-run beside it on the machine. It exited 0, and ``signoff run`` ended in ``SIGNOFF PASS`` (its lock
-check is not applicable in a clone without the shared lock folder beside it).
+run beside it on the machine. It exited 0, and ``signoff run`` ended in
+``SIGNOFF PASS`` (its lock check is not applicable in a clone without the
+shared lock folder beside it).
 
 .. list-table::
    :header-rows: 1
