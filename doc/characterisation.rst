@@ -67,10 +67,9 @@ The largest time step of a point is a fiftieth of its longer input ramp or of
 5 kohm times its load, whichever is longer, capped at 5 ps. Where the
 screening points show an output edge (10 to 95 %, the shorter of the two
 edges, interpolated bilinearly) longer than 250 ps, the cap is a fiftieth of
-that edge instead. Without the cap, ngspice's step control let a fast output
-edge under a slow input ramp drift by up to 12 ps at its 10 and 95 %
-crossings, which the wave bench found on 2026-12-20 (report *Pin capacitance
-and the wave bench, 2026-12-20*).
+that edge instead, because ngspice's step control otherwise lets a fast
+output edge under a slow input ramp drift at its 10 and 95 % crossings
+(report *Pin capacitance and the wave bench, 2026-12-20*).
 
 .. list-table:: Figures measured at every point
    :header-rows: 1
@@ -106,14 +105,22 @@ The same ramp is split at its own input threshold crossing into a receiver
 capacitance before and after the crossing, as the CCS receiver model splits
 it: the charge over each part of the ramp divided by that part's share of
 the swing. It is taken at every slew of the PDK's axis at the middle index
-of its load axis, points that the grid holds in any case. Most of the Miller charge through a receiver flows after its
-threshold crossing, so the capacitance before it is the lower one (nand2_4
-A falling at tt_025C_1v80: about 7.4 fF before and 9 to 12 fF after, against
-a Liberty ``fall_capacitance`` near 8.8 fF, in scratch ngspice runs on 2026-12-20 of the extracted
-cell at 30 to 400 ps input slews and 2 to 50 fF output loads). The stage
-method loads its trees with these figures (*Effective capacitance and stage
-delay*). They are written to the ``.wave`` file as ``receiver`` records, and
-the Liberty keeps its NLDM pin capacitance alone.
+of its load axis, points that the grid holds in any case. The Miller charge
+of the output's edge flows after the crossing on both edges, and it is
+counted only as far as the output moves before the ramp ends, which is
+little at fast slews. The pfets, the wider devices in these cells, take
+most of their gate charge while the input is low, before the crossing of a
+rising input and after that of a falling one. On a falling input both
+effects raise the part after the crossing, and the capacitance before it is
+the lower one at every slew. On a rising input the two effects oppose each
+other, and which part is larger depends on the cell's pfet to nfet width
+and on the slew (on clkinv_1 A, whose pfets are four times as wide as its
+nfet, the part before the crossing is the larger at every slew of
+tt_025C_1v80). The report *Receiver capacitance before and after the
+threshold crossing, 2026-12-21* gives the parts and the runs that separate
+them. The stage method loads its trees with these figures (*Effective
+capacitance and stage delay*). They are written to the ``.wave`` file as
+``receiver`` records, and the Liberty keeps its NLDM pin capacitance alone.
 
 Points are simulated in decks of up to 150 that load the models once and step
 through their points with ``alter``. The deck size is fixed, so a deck and its
@@ -153,3 +160,11 @@ Outputs
 Both files name their generator in their first lines and are committed. CI
 rebuilds the sample into ``build/lib`` and ``signoff`` compares it with the
 committed files.
+
+The two files of a corner are written into a folder beside their own and
+moved in only when both are whole, so that a failed or interrupted run
+leaves the files it would replace as they were. ``otter char`` refuses an
+empty cell or corner list and an option without its value before it
+simulates anything. It prints a line to stderr at the start, at each grid
+pass and as each ngspice deck ends, with the decks done of the batch, the
+points of the deck and the seconds since the start.

@@ -111,7 +111,7 @@ and their reduction*.
      - Every CI step is timed on 2 cores against the budget table.
      - CI step times in the report *Stage, shielded and step benches, 2026-12-20*: tests 217 s, extraction 7 s, sample characterisation 1,020 s, ``signoff run`` 1,261 s, 2,510 s in all, on 2 cores (clean-clone run of commit 45cd118). The sample characterisation stays over its 8 minutes (``ceff:ci:characterisation-time``).
    * - R22
-     - A receiver takes much less charge before its input's threshold crossing than its Liberty pin capacitance, and more after it (Miller charge). With the Liberty's figure at every sink, the stage bench's Ceff missed by up to 3.0 times the bound on 20 um lines into nand2_4 (10.49 fF against a delay-matched 9.13 fF), and a receiver with an open output gave a sink slew of 95.8 ps where one loaded as characterised gave 79.5 ps.
+     - A receiver's input charge divides unevenly at its threshold crossing, so its Liberty pin capacitance misloads the tree on both sides of it. On a falling input much less charge comes before the crossing and more after it (Miller charge and the pfets' gate charge), and on a rising input either part can be the larger (report *Receiver capacitance before and after the threshold crossing, 2026-12-21*). With the Liberty's figure at every sink, the stage bench's Ceff missed by up to 3.0 times the bound on 20 um lines into nand2_4 (10.49 fF against a delay-matched 9.13 fF), and a receiver with an open output gave a sink slew of 95.8 ps where one loaded as characterised gave 79.5 ps.
      - high
      - The characteriser splits each pin's input charge at the ramp's threshold crossing into a receiver capacitance before and after it, at every slew of the kit's axis and the centre load, as the CCS receiver model does, and writes it to the ``.wave`` file. The method loads the tree of the wave up to 50 % and of the sink crossings up to 50 % with the capacitance before, the rest with the capacitance after, each at the sink's own slew, repeating until no sink slew moves by 0.1 %. The stage bench loads each receiver's output with the kit's centre load of that cell.
      - ``tests/char.test`` (``char-receiver-caps``) against hand values of the behavioural cell at two slews; ``tests/stage.test`` (``stage-receiver-*``, ``stage-slew-passes``). Stage bench at tt_025C_1v80: worst delay, slew and Ceff ratios 1.310, 1.339 and 2.724 with the Liberty's pin capacitance and loaded receivers, 0.764, 1.055 and 1.176 with the receiver model, and 0.647, 0.734 and 0.847 with the wave of R23 (runs of 2026-12-20, the last in the clean-clone CI run of commit 45cd118).

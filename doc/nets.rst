@@ -81,27 +81,10 @@ resistance and far capacitance at least twice the near. ``tests/nets.test``
 measures both on the shielded cases at tt_025C_1v80, with the driver's
 resistance taken as the slope of its Liberty delay against load (ring input,
 middle slew, the net's load) and C1 and C2 from the admittance moments. The
-figures below are from its run of 2026-12-20, with the pin capacitance per
-input edge:
-
-.. list-table::
-   :header-rows: 1
-
-   * - case
-     - wire to the farthest sink
-     - nand2_4 rising, falling
-     - C1, C2 (falling)
-   * - ``shielded_line``
-     - 1,800 ohm
-     - 1,872 ohm, 1,431 ohm
-     - 32.2 fF, 161.5 fF
-   * - ``shielded_tree``
-     - 1,786 ohm
-     - 1,872 ohm, 1,431 ohm
-     - 33.7 fF, 148.5 fF
-
-Both meet the capacitance half of the definition, and the resistance half on
-the falling edge only. The rising edge stands in ``signoff/pending``.
+test expects both cases to meet the capacitance half of the definition on
+both edges and the resistance half on the falling edge only. The rising edge
+stands in ``signoff/pending``. The figures are given in the report *Net
+cases, 2026-12-20*.
 
 Drawing and extraction
 ----------------------
@@ -136,17 +119,11 @@ resistance. The element list is then read by ``lib/otter/wire.tcl``:
   of a pin, or a cell part that touches two pins, is an error, so a wire
   shorted to a cell's rail or pin fails.
 * **Capacitance.** The ``rnode`` lines of this Magic (8.3.629) carry each
-  node's share of the net's coupling capacitance only. On a 200 um met1
-  line between two clkinv_1 cells (a trial layout while the scripts were
-  written) they summed to 918.9 aF, exactly the sum of the net's ``cap``
-  lines in the ``.ext`` file, while the net's ``node`` line held 18.1 fF to
-  the substrate. The sum stayed near 0.9 fF for lines of 100 and 400 um, and
-  rewriting the substrate line of the ``.sim`` file that ``ext2sim`` writes
-  (``C NAME0 18.1``, without the space before the ground name) did not
-  change it. ``extresist`` shares the capacitance in proportion to each
-  node's area, so the shares are used as weights. The total is the
-  capacitance of the wire extracted alone, which has no coupling, and each
-  wire node takes its weighted part of it.
+  node's share of the net's coupling capacitance only (the trial is in the
+  report *Net cases, 2026-12-20*). ``extresist`` shares the capacitance in
+  proportion to each node's area, so the shares are used as weights. The
+  total is the capacitance of the wire extracted alone, which has no
+  coupling, and each wire node takes its weighted part of it.
 
 The pin node is the label on the pin contact, which Magic puts on the
 contact's metal side. The mcon cut (9.3 ohm in the technology file) and the
@@ -202,14 +179,11 @@ against figures worked from the case and the Magic technology file
      - 25 %
 
 The values are read from the default extraction style of
-``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`` (variant ``()``). On the
-committed cases (extracted on 2026-12-20 with Magic 8.3.629, figures from
-``tests/nets.test`` of 2026-12-20 in the report *Net cases, 2026-12-20*) the
-resistance lay within -0.75 % and -0.01 % of the hand figure and the
-capacitance within -0.28 % and 0.00 %. The capacitance agrees so closely
-because the wire alone is extracted with the same area and perimeter rules, so
-this check mainly guards the units and the sharing of the total among the
-nodes.
+``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`` (variant ``()``). The
+wire alone is extracted with the same area and perimeter rules as the hand
+figure, so the capacitance check mainly guards the units and the sharing of
+the total among the nodes. The figures of every committed case are given in
+the report *Net cases, 2026-12-20*.
 
 Reduction
 ---------
@@ -232,7 +206,11 @@ Tree builder
 ``::otter::tree::build NET -edge EDGE -cells CELLS -corner CORNER`` roots the
 net at its driver pin and orients every resistor away from it. A resistor
 that closes a loop and a node that the driver does not reach are errors with
-their file and line. Each sink node gains the pin capacitance of its cell for
+their file and line. So is a ``*D_NET`` total that differs from the sum of
+the ``*CAP`` entries by more than writers' rounding allows: half a unit in
+the last printed digit of the total, plus half a unit in the last printed
+digit of each entry (30.0178 fF is accepted for entries that sum to
+30.017759 fF). Each sink node gains the pin capacitance of its cell for
 the edge that arrives at it (``rise_capacitance`` or ``fall_capacitance``),
 read from the project's Liberty of the corner: ``lib/CORNER/`` where the
 corner is written, ``build/lib/CORNER/`` where it is left out. The Liberty
@@ -270,7 +248,7 @@ Two-pole response
      - (1 + a1 s) / (1 + b1 s + b2 s^2), matched to m1, m2 and m3
    * - fallback
      - the Pade poles are not both real and negative
-     - 1 / (1 + b1 s + b2 s^2), matched to m1 and m2, counted
+     - 1 / (1 + b1 s + b2 s^2), matched to m1 and m2
    * - error
      - the fallback's poles are not both real and negative either
      -
@@ -282,8 +260,9 @@ bisection to 1e-4 of their time.
 ``otter reduce``
 ~~~~~~~~~~~~~~~~
 
-``bin/otter reduce SPEF -corner CORNER -ramp TIME ?-edge rise|fall?
-?-case NET?`` prints one row per sink and edge:
+``bin/otter reduce SPEF -corner CORNER -slew TIME|-ramp TIME ?-edge
+rise|fall? ?-case NET?`` checks its inputs, then prints one row per sink and
+edge in aligned columns:
 
 .. list-table::
    :header-rows: 1
@@ -305,11 +284,15 @@ bisection to 1e-4 of their time.
    * - ``fit``
      - ``single``, ``pade`` or ``fallback``
 
-``TIME`` is the 0 to 100 % time of the ramp at the driver pin, with its unit
-(``100ps``); ``0ps`` is a step. Both edges are printed unless ``-edge``
-names one. The case file defaults to the SPEF's name with ``.net``. A line
-per net and edge gives the total capacitance with pins, the wire's alone and
-y1 to y3, and the last line the number of sinks on the fallback fit.
+The ramp at the driver pin is given by its slew at the kit's slew
+thresholds, divided by ``slew_derate_from_library`` as the Liberty measures
+it (``-slew``), or by its 0 to 100 % time (``-ramp``), with its unit
+(``100ps``); ``-ramp 0ps`` is a step. Both edges are printed unless
+``-edge`` names one. The case file defaults to the SPEF's name with
+``.net``, and is read as ``otter wire`` reads it. Notes follow the rows as
+lines that start with ``#``: one per net and edge with the total capacitance
+with pins, the wire's alone and y1 to y3, and a last line with the corner,
+the ramp of each edge and the number of rows on the fallback fit.
 
 Tests
 -----
@@ -338,13 +321,15 @@ Tests
        the 50 % delay of a single RC (ln 2 RC) and of a two-section ladder
        against its exact solution; a ramp response against ngspice; the
        single-pole rule and the fallback at their limits
-   * - ``tests/report.test``
-     - ``otter reduce`` on one RC section by hand, both edges, step and ramp
+   * - ``tests/reduce.test``
+     - ``otter reduce`` on one RC section by hand, both edges, step and ramp;
+       ``-slew`` against ``-ramp``; a missing SPEF and a case with a pin that
+       its cell lacks, refused before any output; aligned columns and the
+       fallback count
 
 In the step check each sink has its own transient, whose edge and largest
 time step are a fiftieth of the sink's Elmore delay, and the source's edge
 is a fiftieth of the least Elmore delay of the net. A single RC section in
-the same deck gives 0.693 of its Elmore delay. Over all sinks of all cases
-the worst ratio of the ngspice step delay to the Elmore delay was 0.758
-(``tests/nets.test``, 2026-12-20). The figures of every case and sink are
-in the report *Net cases, 2026-12-20*.
+the same deck must give 0.693 (ln 2) of its Elmore delay. The ratio of the
+ngspice step delay to the Elmore delay at every case and sink is given in the
+report *Net cases, 2026-12-20*.

@@ -11,15 +11,18 @@ waveform. Every figure is held in SI units inside the kit.
 Receivers
 ---------
 
-A receiver's input does not hold one capacitance over its edge. Most of the
-Miller charge through the cell flows after the input passes its threshold,
-so the charge that a sink takes before its 50 % crossing is smaller than its
-Liberty pin capacitance suggests, and the charge after it larger. On a
-20 um met2 line from nand2_4 into a nand2_4 receiver at tt_025C_1v80, the
-lumped load of equal driver-pin delay was 9.13 fF where wire plus Liberty pin
-capacitance gave 10.49 fF (scratch ngspice run on 2026-12-20, receiver
-output on 16 fF). The method therefore builds each net's tree three times,
-for the edge that arrives at the sinks:
+A receiver's input does not hold one capacitance over its edge, and how its
+charge divides at the input's threshold crossing depends on the edge
+(*Characterisation*). On a falling input, the charge that a sink takes
+before its 50 % crossing is smaller than its Liberty pin capacitance
+suggests, and the charge after it is larger except at the fastest slews. On
+a rising input either part can be the larger, and the part before the
+crossing exceeds the Liberty figure at slow slews. The report *Receiver
+capacitance before and after the threshold crossing, 2026-12-21* gives the
+figures. A tree loaded with the Liberty figure at every sink put the stage
+bench's Ceff up to three times its bound off (*Design review*, R22). The
+method therefore builds each net's tree three times, for the edge that
+arrives at the sinks:
 
 .. list-table::
    :header-rows: 1
@@ -93,11 +96,9 @@ the input slew and an effective capacitance of its own:
   tables' loads where the middle times of all lie on one side.
 
 The 40 and 60 % levels bound the wave's bend where the far capacitance
-starts to draw current behind a resistive shield: on the shielded line at
-tt_025C_1v80 (nand2_4, 150.9 ps input slew, falling output), the pi model
-took 108.2 fF of charge to 50 % on the piecewise wave through ngspice's own
-crossings without them, 109.1 fF with them, and 109.4 fF on ngspice's
-dense wave (scratch runs on 2026-12-20, design review R23).
+starts to draw current behind a resistive shield. Without them the wave
+cut the bend and the charge-matching loop left the 50 % Ceff low
+(*Design review*, R23).
 
 The far node's voltage v2 follows the wave through R C2 from rest, solved
 exactly on each linear piece. The levels up to 50 % read the pi model of the
@@ -115,7 +116,7 @@ Effective capacitance and gate figures
 --------------------------------------
 
 The reported Ceff is the one of the 50 % level, which lies between C1 and
-C1 + C2 by construction (``lib/otter/ceff.tcl``). The wave's own 50 %
+C1 + C2 by construction (``lib/otter/stage.tcl``). The wave's own 50 %
 crossing is the gate delay. Because the crossing tables' 50 % entries equal
 the Liberty's delay table, the Liberty delay at the input slew and Ceff is
 the same figure. The Liberty's transition at the input slew and Ceff is the
@@ -150,11 +151,11 @@ both corners.
 The command
 -----------
 
-``bin/otter stage -corner CORNER -slew TIME[,TIME...] ?-driver CELL? ?-edge
-rise|fall? SPEF ...`` prints one row for each net, input slew, output edge and
-sink. The sink cells come from the net case beside each SPEF, and
-``-driver`` replaces the case's driver cell. Lines that start with ``#`` are
-comments.
+``bin/otter stage SPEF ... -corner CORNER -slew TIME[,TIME...] ?-driver
+CELL? ?-edge rise|fall?`` prints one row for each net, input slew, output
+edge and sink, as each stage is done. The sink cells come from the net case
+beside each SPEF, and ``-driver`` replaces the case's driver cell. Lines
+that start with ``#`` are comments.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +178,19 @@ comments.
      - stage delay and sink slew of the method
    * - ``textbook_delay/ps``, ``textbook_slew/ps``
      - the same figures by one saturated ramp at Ceff
+   * - ``fit``
+     - the sink's fit (``single``, ``pade`` or ``fallback``)
+   * - ``range``
+     - ``inside``, or ``outside`` where a lookup of the stage read a table
+       outside its range
+
+A row marked ``outside`` is followed by one ``#   outside:`` line for each
+table and axis that was read outside its range, with the value and the
+range. The lookups judged are the delay table at the input slew and the
+50 % Ceff, the crossing tables up to 50 % at their own Ceffs, and each
+sink's receiver record at its sink slew. A lookup past either end of an
+axis by more than the width of the axis's end interval is an error with the
+same facts, because no bench proves a prediction there.
 
 Benches
 -------

@@ -23,9 +23,7 @@ proc ::otter_draw::label_all {labels} {
     }
 }
 
-# Magic runs this file in batch with the kit's magicrc. OTTER_DRAW names the
-# drawing list that otter wire wrote (coordinates in Magic's internal units
-# of 0.005 um) and OTTER_LAYOUT the folder for the layouts.
+# drawing list coordinates are in Magic's internal units of 0.005 um
 proc ::otter_draw::run {} {
     set draw [setting OTTER_DRAW]
     set folder [file normalize [setting OTTER_LAYOUT]]
@@ -39,7 +37,7 @@ proc ::otter_draw::run {} {
     drc off
     snap internal
 
-    # kit cells from the PDK's mag views, flattened into the net's layout
+    # kit cells, flattened
     cellname create ${name}_cells
     load ${name}_cells
     foreach placement [dict get $list cells] {
@@ -57,16 +55,15 @@ proc ::otter_draw::run {} {
     load $name
     cellname delete ${name}_cells
 
-    # The cells' own labels name their pins more than once, which would make
-    # the resistance network's node names ambiguous, so only the wire's own
-    # labels are kept.
+    # Erase the cells' own labels, because they name their pins more than
+    # once and would make the network's node names ambiguous.
     select top cell
     erase labels
     paint_all [dict get $list paint]
     label_all [dict get $list labels]
     save $name
 
-    # the wire alone, for its capacitance
+    # wire alone, for capacitance
     cellname create ${name}_wire
     load ${name}_wire
     paint_all [dict get $list paint]

@@ -1,7 +1,7 @@
 namespace eval ::otter_extract {
     variable tolerance 10
 
-    # technology lines that carry source and drain diffusion resistance
+    # diffusion resistance lines
     variable diffusion_lines {
         {resist \(\*ndiff,nsd\)/active}
         {resist \(\*pdiff,\*psd\)/active}
@@ -20,10 +20,8 @@ proc ::otter_extract::setting {name {default {}}} {
     return $default
 }
 
-# Diffusion and diffusion contact resistance are zeroed in a copy of the
-# kit's technology file. extresist skip cannot do this, because it drops the
-# diffusion from the connectivity and every net that touches a source or
-# drain then loses its whole resistance network.
+# Zero the diffusion resistance in a copy of the technology file, because
+# extresist skip drops the diffusion from the connectivity.
 proc ::otter_extract::models_tech {kit_tech work} {
     variable diffusion_lines
     set channel [open $kit_tech r]
@@ -54,7 +52,6 @@ proc ::otter_extract::models_tech {kit_tech work} {
     return $derived
 }
 
-# batch run, settings from the environment
 proc ::otter_extract::run {} {
     variable tolerance
     set cell [setting OTTER_CELL]

@@ -1,6 +1,6 @@
 namespace eval ::otter_wire {
-    # Labelled nodes are never merged, and a tolerance below every wire
-    # resistor keeps the network as drawn.
+    # Keep the tolerance below every wire resistor, so that the network stays
+    # as drawn. Labelled nodes are never merged.
     variable tolerance 0.001
 }
 
@@ -11,9 +11,6 @@ proc ::otter_wire::setting {name} {
     return $::env($name)
 }
 
-# Magic runs this file in batch with the kit's magicrc. OTTER_NET names the
-# layout that draw_wire.tcl saved in OTTER_LAYOUT, and OTTER_WORK the folder
-# for the extraction files.
 proc ::otter_wire::run {} {
     variable tolerance
     set name [setting OTTER_NET]
@@ -23,7 +20,7 @@ proc ::otter_wire::run {} {
     cd $work
     addpath $layout
 
-    # flat layout with the cells: resistance network of the wire's net
+    # resistance network, flat layout
     load $name
     select top cell
     extract do resistance
@@ -33,7 +30,7 @@ proc ::otter_wire::run {} {
     extresist tolerance $tolerance
     extresist all
 
-    # the wire alone: its capacitance
+    # wire alone, for capacitance
     load ${name}_wire
     select top cell
     extract no resistance

@@ -4,7 +4,7 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require otter
 
 set corner tt_025C_1v80
-set models [::otter::ceff::models $corner]
+set models [::otter::stage::models $corner]
 set header [dict get $models header]
 
 proc near {a b limit} {
@@ -119,10 +119,10 @@ test driver-wave-crossing-between "the wave's own crossing between two levels, o
 foreach cell {clkinv_1 nand2_4} {
     foreach edge {rise fall} {
         test driver-zero-resistance-$cell-$edge "$cell, $edge: R = 0 gives the Liberty's figures at grid points" -body {
-            set arc [::otter::ceff::ring_arc $models $cell $edge]
+            set arc [::otter::stage::ring_arc $models $cell $edge]
             set delay [dict get $arc delay]
             set transition [dict get $arc transition]
-            lassign [::otter::report::levels $header $edge] input output lower upper
+            lassign [::otter::liberty::levels $header $edge] input output lower upper
             set derate [dict get $header slew_derate_from_library]
             set faults {}
             set count 0
@@ -154,7 +154,7 @@ foreach cell {clkinv_1 nand2_4} {
 set scan {}
 foreach cell {clkinv_1 nand2_4} {
     foreach edge {rise fall} {
-        set arc [::otter::ceff::ring_arc $models $cell $edge]
+        set arc [::otter::stage::ring_arc $models $cell $edge]
         set slews [dict get $arc delay index_1]
         foreach slew [list [lindex $slews 0] [lindex $slews [expr {[llength $slews] / 2}]] [lindex $slews end]] {
             foreach c1 {1e-15 10e-15} {
@@ -172,7 +172,7 @@ test driver-scan-limit "the slowest pi model of the scan settles within the limi
     set slowest {0 {}}
     foreach point $scan {
         lassign $point cell edge slew c1 r c2
-        set arc [::otter::ceff::ring_arc $models $cell $edge]
+        set arc [::otter::stage::ring_arc $models $cell $edge]
         set wave [::otter::driver::wave [dict get $arc crossings] $slew $c1 $r $c2]
         if {[dict get $wave iterations] > [lindex $slowest 0]} {
             set slowest [list [dict get $wave iterations] $point]
@@ -186,7 +186,7 @@ test driver-scan-limit "the slowest pi model of the scan settles within the limi
 test driver-past-limit "the slowest model with the limit one below its count fails" -body {
     lassign $::slowest count point
     lassign $point cell edge slew c1 r c2
-    set arc [::otter::ceff::ring_arc $models $cell $edge]
+    set arc [::otter::stage::ring_arc $models $cell $edge]
     set saved $::otter::driver::limit
     set ::otter::driver::limit [expr {$count - 1}]
     try {
@@ -199,7 +199,7 @@ test driver-past-limit "the slowest model with the limit one below its count fai
 test driver-at-limit "the slowest model with the limit at its count settles" -body {
     lassign $::slowest count point
     lassign $point cell edge slew c1 r c2
-    set arc [::otter::ceff::ring_arc $models $cell $edge]
+    set arc [::otter::stage::ring_arc $models $cell $edge]
     set saved $::otter::driver::limit
     set ::otter::driver::limit $count
     try {
@@ -216,7 +216,7 @@ test driver-scan-bounds "the 50 % Ceff lies between C1 and C1 + C2 on every scan
     set faults {}
     foreach point $scan {
         lassign $point cell edge slew c1 r c2
-        set arc [::otter::ceff::ring_arc $models $cell $edge]
+        set arc [::otter::stage::ring_arc $models $cell $edge]
         set ceff [::otter::driver::ceff [::otter::driver::wave [dict get $arc crossings] $slew $c1 $r $c2] 50]
         if {$ceff < $c1 * (1 - 1e-12) || $ceff > ($c1 + $c2) * (1 + 1e-12)} {
             lappend faults "$point: Ceff $ceff"
@@ -228,24 +228,24 @@ test driver-scan-bounds "the 50 % Ceff lies between C1 and C1 + C2 on every scan
 # garbled inputs
 
 test driver-missing-level "crossing tables without a level fail" -body {
-    set arc [::otter::ceff::ring_arc $models clkinv_1 rise]
+    set arc [::otter::stage::ring_arc $models clkinv_1 rise]
     ::otter::driver::wave [dict remove [dict get $arc crossings] 80] 100e-12 5e-15 100.0 5e-15
 } -returnCodes error -result {the crossing tables have no 80 % level}
 
 test driver-negative-element "a negative pi element fails" -body {
-    set arc [::otter::ceff::ring_arc $models clkinv_1 rise]
+    set arc [::otter::stage::ring_arc $models clkinv_1 rise]
     ::otter::driver::wave [dict get $arc crossings] 100e-12 5e-15 -100.0 5e-15
 } -returnCodes error -result {r "-100.0" is not a number of zero or more}
 
 test driver-out-of-order "crossing tables whose 30 % comes before 20 % fail" -body {
-    set arc [::otter::ceff::ring_arc $models clkinv_1 rise]
+    set arc [::otter::stage::ring_arc $models clkinv_1 rise]
     set crossings [dict get $arc crossings]
     set swapped [dict replace $crossings 20 [dict get $crossings 30] 30 [dict get $crossings 20]]
     ::otter::driver::wave $swapped 100e-12 5e-15 100.0 5e-15
 } -returnCodes error -match glob -result {the 30 % crossing * is not after the 20 % crossing *}
 
 test driver-no-arc "a driver cell without crossing tables at the corner fails" -body {
-    ::otter::ceff::ring_arc $models buf_8 rise
+    ::otter::stage::ring_arc $models buf_8 rise
 } -returnCodes error -match glob -result {*: 0 crossing tables of sky130_fd_sc_hd__buf_8 from A, output rise, with no side inputs}
 
 cleanupTests

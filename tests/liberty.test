@@ -107,4 +107,72 @@ test arcs-xnor "an xnor arc is non-unate, which is not built yet" -body {
     ::otter::char::arcs {inputs {A B} outputs {Y {!(A^B)}}}
 } -returnCodes error -match glob -result {*non-unate*}
 
+# The README's table ranges, row by row, against the PDK's own index range of
+# each cell and corner and, at the written corner, against every table and
+# receiver record of the committed library.
+proc readme_ranges {} {
+    set channel [open [::otter::path README.md] r]
+    set text [read $channel]
+    close $channel
+    set start [string first "\n## Table ranges\n" $text]
+    if {$start < 0} {
+        error "README.md has no section Table ranges"
+    }
+    set rows {}
+    foreach line [split [string range $text $start [string first "\n## " $text [expr {$start + 1}]]] \n] {
+        if {[regexp {^\| (\S+) \| (\S+) \| (\S+) to (\S+) \| (\S+) to (\S+) \|$} $line -> corner cell s0 s1 l0 l1]} {
+            lappend rows [list $corner $cell [expr {$s0 * 1e-12}] [expr {$s1 * 1e-12}] [expr {$l0 * 1e-15}] [expr {$l1 * 1e-15}]]
+        }
+    }
+    return $rows
+}
+
+proc near_all {values expected} {
+    foreach value $values {
+        if {abs($value / $expected - 1) > 1e-6} {
+            return 0
+        }
+    }
+    return 1
+}
+
+test readme-ranges "the README states each table's range as the PDK's index range and the committed tables hold it" -body {
+    set faults {}
+    set rows [readme_ranges]
+    set tables [::otter::liberty::read_tables [::otter::kit::library tt_025C_1v80]]
+    set receivers [::otter::liberty::read_receivers [file rootname [::otter::kit::library tt_025C_1v80]].wave]
+    foreach row $rows {
+        lassign $row corner cell s0 s1 l0 l1
+        set kit [::otter::liberty::kit_cell $corner $cell]
+        foreach {name value expected} [list "first slew" $s0 [lindex [dict get $kit slews] 0] \
+                "last slew" $s1 [lindex [dict get $kit slews] end] \
+                "first load" $l0 [lindex [dict get $kit loads] 0] "last load" $l1 [lindex [dict get $kit loads] end]] {
+            if {![near_all $value $expected]} {
+                lappend faults "$corner $cell $name $value against the PDK's $expected"
+            }
+        }
+        if {$corner ni [::otter::kit::shipped_corners]} {
+            continue
+        }
+        foreach arc $tables {
+            if {[dict get $arc cell] ne [::otter::kit::full_name $cell]} {
+                continue
+            }
+            foreach type {cell_rise cell_fall rise_transition fall_transition} {
+                set table [dict get $arc $type]
+                if {![near_all [lindex [dict get $table index_1] 0] $s0] || ![near_all [lindex [dict get $table index_1] end] $s1]
+                        || ![near_all [lindex [dict get $table index_2] 0] $l0] || ![near_all [lindex [dict get $table index_2] end] $l1]} {
+                    lappend faults "[dict get $table name] spans another range"
+                }
+            }
+        }
+        dict for {pin record} [dict get $receivers [::otter::kit::full_name $cell]] {
+            if {![near_all [lindex [dict get $record slews] 0] $s0] || ![near_all [lindex [dict get $record slews] end] $s1]} {
+                lappend faults "receiver $cell $pin spans another range of slews"
+            }
+        }
+    }
+    list [lsort [lmap row $rows {lrange $row 0 1}]] $faults
+} -result {{{ss_100C_1v60 clkinv_1} {ss_100C_1v60 nand2_4} {tt_025C_1v80 clkinv_1} {tt_025C_1v80 nand2_4}} {}}
+
 cleanupTests

@@ -331,7 +331,7 @@ proc step_deck {name edge tree} {
     set deck [::otter::spice::template step_wire [dict create TITLE "$name $edge" \
         WIRE [file join $::nets $name.spice] DRIVER $driver START [format %.6g $edge_time] \
         END [format %.6g [expr {2 * $edge_time}]] PORTS [join $ports] NET $name \
-        LOADS [join $loads \n] RUNS [join $runs \n]]]
+        LOADS [join $loads \n] RUNS [join $runs \n]] tests/decks]
     return [list $deck $expect $elmores]
 }
 
@@ -376,7 +376,7 @@ test nets-step-single-rc "a single RC section in the same deck gives ln 2 of its
         START [format %.6g [expr {$elmore / 50}]] END [format %.6g [expr {$elmore / 25}]] PORTS "d s" \
         NET single_rc LOADS "cload1 s 0 10e-15" \
         RUNS [join [list [format "tran %.6g %.6g 0 %.6g" [expr {$elmore / 50}] [expr {3 * $elmore}] [expr {$elmore / 50}]] \
-            "meas tran d1 trig v(d) val=0.5 rise=1 targ v(s) val=0.5 rise=1" "print d1 >> figures.txt"] \n]]]
+            "meas tran d1 trig v(d) val=0.5 rise=1 targ v(s) val=0.5 rise=1" "print d1 >> figures.txt"] \n]] tests/decks]
     set figures [::otter::spice::run $deck -expect d1 -cache [file join $scratch cache]]
     format %.3f [expr {[dict get $figures d1] / $elmore}]
 } -result 0.693

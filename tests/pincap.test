@@ -60,7 +60,7 @@ proc step_deck {title setup temp vdd circuits} {
     }
     set deck [::otter::spice::template pincap_step [dict create TITLE $title SETUP $setup TEMP $temp VDD $vdd \
         T0 [number $start] T1 [number [expr {$start + $edge}]] T2 [number $fall] T3 [number [expr {$fall + $edge}]] \
-        STEP [number $edge] STOP [number $stop] CIRCUITS [join $body \n] MEASURES [join $measures \n]]]
+        STEP [number $edge] STOP [number $stop] CIRCUITS [join $body \n] MEASURES [join $measures \n]] tests/decks]
     return [dict create deck $deck names $names vdd $vdd circuits $circuits]
 }
 

@@ -276,14 +276,13 @@ test response-single-1 "a sink one resistor from the root has m2 = m1^2 to round
 } -result 1
 
 test response-single-2 "that sink takes the single pole with finite delay and slew" -body {
-    ::otter::response::reset_count
     lassign [dict get $shielded_moments s1] m1 m2 m3
     set model [::otter::response::fit $m1 $m2 $m3]
     set figures [::otter::response::delay_slew $model 20e-12]
-    list [dict get $model kind] [::otter::response::fallbacks] \
+    list [dict get $model kind] \
         [near [dict get [::otter::response::delay_slew $model 0] delay] [expr {log(2) * 50e-15}] 1e-4] \
         [expr {[dict get $figures delay] > 0 && [dict get $figures slew] > 0 && [dict get $figures delay] < Inf}]
-} -result {single 0 1 1}
+} -result {single 1 1}
 
 test response-single-3 "the first node of the long branch gives a finite stable fit" -body {
     lassign [dict get $shielded_moments b1] m1 m2 m3
@@ -316,18 +315,14 @@ test response-single-5 "just past the 1e-6 limit takes the Pade fit, which finds
 # (-1 +- sqrt(0.2)) / 0.4 = -1.381966 and -3.618034
 #   m3 = -0.4: Pade b1 = 2, b2 = 1.2, complex poles
 #   m3 = -0.7: Pade b1 = 0.5, b2 = -0.3, one positive pole
-test response-fallback-1 "complex Pade poles take the fallback, counted" -body {
-    ::otter::response::reset_count
+test response-fallback-1 "complex Pade poles take the fallback" -body {
     set model [::otter::response::fit -1 0.8 -0.4]
-    list [dict get $model kind] [lmap p [dict get $model poles] {format %.6f $p}] [::otter::response::fallbacks]
-} -result {fallback {-1.381966 -3.618034} 1}
+    list [dict get $model kind] [lmap p [dict get $model poles] {format %.6f $p}]
+} -result {fallback {-1.381966 -3.618034}}
 
-test response-fallback-2 "a positive Pade pole takes the fallback, counted" -body {
-    ::otter::response::reset_count
-    ::otter::response::fit -1 0.8 -0.4
-    set model [::otter::response::fit -1 0.8 -0.7]
-    list [dict get $model kind] [::otter::response::fallbacks]
-} -result {fallback 2}
+test response-fallback-2 "a positive Pade pole takes the fallback" -body {
+    dict get [::otter::response::fit -1 0.8 -0.7] kind
+} -result fallback
 
 test response-fallback-3 "the fallback's step crossing matches its own poles and residues" -body {
     set model [::otter::response::fit -1 0.8 -0.4]
@@ -344,18 +339,14 @@ test response-fallback-3 "the fallback's step crossing matches its own poles and
     near [::otter::response::crossing $model 0 0.5] $high 1e-4
 } -result 1
 
-test response-fallback-4 "a Pade fit and a single pole are not counted" -body {
-    ::otter::response::reset_count
-    ::otter::response::fit -1 1 -1
-    sink_model $two n2
-    ::otter::response::fallbacks
-} -result 0
+test response-fallback-4 "a Pade fit and a single pole are no fallback" -body {
+    list [dict get [::otter::response::fit -1 1 -1] kind] [dict get [sink_model $two n2] kind]
+} -result {single pade}
 
 # m1 = -1, m2 = 1.5, m3 = -1: Pade b1 = -1, b2 = -2.5; fallback b2 = -0.5
-test response-fallback-5 "an unstable fallback fails and is not counted" -body {
-    ::otter::response::reset_count
-    list [catch {::otter::response::fit -1 1.5 -1} message] $message [::otter::response::fallbacks]
-} -result {1 {moments -1.0 1.5 -1.0: neither the Pade fit nor the fallback has two real negative poles (fallback 1 + 1 s + -0.5 s^2)} 0}
+test response-fallback-5 "an unstable fallback fails" -body {
+    list [catch {::otter::response::fit -1 1.5 -1} message] $message
+} -result {1 {moments -1.0 1.5 -1.0: neither the Pade fit nor the fallback has two real negative poles (fallback 1 + 1 s + -0.5 s^2)}}
 
 # m1 = -1, m2 = 0.5, m3 = -0.4: Pade b2 = -0.3; fallback 1 + s + 0.5 s^2 has complex poles
 test response-fallback-6 "a fallback with complex poles fails" -body {
@@ -404,7 +395,7 @@ proc ladder_deck {} {
         START [format %.6g $ramp_start] END [format %.6g [expr {$ramp_start + $ramp_time}]] \
         R1 $r1 C1 $c1 R2 $r2 C2 $c2 R3 $r3 C3 $c3 \
         STEP [format %.6g [expr {$elmore / 1000.0}]] \
-        STOP [format %.6g [expr {$ramp_start + $ramp_time + 15.0 * $elmore}]] LOW 0.2 HIGH 0.8]
+        STOP [format %.6g [expr {$ramp_start + $ramp_time + 15.0 * $elmore}]] LOW 0.2 HIGH 0.8] tests/decks
 }
 
 proc ladder_model {} {

@@ -65,12 +65,12 @@ test spice-fill-3 {every placeholder is replaced} -body {
 } -result "r1 a b 1k\nc1 b 0 1p\nr2 b 0 1k\n"
 
 test spice-template-1 {the check deck names R and C} -body {
-    set deck [::otter::spice::template check_rc {R 2k C 3p}]
+    set deck [::otter::spice::template check_rc {R 2k C 3p} tests/decks]
     list [lindex [split $deck \n] 0] [regexp {\nr1 in out 2k\n} $deck] [regexp {\nc1 out 0 3p\n} $deck]
 } -result {{rc step response check} 1 1}
 
 test spice-template-2 {the check deck needs both values} -body {
-    ::otter::spice::template check_rc {R 1k}
+    ::otter::spice::template check_rc {R 1k} tests/decks
 } -returnCodes error -result {deck placeholder @C@ is not filled}
 
 test spice-template-3 {a missing template fails} -body {
@@ -159,7 +159,7 @@ test spice-key-4 {a missing included file fails} -body {
 test spice-key-5 {another release misses the cache} -setup {
     set kept [::otter::spice::version]
 } -body {
-    set deck [::otter::spice::template check_rc {R 1.3k C 1p}]
+    set deck [::otter::spice::template check_rc {R 1.3k C 1p} tests/decks]
     run_deck $deck -expect tpd
     set key [::otter::spice::key $deck]
     set runs [counter runs]
@@ -174,7 +174,7 @@ test spice-key-5 {another release misses the cache} -setup {
 test spice-key-6 {a change of the version text off its release line changes the key} -setup {
     set kept [::otter::spice::version]
 } -body {
-    set deck [::otter::spice::template check_rc {R 1.3k C 1p}]
+    set deck [::otter::spice::template check_rc {R 1.3k C 1p} tests/decks]
     set key [::otter::spice::key $deck]
     set lines [split $kept \n]
     set at [lsearch -regexp $lines {Compiled with}]
@@ -187,7 +187,7 @@ test spice-key-6 {a change of the version text off its release line changes the 
 
 # hand check of the measure path
 test spice-hand-1 {1 kohm x 1 pF step: 50% delay ln2 RC, 10-90% rise ln9 RC} -body {
-    set figures [run_deck [::otter::spice::template check_rc {R 1k C 1p}] -expect {tpd trise}]
+    set figures [run_deck [::otter::spice::template check_rc {R 1k C 1p} tests/decks] -expect {tpd trise}]
     list [near [dict get $figures tpd] [expr {log(2) * 1e-9}] 0.005] \
         [near [dict get $figures trise] [expr {log(9) * 1e-9}] 0.005]
 } -result {1 1}
@@ -199,7 +199,7 @@ test spice-init-1 {a .spiceinit in HOME changes a hand run, neither the figure n
     file mkdir $env(HOME)
     write [file join $env(HOME) .spiceinit] "option rshunt=1e4\n"
 } -body {
-    set deck [::otter::spice::template check_rc {R 1k C 1p}]
+    set deck [::otter::spice::template check_rc {R 1k C 1p} tests/decks]
     set read [dict get [hand_run $deck [file join $scratch hand-home]] tpd]
     set runs [counter runs]
     set with [dict get [::otter::spice::run $deck -expect tpd -cache [file join $scratch cache-home] -label spice-test] tpd]
@@ -224,7 +224,7 @@ test spice-init-2 {a .spiceinit in SPICE_USERINIT_DIR changes a hand run, not a 
     set outer [array get env SPICE_USERINIT_DIR]
     set env(SPICE_USERINIT_DIR) $userinit
 } -body {
-    set deck [::otter::spice::template check_rc {R 1k C 2p}]
+    set deck [::otter::spice::template check_rc {R 1k C 2p} tests/decks]
     set read [dict get [hand_run $deck [file join $scratch hand-userinit]] tpd]
     set run [dict get [::otter::spice::run $deck -expect tpd -cache [file join $scratch cache-userinit] -label spice-test] tpd]
     list [near $read [expr {2 * 10.0 / 11 * log(1 / 0.45) * 1e-9}] 0.001] [near $run [expr {2 * log(2) * 1e-9}] 0.001]
@@ -234,7 +234,7 @@ test spice-init-2 {a .spiceinit in SPICE_USERINIT_DIR changes a hand run, not a 
 } -result {1 1}
 
 test spice-init-3 {-n keeps ngspice from reading a .spiceinit in its own folder} -body {
-    set deck [::otter::spice::template check_rc {R 1k C 1p}]
+    set deck [::otter::spice::template check_rc {R 1k C 1p} tests/decks]
     set dir [file join $scratch hand-folder]
     file mkdir $dir
     write [file join $dir .spiceinit] "option rshunt=1e4\n"
@@ -314,7 +314,7 @@ test spice-exit-3 {an instance line that ngspice drops fails} -body {
 
 # cache
 test spice-cache-1 {an identical deck is read from the cache} -body {
-    set deck [::otter::spice::template check_rc {R 1.5k C 1p}]
+    set deck [::otter::spice::template check_rc {R 1.5k C 1p} tests/decks]
     set first [run_deck $deck -expect tpd]
     set runs [counter runs]
     set hits [counter hits]
@@ -334,9 +334,9 @@ test spice-cache-2 {a changed included file misses the cache} -body {
 } -result {1 1}
 
 test spice-cache-3 {a failed deck is not cached, the good decks of its batch are} -body {
-    set decks [list [::otter::spice::template check_rc {R 1.1k C 1p}] \
+    set decks [list [::otter::spice::template check_rc {R 1.1k C 1p} tests/decks] \
         [rc_deck "meas tran tbad when v(out)=2 rise=1\nprint tpd >> figures.txt\nprint tbad >> figures.txt"] \
-        [::otter::spice::template check_rc {R 1.2k C 1p}]]
+        [::otter::spice::template check_rc {R 1.2k C 1p} tests/decks]]
     set expect {tpd {tpd tbad} tpd}
     catch {::otter::spice::batch $decks -expect $expect -cache $cache -label spice-test} message options
     lassign [dict get $options -errorcode] - - - failures results
@@ -349,7 +349,7 @@ test spice-cache-3 {a failed deck is not cached, the good decks of its batch are
 # worker pool
 test spice-pool-1 {six decks on two workers come back in deck order} -body {
     file delete -force [::otter::path build run spice-pool]
-    set decks [lmap r {6k 1k 5k 2k 4k 3k} {::otter::spice::template check_rc [list R $r C 0.5p]}]
+    set decks [lmap r {6k 1k 5k 2k 4k 3k} {::otter::spice::template check_rc [list R $r C 0.5p] tests/decks}]
     set results [::otter::spice::batch $decks -expect [lrepeat 6 tpd] \
         -cache [file join $scratch pool-cache] -label spice-pool]
     set ratios [lmap figures $results r {6 1 5 2 4 3} {
@@ -372,7 +372,7 @@ test spice-batch-3 {a deck that leaves ngspice its default threads fails} -body 
 
 test spice-batch-2 {an unknown option fails} -body {
     ::otter::spice::batch [list a] -jobs 2
-} -returnCodes error -result {unknown option -jobs: must be -expect, -cache or -label}
+} -returnCodes error -result {unknown option -jobs: must be -expect, -cache, -label or -progress}
 
 test spice-stats-1 {the counters are runs, hits and failures} -body {
     lsort [dict keys [::otter::spice::stats]]

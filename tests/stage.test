@@ -6,7 +6,7 @@ package require otter
 set nets [::otter::path tests cases nets]
 set names [lmap file [lsort [glob -directory $nets *.net]] {file rootname [file tail $file]}]
 set corner tt_025C_1v80
-set models [::otter::ceff::models $corner]
+set models [::otter::stage::models $corner]
 set header [dict get $models header]
 set vdd [dict get $header nom_voltage]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] otter-stage-[pid]]
@@ -36,10 +36,10 @@ foreach name $names {
         set faults {}
         foreach edge {rise fall} {
             foreach cell {clkinv_1 nand2_4} {
-                set arc [::otter::ceff::ring_arc $models $cell $edge]
+                set arc [::otter::stage::ring_arc $models $cell $edge]
                 set slews [dict get $arc delay index_1]
                 foreach slew [list [lindex $slews 0] [lindex $slews [expr {[llength $slews] / 2}]] [lindex $slews end]] {
-                    set trees [::otter::ceff::trees $net $cells $models $edge $slew]
+                    set trees [::otter::stage::trees $net $cells $models $edge $slew]
                     set pi [::otter::pi::of_tree [dict get $trees before]]
                     set late [::otter::pi::of_tree [dict get $trees after]]
                     set total [::otter::tree::total_cap [dict get $trees before]]
@@ -75,9 +75,9 @@ proc read_text {file} {
 
 proc second_simulation {name cell edge slew} {
     set tree [tree $name $edge]
-    set arc [::otter::ceff::ring_arc $::models $cell $edge]
-    set result [::otter::ceff::stage [dict create liberty $tree before $tree after $tree] $arc $::header $slew]
-    lassign [::otter::report::levels $::header $edge] input output lower upper
+    set arc [::otter::stage::ring_arc $::models $cell $edge]
+    set result [::otter::stage::stage [dict create liberty $tree before $tree after $tree] $arc $::header $slew]
+    lassign [::otter::liberty::levels $::header $edge] input output lower upper
     set derate [dict get $::header slew_derate_from_library]
 
     # waves in volts on the output's own edge, moved to start at 100 ps
@@ -181,19 +181,25 @@ set receiver_models [dict create wave made-up.wave receivers [dict create cell_x
     fall_before {1e-15 1.5e-15 2e-15} fall_after {3e-15 3.5e-15 5e-15}]]]]
 
 test stage-receiver-first "receiver capacitance in the first interval" -body {
-    format %.6g [::otter::ceff::receiver_cap $receiver_models cell_x A rise_after 15e-12]
-} -result 4.75e-15
+    lassign [::otter::stage::receiver_cap $receiver_models cell_x A rise_after 15e-12] cap facts
+    list [format %.6g $cap] $facts
+} -result {4.75e-15 {}}
 
 test stage-receiver-last "receiver capacitance in the last interval, unequal weights" -body {
-    format %.6g [::otter::ceff::receiver_cap $receiver_models cell_x A rise_before 65e-12]
+    format %.6g [lindex [::otter::stage::receiver_cap $receiver_models cell_x A rise_before 65e-12] 0]
 } -result 3.75e-15
 
-test stage-receiver-beyond "receiver capacitance past the last slew extrapolates the last interval" -body {
-    format %.6g [::otter::ceff::receiver_cap $receiver_models cell_x A fall_after 170e-12]
-} -result 6.5e-15
+test stage-receiver-beyond "receiver capacitance past the last slew extrapolates the last interval, with its fact" -body {
+    lassign [::otter::stage::receiver_cap $receiver_models cell_x A fall_after 170e-12] cap facts
+    list [format %.6g $cap] $facts
+} -result {6.5e-15 {{fall_after of receiver cell_x A, index_1 (input slew) 170 ps outside 10 to 100 ps}}}
+
+test stage-receiver-far "receiver capacitance past the last slew by more than the last interval fails" -body {
+    ::otter::stage::receiver_cap $receiver_models cell_x A fall_after 171e-12
+} -returnCodes error -result {fall_after of receiver cell_x A, index_1 (input slew) 171 ps outside 10 to 100 ps by more than the width of its end interval}
 
 test stage-receiver-missing "a pin without receiver capacitance fails" -body {
-    ::otter::ceff::receiver_cap $receiver_models cell_x B rise_before 20e-12
+    ::otter::stage::receiver_cap $receiver_models cell_x B rise_before 20e-12
 } -returnCodes error -result {made-up.wave: no receiver capacitance of cell_x pin B}
 
 proc wave_file {text} {
@@ -266,14 +272,14 @@ test stage-receiver-no-field "a receiver without a field fails" -body {
 test stage-slew-passes "the receivers' slews of the shielded tree settle within the limit, not one below" -body {
     set net [lindex [dict get [::otter::spef::read [file join $nets shielded_tree.spef]] nets] 0]
     set cells [::otter::wire::case_cells [::otter::wire::read_case [file join $nets shielded_tree.net]]]
-    set arc [::otter::ceff::ring_arc $models nand2_4 fall]
-    set passes [dict get [::otter::ceff::settled_stage $net $cells $models $arc $header 150e-12] passes]
-    set saved $::otter::ceff::slew_limit
-    set ::otter::ceff::slew_limit [expr {$passes - 1}]
+    set arc [::otter::stage::ring_arc $models nand2_4 fall]
+    set passes [dict get [::otter::stage::settled_stage $net $cells $models $arc $header 150e-12] passes]
+    set saved $::otter::stage::slew_limit
+    set ::otter::stage::slew_limit [expr {$passes - 1}]
     try {
-        set failed [catch {::otter::ceff::settled_stage $net $cells $models $arc $header 150e-12} message]
+        set failed [catch {::otter::stage::settled_stage $net $cells $models $arc $header 150e-12} message]
     } finally {
-        set ::otter::ceff::slew_limit $saved
+        set ::otter::stage::slew_limit $saved
     }
     list [expr {$passes > 1 && $passes <= $saved}] $failed $message
 } -result {1 1 {the sink slews of shielded_tree did not settle within 2 passes}}
@@ -285,7 +291,7 @@ test stage-command "otter stage prints a header and one row for each sink, slew 
         [file join $nets shielded_tree.spef] [file join $nets m1_line_20.spef]]
     set rows [lsearch -all -inline -not -regexp [split $out \n] {^#}]
     list [lindex $rows 0] [llength $rows] [llength [lsearch -all -regexp $rows {^shielded_tree clkinv_1 300.0000 fall x2:A }]]
-} -result [list [join $::otter::ceff::columns " "] 13 1]
+} -result [list [join $::otter::stage::columns " "] 13 1]
 
 test stage-command-no-corner "otter stage without a corner fails" -body {
     exec [::otter::path bin otter] stage -slew 30ps [file join $nets m1_line_20.spef]
@@ -306,6 +312,40 @@ test stage-command-no-tables "a driver without tables at the corner fails" -body
 test stage-command-no-spef "otter stage without a SPEF fails" -body {
     exec [::otter::path bin otter] stage -corner $corner -slew 30ps
 } -returnCodes error -match glob -result {*no SPEF file given*}
+
+test stage-command-rows-as-done "rows are printed as each stage is done, ahead of a later net that fails" -body {
+    file copy -force [file join $nets m1_line_20.spef] [file join $scratch lone.spef]
+    set out [file join $scratch rows.txt]
+    set failed [catch {exec [::otter::path bin otter] stage -corner $corner -slew 30ps -driver clkinv_1 -edge rise \
+        [file join $nets m1_line_20.spef] [file join $scratch lone.spef] >$out 2>@1} message]
+    set channel [open $out r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list $failed [llength [lsearch -all -regexp $lines {^m1_line_20 clkinv_1 30.0000 rise x1:A }]] \
+        [regexp {lone.net: no such net case} [lindex $lines end]]
+} -result {1 1 1}
+
+# The tt_025C_1v80 arc of clkinv_1 has slews from 10 to 1500 ps with a last
+# interval of 282.635 ps, so a lookup past 1782.635 ps fails; below the
+# first slew every positive slew lies within the first interval's width.
+test stage-command-outside "a slew outside the table is marked with its facts, one past the last interval's width fails" -body {
+    set results {}
+    foreach slew {1ps 1782ps 1784ps} {
+        set failed [catch {exec [::otter::path bin otter] stage -corner $corner -slew $slew -driver clkinv_1 -edge fall \
+            [file join $nets m1_line_20.spef] 2>@1} out]
+        set lines [split $out \n]
+        lappend results [list $failed [lindex [lsearch -inline -regexp $lines {^m1_line_20 }] end] \
+            [lsearch -inline -regexp $lines {outside:|by more than}]]
+    }
+    set results
+} -result {{0 outside {#   outside: cell_fall of clkinv_1 A to Y, index_1 (input slew) 1 ps outside 10 to 1500 ps}} {0 outside {#   outside: cell_fall of clkinv_1 A to Y, index_1 (input slew) 1782 ps outside 10 to 1500 ps}} {1 {} {otter stage: 10 % fall crossing of clkinv_1 A to Y, index_1 (input slew) 1784 ps outside 10 to 1500 ps by more than the width of its end interval}}}
+
+test stage-command-inside "a slew inside the tables leaves the row unmarked" -body {
+    set out [exec [::otter::path bin otter] stage -corner $corner -slew 30ps -driver clkinv_1 -edge fall \
+        [file join $nets m1_line_20.spef]]
+    list [lindex [lsearch -inline -regexp [split $out \n] {^m1_line_20 }] end] [regexp {#   outside} $out] \
+        [regexp {lookups outside the tables on 0 of 1 rows} $out]
+} -result {inside 0 1}
 
 if {![info exists env(OTTER_KEEP)]} {
     file delete -force $scratch

@@ -114,14 +114,14 @@ test stepbench-reduce-garbled "a garbled or missing figure of otter reduce fails
         " 3.27 " " 0 "
         "pin/fF" "cap/fF"
         "x2:A" "x1:A"
-        "rise x2:A" "fall x2:A"
-        "corner " "comer "
-        " single\n" "\n"
+        "rise  x2:A" "fall  x2:A"
+        "# corner " "corner "
+        "  single\n" "\n"
     } {
         catch {::verify::step::parse_reduce [string map [list $from $to] $fork_rise] fork_rc rise} message
         set message
     }
-} -match glob -result {{otter reduce: Elmore delay "abc" of x1:A is not a positive number} {otter reduce: Elmore delay "nan" of x1:A is not a positive number} {otter reduce: Elmore delay "-4.27" of x1:A is not a positive number} {otter reduce: pin capacitance "0" of x1:A is not a positive number} {otter reduce: no pin/fF column in *} {otter reduce: sink x1:A is printed twice} {otter reduce: "fork_rc      fall x2:A *" is not a row of net fork_rc, edge rise} {otter reduce: "comer tt_025C_1v80, *" is not a row of net fork_rc, edge rise} {otter reduce: "fork_rc      rise x1:A * 5.919" has 10 columns, the header 11}}
+} -match glob -result {{otter reduce: Elmore delay "abc" of x1:A is not a positive number} {otter reduce: Elmore delay "nan" of x1:A is not a positive number} {otter reduce: Elmore delay "-4.27" of x1:A is not a positive number} {otter reduce: pin capacitance "0" of x1:A is not a positive number} {otter reduce: no pin/fF column in *} {otter reduce: sink x1:A is printed twice} {otter reduce: "fork_rc  fall  x2:A *" is not a row of net fork_rc, edge rise} {otter reduce: "corner tt_025C_1v80, *" is not a row of net fork_rc, edge rise} {otter reduce: "fork_rc  rise  x1:A * 5.919" has 10 columns, the header 11}}
 
 test stepbench-reduce-old-format "the print without pin capacitance is refused" -body {
     set old [join [list "net          edge sink              m1/s       m2/s2       m3/s3 elmore/ps  delay/ps   slew/ps fit" \

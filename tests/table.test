@@ -22,22 +22,53 @@ test table-last-centre "centre of the last cell" -body {
     ::otter::table::lookup $grid 3 35
 } -result 15.0
 
-test table-outside-above "beyond both last entries extrapolates from the last interval, counted" -body {
-    ::otter::table::reset_count
-    set value [format %.9f [::otter::table::lookup $grid 5 60]]
-    list $value [::otter::table::extrapolated]
-} -result {46.000000000 1}
+test table-outside-above "beyond both last entries extrapolates from the last interval" -body {
+    format %.9f [::otter::table::lookup $grid 5 60]
+} -result 46.000000000
 
 test table-outside-below "below the first slew extrapolates from the first interval" -body {
-    ::otter::table::reset_count
-    list [::otter::table::lookup $grid 0.5 10] [::otter::table::extrapolated]
-} -result {0.5 1}
+    ::otter::table::lookup $grid 0.5 10
+} -result 0.5
 
-test table-inside-uncounted "a point inside is not counted" -body {
-    ::otter::table::reset_count
-    ::otter::table::lookup $grid 4 50
-    ::otter::table::extrapolated
-} -result 0
+# Limits of a lookup: the end interval's width past either end of each axis,
+# 0 to 60 ps in slew and 0 to 8 fF in load on this table.
+set si [::otter::table::make {10e-12 20e-12 40e-12} {1e-15 2e-15 5e-15} \
+    {{1e-12 3e-12 9e-12} {2e-12 5e-12 14e-12} {6e-12 11e-12 30e-12}} "cell_rise of t A to Y"]
+
+test table-facts-inside "a point inside has no facts" -body {
+    ::otter::table::outside $si 40e-12 1e-15
+} -result {}
+
+test table-facts-slew "just inside each slew limit: one fact each, naming table, axis, value and range" -body {
+    list [::otter::table::outside $si 59.9e-12 2e-15] [::otter::table::outside $si 0.1e-12 2e-15]
+} -result {{{cell_rise of t A to Y, index_1 (input slew) 59.9 ps outside 10 to 40 ps}} {{cell_rise of t A to Y, index_1 (input slew) 0.1 ps outside 10 to 40 ps}}}
+
+test table-facts-load "just inside each load limit, and both axes at once" -body {
+    list [::otter::table::outside $si 20e-12 7.99e-15] [::otter::table::outside $si 20e-12 0.01e-15] \
+        [::otter::table::outside $si 50e-12 6e-15]
+} -result {{{cell_rise of t A to Y, index_2 (load) 7.99 fF outside 1 to 5 fF}} {{cell_rise of t A to Y, index_2 (load) 0.01 fF outside 1 to 5 fF}} {{cell_rise of t A to Y, index_1 (input slew) 50 ps outside 10 to 40 ps} {cell_rise of t A to Y, index_2 (load) 6 fF outside 1 to 5 fF}}}
+
+test table-beyond "just past each limit on both axes, a lookup fails with the same facts" -body {
+    lmap point {{60.1e-12 2e-15} {-0.1e-12 2e-15} {20e-12 8.01e-15} {20e-12 -0.01e-15}} {
+        catch {::otter::table::lookup $si {*}$point} message
+        set message
+    }
+} -result {{cell_rise of t A to Y, index_1 (input slew) 60.1 ps outside 10 to 40 ps by more than the width of its end interval} {cell_rise of t A to Y, index_1 (input slew) -0.1 ps outside 10 to 40 ps by more than the width of its end interval} {cell_rise of t A to Y, index_2 (load) 8.01 fF outside 1 to 5 fF by more than the width of its end interval} {cell_rise of t A to Y, index_2 (load) -0.01 fF outside 1 to 5 fF by more than the width of its end interval}}
+
+test table-extrapolated-value "a lookup outside the load axis extrapolates the last interval" -body {
+    format %.6g [::otter::table::lookup $si 30e-12 6e-15]
+} -result 2.66667e-11
+
+test table-linear "one axis: off the grid, in the last interval, outside with its fact, beyond fails" -body {
+    set axis {10e-12 20e-12 40e-12}
+    set values {1e-15 3e-15 4e-15}
+    list [lmap x {15e-12 35e-12} {format %.6g [lindex [::otter::table::linear r $axis $values $x] 0]}] \
+        [lmap x {50e-12 7.5e-12} {
+            lassign [::otter::table::linear r $axis $values $x] value facts
+            list [format %.6g $value] $facts
+        }] \
+        [list [catch {::otter::table::linear r $axis $values 61e-12} message] $message]
+} -result {{2e-15 3.75e-15} {{4.5e-15 {{r, index_1 (input slew) 50 ps outside 10 to 40 ps}}} {5e-16 {{r, index_1 (input slew) 7.5 ps outside 10 to 40 ps}}}} {1 {r, index_1 (input slew) 61 ps outside 10 to 40 ps by more than the width of its end interval}}}
 
 test table-bad-axis "an axis that does not increase fails" -body {
     ::otter::table::make {1 1} {10 20} {{1 2} {3 4}}

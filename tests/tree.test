@@ -10,6 +10,24 @@ proc case {name} {
     return [file join $::cases $name.spef]
 }
 
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] otter-tree-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+set total_count 0
+
+proc read_text {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {file text} {
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 proc net {name} {
     return [lindex [dict get [::otter::spef::read [case $name]] nets] 0]
 }
@@ -168,7 +186,7 @@ foreach {name line message} {
     tree_two_drivers  20 {net e has a second driver x1:A (the first is x0:Y)}
     tree_port         19 {port out: the tree is built on instance pins (\*I) alone}
     tree_bidir        20 {pin x1:A is bidirectional, so net e has no single driver}
-    tree_bad_total    16 {the \*CAP entries of net t sum to 3e-16 F, -2e-16 F from the \*D_NET total 5e-16 F (limit 1e-21 F)}
+    tree_bad_total    16 {the \*CAP entries of net t sum to 3e-16 F, -2e-16 F from the \*D_NET total 5e-16 F (limit 1.5e-16 F)}
 } {
     test $name "$name.spef fails at line $line" -body {
         set sinks [lmap conn [dict get [net $name] conns] {
@@ -177,24 +195,43 @@ foreach {name line message} {
     } -returnCodes error -match glob -result "*/$name.spef:$line: $message"
 }
 
-# the *D_NET total against the sum of the *CAP entries: 1e-6 of 20 fF, and
-# 1e-21 F on a net of 1e-19 F, each just inside and just past on both sides
-proc total_check {name factor offset} {
-    set net [net $name]
-    set sum 0.0
-    foreach cap [dict get $net caps] {
-        set sum [expr {$sum + [dict get $cap value]}]
+# The *D_NET total against the sum of the *CAP entries: half a unit in the
+# total's last printed digit and in the last digit of each entry. The three
+# entries of totals.spef are printed to 1e-6 fF, so the bound is 5e-3 plus
+# 1.5e-6 fF for a total printed to 0.01 fF and 5e-5 plus 1.5e-6 fF for one
+# printed to 1e-4 fF.
+proc total_check {total caps} {
+    set text [read_text [case totals]]
+    set text [string map [list "*D_NET t 30.02" "*D_NET t $total"] $text]
+    foreach id {1 2 3} value $caps {
+        regsub -line "^$id (\\S+) \\S+\$" $text "$id \\1 $value" text
     }
-    dict set net total_cap [expr {$sum * $factor + $offset}]
+    set file [file join $::scratch totals-[incr ::total_count].spef]
+    write_text $file $text
+    set net [lindex [dict get [::otter::spef::read $file] nets] 0]
     return [catch {::otter::tree::build $net -edge rise -pins {x1:A 1e-15}}]
 }
 
-test tree-total-relative "20 fF net: 0.9e-6 apart passes, 1.1e-6 apart fails, above and below" -body {
-    lmap factor {1.0000009 0.9999991 1.0000011 0.9999989} {total_check plain $factor 0}
-} -result {0 0 1 1}
+test tree-total-hundredths "total to 0.01 fF: 0.004998 fF off passes, 0.005002 fF off fails" -body {
+    list [total_check 30.02 {10.005000 10.005001 10.005001}] \
+        [total_check 30.01 {10.005000 10.005001 10.005001}] \
+        [total_check 30.01 {10.005000 10.004999 10.004999}] \
+        [total_check 30.02 {10.005000 10.004999 10.004999}]
+} -result {0 1 0 1}
 
-test tree-total-absolute "1e-19 F net: 0.9e-21 F apart passes, 1.1e-21 F apart fails, above and below" -body {
-    lmap offset {0.9e-21 -0.9e-21 1.1e-21 -1.1e-21} {total_check tree_tiny 1 $offset}
-} -result {0 0 1 1}
+test tree-total-six-digits "total to 1e-4 fF as writers print it: 30.0178 for 30.017759 passes" -body {
+    list [total_check 30.0178 {10.005920 10.005920 10.005919}] \
+        [total_check 30.0178 {10.005917 10.005917 10.005917}] \
+        [total_check 30.0177 {10.005917 10.005917 10.005917}] \
+        [total_check 30.0178 {10.005915 10.005916 10.005917}] \
+        [total_check 30.0177 {10.005917 10.005917 10.005918}]
+} -result {0 0 0 1 1}
 
+test tree-total-garbled "a garbled *D_NET total fails with file and line" -body {
+    set file [file join $::scratch totals-garbled.spef]
+    write_text $file [string map {"*D_NET t 30.02" "*D_NET t 30.0x2"} [read_text [case totals]]]
+    ::otter::spef::read $file
+} -returnCodes error -match glob -result {*totals-garbled.spef:16: total capacitance "30.0x2" is not a number}
+
+file delete -force $scratch
 cleanupTests

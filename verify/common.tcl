@@ -1,9 +1,3 @@
-# Parts that the benches under verify/ share: text files, the ngspice
-# version, one ngspice run of a deck and the figures that it prints, and the
-# kit Liberty's groups. The benches share no code with the package under
-# lib/, so that a fault planted there reaches them only through bin/otter.
-# Each bench sources this file and looks commands up in ::verify.
-
 namespace eval ::verify {}
 
 proc ::verify::real {value} {
@@ -32,7 +26,6 @@ proc ::verify::write_text {file text} {
     }
 }
 
-# the whole ngspice --version text, which must name an ngspice-NN release
 proc ::verify::ngspice_version {} {
     if {[catch {exec ngspice --version </dev/null 2>@1} out]} {
         error "ngspice does not run: $out"
@@ -43,8 +36,6 @@ proc ::verify::ngspice_version {} {
     return $out
 }
 
-# Figures printed as NAME = NUMBER: each name asked for exactly once and
-# nothing else. Returns the dict and the problems found.
 proc ::verify::parse_figures {text names} {
     set figures {}
     set problems {}
@@ -70,13 +61,11 @@ proc ::verify::parse_figures {text names} {
     return [list $figures $problems]
 }
 
-# the first ten problems and the count of the rest
 proc ::verify::summary {problems} {
     set more [expr {[llength $problems] > 10 ? " and [expr {[llength $problems] - 10}] more" : ""}]
     return "[join [lrange $problems 0 9] {; }]$more"
 }
 
-# failed measures and error lines of an ngspice log
 proc ::verify::log_problems {log} {
     set problems {}
     foreach line [split $log \n] {
@@ -89,8 +78,7 @@ proc ::verify::log_problems {log} {
     return $problems
 }
 
-# One run in its own folder: every figure asked for, printed once as a
-# number, else an error that names each problem and the folder.
+# one run in its own folder
 proc ::verify::run_deck {folder text names} {
     file delete -force $folder
     file mkdir $folder
@@ -128,7 +116,6 @@ proc ::verify::run_deck {folder text names} {
     return $figures
 }
 
-# the settings that signoff passes to a bench, each set and not empty
 proc ::verify::signoff_env {names} {
     global env
     foreach name $names {
@@ -148,7 +135,7 @@ proc ::verify::kit_liberty {corner} {
     return [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$corner.lib]
 }
 
-# the text inside the braces of the group that opens at or after start
+# body of the next group
 proc ::verify::group_body {text start what} {
     set open [string first "\{" $text $start]
     if {$open < 0} {
@@ -168,7 +155,6 @@ proc ::verify::group_body {text start what} {
     error "$what is not closed"
 }
 
-# side inputs of a when, a product of pins, as a state sorted by pin
 proc ::verify::when_state {when} {
     set state {}
     foreach term [split $when &] {
@@ -188,8 +174,7 @@ proc ::verify::state_label {state} {
     return [join [lmap {pin value} [lsort -stride 2 $state] {string cat $pin = $value}] " "]
 }
 
-# Ports of a subcircuit, searched in the netlists and the files that they
-# include
+# ports, following includes
 proc ::verify::subckt_ports {files name} {
     set queue $files
     set seen {}
@@ -218,9 +203,6 @@ proc ::verify::subckt_ports {files name} {
     error "no subcircuit $name in [join $files {, }]"
 }
 
-# Nodes of a cell's subcircuit ports: supplies on the rails, the input on
-# node in, the output on node out and each side input on the rail of its
-# state.
 proc ::verify::port_nodes {cell ports input output state in out} {
     foreach name [list $input $output {*}[dict keys $state]] {
         if {$name ni $ports} {
@@ -246,8 +228,7 @@ proc ::verify::port_nodes {cell ports input output state in out} {
     return $nodes
 }
 
-# input ramp from 0 to 100 % of the swing, whose time between the slew
-# thresholds is the slew times the derate
+# input ramp, 0 to 100 %
 proc ::verify::ramp {header edge slew} {
     set span [expr {[dict get $header slew_upper_threshold_pct_$edge] - [dict get $header slew_lower_threshold_pct_$edge]}]
     return [expr {$slew * [dict get $header slew_derate_from_library] * 100.0 / $span}]

@@ -7,14 +7,13 @@ namespace eval ::verify::stage {
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # bounds of the specification: delay and slew within 5 % or 2 ps, Ceff
-    # within 5 % or 0.5 fF
+    # judging bounds
     variable bound_pct 5.0
     variable bound_abs 2e-12
     variable ceff_pct 5.0
     variable ceff_abs 0.5e-15
 
-    # attributes read from the kit's Liberty header
+    # kit header attributes
     variable header_keys {
         nom_voltage nom_temperature
         input_threshold_pct_rise input_threshold_pct_fall
@@ -24,44 +23,39 @@ namespace eval ::verify::stage {
         slew_derate_from_library
     }
 
-    # drivers and receivers, sensitised as in the ring
+    # cells in their ring state
     variable cells {
         sky130_fd_sc_hd__clkinv_1 {input A output Y state {} inverting 1}
         sky130_fd_sc_hd__nand2_4  {input A output Y state {B 1} inverting 1}
     }
 
-    # The middle input slew is the midpoint nearest this value. Slews are
-    # rounded to 0.1 ps, so that the prediction gets exactly the slew that
-    # ngspice simulates.
+    # The middle slew is the midpoint nearest 150 ps. Round the slews to
+    # 0.1 ps, so that the prediction gets exactly the slew that ngspice
+    # simulates.
     variable slew_middle 150e-12
     variable slew_grain 0.1e-12
 
-    # Lumped-load sweep of the Ceff reference: geometric from the low end to
-    # a margin past the heaviest net, counted as its wire plus an allowance
-    # for each receiver pin. The range comes from all the net cases alone,
-    # so the sweep decks depend neither on the method's figures nor on the
-    # class benched. Against 33 loads between these at tt_025C_1v80, the
-    # interpolated load was at most 0.46 fF off (at 205 fF) and used at
-    # most 0.11 of the Ceff bound.
+    # Take the sweep's range from all the net cases, so that the sweep decks
+    # depend neither on the method's figures nor on the class benched. Against
+    # 33 loads between these at tt_025C_1v80, the interpolated load was at
+    # most 0.46 fF off (at 205 fF) and used at most 0.11 of the Ceff bound.
     variable sweep_count 12
     variable sweep_low 0.5e-15
     variable pin_allowance 15e-15
     variable sweep_margin 1.25
 
-    # stimulus: first edge, hold after each edge (fixed part, input ramps,
-    # load), settle share of the rail
+    # stimulus and settling
     variable start 100e-12
     variable hold_fixed 2e-9
     variable hold_ramps 2.0
     variable hold_ohms 60e3
     variable settle_share 0.005
 
-    # The time step is a twentieth of the input ramp, at most 5 ps. On the
-    # 20 um lines and tree_uneven at tt, a 5 ps cap moved no crossing by
-    # more than 0.18 ps against 0.5 ps at the two slower slews and 0.15 ps
-    # against 0.047 ps at the fastest, where 2 ps moved none by more than
-    # 0.03 ps. Every stage of a deck shares one transient, so the load
-    # does not raise the step as in the wave bench.
+    # On the 20 um lines and tree_uneven at tt, a 5 ps step cap moved no
+    # crossing by more than 0.18 ps against 0.5 ps at the two slower slews and
+    # 0.15 ps against 0.047 ps at the fastest, where 2 ps moved none by more
+    # than 0.03 ps. The load does not raise the step as in the wave bench,
+    # because every stage of a deck shares one transient.
     variable steps 20
     variable step_max 5e-12
 
@@ -81,7 +75,6 @@ proc ::verify::stage::number {x} {
     return [format %.6e $x]
 }
 
-# a SPICE value with its scale suffix
 proc ::verify::stage::spice_value {text} {
     if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?[a-z]*$} $text -> mantissa suffix]} {
         error "\"$text\" is not a SPICE value"
@@ -114,7 +107,7 @@ proc ::verify::stage::ceff_ratio {reference predicted} {
     return [expr {abs($predicted - $reference) / max($ceff_pct / 100.0 * abs($reference), $ceff_abs)}]
 }
 
-# the entry with the greatest value under key; the first of equal ones
+# greatest value, first of ties
 proc ::verify::stage::worst {entries key} {
     if {[llength $entries] == 0} {
         error "no point was judged"
@@ -134,8 +127,6 @@ proc ::verify::stage::worst {entries key} {
 
 # Liberty files
 
-# A corner of the written library has its folder under lib/; the Liberty of
-# a corner left out of it is read from build/lib/.
 proc ::verify::stage::corner_liberty {corner} {
     variable root
     set written [file join $root lib $corner]
@@ -200,10 +191,9 @@ proc ::verify::stage::time_scale {file text} {
     return [expr {$count * [dict get {fs 1e-15 ps 1e-12 ns 1e-9 us 1e-6 s 1.0} $unit]}]
 }
 
-# The receivers' outputs each drive the centre load of the kit's grid of
-# that cell, the load at which the characteriser takes pin capacitance. An
-# open output switches so fast that the Miller charge through the receiver
-# moved clkinv_1's sink slew on a 20 um line from 79.5 to 95.8 ps.
+# Load each receiver's output with the centre load of its kit grid, because
+# an open output switches so fast that the Miller charge through the
+# receiver moved clkinv_1's sink slew on a 20 um line from 79.5 to 95.8 ps.
 proc ::verify::stage::centre_loads {file text names} {
     if {![regexp {capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(ff|pf)"?\s*\)} [string tolower [header_text $text]] -> count unit]
             || ![real $count]} {
@@ -238,7 +228,7 @@ proc ::verify::stage::named_group {file text kind name what} {
     return [group_body $text [lindex $at 0] "$file: $what"]
 }
 
-# every group of a kind, at any depth below text
+# groups of a kind at any depth
 proc ::verify::stage::groups_of {text kind what} {
     set bodies {}
     set i 0
@@ -250,9 +240,8 @@ proc ::verify::stage::groups_of {text kind what} {
     return $bodies
 }
 
-# Input slews of the arc, in seconds: every index_1 of the timing group of
-# the ring's input, the group whose when is the ring's side state or, where
-# no group has one, the group without a when.
+# Take the ring input's timing group whose when is the ring's side state, or
+# the one without a when where none matches.
 proc ::verify::stage::arc_slews {file text cell} {
     variable cells
     set input [dict get $cells $cell input]
@@ -280,6 +269,7 @@ proc ::verify::stage::arc_slews {file text cell} {
     if {[llength $chosen] != 1} {
         error "$file: $cell has [llength $chosen] arcs from $input to $output for [state_label $state], not one"
     }
+
     set values {}
     foreach {- list} [regexp -all -inline {index_1\s*\(\s*"([^"]*)"\s*\)} [lindex $chosen 0]] {
         foreach word [split [string map {, " "} $list]] {
@@ -292,6 +282,7 @@ proc ::verify::stage::arc_slews {file text cell} {
             lappend values [expr {$word * $scale}]
         }
     }
+
     set axis {}
     foreach value [lsort -real -unique $values] {
         if {![llength $axis] || $value > [lindex $axis end] * (1.0 + 1e-9)} {
@@ -304,8 +295,7 @@ proc ::verify::stage::arc_slews {file text cell} {
     return $axis
 }
 
-# Geometric midpoints of the second interval, of the interval nearest the
-# middle slew and of the last interval.
+# midpoints of three intervals
 proc ::verify::stage::slews {axis} {
     variable slew_middle
     variable slew_grain
@@ -345,10 +335,12 @@ proc ::verify::stage::short_name {cell} {
 
 proc ::verify::stage::read_case {folder name} {
     variable classes
+    # case file
     set file [file join $folder $name.net]
     set class ""
     set driver ""
     set sinks {}
+
     foreach line [split [read_text $file] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
@@ -357,6 +349,7 @@ proc ::verify::stage::read_case {folder name} {
         if {[catch {lindex $line 0} keyword]} {
             error "$file: \"$line\" is not a list"
         }
+
         switch -- $keyword {
             class {
                 if {[llength $line] != 2 || [lindex $line 1] ni $classes} {
@@ -386,6 +379,7 @@ proc ::verify::stage::read_case {folder name} {
             }
         }
     }
+
     foreach {what value} [list class $class driver $driver] {
         if {$value eq ""} {
             error "$file: no $what line"
@@ -395,10 +389,12 @@ proc ::verify::stage::read_case {folder name} {
         error "$file: no sink"
     }
 
+    # subcircuit file
     set spice [file join $folder $name.spice]
     set text [regsub -all {\n\+} [read_text $spice] " "]
     set ports ""
     set wire 0.0
+
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> found list]} {
             if {$found ne $name || $ports ne ""} {
@@ -411,6 +407,7 @@ proc ::verify::stage::read_case {folder name} {
             error "$spice: capacitor line \"$line\" is not NAME NODE NODE VALUE"
         }
     }
+
     if {$ports eq ""} {
         error "$spice: no subcircuit $name"
     }
@@ -433,7 +430,6 @@ proc ::verify::stage::read_cases {folder} {
     return [lmap name $names {read_case $folder $name}]
 }
 
-# Lumped loads of the sweep, from the wire capacitance of every case.
 proc ::verify::stage::sweep_loads {cases} {
     variable sweep_count
     variable sweep_low
@@ -453,9 +449,8 @@ proc ::verify::stage::sweep_loads {cases} {
 
 # netlist
 
-# The sign-off's netlist file holds .include lines of the extracted cells,
-# and its comment names the bench. The decks include the cells themselves,
-# so that the shielded bench's decks are the stage bench's.
+# Include the cell files, not the sign-off netlist, whose comment names the
+# bench, so that the shielded bench runs the stage bench's decks.
 proc ::verify::stage::cell_files {netlist} {
     set files {}
     foreach line [split [read_text $netlist] \n] {
@@ -473,9 +468,8 @@ proc ::verify::stage::cell_files {netlist} {
     return $files
 }
 
-# The cell files that define a subcircuit the stages instantiate. A deck
-# includes no other, so that a change to one cell's netlist leaves the
-# cache keys of decks without that cell as they were.
+# Include only the cells that a deck instantiates, so that a change to one
+# cell leaves the cache keys of the other decks as they were.
 proc ::verify::stage::used_files {files stages} {
     set used {}
     foreach line $stages {
@@ -498,8 +492,6 @@ proc ::verify::stage::used_files {files stages} {
     return $kept
 }
 
-# nodes of a cell in its ring state: the ring input and output on the given
-# nodes, supplies and side inputs on the rails
 proc ::verify::stage::cell_nodes {cell ports in out} {
     variable cells
     if {![dict exists $cells $cell]} {
@@ -511,9 +503,7 @@ proc ::verify::stage::cell_nodes {cell ports in out} {
 
 # decks
 
-# Times of one transient: input edges start at t0 and t2 and end at t1 and
-# t3, and the last settle check is at t4. The run goes on a few steps past
-# t4, because ngspice can end a hair before its stop time.
+# Run ten steps past t4, because ngspice can end a hair before its stop time.
 proc ::verify::stage::timing {header slew load} {
     variable start
     variable hold_fixed
@@ -533,20 +523,17 @@ proc ::verify::stage::timing {header slew load} {
     return [dict create t0 $t0 t1 $t1 t2 $t2 t3 $t3 t4 $t4 stop [expr {$t4 + 10.0 * $step}] step $step]
 }
 
-# Liberty's thresholds are shares of vdd.
 proc ::verify::stage::level {vdd header key edge} {
     return [format %.6g [expr {$vdd * [dict get $header ${key}_pct_$edge] / 100.0}]]
 }
 
-# output edges after the input's rise and its fall
+# output edges per input edge
 proc ::verify::stage::output_edges {driver} {
     variable cells
     return [expr {[dict get $cells $driver inverting] ? {fall rise} : {rise fall}}]
 }
 
-# One deck: kind nets (cases driven by one driver) or sweep (the driver
-# into each lumped load), every stage on the same input, one transient a
-# slew. Nodes: p pin, s sink, l lumped load, o receiver output.
+# nodes: p pin, s sink, l lumped load, o receiver output
 proc ::verify::stage::deck {kind driver items slews header corner vdd spice_header cell_files} {
     variable receiver_loads
     variable root
@@ -588,6 +575,7 @@ proc ::verify::stage::deck {kind driver items slews header corner vdd spice_head
                 lappend sinks s${k}_$j
                 incr j
             }
+
             lappend stages "xw$k [join [lmap port [dict get $item ports] {dict get $map $port}] { }] [dict get $item name]"
             lappend stages {*}$receivers
             lappend pins p$k
@@ -607,11 +595,15 @@ proc ::verify::stage::deck {kind driver items slews header corner vdd spice_head
         dict with times {}
         set t t$s
         set printed [list ${t}_i1 ${t}_i2]
+
+        # stimulus and input crossings
         lappend runs "* slew [format %.1f [expr {$slew * 1e12}]] ps"
         lappend runs "alter @vin\[pwl\] = \[ 0 0 [number $t0] 0 [number $t1] $vdd [number $t2] $vdd [number $t3] 0 \]"
         lappend runs "tran [number $step] [number $stop] 0 [number $step]"
         lappend runs "meas tran ${t}_i1 when v(in)=[level $vdd $header input_threshold rise] rise=1 td=0"
         lappend runs "meas tran ${t}_i2 when v(in)=[level $vdd $header input_threshold fall] fall=1 td=[number $t2]"
+
+        # driver pin, charge and sinks
         foreach edge [list $first $second] n {1 2} from [list $t0 $t2] {
             foreach node $pins {
                 lappend runs "meas tran ${t}_${node}_m$n when v($node)=[level $vdd $header output_threshold $edge] $edge=1 td=[number $from]"
@@ -628,12 +620,15 @@ proc ::verify::stage::deck {kind driver items slews header corner vdd spice_head
                 }
             }
         }
+
+        # settle checks
         foreach node [concat $pins $sinks] {
             foreach n {0 1 2} at [list $t0 $t2 $t4] {
                 lappend runs "meas tran ${t}_${node}_v$n find v($node) at=[number $at]"
                 lappend printed ${t}_${node}_v$n
             }
         }
+
         for {set i 0} {$i < [llength $printed]} {incr i $print_width} {
             lappend runs "print [join [lrange $printed $i [expr {$i + $print_width - 1}]] { }] >> figures.txt"
         }
@@ -659,9 +654,7 @@ proc ::verify::stage::deck {kind driver items slews header corner vdd spice_head
     return [dict create text $text names $names]
 }
 
-# cache key: the deck with every included file replaced by the SHA-256 of
-# its contents, with the files it includes replaced in turn, and the whole
-# ngspice --version text
+# cache key
 
 proc ::verify::stage::version {} {
     variable version_text
@@ -671,8 +664,8 @@ proc ::verify::stage::version {} {
     return $version_text
 }
 
-# A .lib line with a path and a section names a file; one with a section
-# alone opens that section.
+# Hash a .lib line only where it names a file and a section, because one
+# with a section alone opens that section.
 proc ::verify::stage::hashed {text dir visiting} {
     set lines {}
     foreach line [split $text \n] {
@@ -714,8 +707,6 @@ proc ::verify::stage::deck_key {text} {
 
 # ngspice runs
 
-# every figure asked for, printed once as a number, else an error that
-# names each problem
 proc ::verify::stage::figures {text names} {
     lassign [parse_figures $text $names] figures problems
     if {[llength $problems]} {
@@ -724,8 +715,7 @@ proc ::verify::stage::figures {text names} {
     return $figures
 }
 
-# Decks run at most jobs at a time, each in its own folder under
-# dir/runs; one that ran well is cached by its key.
+# cached or run, jobs at a time
 proc ::verify::stage::simulate {decks dir cache} {
     variable pool
     variable jobs
@@ -748,6 +738,8 @@ proc ::verify::stage::simulate {decks dir cache} {
         }
         incr i
     }
+
+    # run the queue
     while {[llength $pool(queue)] || $pool(active)} {
         while {[llength $pool(queue)] && $pool(active) < $jobs} {
             set pool(queue) [lassign $pool(queue) i]
@@ -805,6 +797,7 @@ proc ::verify::stage::collect {pipe i} {
     } on error {message} {
         lappend problems "ngspice: $message"
     }
+
     try {
         set channel [open [file join $folder ngspice.log] w]
         puts -nonewline $channel $pool(log,$i)
@@ -817,6 +810,7 @@ proc ::verify::stage::collect {pipe i} {
         if {[catch {figures $text [dict get $deck names]} found]} {
             lappend problems $found
         }
+
         if {[llength $problems]} {
             lappend pool(failures) "[dict get $deck name]: [summary $problems] (run folder $folder)"
         } else {
@@ -832,6 +826,7 @@ proc ::verify::stage::collect {pipe i} {
     } on error {message} {
         lappend pool(failures) "[dict get $deck name]: $message (run folder $folder)"
     }
+
     unset pool(log,$i)
     incr pool(active) -1
 }
@@ -855,7 +850,7 @@ proc ::verify::stage::check_settled {figures t node driver vdd what} {
     }
 }
 
-# driver-pin delays of each load: slew index, edge, list
+# driver-pin delays by slew and edge
 proc ::verify::stage::sweep_result {figures driver loads slews vdd} {
     set result {}
     lassign [output_edges $driver] first second
@@ -873,7 +868,7 @@ proc ::verify::stage::sweep_result {figures driver loads slews vdd} {
     return $result
 }
 
-# pin delay, charge and each sink's delay and slew: net, slew index, edge
+# results by net, slew and edge
 proc ::verify::stage::net_result {figures driver cases slews header vdd} {
     set result {}
     set derate [dict get $header slew_derate_from_library]
@@ -909,9 +904,7 @@ proc ::verify::stage::net_result {figures driver cases slews header vdd} {
     return $result
 }
 
-# Ceff reference: the lumped load whose driver-pin delay is the net's, by
-# monotone cubic interpolation (Fritsch and Carlson's harmonic-mean slopes)
-# of load against delay through the sweep.
+# monotone cubic, Fritsch and Carlson slopes
 proc ::verify::stage::reference_ceff {loads delays delay} {
     set n [llength $loads]
     if {$n < 3 || [llength $delays] != $n} {
@@ -926,12 +919,16 @@ proc ::verify::stage::reference_ceff {loads delays delay} {
         error "driver-pin delay [format %.4g $delay] s lies outside the sweep's\
             [format %.4g [lindex $delays 0]] to [format %.4g [lindex $delays end]] s"
     }
+
+    # secant slopes
     set h {}
     set slopes {}
     for {set i 0} {$i < $n - 1} {incr i} {
         lappend h [expr {[lindex $delays $i+1] - [lindex $delays $i]}]
         lappend slopes [expr {([lindex $loads $i+1] - [lindex $loads $i]) / [lindex $h end]}]
     }
+
+    # tangents
     set tangents {}
     for {set i 0} {$i < $n} {incr i} {
         if {$i == 0 || $i == $n - 1} {
@@ -945,6 +942,8 @@ proc ::verify::stage::reference_ceff {loads delays delay} {
         }
         lappend tangents $m
     }
+
+    # interpolate
     set i 0
     while {$i < $n - 2 && $delay > [lindex $delays $i+1]} {
         incr i
@@ -959,8 +958,7 @@ proc ::verify::stage::reference_ceff {loads delays delay} {
         + (-2.0 * $u**3 + 3.0 * $u**2) * $y1 + ($u**3 - $u**2) * $m1}]
 }
 
-# three-point end slope, held to the sign of the end interval and to three
-# times its slope
+# three-point end slope
 proc ::verify::stage::end_tangent {h slopes i step} {
     set h0 [lindex $h $i]
     set h1 [lindex $h $i+$step]
@@ -987,8 +985,7 @@ proc ::verify::stage::unit_scale {unit} {
     return [dict get $scales $key]
 }
 
-# The header names the input slew and the sink slew both slew: the first is
-# the input's and the second the sink's.
+# slew names the sink slew
 proc ::verify::stage::columns {words} {
     set columns {}
     set seen {}
@@ -1023,17 +1020,18 @@ proc ::verify::stage::columns {words} {
     return $columns
 }
 
-# rows of otter stage for one driver: net, slew index, edge and sink,
-# every one of them present once
+# rows by net, slew, edge and sink
 proc ::verify::stage::predictions {text driver cases slews} {
     set short [short_name $driver]
     set named {}
     foreach case $cases {
         dict set named [dict get $case name] $case
     }
+
     set columns {}
     set rows {}
     set n 0
+    # rows of otter stage
     foreach line [split $text \n] {
         incr n
         if {[string trim $line] eq "" || [regexp {^\s*#} $line]} {
@@ -1046,13 +1044,14 @@ proc ::verify::stage::predictions {text driver cases slews} {
             }
             continue
         }
+
         if {[llength $words] != [llength $columns]} {
             error "otter stage line $n has [llength $words] fields, not [llength $columns]: $line"
         }
         set row {}
         foreach word $words column $columns {
             lassign $column name scale
-            if {$name in {net driver edge sink}} {
+            if {$name in {net driver edge sink fit range}} {
                 dict set row $name $word
             } elseif {![real $word]} {
                 error "otter stage line $n: $name \"$word\" is not a number"
@@ -1060,6 +1059,7 @@ proc ::verify::stage::predictions {text driver cases slews} {
                 dict set row $name [expr {$scale eq "" ? $word : $word * $scale}]
             }
         }
+
         if {[dict get $row driver] ne $short} {
             error "otter stage line $n: driver [dict get $row driver], not $short"
         }
@@ -1073,6 +1073,7 @@ proc ::verify::stage::predictions {text driver cases slews} {
         if {[dict get $row sink] ni [lmap sink [dict get $case sinks] {dict get $sink label}]} {
             error "otter stage line $n: net [dict get $row net] has no sink [dict get $row sink]"
         }
+
         set s ""
         foreach slew $slews i [lsearch -all $slews *] {
             if {abs([dict get $row input_slew] - $slew) <= max(1e-4 * $slew, 1e-14)} {
@@ -1082,6 +1083,7 @@ proc ::verify::stage::predictions {text driver cases slews} {
         if {$s eq ""} {
             error "otter stage line $n: input slew [format %.4g [dict get $row input_slew]] s was not asked for"
         }
+
         set key [list [dict get $row net] $s [dict get $row edge] [dict get $row sink]]
         if {[dict exists $rows {*}$key]} {
             error "otter stage line $n repeats [join $key { }]"
@@ -1091,6 +1093,8 @@ proc ::verify::stage::predictions {text driver cases slews} {
     if {![llength $columns]} {
         error "otter stage printed no header"
     }
+
+    # every row once, one Ceff a net
     set missing {}
     foreach case $cases {
         foreach s [lsearch -all $slews *] {
@@ -1146,8 +1150,6 @@ proc ::verify::stage::ff {farads} {
     return [format %.3f [expr {$farads * 1e15}]]
 }
 
-# Delay and slew are judged at every sink, edge and slew, Ceff once per
-# net, edge and slew.
 proc ::verify::stage::judge {drivers cases slews loads sweeps simulated predicted vdd} {
     set points {}
     set ceffs {}
@@ -1167,10 +1169,14 @@ proc ::verify::stage::judge {drivers cases slews loads sweeps simulated predicte
                     if {[catch {reference_ceff $loads [dict get $sweeps $driver $s $edge] [dict get $sim pin]} reference]} {
                         error "$short driving $net at [ps $slew 1] ps, $edge: $reference"
                     }
+
+                    # Ceff once a net
                     set ceff [dict merge $where [dict create reference $reference method $method \
                         charge [expr {[dict get $sim charge] / (0.5 * $vdd)}] ratio [ceff_ratio $reference $method] \
                         pin [dict get $sim pin] gate [dict get $first gate]]]
                     lappend ceffs $ceff
+
+                    # delay and slew at each sink
                     foreach sink [dict get $case sinks] {
                         set label [dict get $sink label]
                         set delay [dict get $sim sinks $label delay]
@@ -1206,8 +1212,7 @@ proc ::verify::stage::worst_line {entries key} {
     return "[format %.3f [dict get $entry $key]] ([where $entry])"
 }
 
-# comment lines: the worst point of each driver and net, the worst ratio of
-# each class for the method and the textbook figures
+# worst points as comment lines
 proc ::verify::stage::report {points ceffs drivers cases} {
     variable classes
     set lines {}
@@ -1230,6 +1235,7 @@ proc ::verify::stage::report {points ceffs drivers cases} {
                 [ps [dict get $c pin]] [ps [dict get $c gate]]]
         }
     }
+
     foreach class $classes {
         set mine [lmap entry $points {expr {[dict get $entry class] eq $class ? $entry : [continue]}}]
         set own [lmap entry $ceffs {expr {[dict get $entry class] eq $class ? $entry : [continue]}}]
@@ -1279,6 +1285,7 @@ proc ::verify::stage::run {settings} {
             error "$kit: $key $found does not match the corner's $value"
         }
     }
+
     variable receiver_loads [centre_loads $kit $kit_text [dict keys $cells]]
     set liberty_text [read_text $liberty]
     set all [read_cases $nets]
@@ -1300,8 +1307,8 @@ proc ::verify::stage::run {settings} {
         dict set predicted $driver [predict $otter $corner $driver [dict get $slews $driver] $cases $dir]
     }
 
-    # The shielded cases have a deck of their own, so that the shielded
-    # bench runs exactly the stage bench's decks.
+    # Give the shielded cases a deck of their own, so that the shielded bench
+    # runs exactly the stage bench's decks.
     set decks {}
     foreach driver $drivers {
         set axis [dict get $slews $driver]
@@ -1331,6 +1338,7 @@ proc ::verify::stage::run {settings} {
     }
     lassign [judge $drivers $cases $slews $loads $sweeps $simulated $predicted $vdd] points ceffs
 
+    # report
     set counts [lmap name $::verify::stage::classes {
         set count [llength [lsearch -all -index 1 [lmap case $cases {list x [dict get $case class]}] $name]]
         expr {$count ? "$name $count" : [continue]}

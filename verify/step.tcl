@@ -9,15 +9,15 @@ namespace eval ::verify::step {
     variable otter [list [info nameofexecutable] [file join $root bin otter]]
     variable cache [file join $root build verify-cache step]
 
-    # The step's 0 to 100 % edge and the largest time step are a fiftieth of
-    # the Elmore delay judged, because a coarser edge pulls the 50 % delay
-    # towards the Elmore delay itself.
+    # Make the step's edge and the largest time step a fiftieth of the Elmore
+    # delay judged, because a coarser edge pulls the 50 % delay towards the
+    # Elmore delay itself.
     variable edge_share 50
 
-    # simulated time after the edge, in Elmore delays
+    # stop time in Elmore delays
     variable stop_share 10
 
-    # own check of the edge: one RC section, ln 2 of RC within 0.5 %
+    # single RC check of the edge
     variable check_ohms 1e3
     variable check_farads 10e-15
     variable check_pct 0.5
@@ -27,7 +27,7 @@ proc ::verify::step::number {x} {
     return [format %.9g $x]
 }
 
-# the entry with the greatest ratio; the first of equal ones
+# greatest ratio, first of ties
 proc ::verify::step::worst {entries} {
     if {[llength $entries] == 0} {
         error "no sink was judged"
@@ -47,9 +47,7 @@ proc ::verify::step::worst {entries} {
 
 # Elmore delays and pin capacitances
 
-# Rows of `otter reduce` for one net and edge: sink pin -> dict elmore (s)
-# and cap (F). Every line must be the
-# column header, a sink row, a net total or the closing line.
+# rows of otter reduce
 proc ::verify::step::parse_reduce {text net edge} {
     set lines [split [string trimright $text \n] \n]
     set header [lindex $lines 0]
@@ -62,25 +60,28 @@ proc ::verify::step::parse_reduce {text net edge} {
             error "otter reduce: no $column column in \"$header\""
         }
     }
+
     set rows {}
     set closed 0
     foreach line [lrange $lines 1 end] {
         if {$closed} {
             error "otter reduce: \"$line\" after the closing line"
         }
-        if {[regexp {^corner \S+, ramp } $line]} {
+        if {[regexp {^# corner \S+, ramp } $line]} {
             set closed 1
             continue
         }
+        if {[string index $line 0] eq "#"} {
+            continue
+        }
+
         if {[catch {llength $line}] || [lrange $line 0 1] ne [list $net $edge]} {
             error "otter reduce: \"$line\" is not a row of net $net, edge $edge"
-        }
-        if {[lindex $line 2] eq "total"} {
-            continue
         }
         if {[llength $line] != [llength $header]} {
             error "otter reduce: \"$line\" has [llength $line] columns, the header [llength $header]"
         }
+
         set pin [lindex $line 2]
         set elmore [lindex $line $index(elmore/ps)]
         set cap [lindex $line $index(pin/fF)]
@@ -94,6 +95,7 @@ proc ::verify::step::parse_reduce {text net edge} {
         }
         dict set rows $pin [dict create elmore [expr {$elmore * 1e-12}] cap [expr {$cap * 1e-15}]]
     }
+
     if {!$closed} {
         error "otter reduce: the output ends before its closing line"
     }
@@ -116,8 +118,7 @@ proc ::verify::step::reduce {spef net corner edge} {
 
 # wire subcircuits
 
-# Ports of a net case's wire subcircuit, checked against its ports comment:
-# dict ports (in the .subckt's order), driver (port) and sinks (pin -> port).
+# ports, checked against the ports comment
 proc ::verify::step::wire_ports {file text name} {
     set comment ""
     set subckt ""
@@ -129,6 +130,7 @@ proc ::verify::step::wire_ports {file text name} {
             lappend joined $line
         }
     }
+
     foreach line $joined {
         if {[regexp {^\*\s*ports:\s*(.*)$} $line -> list]} {
             if {$comment ne ""} {
@@ -151,6 +153,7 @@ proc ::verify::step::wire_ports {file text name} {
     if {$subckt eq ""} {
         error "$file: no .subckt line"
     }
+
     set expected {}
     set driver ""
     set sinks {}
@@ -170,6 +173,7 @@ proc ::verify::step::wire_ports {file text name} {
             dict set sinks $pin $port
         }
     }
+
     if {$driver eq ""} {
         error "$file: no driver pin"
     }
@@ -184,7 +188,6 @@ proc ::verify::step::wire_ports {file text name} {
 
 # decks
 
-# Times of one sink's transient: the edge, its start and the stop time.
 proc ::verify::step::timing {elmore} {
     variable edge_share
     variable stop_share
@@ -197,12 +200,9 @@ proc ::verify::step::pwl {times} {
     return "0 0 [number $start] 0 [number [expr {$start + $edge}]] 1"
 }
 
-# Every sink has a transient of its own whose edge follows its own Elmore
-# delay. One edge for the whole net would have to follow its nearest sink
-# for ten times its farthest, which on the shielded tree is millions of
-# steps.
-# SINKS is a list of dicts port, label, cap (as written in the deck) and
-# elmore (s). Returns the deck and the figure names, one a sink in order.
+# Give every sink a transient of its own, because one edge for the whole net
+# would follow its nearest sink for ten times its farthest, which is millions
+# of steps on the shielded tree.
 proc ::verify::step::deck {title wire net ports driver sinks} {
     variable root
     set loads {}
@@ -227,6 +227,7 @@ proc ::verify::step::deck {title wire net ports driver sinks} {
     if {$k == 0} {
         error "$net: no sink to simulate"
     }
+
     set template [read_text [file join $root verify step.sp.tpl]]
     set text [string map [list @TITLE@ $title @WIRE@ [string trimright $wire \n] @DRIVER@ $driver \
         @PWL@ [pwl $first] @PORTS@ [join $ports] @NET@ $net @LOADS@ [join $loads \n] \
@@ -239,8 +240,7 @@ proc ::verify::step::deck {title wire net ports driver sinks} {
 
 # ngspice runs
 
-# A deck whose text and ngspice version were run before gives that run's
-# figures. Only a run that succeeded is written to the cache.
+# cached by deck text and version
 proc ::verify::step::cached_run {folder text names version} {
     variable cache
     set key [sha2::sha256 -hex "$text\n$version"]
@@ -255,6 +255,7 @@ proc ::verify::step::cached_run {folder text names version} {
         }
         return [list $figures 1]
     }
+
     set figures [run_deck $folder $text $names]
     file mkdir $cache
     set lines [lmap name $names {string cat $name " = " [dict get $figures $name]}]
@@ -293,9 +294,8 @@ proc ::verify::step::check_single_rc {ratio} {
 
 # net cases
 
-# Both edges of one net case: an entry per sink and edge. The wire is
-# linear, so a rising step serves both edges, and the edge picks only the
-# pin capacitance that otter reduce used.
+# A rising step serves both edges because the wire is linear, and the edge
+# picks only the pin capacitance that otter reduce used.
 proc ::verify::step::net_entries {spef corner runs version} {
     set net [file rootname [file tail $spef]]
     set file [file rootname $spef].spice
@@ -309,6 +309,7 @@ proc ::verify::step::net_entries {spef corner runs version} {
         if {[lsort [dict keys $rows]] ne $pins} {
             error "$net $edge: otter reduce prints sinks [lsort [dict keys $rows]], the subcircuit has $pins"
         }
+
         set sinks {}
         dict for {pin row} $rows {
             lappend sinks [dict create port [dict get $ports sinks $pin] label $pin \
@@ -339,7 +340,7 @@ proc ::verify::step::describe {entry} {
         [expr {[dict get $entry cap] * 1e15}] [dict get $entry ratio]]
 }
 
-# whole bench at one corner over the given net cases: the lines to print
+# whole bench at one corner
 proc ::verify::step::run {corner dir spefs} {
     if {[llength $spefs] == 0} {
         error "no net case to judge"

@@ -5,14 +5,14 @@ namespace eval ::verify::wave {
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # arc bound of the specification: 5 % of the simulated time, at least 2 ps
+    # arc bound
     variable bound_pct 5.0
     variable bound_abs 2e-12
 
-    # output crossing levels, in percent of the swing
+    # crossing levels, percent of swing
     variable levels {10 20 30 40 50 60 70 80 90 95}
 
-    # attributes read from the kit's Liberty header
+    # kit header attributes
     variable header_keys {
         nom_voltage nom_temperature
         input_threshold_pct_rise input_threshold_pct_fall
@@ -21,18 +21,16 @@ namespace eval ::verify::wave {
         slew_derate_from_library
     }
 
-    # stimulus: first edge, hold after each edge (fixed part, input ramps,
-    # load), settle share of the rail
+    # stimulus and settling
     variable start 100e-12
     variable hold_fixed 2e-9
     variable hold_ramps 2.0
     variable hold_ohms 60e3
     variable settle_share 0.005
 
-    # The time step is a hundredth of the longer ramp or of 2 kohm times the
-    # load, and at most 5 ps. A hundredth of a 2 ns ramp alone (20 ps) moved
-    # the 95 % crossing of a lightly loaded nand2_4 by 3.5 ps against a run
-    # at 0.25 ps.
+    # Cap the step at 5 ps, because a hundredth of a 2 ns ramp alone (20 ps)
+    # moved the 95 % crossing of a lightly loaded nand2_4 by 3.5 ps against a
+    # run at 0.25 ps.
     variable steps 100
     variable step_ohms 2e3
     variable step_max 5e-12
@@ -55,7 +53,7 @@ proc ::verify::wave::ratio {simulated table} {
     return [expr {abs($table - $simulated) / [bound $simulated]}]
 }
 
-# the entry with the greatest ratio; the first of equal ones
+# greatest ratio, first of ties
 proc ::verify::wave::worst {entries} {
     if {[llength $entries] == 0} {
         error "no crossing was judged"
@@ -79,8 +77,6 @@ proc ::verify::wave::number {x} {
 
 # tables of a corner
 
-# A corner of the written library has its folder under lib/; the tables of
-# a corner left out of it are read from build/lib/.
 proc ::verify::wave::wave_file {corner} {
     variable root
     set written [file join $root lib $corner]
@@ -152,7 +148,7 @@ proc ::verify::wave::rows {file name level text slews loads scale} {
     return $rows
 }
 
-# one arc edge of the file, in seconds and farads
+# one arc edge in SI units
 proc ::verify::wave::record {file arc time cap} {
     variable levels
     set keys {cell related_pin pin when edge state index_1 index_2 crossings}
@@ -219,13 +215,13 @@ proc ::verify::wave::record {file arc time cap} {
         when $when edge $edge state $state slews $slews loads $loads crossings $crossings]
 }
 
-# The file is a list of keys and values after its comment lines.
 proc ::verify::wave::records {file corner} {
     set text [read_text $file]
     set body [join [lmap line [split $text \n] {expr {[regexp {^\s*#} $line] ? [continue] : $line}}] \n]
     if {[catch {llength $body} count] || $count % 2} {
         error "$file: not a list of keys and values"
     }
+
     set heads {}
     set arcs {}
     foreach {key value} $body {
@@ -247,6 +243,7 @@ proc ::verify::wave::records {file corner} {
             }
         }
     }
+
     if {![dict exists $heads corner]} {
         error "$file: no corner line"
     }
@@ -258,6 +255,7 @@ proc ::verify::wave::records {file corner} {
             error "$file: no $key line"
         }
     }
+
     set time [unit_scale $file time_unit [dict get $heads time_unit]]
     set cap [unit_scale $file capacitive_load_unit [dict get $heads capacitive_load_unit]]
     if {[llength $arcs] == 0} {
@@ -277,9 +275,8 @@ proc ::verify::wave::records {file corner} {
     return $records
 }
 
-# Points between the indices of both axes, geometric in slew and arithmetic
-# in load: the first, middle and last interval of each axis paired so that
-# both last intervals are reached, alone and together.
+# Pair the first, middle and last intervals of the axes so that both last
+# intervals are reached, alone and together.
 proc ::verify::wave::points {record} {
     set slews [dict get $record slews]
     set loads [dict get $record loads]
@@ -309,7 +306,7 @@ proc ::verify::wave::middle {rule axis which} {
     return [expr {$rule eq "geometric" ? sqrt($a * $b) : 0.5 * ($a + $b)}]
 }
 
-# bilinear interpolation, linear in the index values of each axis
+# bilinear interpolation
 
 proc ::verify::wave::interval {axis x name} {
     set n [llength $axis]
@@ -341,7 +338,7 @@ proc ::verify::wave::interpolate {slews loads rows slew load} {
 
 # kit's Liberty
 
-# header attributes, taken before the first cell group
+# header before the first cell group
 proc ::verify::wave::liberty_header {file text} {
     variable header_keys
     if {[regexp -indices {\n\s*cell\s*\(} $text at]} {
@@ -362,6 +359,7 @@ proc ::verify::wave::liberty_header {file text} {
         }
         dict set header $key $value
     }
+
     foreach edge {rise fall} {
         set lower [dict get $header slew_lower_threshold_pct_$edge]
         set upper [dict get $header slew_upper_threshold_pct_$edge]
@@ -397,7 +395,6 @@ proc ::verify::wave::cell_function {file text cell pin} {
     return $function
 }
 
-# value of a Liberty function at the given pin values
 proc ::verify::wave::function_value {function values} {
     set code ""
     foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|\S} $function] {
@@ -423,7 +420,6 @@ proc ::verify::wave::function_value {function values} {
     return [expr {$value ? 1 : 0}]
 }
 
-# output values with the related input low and high
 proc ::verify::wave::arc_values {function related state} {
     set low [function_value $function [dict merge $state [list $related 0]]]
     set high [function_value $function [dict merge $state [list $related 1]]]
@@ -432,8 +428,6 @@ proc ::verify::wave::arc_values {function related state} {
     }
     return [list $low $high]
 }
-
-# netlist
 
 # decks
 
@@ -446,7 +440,7 @@ proc ::verify::wave::point_key {point} {
     return [lmap x $point {format %.9g $x}]
 }
 
-# the arc edges of one arc and side state go into one deck
+# one deck a side state
 proc ::verify::wave::groups {records liberty text netlist} {
     set groups {}
     foreach record $records {
@@ -476,10 +470,8 @@ proc ::verify::wave::hold {tr tf load} {
     return [expr {$hold_fixed + $hold_ramps * max($tr, $tf) + $hold_ohms * $load}]
 }
 
-# Times of one point: input edges start at t0 and t2 and end at t1 and t3,
-# and the last settle check is at t4. The run goes on a few steps past t4,
-# because ngspice can end a hair before its stop time and a measure at the
-# stop time then fails.
+# Run ten steps past t4, because ngspice can end a hair before its stop time
+# and a measure at the stop time then fails.
 proc ::verify::wave::timing {header slew load} {
     variable start
     variable steps
@@ -509,7 +501,7 @@ proc ::verify::wave::level_voltage {vdd level edge} {
     return [format %.6g [expr {$edge eq "rise" ? $vdd * $fraction : $vdd * (1.0 - $fraction)}]]
 }
 
-# output edges after the input's rise and fall
+# output edges per input edge
 proc ::verify::wave::output_edges {group} {
     lassign [dict get $group values] low high
     return [expr {$high ? {rise fall} : {fall rise}}]
@@ -527,22 +519,29 @@ proc ::verify::wave::deck {group header corner vdd spice_header netlist} {
         dict with times {}
         set p p$k
         set printed [list ${p}_in1 ${p}_in2]
+
+        # stimulus and input crossings
         lappend lines "* $p: slew [number $slew] s, load [number $load] F"
         lappend lines "alter cl = [number $load]"
         lappend lines "alter @vin\[pwl\] = \[ 0 0 [number $t0] 0 [number $t1] $vdd [number $t2] $vdd [number $t3] 0 \]"
         lappend lines "tran [number $step] [number $stop] 0 [number $step]"
         lappend lines "meas tran ${p}_in1 when v(in)=[threshold_voltage $vdd [dict get $header input_threshold_pct_rise]] rise=1 td=0"
         lappend lines "meas tran ${p}_in2 when v(in)=[threshold_voltage $vdd [dict get $header input_threshold_pct_fall]] fall=1 td=[number $t2]"
+
+        # output crossings
         foreach edge [list $first $second] n {1 2} from [list $t0 $t2] {
             foreach level $levels {
                 lappend lines "meas tran ${p}_o${n}_$level when v(out)=[level_voltage $vdd $level $edge] $edge=1 td=[number $from]"
                 lappend printed ${p}_o${n}_$level
             }
         }
+
+        # settle checks
         foreach n {0 1 2} at [list $t0 $t2 $t4] {
             lappend lines "meas tran ${p}_s$n find v(out) at=[number $at]"
             lappend printed ${p}_s$n
         }
+
         lappend lines "print [join $printed { }] >> figures.txt"
         lappend names {*}$printed
         incr k
@@ -562,7 +561,7 @@ proc ::verify::wave::deck {group header corner vdd spice_header netlist} {
 
 # ngspice runs
 
-# crossings of both output edges at point k, after the settle checks
+# settle checks, then crossings
 proc ::verify::wave::point_result {group figures k vdd} {
     variable levels
     variable settle_share
@@ -576,6 +575,7 @@ proc ::verify::wave::point_result {group figures k vdd} {
             error "output not settled $when: [format %.4f $v] V against [format %.4f $rail] V"
         }
     }
+
     set result {}
     foreach edge [output_edges $group] n {1 2} {
         set t_in [dict get $figures ${p}_in$n]
@@ -590,7 +590,6 @@ proc ::verify::wave::group_name {group} {
     return "[dict get $group cell] [dict get $group related] to [dict get $group pin] with [state_label [dict get $group state]]"
 }
 
-# Decks run one after another, each in a fresh folder under dir/runs.
 proc ::verify::wave::simulate {groups header corner vdd spice_header netlist dir} {
     set runs [file join $dir runs]
     file delete -force $runs
@@ -616,8 +615,7 @@ proc ::verify::wave::simulate {groups header corner vdd spice_header netlist dir
     return $simulated
 }
 
-# every level of every record at its points: the worst entry overall, the
-# number of crossings judged and the worst entry of each record
+# worst, count, worst per record
 proc ::verify::wave::judge {records simulated} {
     set lines {}
     set count 0
@@ -657,7 +655,7 @@ proc ::verify::wave::line {entry} {
         [expr {[dict get $entry table] * 1e12}] [expr {[dict get $entry simulated] * 1e12}] [dict get $entry ratio]]
 }
 
-# whole bench at one corner: the lines to print
+# whole bench at one corner
 proc ::verify::wave::run {corner liberty wave netlist spice_header dir vdd temp} {
     set text [read_text $liberty]
     set header [liberty_header $liberty $text]

@@ -79,7 +79,7 @@ the same run.
 The same run passed the arcs check (delay and slew re-simulated on and
 between grid points) at both corners. clkinv_1's rising output is slower than
 the kit's at tt by 16 % at the median. Its cause is not known. Diffusion
-resistance is not it (*Cell extraction*).
+resistance is not it (*Cell extraction trials, 2026-12-19*).
 
 Grids
 -----

@@ -2,10 +2,11 @@ Net cases, 2026-12-20
 =====================
 
 Figures of ``tclsh tests/all.tcl -file nets.test``, run on 2026-12-20 on the
-net cases committed with this report (extracted with Magic 8.3.629). The
-sinks' pin capacitance is that of the tt_025C_1v80 Liberty as rebuilt on the
-same day, with rise and fall capacitance measured over the input edge. The
-hand figures and the step check are described in *Nets and their reduction*.
+net cases committed with this report (extracted on 2026-12-20 with Magic
+8.3.629). The sinks' pin capacitance is that of the tt_025C_1v80 Liberty as
+rebuilt on the same day, with rise and fall capacitance measured over the
+input edge. The hand figures and the step check are described in *Nets and
+their reduction*.
 
 Hand check
 ----------
@@ -252,3 +253,44 @@ capacitance. The two edges differ by 0.0037 at most, so one figure is given
 
 The worst ratio over all sinks is 0.7578 (``tree_mixed``, ``x2:A``). The
 single-pole sink of ``shielded_tree`` gives 0.6931, ln 2 to four digits.
+
+Resistively shielded nets
+-------------------------
+
+``tests/nets.test`` prints the wire resistance to the farthest sink, the
+driver's resistance and C1 and C2 of each shielded case at tt_025C_1v80, as
+*Nets and their reduction* (section Net cases) describes. The figures below
+are from its run of 2026-12-20, with the pin capacitance per input edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - wire to the farthest sink
+     - nand2_4 rising, falling
+     - C1, C2 (falling)
+   * - ``shielded_line``
+     - 1,800 ohm
+     - 1,872 ohm, 1,431 ohm
+     - 32.2 fF, 161.5 fF
+   * - ``shielded_tree``
+     - 1,786 ohm
+     - 1,872 ohm, 1,431 ohm
+     - 33.7 fF, 148.5 fF
+
+Both meet the capacitance half of the definition, and the resistance half on
+the falling edge only.
+
+Node capacitance of ``extresist``
+---------------------------------
+
+This trial is not part of the ``nets.test`` run of this report. It was made
+on a trial layout while the drawing and extraction scripts were written, and
+its date is not recorded. It showed that the ``rnode`` lines of Magic
+8.3.629 carry each node's share of the net's coupling capacitance only. On a
+200 um met1 line between two clkinv_1 cells they summed to 918.9 aF, exactly
+the sum of the net's ``cap`` lines in the ``.ext`` file, while the net's
+``node`` line held 18.1 fF to the substrate. The sum stayed near 0.9 fF for
+lines of 100 and 400 um, and rewriting the substrate line of the ``.sim``
+file that ``ext2sim`` writes (``C NAME0 18.1``, without the space before the
+ground name) did not change it.

@@ -1,32 +1,34 @@
 namespace eval ::otter::char {
-    # output crossing levels, in percent of the swing
+    # crossing levels, percent of swing
     variable levels {10 20 30 40 50 60 70 80 90 95}
 
-    # grid rule: a midpoint misses when interpolation is off by more than
-    # a third of the arc bound, max(5%, 2 ps)
+    # grid rule
     variable bound_pct 5.0
     variable bound_abs 2e-12
     variable miss_share [expr {1.0 / 3.0}]
     variable max_passes 8
     variable max_axis 24
 
-    # points a deck, fixed so that decks and their cache keys do not depend
-    # on the worker count
+    # Fix the deck size, so that decks and their cache keys do not depend on
+    # the worker count.
     variable chunk 150
 
-    # settling allowance of each edge: fixed part, input ramps, load
+    # settling hold of each edge
     variable hold_fixed 5e-9
     variable hold_per_farad 1e5
 
-    # Largest time step where the output edge is fast. Above a few ps the
-    # step control lets a fast output edge under a slow input ramp drift by
-    # up to 12 ps at its 10 and 95 % crossings.
+    # Cap the time step at 5 ps, because the step control otherwise lets a
+    # fast output edge under a slow input ramp drift by up to 12 ps at its 10
+    # and 95 % crossings.
     variable step_cap 5e-12
 
     variable memo {}
 
     # ngspice cache, the build folder's when empty
     variable cache ""
+
+    # progress lines to stderr
+    variable progress 0
 }
 
 # Liberty function to Tcl expression
@@ -123,8 +125,7 @@ proc ::otter::char::evaluate {code state} {
     return [expr $code ? 1 : 0]
 }
 
-# arcs, senses and side states from the function
-
+# arcs from the function
 proc ::otter::char::arcs {info} {
     set arcs {}
     set inputs [dict get $info inputs]
@@ -181,7 +182,7 @@ proc ::otter::char::state_label {state} {
     return [join $terms " "]
 }
 
-# thresholds of the kit's header as output swing levels
+# header thresholds as swing levels
 
 proc ::otter::char::swing_level {percent} {
     variable levels
@@ -221,7 +222,7 @@ proc ::otter::char::key {job state slew load} {
         [dict get $job pin] $state [format %.9g $slew] [format %.9g $load]]
 }
 
-# the edge of the output that follows each input edge
+# output edge per input edge
 proc ::otter::char::output_edges {sense} {
     if {$sense eq "negative_unate"} {
         return {fall rise}
@@ -229,9 +230,8 @@ proc ::otter::char::output_edges {sense} {
     return {rise fall}
 }
 
-# Screen points are held long. Later points are held twice the 95 %
-# crossing interpolated from the screen, so that small points do not step
-# through nanoseconds of flat wave.
+# Hold later points twice their 95 % crossing from the screen, so that small
+# points do not step through nanoseconds of flat wave.
 proc ::otter::char::hold {job state slew load ramp} {
     variable hold_fixed
     variable hold_per_farad
@@ -242,8 +242,8 @@ proc ::otter::char::hold {job state slew load ramp} {
     return [expr {$hold_fixed + 3.0 * $ramp + $hold_per_farad * $load}]
 }
 
-# Tables over the four screen corners: the later 95 % crossing of the two
-# edges (settle), and the shorter 10 to 95 % span of the two (span).
+# The settle table takes the later 95 % crossing of the two edges, and the
+# span table the shorter 10 to 95 % edge.
 proc ::otter::char::screen_table {job state which} {
     set slews [dict get $job slews]
     set loads [dict get $job loads]
@@ -267,9 +267,6 @@ proc ::otter::char::screen_table {job state which} {
         [list [lindex $loads 0] [lindex $loads end]] $rows]
 }
 
-# Largest time step: a fiftieth of the ramp or of 5 kohm times the load,
-# capped at 5 ps, or at a fiftieth of the output edge where the screen shows
-# a slower edge.
 proc ::otter::char::max_step {job state slew load ramp} {
     variable step_cap
     set scale [expr {max($ramp, $load * 5e3)}]
@@ -313,7 +310,7 @@ proc ::otter::char::ports {setup related pin state} {
     return $nodes
 }
 
-# deck of one arc and side state
+# deck of one side state
 proc ::otter::char::deck {job state points} {
     variable levels
     set setup [dict get $job setup]
@@ -340,9 +337,12 @@ proc ::otter::char::deck {job state points} {
         set tstop [expr {$t3 + $hold}]
         set tmax [max_step $job $state $slew $load [expr {max($tr, $tf)}]]
         set p p$k
+
         lappend lines "alter cl = [number $load]"
         lappend lines "alter @vin\[pwl\] = \[ 0 0 [number $t0] 0 [number $t1] $vdd [number $t2] $vdd [number $t3] 0 \]"
         lappend lines "tran [number $tmax] [number $tstop] 0 [number $tmax]"
+
+        # input and output crossings
         set vin_rise [expr {$vdd * [dict get $header input_threshold_pct_rise] / 100.0}]
         set vin_fall [expr {$vdd * [dict get $header input_threshold_pct_fall] / 100.0}]
         lappend lines "meas tran ${p}_in1 when v($input)=[format %.6g $vin_rise] rise=1 td=0"
@@ -356,8 +356,8 @@ proc ::otter::char::deck {job state points} {
                 lappend names ${p}_o${n}_$level
             }
         }
-        # input charge over each input ramp, start to end, and up to the
-        # ramp's own threshold crossing
+
+        # input charge over each ramp
         set t_rise [expr {$t0 + $tr * [dict get $header input_threshold_pct_rise] / 100.0}]
         set t_fall [expr {$t2 + $tf * (1.0 - [dict get $header input_threshold_pct_fall] / 100.0)}]
         lappend lines "meas tran ${p}_qr integ i(vin) from=[number $t0] to=[number $t1]"
@@ -404,7 +404,9 @@ proc ::otter::char::point_result {job figures k} {
         }
         dict set result $edge crossings $crossings
     }
-    # ngspice counts a source's current into its positive node
+
+    # Negate the rising charge, because ngspice counts a source's current
+    # into its positive node.
     dict set result cap_rise [expr {-[dict get $figures ${p}_qr] / $vdd}]
     dict set result cap_fall [expr {[dict get $figures ${p}_qf] / $vdd}]
     return [dict merge $result [receiver_caps $job $figures $p]]
@@ -412,8 +414,9 @@ proc ::otter::char::point_result {job figures k} {
 
 # Receiver capacitance of each input edge before and after its threshold
 # crossing: the charge over that part of the ramp over its share of the
-# swing, as the CCS receiver model splits it. Most of the Miller charge
-# arrives after the crossing.
+# swing, as the CCS receiver model splits it. The Miller charge arrives after
+# the crossing, but most of the pfets' gate charge arrives while the input is
+# low, so on a rising input either part can be the larger.
 proc ::otter::char::receiver_caps {job figures p} {
     set vdd [dict get $job setup vdd]
     set header [dict get $job header]
@@ -428,9 +431,8 @@ proc ::otter::char::receiver_caps {job figures p} {
         cap_fall_before [expr {$qf1 / ($fall * $vdd)}] cap_fall_after [expr {($qf - $qf1) / ((1.0 - $fall) * $vdd)}]]
 }
 
-# Crossing times are rounded to the Liberty's own resolution before delay
-# and slew are taken from them, so that the written tables and the wave
-# tables agree exactly.
+# Round crossings to the Liberty's resolution before taking delay and slew,
+# so that the Liberty and the wave tables agree exactly.
 proc ::otter::char::rounded {header seconds} {
     set unit [dict get $header time_scale]
     return [format %.5f [expr {$seconds / $unit}]]
@@ -447,8 +449,7 @@ proc ::otter::char::edge_figures {header edge crossings} {
     return [list [expr {$d * $unit}] [expr {$s * $unit}]]
 }
 
-# simulation of every missing point, all jobs together
-
+# simulate missing points together
 proc ::otter::char::simulate {requests} {
     variable memo
     variable chunk
@@ -482,14 +483,20 @@ proc ::otter::char::simulate {requests} {
             lappend owners [list [dict get $entry job] [dict get $entry state] $part]
         }
     }
+
     if {[llength $decks] == 0} {
         return 0
     }
+
+    # run the decks
     variable cache
     set folder [expr {$cache eq "" ? [::otter::path build cache] : $cache}]
-    if {[catch {::otter::spice::batch $decks -expect $expects -cache $folder -label char} results options]} {
+    variable progress
+    if {[catch {::otter::spice::batch $decks -expect $expects -cache $folder -label char -progress $progress} \
+            results options]} {
         fail_points $owners $results $options
     }
+
     foreach owner $owners figures $results {
         lassign $owner job state part
         set k 0
@@ -506,7 +513,6 @@ proc ::otter::char::simulate {requests} {
     return [llength $decks]
 }
 
-# failed points
 proc ::otter::char::fail_points {owners message options} {
     set code [dict get $options -errorcode]
     if {[lrange $code 0 2] ne {OTTER SPICE FAILED}} {
@@ -541,7 +547,7 @@ proc ::otter::char::result {job state slew load} {
     return [dict get $memo [key $job $state $slew $load]]
 }
 
-# delay, slew or one level's crossing at a point
+# delay, slew or a level's crossing
 proc ::otter::char::figure {job edge which slew load} {
     set state [dict get $job state_$edge]
     set crossings [dict get [result $job $state $slew $load] $edge crossings]
@@ -650,7 +656,6 @@ proc ::otter::char::split_axis {axis intervals rule} {
     return [lsort -real $axis]
 }
 
-# jobs of one cell at one corner
 proc ::otter::char::jobs {cell corner} {
     set header [::otter::liberty::header $corner]
     set info [::otter::liberty::kit_cell $corner $cell]
@@ -678,12 +683,14 @@ proc ::otter::char::screen {jobs} {
         }
     }
     simulate $requests
+
     set screened {}
     foreach job $jobs {
         foreach state [dict get $job states] {
             dict set job settle $state [screen_table $job $state settle]
             dict set job span $state [screen_table $job $state span]
         }
+
         foreach edge {rise fall} {
             set best {}
             set slowest -1.0
@@ -749,12 +756,14 @@ proc ::otter::char::refine {jobs} {
             set names [lmap job $jobs {job_name $job}]
             error "grid rule did not settle in $max_passes passes for [join $names {, }]"
         }
+
         set requests {}
         foreach job $jobs {
             lappend requests {*}[requests $job]
         }
         set decks [simulate $requests]
         puts stderr "char: pass $pass, [llength $jobs] arcs, $decks decks"
+
         set open {}
         foreach job $jobs {
             lassign [splits $job] slew_intervals load_intervals worst
@@ -784,17 +793,14 @@ proc ::otter::char::job_name {job} {
     return $name
 }
 
-# pin capacitance over each input edge, at the kit grid's centre
+# centre of the kit grid
 proc ::otter::char::pin_point {job} {
     set slews [dict get $job kit_slews]
     set loads [dict get $job kit_loads]
     return [list [lindex $slews [expr {[llength $slews] / 2}]] [lindex $loads [expr {[llength $loads] / 2}]]]
 }
 
-# Pin capacitance of each pin, and its receiver capacitance at every slew
-# of the kit's axis at the centre load: a dict {corner cell pin} ->
-# {rise fall slews rise_before rise_after fall_before fall_after}, the last
-# four being lists over slews.
+# {corner cell pin} -> {rise fall slews rise_before rise_after fall_before fall_after}
 proc ::otter::char::pin_caps {jobs} {
     set requests {}
     set owners {}
@@ -813,6 +819,7 @@ proc ::otter::char::pin_caps {jobs} {
         }
     }
     simulate $requests
+
     set caps {}
     dict for {key job} $owners {
         set state [dict get $job state_rise]
@@ -827,8 +834,6 @@ proc ::otter::char::pin_caps {jobs} {
     return $caps
 }
 
-# whole characterisation of some cells at some corners
-
 proc ::otter::char::run {cells corners out} {
     set all {}
     set rings {}
@@ -842,11 +847,13 @@ proc ::otter::char::run {cells corners out} {
             dict set rings [::otter::kit::full_name $cell] $ring
         }
     }
+
     set all [screen $all]
     set extra {}
     foreach job $all {
         lappend extra {*}[ring_jobs [list $job] [dict get $rings [dict get $job cell]]]
     }
+
     set done [refine [concat $all $extra]]
     set caps [pin_caps $done]
 
@@ -871,12 +878,28 @@ proc ::otter::char::run {cells corners out} {
                 inputs [dict get $info inputs] outputs [dict get $info outputs] arcs $arcs \
                 caps [dict filter $caps script {key value} {expr {[lrange $key 0 1] eq [list $corner $name]}}]]
         }
-        set folder [file join $out $corner]
-        file mkdir $folder
-        ::otter::liberty::write_library [file join $folder otter_hd__$corner.lib] $corner $header $cell_data
-        ::otter::liberty::write_wave [file join $folder otter_hd__$corner.wave] $corner $header $cell_data
+        write_corner [file join $out $corner] $corner $header $cell_data
     }
     return $done
+}
+
+# Write both files into a folder beside their own and move them in only when
+# both are whole, so that a failed run leaves the old files as they were.
+proc ::otter::char::write_corner {folder corner header cell_data} {
+    file mkdir $folder
+    set work [file join $folder .otter-char-[pid]]
+    set names [list otter_hd__$corner.lib otter_hd__$corner.wave]
+    file delete -force $work
+    file mkdir $work
+    try {
+        ::otter::liberty::write_library [file join $work [lindex $names 0]] $corner $header $cell_data
+        ::otter::liberty::write_wave [file join $work [lindex $names 1]] $corner $header $cell_data
+        foreach name $names {
+            file rename -force [file join $work $name] [file join $folder $name]
+        }
+    } finally {
+        file delete -force $work
+    }
 }
 
 proc ::otter::char::arc_tables {job} {
@@ -915,26 +938,43 @@ proc ::otter::char::arc_tables {job} {
 }
 
 proc ::otter::char::main {arguments} {
-    set cells {clkinv_1 nand2_4}
-    set corners [::otter::kit::shipped_corners]
-    set out [::otter::path lib]
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments option]
-        switch -- $option {
-            -cells   { set arguments [lassign $arguments cells] }
-            -corners { set arguments [lassign $arguments corners] }
-            -out     { set arguments [lassign $arguments out] }
-            --all    { set cells [::otter::kit::cell_names] }
-            default  { error "unknown option \"$option\"" }
+    lassign [::otter::options char $arguments {-cells value -corners value -out value --all flag} \
+        [dict create -cells {clkinv_1 nand2_4} -corners [::otter::kit::shipped_corners] -out [::otter::path lib]]] \
+        options operands
+    if {[llength $operands]} {
+        ::otter::usage_error char "unexpected \"[lindex $operands 0]\""
+    }
+
+    set cells [dict get $options -cells]
+    if {[dict exists $options --all]} {
+        set cells [::otter::kit::cell_names]
+    }
+    set corners [dict get $options -corners]
+    foreach {name list} [list cell $cells corner $corners] {
+        if {[catch {llength $list} count] || $count == 0} {
+            ::otter::usage_error char "the $name list is empty"
         }
     }
+    foreach cell $cells {
+        ::otter::kit::cell $cell
+    }
+    foreach corner $corners {
+        ::otter::kit::corner $corner
+    }
+
+    variable progress 1
+    puts stderr "char: [join $cells {, }] at [join $corners {, }] into [file normalize [dict get $options -out]],\
+        [::otter::spice::jobs] ngspice workers"
     set start [clock milliseconds]
-    set done [run $cells $corners $out]
+    set done [run $cells $corners [file normalize [dict get $options -out]]]
     foreach job $done {
         puts [format "%-60s %2d x %2d points, %d passes, worst midpoint %.2f of the bound" \
             [job_name $job] [llength [dict get $job slews]] [llength [dict get $job loads]] \
             [dict get $job passes] [dict get $job worst_midpoint]]
     }
+
     set stats [::otter::spice::stats]
-    puts "ngspice runs $stats, [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+    puts [format "ngspice: %d decks run, %d from the cache, %d failed; %.1f s" \
+        [dict get $stats runs] [dict get $stats hits] [dict get $stats failures] \
+        [expr {([clock milliseconds] - $start) / 1000.0}]]
 }

@@ -1,7 +1,5 @@
 namespace eval ::otter::driver {
-    # crossing levels of the wave, in percent of the swing; up to the
-    # charge level each crossing takes its own absolute table time, above it
-    # each segment takes a duration from the tables (see duration)
+    # wave levels in percent of the swing
     variable levels {10 20 30 40 50 60 70 80 90 95}
     variable charge_level 50
 
@@ -10,20 +8,6 @@ namespace eval ::otter::driver {
     variable limit 100
 }
 
-# The driver pin's wave as seen in the output's own direction, rising from
-# 0 to 1. A wave dict holds
-#   levels      0, each table level as a fraction, 1
-#   times       the crossing time of each level, from the input's threshold
-#               crossing, in s
-#   far         the pi model's far node at each of those times
-#   far_late    the same for the pi model of the segments above 50 %
-#   ceffs       the Ceff of each table level in F: for levels up to 50 %
-#               from the charge since the start of the swing, above it
-#               from the charge over the segment that ends there
-#   iterations  wave evaluations that the solve took
-
-# table times of the wave for a vector of Ceffs, extended linearly to 0 and
-# 1 through the first and last pair of table levels
 proc ::otter::driver::times {crossings slew ceffs} {
     variable levels
     variable charge_level
@@ -58,27 +42,14 @@ proc ::otter::driver::times {crossings slew ceffs} {
     return [list [list 0.0 {*}$fractions 1.0] [list $start {*}$times $end]]
 }
 
-# Duration of a segment above the charge level, from its start time and
-# its Ceff. The lumped waves of the tables cross the segment's two levels at
-# Ta(C) and Tb(C); their mean current over the segment, C dv / (Tb - Ta),
-# stands at the segment's middle time (Ta + Tb) / 2. The segment takes the
-# load C* whose middle time is its own, start + D / 2, with
-# D = Ceff / C* (Tb(C*) - Ta(C*)): the charge Ceff dv at that current. At a
-# start on the lumped wave of Ceff itself C* is Ceff, and where the current
-# does not change with time (input ramp ended) D is the table's duration at
-# Ceff; while the input still rises, a segment that starts later than the
-# lumped wave of Ceff takes the stronger current of a later time.
-# Outside the tables' loads C* is the nearer end. Regula falsi (Illinois)
-# from Ceff to 1e-9 of the duration; more than the limit of steps is an
-# error.
+# segment duration above 50 %
 proc ::otter::driver::duration {before after slew start ceff} {
     variable limit
     set loads [dict get $after index_2]
     set first [lindex $loads 0]
     set last [lindex $loads end]
 
-    # the bracket starts from Ceff itself, where a start on its lumped wave
-    # ends the search
+    # bracket from ceff
     set trial [expr {min(max($ceff, $first), $last)}]
     set g [middle_offset $before $after $slew $start $ceff $trial]
     set span [scaled_span $before $after $slew $ceff $trial]
@@ -98,6 +69,8 @@ proc ::otter::driver::duration {before after slew start ceff} {
             return [scaled_span $before $after $slew $ceff $low]
         }
     }
+
+    # illinois regula falsi
     set side 0
     for {set step 0} {$step < $limit} {incr step} {
         set load [expr {$low - $g_low * ($high - $low) / ($g_high - $g_low)}]
@@ -126,7 +99,6 @@ proc ::otter::driver::duration {before after slew start ceff} {
         (start [format %.4g $start] s, Ceff [format %.4g $ceff] F, slew [format %.4g $slew] s)"
 }
 
-# table duration of a segment at a load, scaled to the charge of Ceff
 proc ::otter::driver::scaled_span {before after slew ceff load} {
     set span [expr {[::otter::table::lookup $after $slew $load] - [::otter::table::lookup $before $slew $load]}]
     if {$span <= 0.0} {
@@ -136,17 +108,14 @@ proc ::otter::driver::scaled_span {before after slew ceff load} {
     return [expr {$ceff / $load * $span}]
 }
 
-# the lumped wave's middle time of a segment at a load, less the middle
-# time of a segment from start at the same current
+# offset of the middle times
 proc ::otter::driver::middle_offset {before after slew start ceff load} {
     set ta [::otter::table::lookup $before $slew $load]
     set tb [::otter::table::lookup $after $slew $load]
     return [expr {($ta + $tb) / 2.0 - $start - [scaled_span $before $after $slew $ceff $load] / 2.0}]
 }
 
-# Far node of a pi model (R, C2) under a piecewise-linear wave from rest:
-# tau dv2/dt = v - v2, solved exactly on each linear piece. tau = 0 makes
-# the far node follow the wave.
+# far node from rest
 proc ::otter::driver::far {values times tau} {
     set far [list [lindex $values 0]]
     for {set k 1} {$k < [llength $times]} {incr k} {
@@ -165,13 +134,6 @@ proc ::otter::driver::far {values times tau} {
     return $far
 }
 
-# Ceffs that match the pi model's charge on a wave: up to the charge level
-# the charge from the start of the swing, C1 + C2 v2 / v, and above it the
-# charge over each segment, C1 + C2 dv2 / dv.
-#
-# The segments above the charge level may see a second pi model (C1', C2')
-# with its own far node, where the receivers hold another capacitance in
-# the later part of their swing.
 proc ::otter::driver::charge_ceffs {c1 c2 values far {c1_late {}} {c2_late {}} {far_late {}}} {
     variable levels
     variable charge_level
@@ -194,14 +156,6 @@ proc ::otter::driver::charge_ceffs {c1 c2 values far {c1_late {}} {c2_late {}} {
     return $ceffs
 }
 
-# The wave of a driver arc edge into a pi model at one input slew.
-# crossings is a dict level -> table (slew, load) of crossing times. A
-# second pi model, a dict of c1, r and c2, may be given for the segments
-# above the charge level (the receivers' capacitance after their threshold
-# crossing). The
-# Ceff vector starts at C1 + C2 and is solved by a secant update on each
-# entry until the charge on the wave of every entry matches it to the
-# tolerance; more than the limit of wave evaluations is an error.
 proc ::otter::driver::wave {crossings slew c1 r c2 {late {}}} {
     variable levels
     variable tolerance
@@ -215,12 +169,14 @@ proc ::otter::driver::wave {crossings slew c1 r c2 {late {}}} {
         }
         set ${name}_late [dict get $late $name]
     }
+
     foreach name {slew c1 r c2 c1_late r_late c2_late} {
         set value [set $name]
         if {![::otter::response::finite $value] || $value < 0.0} {
             error "$name \"$value\" is not a number of zero or more"
         }
     }
+
     set total [expr {$c1 + $c2}]
     if {$total <= 0.0 || $c1_late + $c2_late <= 0.0} {
         error "the pi model holds no capacitance"
@@ -228,6 +184,7 @@ proc ::otter::driver::wave {crossings slew c1 r c2 {late {}}} {
     set tau [expr {double($r) * $c2}]
     set tau_late [expr {double($r_late) * $c2_late}]
 
+    # secant solve from c1 + c2
     variable charge_level
     set x [lmap level $levels {expr {$level <= $charge_level ? $total : $c1_late + $c2_late}}]
     set previous_x {}
@@ -240,11 +197,14 @@ proc ::otter::driver::wave {crossings slew c1 r c2 {late {}}} {
                 (C1 [format %.4g $c1] F, R [format %.4g $r] ohm, C2 [format %.4g $c2] F,\
                 slew [format %.4g $slew] s)"
         }
+
+        # evaluate the wave
         lassign [times $crossings $slew $x] values times
         set far [far $values $times $tau]
         set far_late [expr {$tau_late == $tau ? $far : [far $values $times $tau_late]}]
         set matched [charge_ceffs $c1 $c2 $values $far $c1_late $c2_late $far_late]
         set f [lmap xi $x gi $matched {expr {$gi - $xi}}]
+
         set worst 0.0
         foreach xi $x fi $f {
             set worst [expr {max($worst, abs($fi) / $xi)}]
@@ -253,9 +213,8 @@ proc ::otter::driver::wave {crossings slew c1 r c2 {late {}}} {
             break
         }
 
-        # The plain step keeps the Ceffs up to 50 % rising with the level,
-        # which a secant step can break; it is taken wherever the secant
-        # step would give a wave out of order or the worst mismatch grew.
+        # Take the plain step where the secant step would put the wave out of
+        # order, and after a step on which the worst mismatch grew.
         set next $matched
         if {[llength $previous_f] && $worst <= $previous_worst} {
             set secant [lmap xi $x fi $f xo $previous_x fo $previous_f gi $matched {
@@ -273,8 +232,7 @@ proc ::otter::driver::wave {crossings slew c1 r c2 {late {}}} {
     return [dict create levels $values times $times far $far far_late $far_late ceffs $x iterations $iterations]
 }
 
-# a Ceff vector that gives a wave: positive, rising up to the charge level,
-# and crossings in order
+# ceffs that give a wave
 proc ::otter::driver::in_order {crossings slew ceffs} {
     variable levels
     variable charge_level
@@ -293,7 +251,6 @@ proc ::otter::driver::in_order {crossings slew ceffs} {
     return [expr {![catch {times $crossings $slew $ceffs}]}]
 }
 
-# Ceff at a table level of a wave
 proc ::otter::driver::ceff {wave level} {
     variable levels
     set k [lsearch -exact $levels $level]
@@ -303,7 +260,6 @@ proc ::otter::driver::ceff {wave level} {
     return [lindex [dict get $wave ceffs] $k]
 }
 
-# time at which the wave itself reaches a level
 proc ::otter::driver::wave_crossing {wave level} {
     set values [dict get $wave levels]
     set times [dict get $wave times]
@@ -320,8 +276,7 @@ proc ::otter::driver::wave_crossing {wave level} {
     }
 }
 
-# Response of a two-pole sink model to the wave: one saturated ramp a
-# segment, each of the segment's height, from its start for its duration.
+# one saturated ramp a segment
 proc ::otter::driver::response {model wave t} {
     set values [dict get $wave levels]
     set times [dict get $wave times]
@@ -334,8 +289,7 @@ proc ::otter::driver::response {model wave t} {
     return $sum
 }
 
-# First time the sink's response to the wave reaches a level: stepped
-# forward from the start of the wave to a bracket, then bisected.
+# step to a bracket, then bisect
 proc ::otter::driver::crossing {model wave level} {
     if {![::otter::response::finite $level] || $level <= 0.0 || $level >= 1.0} {
         error "level \"$level\" is not between 0 and 1"
@@ -355,6 +309,7 @@ proc ::otter::driver::crossing {model wave level} {
         set high [expr {$high + $step}]
         set step [expr {$steps > 128 ? 2.0 * $step : $step}]
     }
+
     set tolerance [expr {1e-7 * $span}]
     for {set i 0} {$i < 100} {incr i} {
         if {$high - $low <= $tolerance} {

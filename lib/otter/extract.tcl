@@ -2,13 +2,13 @@ namespace eval ::otter::extract {
     variable model_prefix sky130_fd_pr__
     variable diffusion_choices {models layout}
 
-    # scheduler state of one extraction run
+    # scheduler state
     variable queue {}
     variable active {}
     variable outcomes {}
     variable wake 0
 
-    # Magic prints most faults and carries on, so its log is searched
+    # Search Magic's log, because Magic prints most faults and carries on.
     variable log_faults {
         {extract_cell: [^\n]*}
         {Missing [a-z]+ connection[^\n]*}
@@ -76,6 +76,7 @@ proc ::otter::extract::subckt {file cell} {
     set inside 0
     set ports {}
     set body {}
+
     foreach entry [logical_lines $file] {
         lassign $entry number line
         set words [regexp -all -inline {\S+} $line]
@@ -97,6 +98,7 @@ proc ::otter::extract::subckt {file cell} {
             set ports [lrange $words 2 end]
         }
     }
+
     if {!$found} {
         error "$file has no subcircuit $full"
     }
@@ -120,8 +122,7 @@ proc ::otter::extract::spice_ports {file cell} {
     return [dict get [subckt $file $cell] ports]
 }
 
-# one transistor line, CDL (M) or extracted (X): name d g s b model key=value ...
-
+# one transistor line
 proc ::otter::extract::transistor {where line} {
     variable model_prefix
     set words [regexp -all -inline {\S+} $line]
@@ -175,8 +176,6 @@ proc ::otter::extract::transistor {where line} {
     return [lrepeat $count [list $model $w $l]]
 }
 
-# transistors of a subcircuit, one entry {model w l} for every device
-
 proc ::otter::extract::devices {file cell kind} {
     set body [dict get [subckt $file $cell] body]
     set devices {}
@@ -212,8 +211,6 @@ proc ::otter::extract::cdl_devices {file cell} {
 proc ::otter::extract::spice_devices {file cell} {
     return [devices $file $cell spice]
 }
-
-# differences between two transistor lists as multisets, empty when equal
 
 proc ::otter::extract::device_differences {expected actual} {
     set counts {}
@@ -256,9 +253,7 @@ proc ::otter::extract::header {version diffusion} {
     return $lines
 }
 
-# Magic numbers the nodes inside a net (Y.t0, Y.n3) differently from run to
-# run, so they are renumbered in order of first use, device terminals first.
-
+# renumber nodes, terminals first
 proc ::otter::extract::renumber_nodes {raw elements capacitors} {
     set names {}
     set counts {}
@@ -355,7 +350,8 @@ proc ::otter::extract::write_netlist {raw cell cdl out header} {
 
     lassign [renumber_nodes $raw $elements $capacitors] elements capacitors
 
-    # Magic writes the capacitors in a different order on every run
+    # Sort the capacitors, because Magic writes them in a different order on
+    # every run.
     set index 0
     set capacitors [lsort -dictionary -index 2 $capacitors]
     foreach capacitor [lsort -index 0 [lsort -index 1 $capacitors]] {
@@ -388,35 +384,19 @@ proc ::otter::extract::jobs {} {
 
 proc ::otter::extract::options {arguments} {
     variable diffusion_choices
-    set options [dict create diffusion models folder "" tech ""]
-    set cells {}
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments word]
-        switch -- $word {
-            -diffusion - -dir - -tech {
-                if {![llength $arguments]} {
-                    error "$word needs a value"
-                }
-                set arguments [lassign $arguments value]
-                if {$word eq "-diffusion"} {
-                    if {$value ni $diffusion_choices} {
-                        error "-diffusion must be one of [join $diffusion_choices {, }], not \"$value\""
-                    }
-                    dict set options diffusion $value
-                } elseif {$word eq "-dir"} {
-                    dict set options folder [file normalize $value]
-                } else {
-                    dict set options tech [file normalize $value]
-                }
-            }
-            default {
-                if {[string index $word 0] eq "-"} {
-                    error "unknown option \"$word\""
-                }
-                lappend cells [::otter::kit::full_name $word]
-            }
+    lassign [::otter::options extract $arguments {-diffusion value -dir value -tech value} \
+        {-diffusion models}] given names
+    if {[dict get $given -diffusion] ni $diffusion_choices} {
+        ::otter::usage_error extract \
+            "-diffusion must be one of [join $diffusion_choices {, }], not \"[dict get $given -diffusion]\""
+    }
+    set options [dict create diffusion [dict get $given -diffusion] folder "" tech ""]
+    foreach {option key} {-dir folder -tech tech} {
+        if {[dict exists $given $option]} {
+            dict set options $key [file normalize [dict get $given $option]]
         }
     }
+    set cells [lmap name $names {::otter::kit::full_name $name}]
     return [list $options [lsort -unique $cells]]
 }
 
@@ -433,8 +413,8 @@ proc ::otter::extract::start {cell options} {
     file delete -force $work
     file mkdir $work
 
-    # every setting is given or removed, so that a variable left in the
-    # caller's environment cannot change the netlist
+    # Give or remove every setting, so that a variable left in the caller's
+    # environment cannot change the netlist.
     set settings [list OTTER_CELL=$full OTTER_WORK=$work OTTER_DIFFUSION=[dict get $options diffusion]]
     if {[dict get $options tech] eq ""} {
         set settings [list -u OTTER_TECH_FILE {*}$settings]
@@ -524,9 +504,7 @@ proc ::otter::extract::record {cell outcome seconds} {
     set wake 1
 }
 
-# extract cells, at most [jobs] Magic processes at a time; returns
 # cell -> {ok netlist seconds} or {error message seconds}
-
 proc ::otter::extract::run {cells options} {
     variable queue
     variable active
@@ -568,7 +546,7 @@ proc ::otter::extract::cell {cell args} {
 proc ::otter::extract::main {arguments} {
     lassign [options $arguments] options cells
     if {![llength $cells]} {
-        error "usage: otter extract ?-diffusion models|layout? ?-dir FOLDER? ?-tech FILE? CELL ..."
+        ::otter::usage_error extract "no cell given"
     }
     set failures {}
     set outcomes [run $cells $options]

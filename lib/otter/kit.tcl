@@ -2,17 +2,17 @@ namespace eval ::otter::kit {
     variable library sky130_fd_sc_hd
     variable pdk sky130A
 
-    # corner name, models section, vdd, temperature
+    # model section, vdd and temperature
     variable corners {
         tt_025C_1v80 {section tt vdd 1.80 temp 25}
         ss_100C_1v60 {section ss vdd 1.60 temp 100}
     }
 
-    # Corners whose median error against the kit's tables misses the bound
-    # are characterised but left out of the written library.
+    # Leave a corner out of the written library while its median error
+    # against the kit's tables misses the bound.
     variable left_out {ss_100C_1v60}
 
-    # ring input, side inputs tied in the ring, ring sense
+    # ring input, side ties, sense
     variable cells {
         clkinv_1 {ring A side {} sense inverting}
         nand2_4  {ring A side {B 1} sense inverting}
@@ -23,12 +23,18 @@ namespace eval ::otter::kit {
     }
 }
 
+# PDK_ROOT, else /opt/pdk
 proc ::otter::kit::pdk_root {} {
     global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
+    variable pdk
+    set root /opt/pdk
+    if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
+        set root $env(PDK_ROOT)
     }
-    return $env(PDK_ROOT)
+    if {![file isdirectory [file join $root $pdk]]} {
+        error "no $pdk under $root: set PDK_ROOT to the folder that holds $pdk"
+    }
+    return $root
 }
 
 proc ::otter::kit::tech {args} {
@@ -116,7 +122,7 @@ proc ::otter::kit::extracted {cell} {
     return [::otter::path build extracted [full_name $cell].spice]
 }
 
-# cell area from the SIZE of its MACRO in the kit's LEF, in um^2
+# area in um^2 from the LEF
 proc ::otter::kit::area {cell} {
     set file [lef_file]
     set name [full_name $cell]
@@ -134,8 +140,6 @@ proc ::otter::kit::area {cell} {
     return [expr {$width * $height}]
 }
 
-# the project's Liberty of a corner: the written library, or the build
-# folder where the corner is left out of it
 proc ::otter::kit::library {corner} {
     variable left_out
     corner $corner
@@ -143,4 +147,20 @@ proc ::otter::kit::library {corner} {
         return [::otter::path build lib $corner otter_hd__$corner.lib]
     }
     return [::otter::path lib $corner otter_hd__$corner.lib]
+}
+
+proc ::otter::kit::built_library {corner} {
+    variable left_out
+    set file [library $corner]
+    foreach path [list $file [file rootname $file].wave] {
+        if {![file readable $path]} {
+            if {$corner in $left_out} {
+                set command "bin/otter char -corners $corner -out build/lib"
+            } else {
+                set command "bin/otter char -corners $corner"
+            }
+            error "$path: no such file; `$command` builds the corner's tables"
+        }
+    }
+    return $file
 }

@@ -31,7 +31,6 @@ proc ::otter::liberty::unquote {token} {
     return $token
 }
 
-# group dict of type, args, attributes, complex and groups
 proc ::otter::liberty::parse {text {source text}} {
     variable toks [tokens $text]
     variable at 0
@@ -75,13 +74,14 @@ proc ::otter::liberty::parse_args {} {
     return $values
 }
 
-# one statement: simple attribute, complex attribute or group
+# simple, complex or group
 proc ::otter::liberty::parse_statement {} {
     variable toks
     variable at
     variable where
     set name [next]
     set token [next]
+
     if {$token eq ":"} {
         set value {}
         set token [next]
@@ -94,10 +94,12 @@ proc ::otter::liberty::parse_statement {} {
         }
         return [list attribute $name [join $value { }]]
     }
+
     if {$token ne "("} {
         error "$where: expected \":\" or \"(\" after \"$name\", found \"$token\""
     }
     set args [parse_args]
+
     if {$at < [llength $toks] && [lindex $toks $at] eq "\{"} {
         incr at
         set group [dict create type $name args $args attributes {} groups {}]
@@ -123,6 +125,7 @@ proc ::otter::liberty::parse_statement {} {
         incr at
         return [list group $group]
     }
+
     if {$at < [llength $toks] && [lindex $toks $at] eq ";"} {
         incr at
     }
@@ -187,7 +190,7 @@ proc ::otter::liberty::unit_value {text file key} {
     return [expr {$number * [dict get $unit_scale [string tolower $unit]]}]
 }
 
-# The header is the text ahead of the first cell group, so a library of
+# Parse only the text ahead of the first cell group, so that a library of
 # several megabytes is not tokenised whole.
 proc ::otter::liberty::header_file {file} {
     variable header_keys
@@ -217,6 +220,7 @@ proc ::otter::liberty::header_file {file} {
             dict set header cap_unit [expr {$number * [unit_value "1$unit" $file $key]}]
             continue
         }
+
         if {![dict exists $library attributes $key]} {
             error "$file: header has no $key"
         }
@@ -231,9 +235,11 @@ proc ::otter::liberty::header_file {file} {
         }
         dict set header $key $value
     }
+
     foreach key {voltage_unit current_unit pulling_resistance_unit leakage_power_unit default_operating_conditions} {
         dict set header $key [attribute $library $key]
     }
+
     set conditions [subgroups $library operating_conditions]
     if {[llength $conditions] == 1} {
         set group [lindex $conditions 0]
@@ -248,18 +254,33 @@ proc ::otter::liberty::header {corner} {
     return [header_file [::otter::kit::liberty_file $corner]]
 }
 
-proc ::otter::liberty::header_main {arguments} {
-    if {[llength $arguments] != 1} {
-        error "usage: otter header CORNER"
+# A falling edge reads its thresholds from the top, because a linear network
+# falls as it rises.
+proc ::otter::liberty::levels {header edge} {
+    set input [expr {[dict get $header input_threshold_pct_$edge] / 100.0}]
+    set output [expr {[dict get $header output_threshold_pct_$edge] / 100.0}]
+    set lower [expr {[dict get $header slew_lower_threshold_pct_$edge] / 100.0}]
+    set upper [expr {[dict get $header slew_upper_threshold_pct_$edge] / 100.0}]
+    if {$edge eq "fall"} {
+        lassign [list [expr {1 - $input}] [expr {1 - $output}] [expr {1 - $upper}] [expr {1 - $lower}]] \
+            input output lower upper
     }
-    set header [header [lindex $arguments 0]]
+    return [list $input $output $lower $upper]
+}
+
+proc ::otter::liberty::header_main {arguments} {
+    lassign [::otter::options header $arguments {}] options corners
+    if {[llength $corners] != 1} {
+        ::otter::usage_error header "give one corner"
+    }
+    ::otter::kit::corner [lindex $corners 0]
+    set header [header [lindex $corners 0]]
     dict for {key value} $header {
         puts [format "%-32s %s" $key $value]
     }
 }
 
-# one cell group of a large Liberty, cut out by brace matching
-
+# cell group by brace matching
 proc ::otter::liberty::cell_group {file cell} {
     set text [read_text $file]
     set start [string first "cell (\"$cell\")" $text]
@@ -269,6 +290,7 @@ proc ::otter::liberty::cell_group {file cell} {
     if {$start < 0} {
         error "$file: no cell $cell"
     }
+
     set open [string first "\{" $text $start]
     set depth 0
     set length [string length $text]
@@ -290,7 +312,7 @@ proc ::otter::liberty::cell_group {file cell} {
     return [lindex $statement 1]
 }
 
-# pins, functions and table axes of a kit cell
+# pins, functions and axes
 proc ::otter::liberty::kit_cell {corner cell} {
     set file [::otter::kit::liberty_file $corner]
     set header [header_file $file]
@@ -299,6 +321,7 @@ proc ::otter::liberty::kit_cell {corner cell} {
     set outputs {}
     set index1 {}
     set index2 {}
+
     foreach pin [subgroups $group pin] {
         set name [lindex [dict get $pin args] 0]
         switch -- [attribute $pin direction] {
@@ -320,9 +343,11 @@ proc ::otter::liberty::kit_cell {corner cell} {
             }
         }
     }
+
     if {$index1 eq "" || $index2 eq ""} {
         error "$file: cell $cell has no cell_rise table to take index ranges from"
     }
+
     set time [dict get $header time_scale]
     set cap [dict get $header cap_unit]
     set slews {}
@@ -375,6 +400,7 @@ proc ::otter::liberty::write_library {file corner header cells} {
     set vdd [dict get $header nom_voltage]
     set name [file rootname [file tail $file]]
 
+    # header
     set out {}
     lappend out "/* $name: generated by otter char (lib/otter/char.tcl) from this project's ngspice runs"
     lappend out "   on Magic extractions of the kit's layouts, header values from the kit's Liberty of"
@@ -405,6 +431,7 @@ proc ::otter::liberty::write_library {file corner header cells} {
         lappend out "    voltage_map (\"$pg\", [format %g $value]);"
     }
 
+    # templates
     foreach cell $cells {
         foreach arc [dict get $cell arcs] {
             lappend out "    lu_table_template (\"[template_name $cell $arc]\") \{"
@@ -416,6 +443,7 @@ proc ::otter::liberty::write_library {file corner header cells} {
         }
     }
 
+    # cells
     foreach cell $cells {
         lappend out "    cell (\"[dict get $cell name]\") \{"
         lappend out "        area : [format %.4f [dict get $cell area]];"
@@ -425,6 +453,7 @@ proc ::otter::liberty::write_library {file corner header cells} {
             lappend out "            voltage_name : \"$pg\";"
             lappend out "        \}"
         }
+
         foreach input [dict get $cell inputs] {
             lassign [dict get $cell caps [list $corner [dict get $cell name] $input]] rise fall
             lappend out "        pin (\"$input\") \{"
@@ -436,6 +465,7 @@ proc ::otter::liberty::write_library {file corner header cells} {
             lappend out "            related_ground_pin : \"VGND\";"
             lappend out "        \}"
         }
+
         foreach {pin function} [dict get $cell outputs] {
             set largest 0.0
             foreach arc [dict get $cell arcs] {
@@ -443,12 +473,14 @@ proc ::otter::liberty::write_library {file corner header cells} {
                     set largest [expr {max($largest, [lindex [dict get $arc loads] end])}]
                 }
             }
+
             lappend out "        pin (\"$pin\") \{"
             lappend out "            direction : output;"
             lappend out "            function : \"$function\";"
             lappend out "            related_power_pin : \"VPWR\";"
             lappend out "            related_ground_pin : \"VGND\";"
             lappend out "            max_capacitance : [format %.7g [expr {$largest / $cap}]];"
+
             foreach arc [dict get $cell arcs] {
                 if {[dict get $arc pin] ne $pin} {
                     continue
@@ -481,7 +513,6 @@ proc ::otter::liberty::write_text {file text} {
     close $channel
 }
 
-# crossing tables of every arc and edge
 proc ::otter::liberty::write_wave {file corner header cells} {
     set time [dict get $header time_scale]
     set cap [dict get $header cap_unit]
@@ -492,7 +523,9 @@ proc ::otter::liberty::write_wave {file corner header cells} {
     lappend out "corner $corner"
     lappend out "time_unit [dict get $header time_unit]"
     lappend out "capacitive_load_unit {[dict get $header capacitive_load_unit]}"
+
     foreach cell $cells {
+        # arcs
         foreach arc [dict get $cell arcs] {
             foreach edge {rise fall} {
                 lappend out "arc \{"
@@ -512,6 +545,8 @@ proc ::otter::liberty::write_wave {file corner header cells} {
                 lappend out "\}"
             }
         }
+
+        # receivers
         foreach input [dict get $cell inputs] {
             lassign [dict get $cell caps [list $corner [dict get $cell name] $input]] - - \
                 slews rise_before rise_after fall_before fall_after
@@ -539,7 +574,7 @@ proc ::otter::liberty::scaled_numbers {values scale file} {
     return $scaled
 }
 
-# wave tables back, in SI units: a list of arc dicts
+# crossing tables in SI units
 proc ::otter::liberty::read_wave {file} {
     variable unit_scale
     set text [read_text $file]
@@ -547,9 +582,11 @@ proc ::otter::liberty::read_wave {file} {
     if {[catch {llength $body} count] || $count % 2} {
         error "$file: not a list of keys and values"
     }
+
     set time {}
     set cap {}
     set arcs {}
+
     foreach {key value} $body {
         switch -- $key {
             corner {}
@@ -567,12 +604,14 @@ proc ::otter::liberty::read_wave {file} {
                         error "$file: an arc has no $field"
                     }
                 }
+
                 set slews [scaled_numbers [split [dict get $value index_1] ,] $time $file]
                 set loads [scaled_numbers [split [dict get $value index_2] ,] $cap $file]
                 set crossings {}
                 dict for {level rows} [dict get $value crossings] {
                     set scaled_rows [lmap row $rows {scaled_numbers $row $time $file}]
-                    dict set crossings $level [::otter::table::make $slews $loads $scaled_rows]
+                    set name [arc_name $value "$level % [dict get $value edge] crossing"]
+                    dict set crossings $level [::otter::table::make $slews $loads $scaled_rows $name]
                 }
                 dict set value crossings $crossings
                 dict set value index_1 $slews
@@ -583,24 +622,25 @@ proc ::otter::liberty::read_wave {file} {
             default { error "$file: unknown key \"$key\"" }
         }
     }
+
     if {$time eq ""} {
         error "$file: no time_unit"
     }
     return $arcs
 }
 
-# receiver capacitance of every input pin, in SI units: a dict cell -> pin
-# -> dict of slews and, over them, rise_before, rise_after, fall_before and
-# fall_after
+# receiver capacitances in SI units
 proc ::otter::liberty::read_receivers {file} {
     set text [read_text $file]
     set body [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
     if {[catch {llength $body} count] || $count % 2} {
         error "$file: not a list of keys and values"
     }
+
     set cap ""
     set time ""
     set receivers {}
+
     foreach {key value} $body {
         switch -- $key {
             time_unit { set time [unit_value $value $file time_unit] }
@@ -620,6 +660,7 @@ proc ::otter::liberty::read_receivers {file} {
                         error "$file: a receiver has no $field"
                     }
                 }
+
                 set name "receiver [dict get $value cell] [dict get $value pin]"
                 set slews [scaled_numbers [split [dict get $value index_1] ,] $time $file]
                 ::otter::table::check_axis "$name index_1" $slews
@@ -643,7 +684,15 @@ proc ::otter::liberty::read_receivers {file} {
     return $receivers
 }
 
-# timing tables of a Liberty this project wrote, in SI units
+proc ::otter::liberty::arc_name {arc table} {
+    set name "$table of [::otter::kit::short_name [dict get $arc cell]] [dict get $arc related_pin] to [dict get $arc pin]"
+    if {[dict get $arc when] ne ""} {
+        append name " when [dict get $arc when]"
+    }
+    return $name
+}
+
+# timing tables in SI units
 proc ::otter::liberty::read_tables {file} {
     set library [parse_file $file]
     set header [header_file $file]
@@ -663,7 +712,7 @@ proc ::otter::liberty::read_tables {file} {
                     set slews [scaled_numbers [split [lindex [complex $group index_1] 0 0] ,] $time $file]
                     set loads [scaled_numbers [split [lindex [complex $group index_2] 0 0] ,] $cap $file]
                     set rows [lmap row [lindex [complex $group values] 0] {scaled_numbers [split $row ,] $time $file}]
-                    dict set arc $type [::otter::table::make $slews $loads $rows]
+                    dict set arc $type [::otter::table::make $slews $loads $rows [arc_name $arc $type]]
                 }
                 lappend arcs $arc
             }

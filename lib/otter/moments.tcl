@@ -1,7 +1,6 @@
 namespace eval ::otter::moments {}
 
-# Moments of the transfer function from the root to every node by path
-# tracing, returned as node -> {m1 m2 ...}; m0 is 1 everywhere.
+# moments by path tracing
 proc ::otter::moments::compute {tree {order 3}} {
     if {![string is integer -strict $order] || $order < 1} {
         error "moment order \"$order\" is not a positive integer"
@@ -46,14 +45,14 @@ proc ::otter::moments::compute {tree {order 3}} {
     return $moments
 }
 
-# Elmore delay as sum_k R_ik C_k, kept apart from the passes above so that
-# each checks the other.
+# Sum R_ik C_k directly instead of taking -m1, so that the Elmore delay
+# checks the moments.
 proc ::otter::moments::elmore {tree node} {
     if {![dict exists $tree parent $node]} {
         error "node $node is not in the tree"
     }
 
-    # path resistance from the root to each node on the path to this one
+    # resistance along the path
     set path {}
     for {set k $node} {$k ne ""} {set k [dict get $tree parent $k]} {
         lappend path $k
@@ -65,7 +64,7 @@ proc ::otter::moments::elmore {tree node} {
         dict set above $k $sum
     }
 
-    # common resistance up to the lowest common ancestor
+    # resistance to the common ancestor
     set delay 0.0
     foreach k [dict get $tree order] {
         set lca $k
@@ -78,7 +77,6 @@ proc ::otter::moments::elmore {tree node} {
     return $delay
 }
 
-# admittance moments at the root: y1 = sum C_k, y2 = sum C_k m1(k), y3 = sum C_k m2(k)
 proc ::otter::moments::admittance {tree moments} {
     set y1 0.0
     set y2 0.0

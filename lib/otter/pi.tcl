@@ -1,7 +1,6 @@
 namespace eval ::otter::pi {}
 
-# Pi model of O'Brien and Savarino from the first three admittance moments
-# at the driver: C1 at the driver, R, then C2 at the far end.
+# pi model from y1 to y3
 proc ::otter::pi::fit {y1 y2 y3 {net net}} {
     foreach name {y1 y2 y3} {
         if {![::otter::response::finite [set $name]]} {
@@ -26,13 +25,11 @@ proc ::otter::pi::fit {y1 y2 y3 {net net}} {
     return [dict create c1 $c1 r $r c2 $c2]
 }
 
-# admittance moments of a pi model, Y(s) = y1 s + y2 s^2 + y3 s^3 + ...
 proc ::otter::pi::admittance {pi} {
     dict with pi {}
     return [list [expr {$c1 + $c2}] [expr {-$r * $c2 * $c2}] [expr {$r * $r * $c2 * $c2 * $c2}]]
 }
 
-# pi model of a tree built by ::otter::tree::build
 proc ::otter::pi::of_tree {tree {moments {}}} {
     if {$moments eq {}} {
         set moments [::otter::moments::compute $tree]

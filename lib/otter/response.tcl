@@ -1,5 +1,4 @@
 namespace eval ::otter::response {
-    variable fallbacks 0
     variable single_limit 1e-6
     variable double_limit 1e-10
     variable tolerance 1e-4
@@ -14,23 +13,16 @@ proc ::otter::response::finite {x} {
     return $ok
 }
 
-# e^x - 1 without the loss of digits near x = 0
+# Use tanh, because exp(x) - 1 loses its digits near x = 0.
 proc ::otter::response::expm1 {x} {
     set h [expr {tanh($x / 2.0)}]
     return [expr {2.0 * $h / (1.0 - $h)}]
 }
 
-# A model dict holds
-#   kind      single, pade or fallback
-#   poles     the poles of H(s) in 1/s, the slowest first
-#   residues  the residue of H(s) at each pole; where the two poles coincide
-#             (|b1^2 - 4 b2| within double_limit of b1^2) the second entry is
-#             the coefficient of 1/(s - p)^2 instead
-#   m1        the first moment, which every kind matches
-#   terms     {p g c} for each pole, the step response being
-#             1 + sum (g + c t) exp(p t)
+# The step response is 1 + sum (g + c t) exp(p t) over the terms {p g c},
+# with the slowest pole first. A double pole's second residue is the
+# coefficient of 1/(s - p)^2.
 proc ::otter::response::fit {m1 m2 m3} {
-    variable fallbacks
     variable single_limit
     foreach name {m1 m2 m3} {
         if {![finite [set $name]]} {
@@ -42,8 +34,8 @@ proc ::otter::response::fit {m1 m2 m3} {
         error "moment m1 = $m1 is not negative"
     }
 
-    # A sink one resistor from the root has m2 = m1^2 exactly, where the
-    # Pade coefficients below become 0/0, so its own pole is taken first.
+    # Take the single pole where m2 = m1^2, as at a sink one resistor from the
+    # root, because the Pade coefficients are 0/0 there.
     set spread [expr {$m1 * $m1 - $m2}]
     if {abs($spread) < $single_limit * $m1 * $m1} {
         set p [expr {1.0 / $m1}]
@@ -66,11 +58,10 @@ proc ::otter::response::fit {m1 m2 m3} {
         error "moments $m1 $m2 $m3: neither the Pade fit nor the fallback has two real negative poles\
             (fallback 1 + [format %.6g $b1] s + [format %.6g $b2] s^2)"
     }
-    incr fallbacks
     return [model fallback 0.0 $poles $m1]
 }
 
-# real negative roots of 1 + b1 s + b2 s^2, or none
+# negative real roots, or none
 proc ::otter::response::poles {b1 b2} {
     variable double_limit
     if {![finite $b1] || ![finite $b2] || $b1 <= 0.0 || $b2 <= 0.0} {
@@ -112,9 +103,8 @@ proc ::otter::response::model {kind a1 poles m1} {
     return [dict create kind $kind poles $poles residues $residues m1 $m1 terms $terms]
 }
 
-# Response at time t to a ramp from 0 at t = 0 to 1 at tr, held there after;
-# tr = 0 is a step. The ramp response is the mean of the step response over
-# the last tr.
+# The saturated ramp response is the mean of the step response over the
+# last tr.
 proc ::otter::response::ramp {model tr t} {
     foreach name {tr t} {
         if {![finite [set $name]]} {
@@ -149,7 +139,9 @@ proc ::otter::response::ramp {model tr t} {
         return [expr {$sum / $tr}]
     }
 
-    # after the ramp; a short ramp takes the difference of exponentials through expm1
+    # after the ramp
+    # Take a short ramp's difference of exponentials through expm1 to keep
+    # its digits.
     set sum 1.0
     foreach term [dict get $model terms] {
         lassign $term p g c
@@ -165,9 +157,8 @@ proc ::otter::response::ramp {model tr t} {
     return $sum
 }
 
-# First time the ramp response reaches the level. The step response of a
-# model has at most one extremum, so it crosses each level between 0 and 1
-# once, and so does its mean over the ramp.
+# The step response has at most one extremum, so each level is crossed once
+# and bisection finds the first crossing.
 proc ::otter::response::crossing {model tr level} {
     variable tolerance
     variable step_limit
@@ -203,7 +194,7 @@ proc ::otter::response::crossing {model tr level} {
     error "crossing of $level not found within $bisection_limit bisections"
 }
 
-# 50% delay from the input's 50% point, and the low to high crossing time
+# delay and slew of a ramp
 proc ::otter::response::delay_slew {model tr {low 0.2} {high 0.8}} {
     foreach name {low high} {
         set value [set $name]
@@ -219,13 +210,3 @@ proc ::otter::response::delay_slew {model tr {low 0.2} {high 0.8}} {
     return [dict create delay $delay slew $slew]
 }
 
-# sinks that took the fallback since the last reset
-proc ::otter::response::fallbacks {} {
-    variable fallbacks
-    return $fallbacks
-}
-
-proc ::otter::response::reset_count {} {
-    variable fallbacks
-    set fallbacks 0
-}

@@ -1,7 +1,7 @@
 namespace eval ::otter::spef {
     variable header_keys {SPEF DESIGN DATE VENDOR PROGRAM VERSION DESIGN_FLOW DIVIDER DELIMITER BUS_DELIMITER}
 
-    # unit line, key in the units dict, and the scale of each unit to SI
+    # unit scales to SI
     variable unit_lines {
         T_UNIT {time {PS 1e-12 NS 1e-9 US 1e-6}}
         C_UNIT {cap {FF 1e-15 PF 1e-12}}
@@ -26,7 +26,15 @@ proc ::otter::spef::number {file line text what} {
     return [expr {double($text)}]
 }
 
-# a name with its name-map reference (*N) replaced by the mapped name
+# half a unit in the last digit
+proc ::otter::spef::half_unit {text} {
+    regexp {^[-+]?([0-9]*)(?:\.([0-9]*))?(?:[eE]([-+]?[0-9]+))?$} $text -> whole fraction exponent
+    if {$exponent eq ""} {
+        set exponent 0
+    }
+    return [expr {0.5 * pow(10.0, $exponent - [string length $fraction])}]
+}
+
 proc ::otter::spef::resolve {file line map name} {
     if {![regexp {^\*([0-9]+)(.*)$} $name -> index rest]} {
         return $name
@@ -37,7 +45,7 @@ proc ::otter::spef::resolve {file line map name} {
     return [dict get $map $index]$rest
 }
 
-# non-blank lines without comments, each as {line tokens}
+# non-blank lines as {line tokens}
 proc ::otter::spef::entries {text} {
     set entries {}
     set number 0
@@ -60,6 +68,7 @@ proc ::otter::spef::header_value {file line key tokens} {
             set quoted 0
         }
     }
+
     switch -- $key {
         DESIGN_FLOW {
             if {!$quoted} {
@@ -104,7 +113,6 @@ proc ::otter::spef::unit_scale {file line key tokens} {
     return [expr {$multiplier * [dict get $scales $unit]}]
 }
 
-# A node of a net is one of its *CONN pins or an internal node NET:N.
 proc ::otter::spef::check_node {file line net pins delimiter node} {
     set prefix $net$delimiter
     if {[dict exists $pins $node]
@@ -114,8 +122,6 @@ proc ::otter::spef::check_node {file line net pins delimiter node} {
     fail $file $line "node $node is neither a *CONN pin nor an internal node $prefix<n> of net $net"
 }
 
-# One SPEF file back as a dict of its header, units and nets, every value in
-# SI units (s, F, ohm).
 proc ::otter::spef::read {file} {
     variable header_keys
     variable unit_lines
@@ -180,6 +186,7 @@ proc ::otter::spef::read {file} {
     # nets
     set nets {}
     while {$at < $count} {
+        # *D_NET line
         lassign [lindex $entries $at] start tokens
         if {[lindex $tokens 0] ne "*D_NET"} {
             fail $file $start "expected *D_NET, found [lindex $tokens 0]"
@@ -192,8 +199,10 @@ proc ::otter::spef::read {file} {
         if {$total < 0} {
             fail $file $start "total capacitance [lindex $tokens 2] of net $name is negative"
         }
+
         set net [dict create name $name line $start file $file delimiter [dict get $spef delimiter] \
-            total_cap [expr {$total * $cap_scale}] conns {} caps {} resistors {}]
+            total_cap [expr {$total * $cap_scale}] total_half [expr {[half_unit [lindex $tokens 2]] * $cap_scale}] \
+            conns {} caps {} resistors {}]
         set pins {}
         set cap_ids {}
         set res_ids {}
@@ -201,6 +210,8 @@ proc ::otter::spef::read {file} {
         set section ""
         set ended 0
         incr at
+
+        # entries to *END
         while {!$ended} {
             if {$at >= $count} {
                 fail $file $last "the file ends inside net $name (*D_NET at line $start) with no *END"
@@ -209,10 +220,12 @@ proc ::otter::spef::read {file} {
             incr at
             set key [lindex $tokens 0]
 
+            # *CONN entries
             if {$section eq "*CONN" && $key in {*I *P}} {
                 if {[llength $tokens] < 3 || [llength $tokens] % 2 == 0} {
                     fail $file $line "a *CONN entry has 3 fields (*I|*P pin direction) and attribute pairs, found [llength $tokens]"
                 }
+
                 set pin [resolve $file $line $map [lindex $tokens 1]]
                 set direction [lindex $tokens 2]
                 if {$direction ni {I O B}} {
@@ -221,12 +234,14 @@ proc ::otter::spef::read {file} {
                 if {[dict exists $pins $pin]} {
                     fail $file $line "pin $pin is listed twice in *CONN of net $name"
                 }
+
                 set delimiter [dict get $spef delimiter]
                 if {$key eq "*I" && [string last $delimiter $pin] <= 0} {
                     fail $file $line "instance pin $pin is not of the form instance${delimiter}pin"
                 }
-                # A *L pin load is refused because the pin capacitance comes
-                # from the Liberty and would otherwise be counted twice.
+
+                # Refuse a *L pin load, because the pin capacitance comes from
+                # the Liberty and would be counted twice.
                 set cell ""
                 foreach {attribute value} [lrange $tokens 3 end] {
                     if {$attribute ne "*D"} {
@@ -240,6 +255,7 @@ proc ::otter::spef::read {file} {
                 continue
             }
 
+            # keywords and section entries
             switch -regexp -- $key {
                 {^\*(CONN|CAP|RES)$} {
                     if {[llength $tokens] != 1} {
@@ -265,6 +281,7 @@ proc ::otter::spef::read {file} {
                 {^\*[A-Za-z_]+$} {
                     fail $file $line "unknown keyword $key in net $name"
                 }
+
                 default {
                     switch -- $section {
                         *CAP {
@@ -274,6 +291,7 @@ proc ::otter::spef::read {file} {
                             if {[llength $tokens] != 3} {
                                 fail $file $line "a *CAP entry has 3 fields (id node value), found [llength $tokens]"
                             }
+
                             lassign $tokens id node value
                             if {![regexp {^[0-9]+$} $id]} {
                                 fail $file $line "capacitor id \"$id\" is not a whole number"
@@ -281,19 +299,23 @@ proc ::otter::spef::read {file} {
                             if {[dict exists $cap_ids $id]} {
                                 fail $file $line "capacitor $id is listed twice (first at line [dict get $cap_ids $id])"
                             }
+
                             set node [resolve $file $line $map $node]
                             check_node $file $line $name $pins [dict get $spef delimiter] $node
+
                             set farad [number $file $line $value "capacitance"]
                             if {$farad < 0} {
                                 fail $file $line "capacitance $value on $node is negative"
                             }
                             dict set cap_ids $id $line
-                            dict lappend net caps [dict create node $node value [expr {$farad * $cap_scale}] line $line]
+                            dict lappend net caps [dict create node $node value [expr {$farad * $cap_scale}] \
+                                half [expr {[half_unit $value] * $cap_scale}] line $line]
                         }
                         *RES {
                             if {[llength $tokens] != 4} {
                                 fail $file $line "a *RES entry has 4 fields (id node node value), found [llength $tokens]"
                             }
+
                             lassign $tokens id a b value
                             if {![regexp {^[0-9]+$} $id]} {
                                 fail $file $line "resistor id \"$id\" is not a whole number"
@@ -301,6 +323,7 @@ proc ::otter::spef::read {file} {
                             if {[dict exists $res_ids $id]} {
                                 fail $file $line "resistor $id is listed twice (first at line [dict get $res_ids $id])"
                             }
+
                             set a [resolve $file $line $map $a]
                             set b [resolve $file $line $map $b]
                             check_node $file $line $name $pins [dict get $spef delimiter] $a
@@ -309,10 +332,12 @@ proc ::otter::spef::read {file} {
                             if {[dict exists $pairs $pair]} {
                                 fail $file $line "a second resistor between $a and $b (the first at line [dict get $pairs $pair])"
                             }
+
                             set ohm [number $file $line $value "resistance"]
                             if {$ohm <= 0} {
                                 fail $file $line "resistance $value between $a and $b is not positive"
                             }
+
                             dict set res_ids $id $line
                             dict set pairs $pair $line
                             dict lappend net resistors [dict create id $id a $a b $b value [expr {$ohm * $res_scale}] line $line]
@@ -329,6 +354,7 @@ proc ::otter::spef::read {file} {
         }
         lappend nets $net
     }
+
     if {![llength $nets]} {
         fail $file $last "the file has no *D_NET"
     }

@@ -8,6 +8,7 @@ namespace eval ::otter::spice {
     variable touched {}
     variable counters [dict create runs 0 hits 0 failures 0]
     variable pool
+    variable started [clock milliseconds]
 }
 
 proc ::otter::spice::fill {text subst} {
@@ -27,16 +28,16 @@ proc ::otter::spice::fill {text subst} {
     return [string map $map $text]
 }
 
-proc ::otter::spice::template {name subst} {
-    set path [::otter::path decks $name.sp.tpl]
+proc ::otter::spice::template {name subst {folder decks}} {
+    set path [::otter::path {*}[file split $folder] $name.sp.tpl]
     if {![file isfile $path]} {
         error "deck template $path is missing"
     }
     return [fill [fileutil::cat $path] $subst]
 }
 
-# Every line of ngspice --version enters the cache key, so that another build
-# of the same release (solver, build date) misses the cache.
+# Key on the whole version text, so that another build of the same release
+# misses the cache.
 proc ::otter::spice::version {} {
     variable version_text
     if {$version_text eq ""} {
@@ -62,7 +63,7 @@ proc ::otter::spice::jobs {} {
     return [exec nproc]
 }
 
-# include names
+# rewrite include names
 proc ::otter::spice::rewrite {text dir command} {
     set lines {}
     foreach line [split $text \n] {
@@ -76,7 +77,8 @@ proc ::otter::spice::rewrite {text dir command} {
     return [join $lines \n]
 }
 
-# mtime counts whole seconds, so a file written within the last two is never trusted
+# Never trust a file written in the last two seconds, because mtime counts
+# whole seconds.
 proc ::otter::spice::stamp {path} {
     if {![file isfile $path]} {
         return ""
@@ -97,7 +99,7 @@ proc ::otter::spice::current {closure} {
     return 1
 }
 
-# a hash is kept with the stamps of every file it was made from
+# hash cached with its files' stamps
 proc ::otter::spice::file_hash {path} {
     variable files
     variable visiting
@@ -175,7 +177,7 @@ proc ::otter::spice::figures {text expect} {
     return [list $figures $problems]
 }
 
-# ngspice output, where * stands for every figure of the deck
+# log problems, * for every figure
 proc ::otter::spice::output {log status expect} {
     set fatal {simulation.*aborted|timestep too small|doAnalyses|no such command|line, ignored}
     set problems {}
@@ -197,8 +199,7 @@ proc ::otter::spice::output {log status expect} {
     return $problems
 }
 
-# Worker pool. Run folders sit under the process id, so that two processes
-# with the same label never empty each other's folders.
+# worker pool
 proc ::otter::spice::start {worker} {
     variable pool
     variable counters
@@ -213,9 +214,9 @@ proc ::otter::spice::start {worker} {
             fileutil::writeFile [file join $dir deck.sp] $deck
             cd $dir
 
-            # ngspice runs with -n, so that no .spiceinit or spice.rc in the run
-            # folder, HOME or SPICE_USERINIT_DIR is read. Their options change
-            # figures, and the cache key does not cover them.
+            # Run ngspice with -n, because the options of a .spiceinit or
+            # spice.rc in the run folder, HOME or SPICE_USERINIT_DIR change
+            # figures outside the cache key.
             set channel [open |[list ngspice -n -b deck.sp </dev/null 2>@1] r]
         } on error {message} {
             finish $index "" [list [list "ngspice does not start: $message" *]]
@@ -249,7 +250,7 @@ proc ::otter::spice::collect {channel worker index dir} {
         set status "($message)"
     }
 
-    # an error here must still free the worker, or the pool would wait for ever
+    # Free the worker even on an error, or the pool waits for ever.
     try {
         fileutil::writeFile [file join $dir ngspice.log] $pool(log,$worker)
         set text ""
@@ -262,7 +263,21 @@ proc ::otter::spice::collect {channel worker index dir} {
         lappend pool(failures) [list $index "result not stored: $message" [lindex $pool(expect) $index]]
     }
     incr pool(active) -1
+    progress $index
     start $worker
+}
+
+# progress line per deck
+proc ::otter::spice::progress {index} {
+    variable pool
+    variable started
+    incr pool(done)
+    if {!$pool(progress)} {
+        return
+    }
+    set points [llength [regexp -all -inline -line {^\s*tran\s} [lindex $pool(decks) $index]]]
+    puts stderr [format "%s: deck %d of %d done (%d points), %.1f s" $pool(label) $pool(done) \
+        [llength $pool(queue_all)] $points [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
 proc ::otter::spice::finish {index text problems} {
@@ -302,11 +317,11 @@ proc ::otter::spice::batch {decks args} {
     variable pool
     variable counters
     foreach option [dict keys $args] {
-        if {$option ni {-expect -cache -label}} {
-            error "unknown option $option: must be -expect, -cache or -label"
+        if {$option ni {-expect -cache -label -progress}} {
+            error "unknown option $option: must be -expect, -cache, -label or -progress"
         }
     }
-    set options [dict merge [list -expect {} -cache [::otter::path build cache] -label spice] $args]
+    set options [dict merge [list -expect {} -cache [::otter::path build cache] -label spice -progress 0] $args]
     set expect [dict get $options -expect]
     if {![llength $expect]} {
         set expect [lrepeat [llength $decks] {}]
@@ -316,8 +331,11 @@ proc ::otter::spice::batch {decks args} {
     }
     file mkdir [dict get $options -cache]
 
+    # Put run folders under the process id, so that two processes with the
+    # same label never empty each other's folders.
     array unset pool
-    array set pool [list decks $decks expect $expect queue {} active 0 failures {} \
+    array set pool [list decks $decks expect $expect queue {} active 0 failures {} done 0 \
+        label [dict get $options -label] progress [dict get $options -progress] \
         root [::otter::path build run [dict get $options -label] [pid]]]
     set pool(results) [lrepeat [llength $decks] {}]
     set pool(entries) {}
@@ -342,6 +360,15 @@ proc ::otter::spice::batch {decks args} {
         lappend pool(queue) $index
     }
 
+    set pool(queue_all) $pool(queue)
+    if {$pool(progress)} {
+        variable started
+        puts stderr [format "%s: %d decks to run, %d from the cache, %.1f s" $pool(label) \
+            [llength $pool(queue)] [expr {[llength $decks] - [llength $pool(queue)]}] \
+            [expr {([clock milliseconds] - $started) / 1000.0}]]
+    }
+
+    # run the queue
     set workers [expr {min([jobs], [llength $pool(queue)])}]
     for {set worker 1} {$worker <= $workers} {incr worker} {
         start $worker

@@ -1,9 +1,13 @@
 namespace eval ::otter::table {
-    variable extrapolated 0
+    # axes of every table of the kit, as printed
+    variable axes {
+        index_1 {name {input slew} unit ps scale 1e12}
+        index_2 {name load unit fF scale 1e15}
+    }
 }
 
-# table from increasing axes, one row per index_1 entry
-proc ::otter::table::make {index1 index2 values} {
+# one row per index_1 entry
+proc ::otter::table::make {index1 index2 values {name table}} {
     check_axis index_1 $index1
     check_axis index_2 $index2
     if {[llength $values] != [llength $index1]} {
@@ -19,7 +23,7 @@ proc ::otter::table::make {index1 index2 values} {
             }
         }
     }
-    return [dict create index_1 $index1 index_2 $index2 values $values]
+    return [dict create name $name index_1 $index1 index_2 $index2 values $values]
 }
 
 proc ::otter::table::check_axis {name axis} {
@@ -49,19 +53,51 @@ proc ::otter::table::interval {axis x} {
     return $i
 }
 
-proc ::otter::table::outside {axis x} {
-    return [expr {$x < [lindex $axis 0] || $x > [lindex $axis end]}]
+proc ::otter::table::place {axis x} {
+    set first [lindex $axis 0]
+    set last [lindex $axis end]
+    if {$x >= $first && $x <= $last} {
+        return inside
+    }
+    set low [expr {$first - ([lindex $axis 1] - $first)}]
+    set high [expr {$last + ($last - [lindex $axis end-1])}]
+    return [expr {$x >= $low && $x <= $high ? "outside" : "beyond"}]
+}
+
+proc ::otter::table::fact {table index axis x} {
+    variable axes
+    set unit [dict get $axes $index unit]
+    set scale [dict get $axes $index scale]
+    set value [format %.4g [expr {$x * $scale}]]
+    set range "[format %.4g [expr {[lindex $axis 0] * $scale}]] to [format %.4g [expr {[lindex $axis end] * $scale}]] $unit"
+    return "$table, $index ([dict get $axes $index name]) $value $unit outside $range"
+}
+
+# A point past an end of an axis by more than the end interval's width is
+# an error, because no bench proves a prediction there.
+proc ::otter::table::outside {table x1 x2 {indices {index_1 index_2}}} {
+    set facts {}
+    foreach index {index_1 index_2} x [list $x1 $x2] {
+        if {$index ni $indices} {
+            continue
+        }
+        set axis [dict get $table $index]
+        switch -- [place $axis $x] {
+            outside { lappend facts [fact [dict get $table name] $index $axis $x] }
+            beyond {
+                error "[fact [dict get $table name] $index $axis $x] by more than the width of its end interval"
+            }
+        }
+    }
+    return $facts
 }
 
 proc ::otter::table::lookup {table x1 x2} {
-    variable extrapolated
     set axis1 [dict get $table index_1]
     set axis2 [dict get $table index_2]
     set values [dict get $table values]
+    outside $table $x1 $x2
 
-    if {[outside $axis1 $x1] || [outside $axis2 $x2]} {
-        incr extrapolated
-    }
     set i [interval $axis1 $x1]
     set j [interval $axis2 $x2]
     set a0 [lindex $axis1 $i]
@@ -79,12 +115,17 @@ proc ::otter::table::lookup {table x1 x2} {
                   + $u * (1 - $v) * $f10 + $u * $v * $f11}]
 }
 
-proc ::otter::table::extrapolated {} {
-    variable extrapolated
-    return $extrapolated
-}
-
-proc ::otter::table::reset_count {} {
-    variable extrapolated
-    set extrapolated 0
+# one axis of input slews
+proc ::otter::table::linear {name axis values x} {
+    switch -- [place $axis $x] {
+        beyond { error "[fact $name index_1 $axis $x] by more than the width of its end interval" }
+        outside { set facts [list [fact $name index_1 $axis $x]] }
+        default { set facts {} }
+    }
+    set i [interval $axis $x]
+    set x0 [lindex $axis $i]
+    set x1 [lindex $axis $i+1]
+    set y0 [lindex $values $i]
+    set y1 [lindex $values $i+1]
+    return [list [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}] $facts]
 }

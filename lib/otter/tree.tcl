@@ -1,14 +1,7 @@
 namespace eval ::otter::tree {}
 
-# A tree is a dict with
-#   root      the driver pin's node
-#   order     every node, the root first and each parent before its children
-#   parent    node -> parent node (the root's is empty)
-#   children  node -> list of child nodes
-#   r         node -> resistance to its parent in ohm (the root's is 0)
-#   c         node -> capacitance to ground in F
-# A branch is {node parent ohm}; caps is a dict node -> F, and a node that
-# it does not name holds no capacitance.
+# order lists every node with each parent before its children. The root has
+# an empty parent and r 0.
 proc ::otter::tree::make {root branches caps} {
     set parent [dict create $root ""]
     set r [dict create $root 0.0]
@@ -31,6 +24,7 @@ proc ::otter::tree::make {root branches caps} {
         dict set r $node [expr {double($ohm)}]
         dict set children $node {}
     }
+
     dict for {node up} $parent {
         if {$node eq $root} {
             continue
@@ -41,7 +35,7 @@ proc ::otter::tree::make {root branches caps} {
         dict lappend children $up $node
     }
 
-    # breadth first from the root; a node never reached hangs on a loop
+    # breadth first from the root
     set order [list $root]
     for {set i 0} {$i < [llength $order]} {incr i} {
         lappend order {*}[dict get $children [lindex $order $i]]
@@ -51,6 +45,7 @@ proc ::otter::tree::make {root branches caps} {
         error "nodes [join $lost {, }] are not connected to the root $root"
     }
 
+    # node capacitance
     set c {}
     foreach node $order {
         dict set c $node 0.0
@@ -67,7 +62,6 @@ proc ::otter::tree::make {root branches caps} {
     return [dict create root $root order $order parent $parent children $children r $r c $c]
 }
 
-# resistance from the root to a node
 proc ::otter::tree::path_resistance {tree node} {
     set sum 0.0
     while {$node ne [dict get $tree root]} {
@@ -85,8 +79,6 @@ proc ::otter::tree::total_cap {tree} {
     return $sum
 }
 
-# Pin capacitance in F of a cell's input pin on the edge arriving at it
-# (rise reads rise_capacitance, fall reads fall_capacitance).
 proc ::otter::tree::pin_cap {liberty cell pin edge} {
     set library [::otter::liberty::parse_file $liberty]
     set unit [dict get [::otter::liberty::header_file $liberty] cap_unit]
@@ -117,16 +109,6 @@ proc ::otter::tree::library_pin_cap {file library unit cell pin edge} {
     return [expr {$value * $unit}]
 }
 
-# The tree of one net of ::otter::spef::read, rooted at its driver pin:
-#   build NET -edge EDGE -pins PINCAPS
-#   build NET -edge EDGE -cells CELLS -corner CORNER
-#   build NET -edge EDGE -cells CELLS -liberty FILE
-# EDGE (rise or fall) is the edge arriving at the sinks. PINCAPS is a dict
-# sink pin -> F. CELLS is a dict instance -> cell, and each sink's pin
-# capacitance is then read for EDGE from the project's Liberty of CORNER or
-# from FILE. The dict of make gains net, file, edge, sinks (pin -> dict node,
-# cell, cap in the order of *CONN) and wire_cap (node -> the SPEF's own
-# capacitance).
 proc ::otter::tree::build {net args} {
     if {[llength $args] % 2} {
         error "usage: build NET -edge EDGE (-pins PINCAPS | -cells CELLS (-corner CORNER | -liberty FILE))"
@@ -152,17 +134,22 @@ proc ::otter::tree::build {net args} {
     set name [dict get $net name]
     set start [dict get $net line]
 
-    # wire capacitance against the *D_NET total
+    # wire capacitance against the total
+    # Allow half a unit in the last printed digit of the total and of each
+    # entry, because writers round them, and 1e-12 of the total for the sum's
+    # own rounding in doubles.
     set wire {}
     set sum 0.0
+    set limit [dict get $net total_half]
     foreach cap [dict get $net caps] {
         set node [dict get $cap node]
         set before [expr {[dict exists $wire $node] ? [dict get $wire $node] : 0.0}]
         dict set wire $node [expr {$before + [dict get $cap value]}]
         set sum [expr {$sum + [dict get $cap value]}]
+        set limit [expr {$limit + [dict get $cap half]}]
     }
     set total [dict get $net total_cap]
-    set limit [expr {max(1e-6 * abs($total), 1e-21)}]
+    set limit [expr {$limit + 1e-12 * abs($total)}]
     if {abs($sum - $total) > $limit} {
         ::otter::spef::fail $file $start [format "the *CAP entries of net %s sum to %.9g F, %.3g F from the *D_NET total %.9g F (limit %.3g F)" \
             $name $sum [expr {$sum - $total}] $total $limit]
@@ -207,6 +194,7 @@ proc ::otter::tree::build {net args} {
                 error "pin capacitance \"$farad\" of $pin is not a number of zero or more"
             }
         }
+
         dict for {pin sink} $sinks {
             if {![dict exists $pin_caps $pin]} {
                 ::otter::spef::fail $file [dict get $sink line] "no pin capacitance given for sink $pin"
@@ -220,6 +208,7 @@ proc ::otter::tree::build {net args} {
         set unit [dict get [::otter::liberty::header_file $liberty] cap_unit]
         set cells [dict get $options -cells]
         set delimiter [dict get $net delimiter]
+
         dict for {pin sink} $sinks {
             set line [dict get $sink line]
             set cut [string last $delimiter $pin]
@@ -238,7 +227,7 @@ proc ::otter::tree::build {net args} {
         }
     }
 
-    # first mention of every node, for errors; *CAP comes before *RES
+    # first line naming each node
     set mention {}
     foreach cap [dict get $net caps] {
         if {![dict exists $mention [dict get $cap node]]} {
@@ -261,8 +250,7 @@ proc ::otter::tree::build {net args} {
         }
     }
 
-    # Breadth first from the driver. Each resistor is taken once, so one that
-    # meets a node already reached closes a loop.
+    # breadth first from the driver
     set reached [dict create $root ""]
     set used {}
     set branches {}
@@ -288,6 +276,8 @@ proc ::otter::tree::build {net args} {
             lappend queue $other
         }
     }
+
+    # nodes not reached
     set lost {}
     dict for {node line} $mention {
         if {![dict exists $reached $node]} {
@@ -311,6 +301,7 @@ proc ::otter::tree::build {net args} {
         dict set caps $node $farad
     }
 
+    # tree with sinks and wire
     set tree [make $root $branches $caps]
     dict for {pin sink} $sinks {
         dict set sinks $pin [dict remove $sink line]

@@ -4,15 +4,14 @@ namespace eval ::otter::wire {
     # Magic's internal unit under the kit's magicrc (scalegrid 1 2)
     variable unit 0.005
 
-    # drawn sizes in internal units: minimum wire width of met1 and met2,
-    # the mcon and via1 cuts as Magic draws them, and the metal pads around them
+    # drawn sizes in internal units
     variable width 28
     variable mcon 34
     variable mcon_pad 58
     variable via 52
     variable via_pad 64
 
-    # breakpoint labels at most this far apart, in internal units (10 um)
+    # breakpoint pitch, internal units
     variable pitch 2000
 
     variable layers {met1 metal1 met2 metal2}
@@ -32,7 +31,7 @@ proc ::otter::wire::number {where text} {
     return $text
 }
 
-# um to internal units; a coordinate off the 0.005 um grid is an error
+# um to internal units
 proc ::otter::wire::grid {where um} {
     variable unit
     set value [number $where $um]
@@ -64,6 +63,7 @@ proc ::otter::wire::read_case {file} {
         driver "" sinks {} paths {} vias {}]
     set instances {}
     set number 0
+
     foreach line [split $text \n] {
         incr number
         set where $file:$number
@@ -73,6 +73,7 @@ proc ::otter::wire::read_case {file} {
         if {[catch {llength $line}]} {
             error "$where: not a list of words"
         }
+
         set words [lassign $line keyword]
         switch -- $keyword {
             class {
@@ -96,9 +97,20 @@ proc ::otter::wire::read_case {file} {
                     error "$where: instance $instance is placed twice"
                 }
                 lappend instances $instance
+
                 if {[catch {::otter::kit::cell $cell} message]} {
                     error "$where: $message"
                 }
+                set view [cell_view $cell]
+                set want [expr {$keyword eq "driver" ? "output" : "input"}]
+                set full [::otter::kit::full_name $cell]
+                if {![dict exists $view pins $pin]} {
+                    error "$where: $full has no pin $pin"
+                }
+                if {[dict get $view pins $pin direction] ne $want} {
+                    error "$where: pin $pin of $full is an [dict get $view pins $pin direction], not an $want"
+                }
+
                 set entry [dict create instance $instance cell [::otter::kit::full_name $cell] pin $pin \
                     at [point $where $at] flip [expr {$orientation eq "flip"}] line $number]
                 if {$keyword eq "driver"} {
@@ -131,6 +143,7 @@ proc ::otter::wire::read_case {file} {
             }
         }
     }
+
     foreach key {class driver} {
         if {[dict get $case $key] eq ""} {
             error "$file: no $key line"
@@ -145,7 +158,7 @@ proc ::otter::wire::read_case {file} {
     return $case
 }
 
-# instance -> cell of a case, the driver first
+# instance to cell, driver first
 proc ::otter::wire::case_cells {case} {
     set cells {}
     foreach entry [list [dict get $case driver] {*}[dict get $case sinks]] {
@@ -154,9 +167,7 @@ proc ::otter::wire::case_cells {case} {
     return $cells
 }
 
-# kit cells: outline and pin contact spots from the PDK's mag view. The spot
-# of a pin is its first label on locali, where Magic also places the port of
-# the extracted cell.
+# outline and pin spots from the mag view
 proc ::otter::wire::cell_view {cell} {
     variable cells_seen
     set full [::otter::kit::full_name $cell]
@@ -176,6 +187,7 @@ proc ::otter::wire::cell_view {cell} {
     if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $text -> x1 y1 x2 y2]} {
         error "$file: no FIXED_BBOX"
     }
+
     set spots {}
     set lines [split $text \n]
     for {set i 0} {$i < [llength $lines]} {incr i} {
@@ -196,17 +208,11 @@ proc ::otter::wire::cell_view {cell} {
     return $view
 }
 
-# pin contact centre of a placed cell, and the placement that puts it there
-proc ::otter::wire::place {where entry want} {
+# placement that centres the pin spot
+proc ::otter::wire::place {where entry} {
     set cell [dict get $entry cell]
     set pin [dict get $entry pin]
     set view [cell_view $cell]
-    if {![dict exists $view pins $pin]} {
-        error "$where: $cell has no pin $pin"
-    }
-    if {[dict get $view pins $pin direction] ne $want} {
-        error "$where: pin $pin of $cell is an [dict get $view pins $pin direction], not an $want"
-    }
     lassign [dict get $view pins $pin rect] a b c d
     lassign [dict get $entry at] x y
     set cx [expr {($a + $c) / 2}]
@@ -233,9 +239,7 @@ proc ::otter::wire::square {x y size} {
     return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x - $half + $size}] [expr {$y - $half + $size}]]
 }
 
-# The drawing of a case in Magic's internal units: cell placements, shapes to
-# paint, labels, and the figures of the hand calculation (segment lengths
-# by layer, contact counts).
+# drawing in internal units
 proc ::otter::wire::layout {case} {
     variable width
     variable mcon
@@ -257,7 +261,7 @@ proc ::otter::wire::layout {case} {
         }
         foreach entry $entries {
             set where $file:[dict get $entry line]
-            lassign [place $where $entry $want] origin orientation
+            lassign [place $where $entry] origin orientation
             lappend cells [list [dict get $entry instance] [dict get $entry cell] {*}$origin $orientation]
             set name [dict get $entry instance]/[dict get $entry pin]
             dict set pins $name [dict create at [dict get $entry at] label [dict get $entry instance]:[dict get $entry pin] \
@@ -287,7 +291,7 @@ proc ::otter::wire::layout {case} {
         lappend outlines $instance $box
     }
 
-    # paths: points resolved, segments checked to be horizontal or vertical
+    # paths and segments
     set segments {}
     set vertices {}
     foreach path [dict get $case paths] {
@@ -306,6 +310,7 @@ proc ::otter::wire::layout {case} {
                 dict lappend vertices $at $layer
             }
         }
+
         for {set i 1} {$i < [llength $resolved]} {incr i} {
             lassign [lindex $resolved $i-1] x1 y1
             lassign [lindex $resolved $i] x2 y2
@@ -318,6 +323,7 @@ proc ::otter::wire::layout {case} {
             lappend segments [list $layer $x1 $y1 $x2 $y2]
         }
     }
+
     dict for {name pin} $pins {
         if {![llength [dict get $pin layers]]} {
             error "$file: no path reaches pin $name"
@@ -329,7 +335,7 @@ proc ::otter::wire::layout {case} {
     set mcons 0
     set vias 0
 
-    # pin contacts: mcon to met1, and via1 on top where met2 reaches the pin
+    # pin contacts
     dict for {name pin} $pins {
         lassign [dict get $pin at] x y
         lappend paint [list mcon {*}[square $x $y $mcon]] [list metal1 {*}[square $x $y $mcon_pad]]
@@ -355,7 +361,7 @@ proc ::otter::wire::layout {case} {
         incr vias
     }
 
-    # segments, with breakpoint labels at their ends and at most a pitch apart
+    # segments and breakpoint labels
     set pin_points [lmap pin [dict values $pins] {dict get $pin at}]
     set half [expr {$width / 2}]
     set seen {}
@@ -438,7 +444,7 @@ proc ::otter::wire::quoted {where word} {
     return $inner
 }
 
-# the lines of one of Magic's files as {FILE:LINE words}
+# lines as {FILE:LINE words}
 proc ::otter::wire::records {file missing} {
     if {![file readable $file]} {
         error "$file: $missing"
@@ -455,10 +461,7 @@ proc ::otter::wire::records {file missing} {
     return $records
 }
 
-# rnode and resist lines of a .res.ext file: nodes name -> {weight x y},
-# resistors {a b ohm}. The second field of an rnode line is the node's
-# share of the capacitance that extresist read, which is in proportion to
-# the node's area.
+# rnode and resist lines
 proc ::otter::wire::read_res_ext {file} {
     set nodes {}
     set resistors {}
@@ -491,7 +494,7 @@ proc ::otter::wire::read_res_ext {file} {
     return [list $nodes $resistors]
 }
 
-# capacitance of the one net of a wire drawn alone, in F
+# capacitance of the wire alone
 proc ::otter::wire::read_wire_cap {file} {
     set scale ""
     set nets {}
@@ -519,10 +522,7 @@ proc ::otter::wire::read_wire_cap {file} {
     return [lindex [dict values $nets] 0]
 }
 
-# The wire's own part of the flat net: its pin nodes, and every node that is
-# joined to them without passing a pin and without reaching a transistor
-# terminal (Magic names those NET.tN). What lies behind a pin with a
-# terminal is the cell's and is left to the cell's netlist.
+# wire part of the flat net
 proc ::otter::wire::elements {layout nodes resistors total} {
     set labels {}
     set driver ""
@@ -567,6 +567,7 @@ proc ::otter::wire::elements {layout nodes resistors total} {
                 }
             }
         }
+
         set terminals [lsearch -all -inline -regexp $members {\.t[0-9]+$}]
         set breakpoints [lsearch -all -inline -regexp $members {^bp_[0-9]+$}]
         if {![llength $terminals]} {
@@ -588,6 +589,8 @@ proc ::otter::wire::elements {layout nodes resistors total} {
             lappend kept $resistor
         }
     }
+
+    # capacitance by weight
     set sum 0.0
     foreach node $wire {
         set sum [expr {$sum + [lindex [dict get $nodes $node] 0]}]
@@ -612,7 +615,7 @@ proc ::otter::wire::neighbours {resistors} {
     return $neighbours
 }
 
-# nodes in breadth-first order from a start, neighbours in dictionary order
+# breadth first, neighbours sorted
 proc ::otter::wire::walk {neighbours start} {
     set order [list $start]
     set seen [dict create $start 1]
@@ -631,8 +634,7 @@ proc ::otter::wire::walk {neighbours start} {
     return $order
 }
 
-# element list with the case's names: pins as INSTANCE:PIN in the order of
-# the case (driver first), other nodes numbered from the driver outward
+# element list with the case's names
 proc ::otter::wire::netlist {case layout elements} {
     set names {}
     set pins {}
@@ -673,7 +675,7 @@ proc ::otter::wire::generator_lines {case version} {
         "cells flattened in. The wire alone: no pin capacitance. Do not edit."]
 }
 
-# one *D_NET under the full IEEE 1481 header, in ps, fF and kohm
+# SPEF in ps, fF and kohm
 proc ::otter::wire::write_spef {file case netlist version date} {
     set name [dict get $netlist name]
     set out [lmap line [generator_lines $case $version] {string cat "// " $line}]
@@ -682,6 +684,7 @@ proc ::otter::wire::write_spef {file case netlist version date} {
         "*DESIGN_FLOW \"PIN_CAP NONE\"" "*DIVIDER /" "*DELIMITER :" "*BUS_DELIMITER \[ \]" \
         "*T_UNIT 1 PS" "*C_UNIT 1 FF" "*R_UNIT 1 KOHM" "*L_UNIT 1 HENRY" "" \
         "*NAME_MAP" "*1 $name" ""
+
     set caps {}
     set total 0.0
     foreach entry [dict get $netlist caps] {
@@ -698,6 +701,7 @@ proc ::otter::wire::write_spef {file case netlist version date} {
         }
         lappend out $line
     }
+
     lappend out "" "*CAP"
     set index 0
     foreach entry $caps {
@@ -720,7 +724,6 @@ proc ::otter::wire::node_name {node} {
     return $node
 }
 
-# the same element list as a subcircuit whose ports are the pins
 proc ::otter::wire::write_spice {file case netlist version} {
     set name [dict get $netlist name]
     set out [lmap line [generator_lines $case $version] {string cat "* " $line}]
@@ -769,33 +772,18 @@ proc ::otter::wire::extract {name {out ""}} {
 }
 
 proc ::otter::wire::main {arguments} {
+    lassign [::otter::options wire $arguments {-out value -all flag}] options names
     set out ""
-    set names {}
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments word]
-        switch -glob -- $word {
-            -out {
-                if {![llength $arguments]} {
-                    error "-out needs a folder"
-                }
-                set arguments [lassign $arguments out]
-                set out [file normalize $out]
-            }
-            -all {
-                lappend names {*}[lmap file [lsort [glob -nocomplain -directory [::otter::path tests cases nets] *.net]] {
-                    file rootname [file tail $file]
-                }]
-            }
-            -* {
-                error "unknown option \"$word\""
-            }
-            default {
-                lappend names $word
-            }
-        }
+    if {[dict exists $options -out]} {
+        set out [file normalize [dict get $options -out]]
+    }
+    if {[dict exists $options -all]} {
+        lappend names {*}[lmap file [lsort [glob -nocomplain -directory [::otter::path tests cases nets] *.net]] {
+            file rootname [file tail $file]
+        }]
     }
     if {![llength $names]} {
-        error "usage: otter wire ?-out FOLDER? -all | NAME ..."
+        ::otter::usage_error wire "no net case given"
     }
     foreach name [lsort -unique $names] {
         set start [clock milliseconds]
@@ -806,9 +794,7 @@ proc ::otter::wire::main {arguments} {
 
 # hand calculation from the Magic technology file
 
-# Values of the default extraction style (variant "()"): sheet resistance
-# in ohm per square, contact resistance in ohm a cut, area capacitance in
-# aF/um^2 and perimeter (fringe) capacitance in aF/um, by layer.
+# ohm per square, ohm a cut, aF/um^2 and aF/um
 proc ::otter::wire::tech_values {file} {
     if {![file readable $file]} {
         error "$file: no technology file"
@@ -829,11 +815,14 @@ proc ::otter::wire::tech_values {file} {
         perimeter,metal2 {defaultperimeter allm2 metal2}
         perimeter,locali {defaultperimeter allli locali}
     }
+
     set values {}
     set section ""
     set styles 0
     set active 1
     set number 0
+
+    # default style, variant ()
     foreach line $lines {
         incr number
         set text [regsub -all {\s+} [string trim $line] " "]
@@ -846,6 +835,7 @@ proc ::otter::wire::tech_values {file} {
         if {$text eq "end"} {
             break
         }
+
         if {[regexp {^style\s} $text]} {
             incr styles
             if {$styles > 1} {
@@ -861,6 +851,7 @@ proc ::otter::wire::tech_values {file} {
         if {!$active} {
             continue
         }
+
         foreach {key pattern} $wanted {
             if {[regexp "^$pattern\\s+(\\S+)(\\s+\\S+)?\$" $text -> value]} {
                 if {![string is double -strict $value] || $value <= 0} {
@@ -873,6 +864,7 @@ proc ::otter::wire::tech_values {file} {
             }
         }
     }
+
     if {$section eq ""} {
         error "$file: no extract section"
     }
@@ -889,8 +881,7 @@ proc ::otter::wire::tech_values {file} {
     return $values
 }
 
-# area and perimeter of the union of rectangles, in internal units, on the
-# grid of their own edges
+# union area and perimeter, internal units
 proc ::otter::wire::union_figures {rects} {
     set xs {}
     set ys {}
@@ -903,6 +894,7 @@ proc ::otter::wire::union_figures {rects} {
     set ys [lsort -integer -unique $ys]
     set columns [expr {[llength $xs] - 1}]
     set rows [expr {[llength $ys] - 1}]
+
     set covered {}
     foreach rect $rects {
         lassign $rect x1 y1 x2 y2
@@ -916,6 +908,7 @@ proc ::otter::wire::union_figures {rects} {
             }
         }
     }
+
     set area 0
     set perimeter 0
     foreach cell [dict keys $covered] {
@@ -933,11 +926,8 @@ proc ::otter::wire::union_figures {rects} {
     return [list $area $perimeter]
 }
 
-# The hand figures of a case: resistance as sheet resistance times squares
-# along every segment's centre line plus every via cut, and capacitance as
-# area and perimeter capacitance of the drawn metal and contact landings.
-# The mcon cuts at the pins are left out of the resistance, because the
-# wire's pin nodes lie on their metal side.
+# Leave the mcon cuts at the pins out of the resistance, because the wire's
+# pin nodes lie on their metal side.
 proc ::otter::wire::hand_figures {layout tech} {
     variable unit
     variable width

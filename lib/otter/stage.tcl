@@ -1,4 +1,4 @@
-namespace eval ::otter::ceff {
+namespace eval ::otter::stage {
     # tables of each corner, read once a process
     variable models {}
 
@@ -7,22 +7,15 @@ namespace eval ::otter::ceff {
 
     variable columns {
         net driver input_slew/ps edge sink c1/fF r/ohm c2/fF ceff/fF iterations gate/ps
-        driver_slew/ps delay/ps slew/ps textbook_delay/ps textbook_slew/ps
+        driver_slew/ps delay/ps slew/ps textbook_delay/ps textbook_slew/ps fit range
     }
 }
 
-# header, Liberty tables and crossing tables of a corner: the written
-# library, or the build folder where the corner is left out of it
-proc ::otter::ceff::models {corner} {
+proc ::otter::stage::models {corner} {
     variable models
     if {![dict exists $models $corner]} {
-        set liberty [::otter::kit::library $corner]
+        set liberty [::otter::kit::built_library $corner]
         set wave [file rootname $liberty].wave
-        foreach file [list $liberty $wave] {
-            if {![file readable $file]} {
-                error "$file: no such file (otter char builds it)"
-            }
-        }
         dict set models $corner [dict create liberty $liberty wave $wave \
             header [::otter::liberty::header_file $liberty] \
             arcs [::otter::liberty::read_tables $liberty] waves [::otter::liberty::read_wave $wave] \
@@ -31,7 +24,7 @@ proc ::otter::ceff::models {corner} {
     return [dict get $models $corner]
 }
 
-proc ::otter::ceff::same_state {a b} {
+proc ::otter::stage::same_state {a b} {
     if {[dict size $a] != [dict size $b]} {
         return 0
     }
@@ -43,11 +36,9 @@ proc ::otter::ceff::same_state {a b} {
     return 1
 }
 
-# The ring arc of a driver cell for one output edge: the crossing tables
-# of the side state that the ring ties, and the Liberty arc written from
-# the same runs (with its when, or the plain arc where that state is the
-# slowest).
-proc ::otter::ceff::ring_arc {models cell edge} {
+# The ring's side state may be the slowest one, whose Liberty arc has no
+# when, so the arc is matched by the when of its crossing tables.
+proc ::otter::stage::ring_arc {models cell edge} {
     if {$edge ni {rise fall}} {
         error "edge \"$edge\" is neither rise nor fall"
     }
@@ -85,13 +76,8 @@ proc ::otter::ceff::ring_arc {models cell edge} {
         transition [dict get $arc ${edge}_transition]]
 }
 
-# One stage: the driver arc at an input slew into the trees of its net, for
-# the output edge of the arc. trees holds the same net three times, with
-# the sinks' capacitance of the Liberty (liberty), and of the receiver
-# model before (before) and after (after) their threshold crossing.
-# Returns the pi model, the wave, Ceff, the gate figures and one row a sink
-# with the method's and the textbook figures.
-proc ::otter::ceff::stage {trees arc header slew} {
+# one stage at one input slew
+proc ::otter::stage::stage {trees arc header slew} {
     set edge [dict get $arc edge]
     foreach part {liberty before after} {
         if {![dict exists $trees $part]} {
@@ -101,7 +87,7 @@ proc ::otter::ceff::stage {trees arc header slew} {
             error "the $part tree holds pin capacitance for the [dict get $trees $part edge] edge, the arc drives $edge"
         }
     }
-    lassign [::otter::report::levels $header $edge] input output lower upper
+    lassign [::otter::liberty::levels $header $edge] input output lower upper
     set derate [dict get $header slew_derate_from_library]
 
     foreach part {liberty before after} {
@@ -113,6 +99,14 @@ proc ::otter::ceff::stage {trees arc header slew} {
         [dict get $pi(before) c1] [dict get $pi(before) r] [dict get $pi(before) c2] $pi(after)]
     set ceff [::otter::driver::ceff $wave $::otter::driver::charge_level]
     set gate [::otter::driver::wave_crossing $wave $output]
+
+    # lookups outside the tables, at the solved Ceffs
+    set facts [::otter::table::outside [dict get $arc delay] $slew $ceff]
+    foreach level $::otter::driver::levels level_ceff [dict get $wave ceffs] {
+        if {$level <= $::otter::driver::charge_level} {
+            lappend facts {*}[::otter::table::outside [dict get $arc crossings $level] $slew $level_ceff index_2]
+        }
+    }
     set driver_slew [::otter::table::lookup [dict get $arc transition] $slew $ceff]
 
     # textbook two-step: one saturated ramp at Ceff into the Liberty's pins
@@ -138,54 +132,51 @@ proc ::otter::ceff::stage {trees arc header slew} {
         set textbook_delay [expr {$start + [::otter::response::crossing $model(liberty) $ramp $output]}]
         set textbook_slew [expr {([::otter::response::crossing $model(liberty) $ramp $upper]
                                   - [::otter::response::crossing $model(liberty) $ramp $lower]) / $derate}]
+        set sink_facts $facts
+        if {[dict exists $trees facts $pin]} {
+            lappend sink_facts {*}[dict get $trees facts $pin]
+        }
         lappend rows [dict create sink $pin delay $delay slew [expr {($high - $low) / $derate}] \
-            textbook_delay $textbook_delay textbook_slew $textbook_slew kind [dict get $model(before) kind]]
+            textbook_delay $textbook_delay textbook_slew $textbook_slew kind [dict get $model(before) kind] \
+            facts [lsort -unique $sink_facts]]
     }
     return [dict create pi $pi(before) pi_after $pi(after) pi_liberty $pi(liberty) wave $wave ceff $ceff \
         iterations [dict get $wave iterations] gate $gate driver_slew $driver_slew textbook_gate $textbook_gate rows $rows]
 }
 
-# Receiver capacitance of a cell's pin at an input slew, by linear
-# interpolation over the slews of its record, extrapolated from the end
-# intervals.
-proc ::otter::ceff::receiver_cap {models cell pin name slew} {
+proc ::otter::stage::receiver_cap {models cell pin name slew} {
     set receivers [dict get $models receivers]
     if {![dict exists $receivers $cell $pin]} {
         error "[dict get $models wave]: no receiver capacitance of $cell pin $pin"
     }
     set record [dict get $receivers $cell $pin]
-    set slews [dict get $record slews]
-    set values [dict get $record $name]
-    set i [::otter::table::interval $slews $slew]
-    set x0 [lindex $slews $i]
-    set x1 [lindex $slews $i+1]
-    set y0 [lindex $values $i]
-    set y1 [lindex $values $i+1]
-    return [expr {$y0 + ($y1 - $y0) * ($slew - $x0) / ($x1 - $x0)}]
+    return [::otter::table::linear "$name of receiver [::otter::kit::short_name $cell] $pin" \
+        [dict get $record slews] [dict get $record $name] $slew]
 }
 
-# The trees of one net and edge: sink capacitance from the Liberty, and
-# from the receiver model before and after the threshold crossing at each
-# sink's own slew (a dict pin -> slew, or one slew for every sink).
-proc ::otter::ceff::trees {net cells models edge sink_slews} {
+# sink_slews is a dict pin -> slew, or one slew for every sink
+proc ::otter::stage::trees {net cells models edge sink_slews} {
     set trees [dict create liberty [::otter::tree::build $net -edge $edge -cells $cells -liberty [dict get $models liberty]]]
+    set facts {}
     foreach part {before after} {
         set pins {}
         dict for {pin sink} [dict get $trees liberty sinks] {
             set slew [expr {[llength $sink_slews] == 1 ? $sink_slews : [dict get $sink_slews $pin]}]
             set name [lindex [split $pin [dict get $net delimiter]] end]
-            dict set pins $pin [receiver_cap $models [dict get $sink cell] $name ${edge}_$part $slew]
+            lassign [receiver_cap $models [dict get $sink cell] $name ${edge}_$part $slew] cap outside
+            dict set pins $pin $cap
+            dict lappend facts $pin {*}$outside
         }
         dict set trees $part [::otter::tree::build $net -edge $edge -pins $pins]
     }
+    dict set trees facts $facts
     return $trees
 }
 
-# A stage whose receivers take their capacitance at their own input slew,
-# which is the sink slew of the stage: the first pass reads them at the
-# stage's input slew, and passes repeat until no sink slew moves by more
-# than a tenth of a percent. More than the limit of passes is an error.
-proc ::otter::ceff::settled_stage {net cells models arc header slew} {
+# The receivers take their capacitance at their own input slew, which is
+# the stage's sink slew, so the stage is repeated until no sink slew moves
+# by more than 0.1 %.
+proc ::otter::stage::settled_stage {net cells models arc header slew} {
     variable slew_limit
     set sink_slews $slew
     for {set pass 1} {$pass <= $slew_limit} {incr pass} {
@@ -210,9 +201,8 @@ proc ::otter::ceff::settled_stage {net cells models arc header slew} {
     error "the sink slews of [dict get $net name] did not settle within $slew_limit passes"
 }
 
-# stages of one net case at a corner: every edge and slew, its own driver
-# or the one given
-proc ::otter::ceff::net_stages {spef corner slews edges {driver ""}} {
+# each result goes to report as soon as it is done
+proc ::otter::stage::net_stages {spef corner slews edges driver report} {
     set case [::otter::wire::read_case [file rootname $spef].net]
     set cells [::otter::wire::case_cells $case]
     if {$driver ne ""} {
@@ -226,48 +216,63 @@ proc ::otter::ceff::net_stages {spef corner slews edges {driver ""}} {
         error "$spef: [llength $nets] nets, a net case holds one"
     }
     set net [lindex $nets 0]
-    set results {}
     foreach edge $edges {
         set arc [ring_arc $models $cell $edge]
         foreach slew $slews {
-            lappend results [dict merge [settled_stage $net $cells $models $arc $header $slew] \
+            {*}$report [dict merge [settled_stage $net $cells $models $arc $header $slew] \
                 [dict create net [dict get $net name] driver $cell edge $edge slew $slew]]
         }
     }
-    return $results
 }
 
-proc ::otter::ceff::stage_main {arguments} {
+proc ::otter::stage::print_rows {result} {
+    variable tally
+    set pi [dict get $result pi]
+    dict set tally iterations [expr {max([dict get $tally iterations], [dict get $result iterations])}]
+    dict set tally passes [expr {max([dict get $tally passes], [dict get $result passes])}]
+    foreach row [dict get $result rows] {
+        set facts [dict get $row facts]
+        dict incr tally rows
+        if {[dict get $row kind] eq "fallback"} {
+            dict incr tally fallbacks
+        }
+        if {[llength $facts]} {
+            dict incr tally outside
+        }
+        puts [format "%s %s %.4f %s %s %.5f %.4f %.5f %.5f %d %.4f %.4f %.4f %.4f %.4f %.4f %s %s" \
+            [dict get $result net] [dict get $result driver] [expr {[dict get $result slew] * 1e12}] \
+            [dict get $result edge] [dict get $row sink] \
+            [expr {[dict get $pi c1] * 1e15}] [dict get $pi r] [expr {[dict get $pi c2] * 1e15}] \
+            [expr {[dict get $result ceff] * 1e15}] [dict get $result iterations] \
+            [expr {[dict get $result gate] * 1e12}] [expr {[dict get $result driver_slew] * 1e12}] \
+            [expr {[dict get $row delay] * 1e12}] [expr {[dict get $row slew] * 1e12}] \
+            [expr {[dict get $row textbook_delay] * 1e12}] [expr {[dict get $row textbook_slew] * 1e12}] \
+            [dict get $row kind] [expr {[llength $facts] ? "outside" : "inside"}]]
+        foreach fact $facts {
+            puts "#   outside: $fact"
+        }
+        flush stdout
+    }
+}
+
+proc ::otter::stage::main {arguments} {
     variable columns
     variable slew_limit
-    set usage "usage: otter stage -corner CORNER -slew TIME\[,TIME...\] ?-driver CELL? ?-edge rise|fall? SPEF ..."
-    set options [dict create -edge {rise fall} -driver ""]
-    while {[llength $arguments] && [string index [lindex $arguments 0] 0] eq "-"} {
-        set arguments [lassign $arguments option value]
-        if {$option ni {-corner -slew -driver -edge}} {
-            error "unknown option \"$option\"\n$usage"
-        }
-        if {$value eq ""} {
-            error "$option needs a value\n$usage"
-        }
-        dict set options $option $value
-    }
-    foreach option {-corner -slew} {
-        if {![dict exists $options $option]} {
-            error "$option is missing\n$usage"
-        }
-    }
-    if {![llength $arguments]} {
-        error "no SPEF file given\n$usage"
+    variable tally
+    lassign [::otter::options stage $arguments {-corner value -slew value -driver value -edge value} \
+        {-edge {rise fall} -driver ""}] options spefs
+    ::otter::require stage $options {-corner -slew}
+    if {![llength $spefs]} {
+        ::otter::usage_error stage "no SPEF file given"
     }
     foreach edge [dict get $options -edge] {
         if {$edge ni {rise fall}} {
-            error "-edge must be rise or fall, not \"$edge\""
+            ::otter::usage_error stage "-edge must be rise or fall, not \"$edge\""
         }
     }
     set slews {}
     foreach text [split [dict get $options -slew] ,] {
-        set slew [::otter::report::time_value [string trim $text]]
+        set slew [::otter::time_value [string trim $text]]
         if {$slew <= 0} {
             error "input slew $text is not positive"
         }
@@ -275,34 +280,22 @@ proc ::otter::ceff::stage_main {arguments} {
     }
     set corner [dict get $options -corner]
     ::otter::kit::corner $corner
-
-    ::otter::table::reset_count
-    ::otter::response::reset_count
-    set lines [list [join $columns " "]]
-    set most 0
-    set passes 0
-    foreach spef $arguments {
-        foreach result [net_stages $spef $corner $slews [dict get $options -edge] [dict get $options -driver]] {
-            set pi [dict get $result pi]
-            set most [expr {max($most, [dict get $result iterations])}]
-            set passes [expr {max($passes, [dict get $result passes])}]
-            foreach row [dict get $result rows] {
-                lappend lines [format "%s %s %.4f %s %s %.5f %.4f %.5f %.5f %d %.4f %.4f %.4f %.4f %.4f %.4f" \
-                    [dict get $result net] [dict get $result driver] [expr {[dict get $result slew] * 1e12}] \
-                    [dict get $result edge] [dict get $row sink] \
-                    [expr {[dict get $pi c1] * 1e15}] [dict get $pi r] [expr {[dict get $pi c2] * 1e15}] \
-                    [expr {[dict get $result ceff] * 1e15}] [dict get $result iterations] \
-                    [expr {[dict get $result gate] * 1e12}] [expr {[dict get $result driver_slew] * 1e12}] \
-                    [expr {[dict get $row delay] * 1e12}] [expr {[dict get $row slew] * 1e12}] \
-                    [expr {[dict get $row textbook_delay] * 1e12}] [expr {[dict get $row textbook_slew] * 1e12}]]
-            }
+    foreach spef $spefs {
+        if {![file isfile $spef]} {
+            error "$spef: no such SPEF file"
         }
     }
     set models [models $corner]
+
+    set tally [dict create iterations 0 passes 0 fallbacks 0 outside 0 rows 0]
     puts "# otter stage at $corner: tables [dict get $models liberty] and [dict get $models wave]"
-    puts [join $lines \n]
-    puts "# most iterations of the Ceff vector [format %d $most] (limit $::otter::driver::limit),\
-        most passes over the receivers' slews $passes (limit $slew_limit),\
-        table lookups outside the grid [::otter::table::extrapolated],\
-        sinks on the fallback fit [::otter::response::fallbacks]"
+    puts [join $columns " "]
+    flush stdout
+    foreach spef $spefs {
+        net_stages $spef $corner $slews [dict get $options -edge] [dict get $options -driver] ::otter::stage::print_rows
+    }
+    puts "# most iterations of the Ceff vector [dict get $tally iterations] (limit $::otter::driver::limit),\
+        most passes over the receivers' slews [dict get $tally passes] (limit $slew_limit),\
+        lookups outside the tables on [dict get $tally outside] of [dict get $tally rows] rows,\
+        fallback fit on [dict get $tally fallbacks] of [dict get $tally rows] rows"
 }

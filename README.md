@@ -34,13 +34,16 @@ open, and nothing is released while that list holds a row.
 
 The machine needs Magic 8.3, ngspice 45, OpenSTA (`sta`), Yosys, `signoff`,
 tclsh 8.6 with tcllib (Debian packages `tcllib` and `tcllib-critcl`), and the
-sky130A PDK under `$PDK_ROOT`.
+sky130A PDK under `$PDK_ROOT` (`/opt/pdk` where `PDK_ROOT` is unset).
 
 | purpose | command |
 |---|---|
 | main job: extract and characterise the default cells (clkinv_1, nand2_4) at the written corner into `lib/` | `bin/otter char` |
 | tests | `tclsh tests/all.tcl` |
 
+The main job took @MAINJOB@. It prints a line to stderr as each ngspice deck
+ends (decks done of the batch, points in the deck, seconds since the start),
+and a failed or interrupted run leaves the files in `lib/` as they were.
 `bin/otter char` extracts any cell whose netlist is missing from
 `build/extracted/`. With `--all` it takes all six driver cells, and it stops
 with an error at mux2i_2, before any simulation, because the arc from S to Y
@@ -48,14 +51,55 @@ of mux2i_2 is non-unate and the characteriser builds unate arcs only so far.
 Runs are spread over `nproc` ngspice workers, or over `OTTER_JOBS` where that
 is set, and cached under `build/cache/`.
 
+The ss_100C_1v60 corner is left out of the written library (see
+`signoff/pending`), and its tables are built by
+`bin/otter char -corners ss_100C_1v60 -out build/lib`, which `otter reduce`,
+`otter stage` and the benches read at that corner.
+
 | command | does |
 |---|---|
-| `bin/otter extract CELL ...` | extracts each cell with Magic into `build/extracted/sky130_fd_sc_hd__CELL.spice` |
+| `bin/otter extract ?-diffusion models\|layout? ?-dir DIR? ?-tech FILE? CELL ...` | extracts each cell with Magic into `build/extracted/sky130_fd_sc_hd__CELL.spice` |
 | `bin/otter char ?-cells LIST? ?-corners LIST? ?-out DIR? ?--all?` | characterises into `DIR/CORNER/otter_hd__CORNER.lib` and `.wave` |
 | `bin/otter wire ?-out DIR? -all \| NAME ...` | draws and extracts the net case `tests/cases/nets/NAME.net` with Magic into `NAME.spef` and `NAME.spice` beside it |
-| `bin/otter reduce SPEF -corner CORNER -ramp TIME ?-edge rise\|fall?` | prints m1 to m3, the Elmore delay, the pin capacitance, the two-pole delay and slew and the fit of every sink |
-| `bin/otter stage -corner CORNER -slew TIME[,TIME...] ?-driver CELL? ?-edge rise\|fall? SPEF ...` | prints the pi model, Ceff, gate delay and each sink's stage delay and slew, with the textbook two-step figures beside them (*Effective capacitance and stage delay*) |
+| `bin/otter reduce SPEF -corner CORNER -slew TIME\|-ramp TIME ?-edge rise\|fall? ?-case NET?` | prints m1 to m3, the Elmore delay, the pin capacitance, the two-pole delay and slew and the fit of every sink, for a driver ramp given by its slew at the PDK's thresholds (`-slew`) or by its 0 to 100 % time (`-ramp`) |
+| `bin/otter stage SPEF ... -corner CORNER -slew TIME[,TIME...] ?-driver CELL? ?-edge rise\|fall?` | prints the pi model, Ceff, gate delay and each sink's stage delay and slew, with the textbook two-step figures beside them, one row as each stage is done |
 | `bin/otter header CORNER` | prints the PDK Liberty header values that the kit uses |
+
+Options may stand before or after the operands. An option that takes a
+value and is given none, an unknown option or a missing operand prints the
+command's usage and exits with status 2. Other errors exit with status 1.
+
+## Table ranges
+
+Every table of a cell spans the PDK's own index range for that cell and
+corner, with points added inside it by the grid rule (*Characterisation*).
+Receiver capacitance spans the same slews.
+
+| corner | cell | input slew (ps) | load (fF) |
+|---|---|---|---|
+| tt_025C_1v80 | clkinv_1 | 10 to 1500 | 0.5 to 190.44 |
+| tt_025C_1v80 | nand2_4 | 10 to 1500 | 0.5 to 530.1 |
+| ss_100C_1v60 | clkinv_1 | 10 to 5000 | 0.5 to 348.673 |
+| ss_100C_1v60 | nand2_4 | 10 to 5000 | 0.5 to 1138.32 |
+
+A prediction that reads a table outside its range is proven by no bench.
+`otter stage` marks such a row `outside` in its last column and names each
+table, axis, value and range on a `#` line below it. A lookup past either end
+of an axis by more than the width of the axis's end interval is an error
+with the same facts.
+
+## Method, commands and proof
+
+| step | command | files | tests | bench | chapter |
+|---|---|---|---|---|---|
+| cell extraction | `otter extract` | `lib/otter/extract.tcl`, `magic/extract_cell.tcl` | `extract.test` | `signoff run` (logic, arcs) | *Cell extraction* |
+| characterisation into Liberty and crossing tables | `otter char` | `lib/otter/char.tcl`, `liberty.tcl`, `spice.tcl`, `decks/char_arc.sp.tpl` | `char.test`, `grid.test`, `liberty.test`, `pincap.test`, `spice.test`, `synth.test`, `cli.test` | `signoff run` (arcs, reference), wave | *Characterisation* |
+| net drawing and extraction | `otter wire` | `lib/otter/wire.tcl`, `magic/draw_wire.tcl`, `magic/extract_wire.tcl` | `wire.test`, `nets.test` | step | *Nets and their reduction* |
+| SPEF, RC tree, moments, two-pole response | `otter reduce` | `lib/otter/spef.tcl`, `tree.tcl`, `moments.tcl`, `response.tcl`, `reduce.tcl` | `spef.test`, `tree.test`, `moments.test`, `response.test`, `reduce.test` | step | *Nets and their reduction* |
+| pi model, driver wave, Ceff, stage delay and slew | `otter stage` | `lib/otter/pi.tcl`, `driver.tcl`, `table.tcl`, `stage.tcl` | `pi.test`, `driver.test`, `table.test`, `wave.test`, `stage.test` | stage, shielded | *Effective capacitance and stage delay* |
+| verification | `signoff run signoff/otter.toml` | `verify/*.tcl`, `verify/*.sp.tpl` | `wavebench.test`, `stagebench.test`, `stepbench.test` | all | the reports under `doc/reports/` |
+
+Decks that only the tests use are in `tests/decks/`.
 
 ## Sign-off
 
