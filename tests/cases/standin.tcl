@@ -1,7 +1,7 @@
 # Parts shared by the stand-ins for ngspice under tests/cases/*/ngspice.tcl:
 # the version line, the deck and the mode that spoils a figure, the checks
-# that every bench deck must pass, and the figures file. A stand-in sources
-# this file and calls standin_deck first.
+# that every deck must pass, the output edges of an inverting cell, and the
+# figures file. A stand-in sources this file and calls standin_deck first.
 
 # Answers --version with "ngspice-45 : stand-in for TEST", or with the line
 # in the environment variable VERSION_VAR where it is set, and exits. Else
@@ -62,6 +62,40 @@ proc ramp_crossing {pwl v direction td} {
         }
     }
     return ""
+}
+
+# Middle time and output edge of the two input ramps of a deck's pwl
+# 0 0 t0 0 t1 vdd t2 vdd t3 0, for a cell that inverts.
+proc ramp_edges {pwl} {
+    lassign $pwl - - t0 - t1 - t2 - t3 -
+    return [list [expr {($t0 + $t1) / 2.0}] fall [expr {($t2 + $t3) / 2.0}] rise]
+}
+
+# The output's level in percent of its own edge when it crosses v, and the
+# time of that crossing, shift s after the middle of the first input ramp
+# at or after td that gives the edge; empty where none does.
+proc output_level {v direction vdd} {
+    return [expr {$direction eq "rise" ? 100.0 * $v / $vdd : 100.0 * (1.0 - $v / $vdd)}]
+}
+
+proc edge_time {edges direction td shift} {
+    foreach {middle edge} $edges {
+        if {$edge eq $direction && $middle >= $td} {
+            return [expr {$middle + $shift}]
+        }
+    }
+    return ""
+}
+
+# the output's rail at a time, after the edges before it
+proc rail_at {edges at vdd} {
+    set value $vdd
+    foreach {middle edge} $edges {
+        if {$at > $middle} {
+            set value [expr {$edge eq "rise" ? $vdd : 0.0}]
+        }
+    }
+    return $value
 }
 
 # Appends the figures to figures.txt as ngspice's print does, and exits

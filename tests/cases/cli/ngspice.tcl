@@ -22,19 +22,12 @@ foreach line [split $deck \n] {
     if {[regexp {^alter @vin\[pwl\] = \[ (.*) \]$} $line -> numbers]} {
         set pwl $numbers
         lassign $pwl - - t0 - t1 - t2 - t3 -
-        set edges [list [expr {($t0 + $t1) / 2.0}] fall [expr {($t2 + $t3) / 2.0}] rise]
+        set edges [ramp_edges $pwl]
     } elseif {[regexp {^meas tran (\S+) when v\(in_\w+\)=(\S+) (rise|fall)=1 td=(\S+)$} $line -> name v direction td]} {
         dict set values $name [ramp_crossing $pwl $v $direction $td]
     } elseif {[regexp {^meas tran (\S+) when v\(out_\w+\)=(\S+) (rise|fall)=1 td=(\S+)$} $line -> name v direction td]} {
-        set level [expr {$direction eq "rise" ? 100.0 * $v / $vdd : 100.0 * (1.0 - $v / $vdd)}]
-        set value ""
-        foreach {middle edge} $edges {
-            if {$edge eq $direction && $middle >= $td} {
-                set value [expr {$middle + $level * 1e-12}]
-                break
-            }
-        }
-        dict set values $name $value
+        set level [output_level $v $direction $vdd]
+        dict set values $name [edge_time $edges $direction $td [expr {$level * 1e-12}]]
     } elseif {[regexp {^meas tran (\S+) integ i\(vin\) from=(\S+) to=(\S+)$} $line -> name from to]} {
         if {$from < $t2} {
             dict set values $name [expr {-$cin * $vdd * ($to - $from) / ($t1 - $t0)}]
@@ -42,7 +35,7 @@ foreach line [split $deck \n] {
             dict set values $name [expr {$cin * $vdd * ($to - $from) / ($t3 - $t2)}]
         }
     } elseif {[regexp {^meas tran (\S+) find v\(out_\w+\) at=(\S+)$} $line -> name at]} {
-        dict set values $name [expr {$at < $t3 ? 0.0 : $vdd}]
+        dict set values $name [rail_at $edges $at $vdd]
     } elseif {[regexp {^print (.*) >> figures.txt$} $line -> names]} {
         foreach name $names {
             if {![dict exists $values $name] || [dict get $values $name] eq ""} {

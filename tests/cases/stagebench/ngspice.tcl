@@ -40,32 +40,18 @@ set out {}
 foreach line [split $deck \n] {
     if {[regexp {^alter @vin\[pwl\] = \[ (.*) \]$} $line -> numbers]} {
         set pwl $numbers
-        lassign $pwl - - t0 - t1 - t2 - t3 -
-        set edges [list [expr {($t0 + $t1) / 2.0}] fall [expr {($t2 + $t3) / 2.0}] rise]
+        set edges [ramp_edges $pwl]
     } elseif {[regexp {^meas tran (\S+) when v\(in\)=(\S+) (rise|fall)=1 td=(\S+)$} $line -> name v direction td]} {
         dict set values $name [ramp_crossing $pwl $v $direction $td]
     } elseif {[regexp {^meas tran (\S+) when v\((\w+)\)=(\S+) (rise|fall)=1 td=(\S+)$} $line -> name node v direction td]} {
-        set level [expr {$direction eq "rise" ? 100.0 * $v / $vdd : 100.0 * (1.0 - $v / $vdd)}]
-        set value ""
-        foreach {middle edge} $edges {
-            if {$edge eq $direction && $middle >= $td} {
-                set value [expr {$middle + ([offset $node] + $level - 50.0) * 1e-12}]
-                break
-            }
-        }
-        dict set values $name $value
+        set level [output_level $v $direction $vdd]
+        dict set values $name [edge_time $edges $direction $td [expr {([offset $node] + $level - 50.0) * 1e-12}]]
     } elseif {[regexp {^meas tran (\S+) integ i\(vs\d+\) from=(\S+) to=\$&(\S+)$} $line -> name from to]} {
         set t [dict get $values $to]
         set sign [expr {$t > [lindex $edges 2] ? 1.0 : -1.0}]
         dict set values $name [expr {$sign * 12e-15 * 0.5 * $vdd}]
     } elseif {[regexp {^meas tran (\S+) find v\(\w+\) at=(\S+)$} $line -> name at]} {
-        set value $vdd
-        foreach {middle edge} $edges {
-            if {$at > $middle} {
-                set value [expr {$edge eq "rise" ? $vdd : 0.0}]
-            }
-        }
-        dict set values $name $value
+        dict set values $name [rail_at $edges $at $vdd]
     } elseif {[regexp {^meas } $line]} {
         refuse "measure not understood: $line"
     } elseif {[regexp {^print (.*) >> figures\.txt$} $line -> names]} {

@@ -14,28 +14,14 @@ set out {}
 foreach line [split $deck \n] {
     if {[regexp {^alter @vin\[pwl\] = \[ (.*) \]$} $line -> numbers]} {
         set pwl $numbers
-        lassign $pwl - - t0 - t1 - t2 - t3 -
-        set edges [list [expr {($t0 + $t1) / 2.0}] fall [expr {($t2 + $t3) / 2.0}] rise]
+        set edges [ramp_edges $pwl]
     } elseif {[regexp {^meas tran (\S+) when v\(in\)=(\S+) (rise|fall)=1 td=(\S+)$} $line -> name v direction td]} {
         dict set values $name [ramp_crossing $pwl $v $direction $td]
     } elseif {[regexp {^meas tran (\S+) when v\(out\)=(\S+) (rise|fall)=1 td=(\S+)$} $line -> name v direction td]} {
-        set level [expr {$direction eq "rise" ? 100.0 * $v / $vdd : 100.0 * (1.0 - $v / $vdd)}]
-        set value ""
-        foreach {middle edge} $edges {
-            if {$edge eq $direction && $middle >= $td} {
-                set value [expr {$middle + $level * 1e-12}]
-                break
-            }
-        }
-        dict set values $name $value
+        set level [output_level $v $direction $vdd]
+        dict set values $name [edge_time $edges $direction $td [expr {$level * 1e-12}]]
     } elseif {[regexp {^meas tran (\S+) find v\(out\) at=(\S+)$} $line -> name at]} {
-        set value $vdd
-        foreach {middle edge} $edges {
-            if {$at > $middle} {
-                set value [expr {$edge eq "rise" ? $vdd : 0.0}]
-            }
-        }
-        dict set values $name $value
+        dict set values $name [rail_at $edges $at $vdd]
     } elseif {[regexp {^print (.*) >> figures\.txt$} $line -> names]} {
         set lines {}
         set failed 0
