@@ -99,8 +99,9 @@ test cli-char-missing-value "char with -cells, -corners or -out and no value exi
         lassign [otter_run $dir char {*}$line] status out err
         lappend results [list $status [lindex [split $err \n] 0]]
     }
-    list $results [expr {[contents [file join $dir lib]] eq $before}] [file exists [file join $dir tt_025C_1v80]]
-} -result {{{2 {otter char: -cells needs a value}} {2 {otter char: -corners needs a value}} {2 {otter char: -out needs a value}} {2 {otter char: -cells needs a value}} {2 {otter char: -out needs a value}}} 1 0}
+    list $results [expr {[contents [file join $dir lib]] eq $before}] \
+        [file exists [file join $dir tt_025C_1v80]] [file exists [file join [pwd] tt_025C_1v80]]
+} -result {{{2 {otter char: -cells needs a value}} {2 {otter char: -corners needs a value}} {2 {otter char: -out needs a value}} {2 {otter char: -cells needs a value}} {2 {otter char: -out needs a value}}} 1 0 0}
 
 test cli-char-empty-list "char refuses an empty cell or corner list" -body {
     set dir [project_copy empty]
