@@ -112,6 +112,28 @@ mismatch grew, is replaced by the plain step to the matched Ceffs. More than
 100 iterations is an error, and ``otter stage`` prints the most that any
 stage took.
 
+``::otter::driver::wave`` returns the wave as a dict, seen in the output's
+own direction as a rise from 0 to 1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - contents
+   * - ``levels``
+     - 0, each table level as a fraction of the swing, 1
+   * - ``times``
+     - the time of each level from the input's threshold crossing, in s
+   * - ``far``, ``far_late``
+     - the far node of the pi model before and after the receivers'
+       crossing at each of those times
+   * - ``ceffs``
+     - the Ceff of each table level in F, from the charge since the start
+       of the swing up to 50 % and from the charge over the segment that
+       ends at the level above it
+   * - ``iterations``
+     - the wave evaluations that the solve took
+
 Effective capacitance and gate figures
 --------------------------------------
 

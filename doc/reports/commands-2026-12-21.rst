@@ -61,3 +61,28 @@ files it wrote equal the committed ones byte for byte. Run again from its
 cache it took 12 s. The sample characterisation of the same cells into
 ``build/lib`` on four workers, while the test suite ran beside it, took 397 s
 and also equals the committed files.
+
+Continuous integration
+----------------------
+
+``HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run`` in a fresh clone of
+commit dfbb165, with nothing else simulating, exited 0 after 2,482 s, and
+``signoff run`` ended in ``SIGNOFF PASS``.
+
+.. list-table:: Step times on 2 cores
+   :header-rows: 1
+
+   * - step
+     - time
+   * - install packages
+     - 5 s
+   * - tests (896 of 897 passed, 1 knownBug skipped)
+     - 264 s
+   * - extraction of clkinv_1 and nand2_4
+     - 8 s
+   * - sample characterisation
+     - 1,185 s
+   * - ``signoff run`` (spec 701 s, faults 318 s)
+     - 1,020 s
+
+The sample characterisation stays over its 8 minutes (``signoff/pending``).
