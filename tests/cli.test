@@ -103,16 +103,21 @@ test cli-char-missing-value "char with -cells, -corners or -out and no value exi
         [file exists [file join $dir tt_025C_1v80]] [file exists [file join [pwd] tt_025C_1v80]]
 } -result {{{2 {otter char: -cells needs a value}} {2 {otter char: -corners needs a value}} {2 {otter char: -out needs a value}} {2 {otter char: -cells needs a value}} {2 {otter char: -out needs a value}}} 1 0 0}
 
-test cli-char-empty-list "char refuses an empty cell or corner list" -body {
+# an unbalanced brace, which no Tcl list can hold
+set garbled_list "\{clkinv_1"
+
+test cli-char-empty-list "char refuses an empty or garbled cell or corner list" -body {
     set dir [project_copy empty]
     set before [contents [file join $dir lib]]
     set results {}
-    foreach line [list [list -cells ""] [list -corners "  "] [list -cells "{}"]] {
+    foreach line [list [list -cells ""] [list -corners "  "] [list -cells "{}"] [list -cells $::garbled_list]] {
         lassign [otter_run $dir char {*}$line] status out err
         lappend results [list $status [lindex [split $err \n] 0]]
     }
     list $results [expr {[contents [file join $dir lib]] eq $before}]
-} -result {{{2 {otter char: -cells is given an empty value}} {2 {otter char: -corners is given an empty value}} {1 {otter char: unknown cell "": the kit's driver cells are clkinv_1, nand2_4, a222oi_1, mux2i_2, xnor2_1, buf_8}}} 1}
+} -result [list [list {2 {otter char: -cells is given an empty value}} {2 {otter char: -corners is given an empty value}} \
+    {1 {otter char: unknown cell "": the kit's driver cells are clkinv_1, nand2_4, a222oi_1, mux2i_2, xnor2_1, buf_8}} \
+    [list 2 "otter char: the cell list \"$garbled_list\" is not a list"]] 1]
 
 test cli-value-options "every option that takes a value fails without it, in every command" -body {
     set results {}

@@ -951,8 +951,8 @@ proc ::otter::char::main {arguments} {
     }
     set corners [dict get $options -corners]
     foreach {name list} [list cell $cells corner $corners] {
-        if {[catch {llength $list} count] || $count == 0} {
-            ::otter::usage_error char "the $name list is empty"
+        if {[catch {llength $list}]} {
+            ::otter::usage_error char "the $name list \"$list\" is not a list"
         }
     }
     foreach cell $cells {
@@ -963,10 +963,10 @@ proc ::otter::char::main {arguments} {
     }
 
     variable progress 1
-    puts stderr "char: [join $cells {, }] at [join $corners {, }] into [file normalize [dict get $options -out]],\
-        [::otter::spice::jobs] ngspice workers"
+    set out [file normalize [dict get $options -out]]
+    puts stderr "char: [join $cells {, }] at [join $corners {, }] into $out, [::otter::spice::jobs] ngspice workers"
     set start [clock milliseconds]
-    set done [run $cells $corners [file normalize [dict get $options -out]]]
+    set done [run $cells $corners $out]
     foreach job $done {
         puts [format "%-60s %2d x %2d points, %d passes, worst midpoint %.2f of the bound" \
             [job_name $job] [llength [dict get $job slews]] [llength [dict get $job loads]] \

@@ -75,18 +75,19 @@ proc ::otter::table::fact {table index axis x} {
 
 # A point past an end of an axis by more than the end interval's width is
 # an error, because no bench proves a prediction there.
+proc ::otter::table::axis_facts {name index axis x} {
+    switch -- [place $axis $x] {
+        outside { return [list [fact $name $index $axis $x]] }
+        beyond { error "[fact $name $index $axis $x] by more than the width of its end interval" }
+    }
+    return {}
+}
+
 proc ::otter::table::outside {table x1 x2 {indices {index_1 index_2}}} {
     set facts {}
     foreach index {index_1 index_2} x [list $x1 $x2] {
-        if {$index ni $indices} {
-            continue
-        }
-        set axis [dict get $table $index]
-        switch -- [place $axis $x] {
-            outside { lappend facts [fact [dict get $table name] $index $axis $x] }
-            beyond {
-                error "[fact [dict get $table name] $index $axis $x] by more than the width of its end interval"
-            }
+        if {$index in $indices} {
+            lappend facts {*}[axis_facts [dict get $table name] $index [dict get $table $index] $x]
         }
     }
     return $facts
@@ -117,11 +118,7 @@ proc ::otter::table::lookup {table x1 x2} {
 
 # one axis of input slews
 proc ::otter::table::linear {name axis values x} {
-    switch -- [place $axis $x] {
-        beyond { error "[fact $name index_1 $axis $x] by more than the width of its end interval" }
-        outside { set facts [list [fact $name index_1 $axis $x]] }
-        default { set facts {} }
-    }
+    set facts [axis_facts $name index_1 $axis $x]
     set i [interval $axis $x]
     set x0 [lindex $axis $i]
     set x1 [lindex $axis $i+1]
