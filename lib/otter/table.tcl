@@ -86,8 +86,9 @@ proc ::otter::table::axis_facts {name index axis x} {
 proc ::otter::table::outside {table x1 x2 {indices {index_1 index_2}}} {
     set facts {}
     foreach index {index_1 index_2} x [list $x1 $x2] {
-        if {$index in $indices} {
-            lappend facts {*}[axis_facts [dict get $table name] $index [dict get $table $index] $x]
+        set axis [dict get $table $index]
+        if {$index in $indices && [place $axis $x] ne "inside"} {
+            lappend facts {*}[axis_facts [dict get $table name] $index $axis $x]
         }
     }
     return $facts
