@@ -152,16 +152,26 @@ Outputs
 
    * - file
      - contents
-   * - ``lib/CORNER/otter_hd__CORNER.lib``
-     - Liberty: header, one ``lu_table_template`` per arc grid, ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``, pin capacitances, area
-   * - ``lib/CORNER/otter_hd__CORNER.wave``
-     - crossing times of every arc and output edge on the arc's grid, in the Liberty's time unit, with the side state of the tables, and the receiver capacitance of every input pin (``rise_before``, ``rise_after``, ``fall_before``, ``fall_after``) in the Liberty's capacitance unit, as a Tcl list of keys and values
+   * - ``lib/CORNER/CELL.lib``
+     - Liberty of one cell written at the corner, a whole library named ``otter_hd__CELL__CORNER`` (short cell name): header, one ``lu_table_template`` per arc grid, ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``, pin capacitances, area
+   * - ``lib/CORNER/CELL.wave``
+     - crossing times of every arc and output edge of the cell on the arc's grid, in the Liberty's time unit, with the side state of the tables, and the receiver capacitance of every input pin (``rise_before``, ``rise_after``, ``fall_before``, ``fall_after``) in the Liberty's capacitance unit, as a Tcl list of keys and values
+   * - ``tables/CORNER/CELL.lib``, ``tables/CORNER/CELL.wave``
+     - the same two files for a cell left out of the written library at the corner
 
-Both files name their generator in their first lines and are committed. CI
-rebuilds the sample into ``build/lib`` and ``signoff`` compares it with the
-committed files.
+Every file names its generator in its first lines and is committed. A cell
+is left out at a corner while its model misses a bound, by the left-out list
+of ``lib/otter/kit.tcl`` (today every cell at ss_100C_1v60). Its tables are
+built by the same grid rule and used by every prediction and bench, but
+``tables/`` is never listed as a library for ``signoff``, OpenSTA or Yosys.
+Without ``-out``, ``otter char`` writes each cell to ``lib/`` or ``tables/``
+by that list. With ``-out DIR`` it writes to ``DIR/CORNER/``. CI rebuilds a
+sample, clkinv_1 and nand2_4 at tt_025C_1v80 into ``build/lib`` and clkinv_1
+at ss_100C_1v60 into ``build/tables``, and ``signoff`` compares each file with
+its committed one. A cell's tables do not depend on the other cells of a run,
+so a sample rebuilds its files exactly.
 
-The two files of a corner are written into a folder beside their own and
+The two files of a cell are written into a folder beside their own and
 moved in only when both are whole, so that a failed or interrupted run
 leaves the files it would replace as they were. ``otter char`` refuses an
 empty cell or corner list and an option without its value before it

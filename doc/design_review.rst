@@ -103,8 +103,8 @@ and their reduction*.
    * - R17
      - At a written corner CI builds only the sample, so a bench that reads ``build/lib`` there finds arcs missing.
      - high
-     - Predictions read ``lib/CORNER/`` at a written corner and ``build/lib/CORNER/`` at a left-out one.
-     - ``tests/stage.test`` (``stage-tables-*``); stage and shielded benches at tt_025C_1v80 from ``lib/`` and at ss_100C_1v60 from ``build/lib/``.
+     - Predictions read the committed files of each cell and corner, refined by R24.
+     - As R24.
    * - R19
      - More arcs at a left-out corner and the benches could push CI past its budget.
      - medium
@@ -120,6 +120,11 @@ and their reduction*.
      - high
      - Fixed. The crossing tables gained the 40 and 60 % levels (with them the pi model takes 109.1 fF to 50 % on ngspice's crossings). Each segment above 50 % carries its charge Ceff dv at the lumped waves' current of its own middle time (*Effective capacitance and stage delay*, section Driver waveform). The shielded line's Ceff is now 107.1 fF (-3.6 %), and the shielded tree's near sink slew 592.5 against 597.3 ps (-0.8 %). Reading each segment at the load whose lumped wave crosses its first level at the same time, scaled by Ceff over that load, was tried first and not kept: it missed by 6.5 % on 20 um of met2 at ss_100C_1v60 and 4,686.6 ps, where crossing times hardly move with load; the middle-time rule gives +4.2 % there.
      - Stage and shielded benches under ``signoff run`` at both corners (clean-clone CI run of commit 45cd118): worst ratios at tt_025C_1v80 delay 0.647, slew 0.734, Ceff 0.847 (stage) and 0.647, 0.591, 0.847 (shielded); at ss_100C_1v60 0.405, 0.848, 0.501 and 0.405, 0.740, 0.501. The charge figures come from scratch ngspice runs of the true pin wave on 2026-12-20. ``tests/driver.test`` (``driver-duration-*``).
+   * - R24
+     - Tables were chosen per corner, but cells are left out per cell: with one cell left out at a written corner, CI would build only the sample there and a prediction would find no arc of that cell; with ss_100C_1v60 written, the other cells would no longer be extracted as a side effect of its runs, and ``signoff``'s logic and arcs checks would find no netlist.
+     - high
+     - Each cell's files are written and read per cell and corner: ``lib/CORNER/CELL.lib`` and ``.wave`` where the cell is written at the corner, otherwise the committed ``tables/CORNER/`` pair, which is never a library for ``signoff``, OpenSTA or Yosys. CI extracts every cell of ``[library] cells`` as its own step.
+     - ``tests/stage.test`` (``stage-tables-*``: lib/ before tables/, tables/ alone, neither with both paths named, a lone file, the left-out list per cell), ``tests/cli.test`` (``cli-left-out-tables``), ``tests/sta.test`` and ``tests/synth.test`` (every written file read by OpenSTA with no warning and mapped by Yosys behind the guard library; a ``tables/`` file refused), the bench tests for the benches' own lookup; stage, shielded and wave benches at ss_100C_1v60 from ``tables/``.
    * - S1
      - The locked limits hold no row for the method's accuracy, so bounds written in the project's own configuration could be eased, and no figure exists for ring period, timed path or step delay.
      - high

@@ -212,8 +212,9 @@ the last printed digit of the total, plus half a unit in the last printed
 digit of each entry (30.0178 fF is accepted for entries that sum to
 30.017759 fF). Each sink node gains the pin capacitance of its cell for
 the edge that arrives at it (``rise_capacitance`` or ``fall_capacitance``),
-read from the project's Liberty of the corner: ``lib/CORNER/`` where the
-corner is written, ``build/lib/CORNER/`` where it is left out. The Liberty
+read from the project's Liberty of the sink's cell at the corner
+(``lib/CORNER/CELL.lib`` where the cell is written there,
+``tables/CORNER/CELL.lib`` where it is left out). The Liberty
 holds one figure a pin and edge, measured with the side state of the pin's
 arc. The instances' cells come from the case file beside the SPEF. The
 total net capacitance is the wire's plus the pins'.

@@ -73,7 +73,7 @@ The driver pin's waveform is piecewise linear through its crossings at 10,
 20, 30, 40, 50, 60, 70, 80, 90 and 95 % of the swing, in the output's own
 direction (``lib/otter/driver.tcl``). It is extended to 0 % along its first
 segment and to 100 % along its last. Each crossing is read from the
-crossing-time tables of the driver's ring arc (``otter_hd__CORNER.wave``) at
+crossing-time tables of the driver's ring arc (``CELL.wave``) at
 the input slew and an effective capacitance of its own:
 
 - Up to 50 %, the crossing is the table's absolute time at the Ceff that
@@ -165,10 +165,12 @@ the Liberty's pin capacitance.
 Tables read at each corner
 --------------------------
 
-Predictions read the Liberty and the crossing tables of ``lib/CORNER/`` where
-the corner is in the written library, and those of ``build/lib/CORNER/``
-where it is left out (ss_100C_1v60 today), so that the method is proven at
-both corners.
+Predictions read each cell's Liberty and crossing tables from
+``lib/CORNER/`` where the cell is written at that corner, and otherwise from
+``tables/CORNER/`` (both cells at ss_100C_1v60 today), so that the method is
+proven at both corners. A cell in neither folder is an error that names both
+paths and the command that builds them. The driver's and the receivers'
+files of one stage must carry the same header but for their names.
 
 The command
 -----------
@@ -221,7 +223,10 @@ Three benches under ``signoff run`` prove the method. They share no code
 with the package and call ``bin/otter`` at run time, so a fault planted in a
 copy of the project reaches their predictions. With the wave bench they
 share ``verify/common.tcl``: reading files, one ngspice run and the figures
-it prints, the ngspice version, and the kit Liberty's groups and ports.
+it prints, the ngspice version, the kit Liberty's groups and ports, each
+cell's written files (``lib/`` before ``tables/``, by their own lookup) and
+the subcircuits that the bench's netlist defines. The wave bench plays back
+the tables of exactly those cells.
 
 .. list-table::
    :header-rows: 1

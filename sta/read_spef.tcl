@@ -4,7 +4,7 @@ foreach name {OTTER_LIBERTY OTTER_VERILOG OTTER_TOP OTTER_SPEF OTTER_NET} {
         exit 1
     }
 }
-read_liberty $::env(OTTER_LIBERTY)
+source [file join [file dirname [file normalize [info script]]] read_liberty.tcl]
 read_verilog $::env(OTTER_VERILOG)
 link_design $::env(OTTER_TOP)
 read_spef $::env(OTTER_SPEF)

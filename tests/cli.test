@@ -24,13 +24,13 @@ proc read_text {file} {
     return $text
 }
 
-# a copy of the kit's code, decks and written library, so that a run that
-# goes wrong can harm no committed file
+# a copy of the kit's code, decks, written library and left-out tables, so
+# that a run that goes wrong can harm no committed file
 proc project_copy {name} {
     set dir [file join $::scratch $name]
     file delete -force $dir
     file mkdir $dir
-    foreach part {bin lib decks} {
+    foreach part {bin lib decks tables} {
         file copy [::otter::path $part] $dir
     }
     return $dir
@@ -43,6 +43,11 @@ proc contents {dir} {
         dict set files [string range $path [string length $dir] end] [read_text $path]
     }
     return $files
+}
+
+# the written library and the left-out tables of a copy
+proc tables {dir} {
+    return [list [contents [file join $dir lib]] [contents [file join $dir tables]]]
 }
 
 # exit status, stdout and stderr of a command of bin/otter in a folder
@@ -91,15 +96,15 @@ test cli-usage-help "--help prints the usage to stdout and exits 0" -body {
 } -result {0 1 {}}
 
 # an option whose value is left out
-test cli-char-missing-value "char with -cells, -corners or -out and no value exits 2 and leaves lib/ as it was" -body {
+test cli-char-missing-value "char with -cells, -corners or -out and no value exits 2 and leaves lib/ and tables/ as they were" -body {
     set dir [project_copy missing]
-    set before [contents [file join $dir lib]]
+    set before [tables $dir]
     set results {}
     foreach line {{-cells} {-corners} {-out} {-cells -corners tt_025C_1v80} {-out -cells clkinv_1}} {
         lassign [otter_run $dir char {*}$line] status out err
         lappend results [list $status [lindex [split $err \n] 0]]
     }
-    list $results [expr {[contents [file join $dir lib]] eq $before}] \
+    list $results [expr {[tables $dir] eq $before}] \
         [file exists [file join $dir tt_025C_1v80]] [file exists [file join [pwd] tt_025C_1v80]]
 } -result {{{2 {otter char: -cells needs a value}} {2 {otter char: -corners needs a value}} {2 {otter char: -out needs a value}} {2 {otter char: -cells needs a value}} {2 {otter char: -out needs a value}}} 1 0 0}
 
@@ -108,13 +113,13 @@ set garbled_list "\{clkinv_1"
 
 test cli-char-empty-list "char refuses an empty or garbled cell or corner list" -body {
     set dir [project_copy empty]
-    set before [contents [file join $dir lib]]
+    set before [tables $dir]
     set results {}
     foreach line [list [list -cells ""] [list -corners "  "] [list -cells "{}"] [list -cells $::garbled_list]] {
         lassign [otter_run $dir char {*}$line] status out err
         lappend results [list $status [lindex [split $err \n] 0]]
     }
-    list $results [expr {[contents [file join $dir lib]] eq $before}]
+    list $results [expr {[tables $dir] eq $before}]
 } -result [list [list {2 {otter char: -cells is given an empty value}} {2 {otter char: -corners is given an empty value}} \
     {1 {otter char: unknown cell "": the kit's driver cells are clkinv_1, nand2_4, a222oi_1, mux2i_2, xnor2_1, buf_8}} \
     [list 2 "otter char: the cell list \"$garbled_list\" is not a list"]] 1]
@@ -146,13 +151,13 @@ usage: otter stage SPEF ... -corner CORNER -slew TIME[,TIME...] ?-driver CELL? ?
 # A run whose ngspice fails on the arcs from B, after the arc from A has
 # been simulated, leaves the written files as they were. The copy's
 # netlist is a stub, because the stand-in reads none.
-test cli-char-standin-fails "a failed char run leaves lib/ as it was and reports each deck" -body {
+test cli-char-standin-fails "a failed char run leaves lib/ and tables/ as they were and reports each deck" -body {
     set dir [project_copy standin]
     file mkdir [file join $dir build extracted]
     set channel [open [file join $dir build extracted sky130_fd_sc_hd__nand2_4.spice] w]
     puts $channel "* stub netlist: the stand-in ngspice reads none"
     close $channel
-    set before [contents [file join $dir lib]]
+    set before [tables $dir]
     with_env PATH [file join $scratch bin]:$env(PATH) {
         with_env OTTER_JOBS 1 {
             with_env CLI_FAIL_PIN B {
@@ -160,7 +165,7 @@ test cli-char-standin-fails "a failed char run leaves lib/ as it was and reports
             }
         }
     }
-    list $status [expr {[contents [file join $dir lib]] eq $before}] \
+    list $status [expr {[tables $dir] eq $before}] \
         [regexp -line {^char: 2 decks to run, 0 from the cache, [0-9.]+ s$} $err] \
         [regexp -line {^char: deck 1 of 2 done \(5 points\), [0-9.]+ s$} $err] \
         [regexp -line {^char: deck 2 of 2 done \(5 points\), [0-9.]+ s$} $err] \
@@ -168,23 +173,23 @@ test cli-char-standin-fails "a failed char run leaves lib/ as it was and reports
         [glob -nocomplain -directory [file join $dir lib $corner] .otter-char-*]
 } -result {1 1 1 1 1 1 0 {}}
 
-# The Liberty and the crossing tables of a corner move in together: a
+# The Liberty and the crossing tables of a cell move in together: a
 # crossing-table writer that fails leaves both old files.
-test cli-write-corner-whole "a corner whose crossing tables fail to write keeps its old files" -body {
+test cli-write-cell-whole "a cell whose crossing tables fail to write keeps its old files" -body {
     set folder [file join $scratch whole]
     file delete -force $folder
     file mkdir $folder
     foreach suffix {lib wave} {
-        set channel [open [file join $folder otter_hd__$corner.$suffix] w]
+        set channel [open [file join $folder cell.$suffix] w]
         puts $channel "old $suffix"
         close $channel
     }
     set header [::otter::liberty::header $corner]
-    set failed [catch {::otter::char::write_corner $folder $corner $header [list [dict create name cell area 1.0 \
-        inputs {} outputs {} arcs [list [dict create related A pin Y]] caps {}]]} message]
-    list $failed [lsort [glob -tails -directory $folder *]] [string trim [read_text [file join $folder otter_hd__$corner.lib]]] \
-        [string trim [read_text [file join $folder otter_hd__$corner.wave]]] [glob -nocomplain -directory $folder .otter-char-*]
-} -result [list 1 [list otter_hd__$corner.lib otter_hd__$corner.wave] {old lib} {old wave} {}]
+    set failed [catch {::otter::char::write_cell $folder $corner $header [dict create name cell area 1.0 \
+        inputs {} outputs {} arcs [list [dict create related A pin Y]] caps {}]} message]
+    list $failed [lsort [glob -tails -directory $folder *]] [string trim [read_text [file join $folder cell.lib]]] \
+        [string trim [read_text [file join $folder cell.wave]]] [glob -nocomplain -directory $folder .otter-char-*]
+} -result [list 1 {cell.lib cell.wave} {old lib} {old wave} {}]
 
 # options in any order
 test cli-order "reduce and stage take their options before or after the SPEF file" -body {
@@ -204,12 +209,15 @@ test cli-pdk-root "a PDK_ROOT without sky130A is named" -body {
     }
 } -result [list 1 {} "otter header: no sky130A under [file join $scratch nopdk]: set PDK_ROOT to the folder that holds sky130A\n"]
 
-test cli-left-out-tables "missing tables of a left-out corner name the command that builds them" -body {
+test cli-left-out-tables "a cell without tables at a corner names both folders and the command that builds them" -body {
     set dir [project_copy leftout]
+    file delete -force [file join $dir tables ss_100C_1v60]
     lassign [otter_run $dir stage [file join $nets m1_line_20.spef] -corner ss_100C_1v60 -slew 100ps] status out err
-    list $status $out $err
-} -result [list 1 {} "otter stage: [file join $scratch leftout build lib ss_100C_1v60 otter_hd__ss_100C_1v60.lib]: no such file;\
- `bin/otter char -corners ss_100C_1v60 -out build/lib` builds the corner's tables\n"]
+    list $status [lsearch -all -inline -not -regexp [split $out \n] {^(#|net )}] $err
+} -result [list 1 {{}} "otter stage: no tables of sky130_fd_sc_hd__clkinv_1 at ss_100C_1v60:\
+ neither [file join $scratch leftout lib ss_100C_1v60 sky130_fd_sc_hd__clkinv_1.lib]\
+ nor [file join $scratch leftout tables ss_100C_1v60 sky130_fd_sc_hd__clkinv_1.lib] exists;\
+ `bin/otter char -cells clkinv_1 -corners ss_100C_1v60` builds them\n"]
 
 file delete -force $scratch
 cleanupTests

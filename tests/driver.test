@@ -4,7 +4,7 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require otter
 
 set corner tt_025C_1v80
-set models [::otter::stage::models $corner]
+set models [::otter::stage::models $corner {clkinv_1 nand2_4}]
 set header [dict get $models header]
 
 proc near {a b limit} {

@@ -46,10 +46,10 @@ foreach corner [::otter::kit::corner_names] {
     } -result {1 1 1e-9 1e-12}
 }
 
-foreach corner [::otter::kit::shipped_corners] {
-    test header-written-$corner "every header value of the written $corner Liberty equals the kit's" -body {
+foreach {corner cell} {tt_025C_1v80 clkinv_1 tt_025C_1v80 nand2_4 ss_100C_1v60 clkinv_1 ss_100C_1v60 nand2_4} {
+    test header-written-$corner-$cell "every header value of $cell's $corner Liberty equals the kit's" -body {
         set kit [::otter::liberty::header $corner]
-        set own [::otter::liberty::header_file [::otter::path lib $corner otter_hd__$corner.lib]]
+        set own [::otter::liberty::header_file [dict get [::otter::kit::cell_files $corner $cell] lib]]
         set differ {}
         foreach key [concat $::otter::liberty::header_keys {time_scale cap_unit}] {
             if {$key eq "capacitive_load_unit" || $key eq "time_unit"} {
@@ -66,7 +66,29 @@ foreach corner [::otter::kit::shipped_corners] {
         }
         set differ
     } -result {}
+
+    test library-own-$corner-$cell "$cell's $corner Liberty is a library of its own that holds that cell alone" -body {
+        set file [dict get [::otter::kit::cell_files $corner $cell] lib]
+        set library [::otter::liberty::parse_file $file]
+        list [dict get $library args] [lmap group [::otter::liberty::subgroups $library cell] {lindex [dict get $group args] 0}]
+    } -result [list otter_hd__${cell}__$corner sky130_fd_sc_hd__$cell]
 }
+
+test header-common "the files of one stage share a header but for their names" -body {
+    set files [lmap cell {clkinv_1 nand2_4} {dict get [::otter::kit::cell_files tt_025C_1v80 $cell] lib}]
+    list [dict get [::otter::liberty::common_header $files] nom_voltage] \
+        [dict get [::otter::liberty::common_header [lreverse $files]] nom_voltage]
+} -result {1.8 1.8}
+
+test header-common-differs "files of two corners do not share a header, in either order" -body {
+    set files [lmap corner {tt_025C_1v80 ss_100C_1v60} {dict get [::otter::kit::cell_files $corner clkinv_1] lib}]
+    list [catch {::otter::liberty::common_header $files} a] [string match {*/ss_100C_1v60/*: its header differs from that of */tt_025C_1v80/*} $a] \
+        [catch {::otter::liberty::common_header [lreverse $files]} b] [string match {*/tt_025C_1v80/*: its header differs from that of */ss_100C_1v60/*} $b]
+} -result {1 1 1 1}
+
+test header-common-none "no file gives no header" -body {
+    ::otter::liberty::common_header {}
+} -returnCodes error -result {no Liberty file given}
 
 test function-nand "a Liberty function evaluates as the kit writes it" -body {
     set code [::otter::char::function_expr {(!A) | (!B)}]
@@ -139,10 +161,11 @@ proc near_all {values expected} {
 test readme-ranges "the README states each table's range as the PDK's index range and the committed tables hold it" -body {
     set faults {}
     set rows [readme_ranges]
-    set tables [::otter::liberty::read_tables [::otter::kit::library tt_025C_1v80]]
-    set receivers [::otter::liberty::read_receivers [file rootname [::otter::kit::library tt_025C_1v80]].wave]
     foreach row $rows {
         lassign $row corner cell s0 s1 l0 l1
+        set files [::otter::kit::cell_files $corner $cell]
+        set tables [::otter::liberty::read_tables [dict get $files lib]]
+        set receivers [::otter::liberty::read_receivers [dict get $files wave]]
         set kit [::otter::liberty::kit_cell $corner $cell]
         foreach {name value expected} [list "first slew" $s0 [lindex [dict get $kit slews] 0] \
                 "last slew" $s1 [lindex [dict get $kit slews] end] \
@@ -150,9 +173,6 @@ test readme-ranges "the README states each table's range as the PDK's index rang
             if {![near_all $value $expected]} {
                 lappend faults "$corner $cell $name $value against the PDK's $expected"
             }
-        }
-        if {$corner ni [::otter::kit::shipped_corners]} {
-            continue
         }
         foreach arc $tables {
             if {[dict get $arc cell] ne [::otter::kit::full_name $cell]} {

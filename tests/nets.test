@@ -171,7 +171,7 @@ foreach name $names {
 
 proc drive_resistance {cell edge load} {
     set related [dict get [::otter::kit::cell $cell] ring]
-    foreach arc [::otter::liberty::read_tables [::otter::kit::library $::corner]] {
+    foreach arc [::otter::liberty::read_tables [dict get [::otter::kit::cell_files $::corner $cell] lib]] {
         if {[dict get $arc cell] eq [::otter::kit::full_name $cell] && [dict get $arc related_pin] eq $related
                 && [dict get $arc when] eq ""} {
             set table [dict get $arc cell_$edge]
@@ -267,7 +267,7 @@ proc verilog {name} {
 
 foreach name $names {
     test nets-sta-$name "$name: OpenSTA reads the SPEF, and its capacitances are the tree's" -body {
-        set out [exec env OTTER_LIBERTY=[::otter::kit::library $corner] OTTER_VERILOG=[verilog $name] \
+        set out [exec env OTTER_LIBERTY=[::otter::kit::written_libraries $corner] OTTER_VERILOG=[verilog $name] \
             OTTER_TOP=$name OTTER_SPEF=[file join $nets $name.spef] OTTER_NET=$name \
             sta -no_init -no_splash -exit [::otter::path sta read_spef.tcl] 2>@1]
         set faults [lsearch -all -inline -regexp [split $out \n] {^(Warning|Error)}]

@@ -435,39 +435,20 @@ test pincap-hand-unsettled {a pin that has not settled before the falling step f
     measure [list [hand_deck [list [hand large {"c_large pin_large 0 40f"}]]]]
 } -returnCodes error -match glob -result {large: pin at * V before the falling step and * V at the end, so it did not settle}
 
-# The project's figures of a pin: the committed Liberty at a written corner,
-# the characteriser's own measurement at a corner left out of it, whose
-# Liberty exists only after a characterisation run.
+# The project's figures of a pin: the committed Liberty of its cell, under
+# lib/ where the cell is written at the corner and under tables/ where it is
+# left out.
 proc product_pins {corner} {
     set found {}
-    if {$corner ni $::otter::kit::left_out} {
-        foreach item $::pins {
-            lassign $item cell pin
-            dict set found $cell,$pin [liberty_pin [::otter::kit::library $corner] $cell $pin]
-        }
-        return $found
-    }
-    set jobs {}
-    foreach cell [lsort -unique [lmap item $::pins {lindex $item 0}]] {
-        lappend jobs {*}[lindex [::otter::char::jobs $cell $corner] 0]
-    }
-    set kept $::otter::char::cache
-    set ::otter::char::cache $::cache
-    try {
-        set caps [::otter::char::pin_caps $jobs]
-    } finally {
-        set ::otter::char::cache $kept
-    }
     foreach item $::pins {
         lassign $item cell pin
-        lassign [dict get $caps [list $corner [::otter::kit::full_name $cell] $pin]] rise fall
-        dict set found $cell,$pin [dict create rise $rise fall $fall]
+        dict set found $cell,$pin [liberty_pin [dict get [::otter::kit::cell_files $corner $cell] lib] $cell $pin]
     }
     return $found
 }
 
 set product {}
-test pincap-product {the project's pin figures at the written corner and at the left-out corner} -body {
+test pincap-product {the project's pin figures at the written corner and at the left-out corner, from their committed files} -body {
     foreach corner {tt_025C_1v80 ss_100C_1v60} {
         dict set product $corner [product_pins $corner]
     }
@@ -508,7 +489,7 @@ foreach corner {tt_025C_1v80 ss_100C_1v60} {
     }
 }
 
-foreach corner [::otter::kit::shipped_corners] {
+foreach corner [::otter::kit::corner_names] {
     foreach item $pins {
         lassign $item cell pin
         test pincap-$corner-$cell-$pin-mean "$cell pin $pin at $corner: capacitance is the mean of rise and fall" -body {

@@ -26,7 +26,7 @@ proc otter_run {args} {
 set corner tt_025C_1v80
 
 proc liberty_value {cell pin attribute} {
-    set channel [open [::otter::kit::library $::corner] r]
+    set channel [open [dict get [::otter::kit::cell_files $::corner $cell] lib] r]
     set text [read $channel]
     close $channel
     set start [string first "cell (\"[::otter::kit::full_name $cell]\")" $text]

@@ -6,7 +6,7 @@ package require otter
 set nets [::otter::path tests cases nets]
 set names [lmap file [lsort [glob -directory $nets *.net]] {file rootname [file tail $file]}]
 set corner tt_025C_1v80
-set models [::otter::stage::models $corner]
+set models [::otter::stage::models $corner {clkinv_1 nand2_4}]
 set header [dict get $models header]
 set vdd [dict get $header nom_voltage]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] otter-stage-[pid]]
@@ -162,21 +162,95 @@ foreach edge {rise fall} {
     } -result {}
 }
 
-# tables each corner reads: the written library, or the build folder where
-# the corner is left out of it
+# tables of each cell and corner: lib/ where the cell is written there,
+# else tables/
 
-test stage-tables-written "a corner of the written library reads lib/" -body {
-    string equal [::otter::kit::library tt_025C_1v80] [::otter::path lib tt_025C_1v80 otter_hd__tt_025C_1v80.lib]
-} -result 1
+proc table_root {files} {
+    set root [file join $::scratch root-[incr ::table_roots]]
+    foreach file $files {
+        file mkdir [file dirname [file join $root $file]]
+        close [open [file join $root $file] w]
+    }
+    return $root
+}
+set table_roots 0
 
-test stage-tables-left-out "a corner left out of the written library reads build/lib/" -body {
-    string equal [::otter::kit::library ss_100C_1v60] [::otter::path build lib ss_100C_1v60 otter_hd__ss_100C_1v60.lib]
-} -result 1
+test stage-tables-both "a cell in lib/ and in tables/ takes lib/" -body {
+    set root [table_root {lib/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib lib/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave
+        tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave}]
+    set files [::otter::kit::cell_files tt_025C_1v80 clkinv_1 $root]
+    list [dict get $files folder] [file tail [file dirname [file dirname [dict get $files lib]]]] [file tail [dict get $files wave]]
+} -result {lib lib sky130_fd_sc_hd__clkinv_1.wave}
+
+test stage-tables-left-out "a cell in tables/ alone takes tables/" -body {
+    set root [table_root {lib/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.lib lib/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.wave
+        tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave}]
+    dict get [::otter::kit::cell_files tt_025C_1v80 clkinv_1 $root] folder
+} -result tables
+
+test stage-tables-neither "a cell in neither folder fails with both paths named" -body {
+    set root [table_root {lib/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.lib lib/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.wave}]
+    set failed [catch {::otter::kit::cell_files tt_025C_1v80 clkinv_1 $root} message]
+    list $failed [string map [list $root ROOT] $message]
+} -result {1 {no tables of sky130_fd_sc_hd__clkinv_1 at tt_025C_1v80: neither ROOT/lib/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib nor ROOT/tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib exists; `bin/otter char -cells clkinv_1 -corners tt_025C_1v80` builds them}}
+
+test stage-tables-lone-lib "a Liberty file without its crossing tables fails" -body {
+    set root [table_root {lib/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib
+        tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave}]
+    set failed [catch {::otter::kit::cell_files tt_025C_1v80 clkinv_1 $root} message]
+    list $failed [string map [list $root ROOT] $message]
+} -result {1 {ROOT/lib/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib has no .wave file beside it}}
+
+test stage-tables-lone-wave "crossing tables without their Liberty file fail" -body {
+    set root [table_root {tables/ss_100C_1v60/sky130_fd_sc_hd__nand2_4.wave}]
+    set failed [catch {::otter::kit::cell_files ss_100C_1v60 nand2_4 $root} message]
+    list $failed [string map [list $root ROOT] $message]
+} -result {1 {ROOT/tables/ss_100C_1v60/sky130_fd_sc_hd__nand2_4.wave has no .lib file beside it}}
+
+test stage-tables-unknown-corner "a corner the kit does not have fails before any file is looked for" -body {
+    ::otter::kit::cell_files nokit clkinv_1
+} -returnCodes error -match glob -result {unknown corner "nokit"*}
+
+test stage-tables-committed "the committed tables: tt_025C_1v80 from lib/, ss_100C_1v60 from tables/" -body {
+    lmap at {tt_025C_1v80 ss_100C_1v60} {
+        lmap cell {clkinv_1 nand2_4} {dict get [::otter::kit::cell_files $at $cell] folder}
+    }
+} -result {{lib lib} {tables tables}}
+
+test stage-tables-written "the left-out list decides where otter char writes a cell's files" -body {
+    list [::otter::kit::written tt_025C_1v80 clkinv_1] [::otter::kit::written ss_100C_1v60 nand2_4] \
+        [::otter::kit::table_folder tt_025C_1v80 nand2_4] [::otter::kit::table_folder ss_100C_1v60 clkinv_1] \
+        [::otter::kit::shipped_corners]
+} -result {1 0 lib tables tt_025C_1v80}
+
+test stage-tables-written-cell "a pattern of the left-out list leaves out one cell at one corner" -body {
+    set saved $::otter::kit::left_out
+    set ::otter::kit::left_out {ss_100C_1v60 * tt_025C_1v80 buf_8}
+    try {
+        list [::otter::kit::written tt_025C_1v80 sky130_fd_sc_hd__buf_8] [::otter::kit::written tt_025C_1v80 buf_8] \
+            [::otter::kit::written tt_025C_1v80 clkinv_1] [::otter::kit::written ss_100C_1v60 clkinv_1]
+    } finally {
+        set ::otter::kit::left_out $saved
+    }
+} -result {0 0 1 0}
+
+test stage-tables-library-files "OpenSTA and Yosys are given lib/ files alone, never tables/" -body {
+    set root [table_root {lib/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.lib lib/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.wave
+        tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave}]
+    set files [::otter::kit::written_libraries tt_025C_1v80 $root]
+    list [string map [list $root ROOT] $files] [catch {::otter::kit::written_libraries ss_100C_1v60 $root}]
+} -result {ROOT/lib/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.lib 1}
+
+test stage-models-header "the tables of a stage come from its cells' own files, whose headers agree" -body {
+    set models [::otter::stage::models ss_100C_1v60 {nand2_4 clkinv_1 sky130_fd_sc_hd__nand2_4}]
+    list [lmap file [dict get $models liberty] {file tail [file dirname [file dirname $file]]}] \
+        [lsort -unique [lmap arc [dict get $models arcs] {dict get $arc cell}]] [dict keys [dict get $models receivers]]
+} -result {{tables tables} {sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__nand2_4} {sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__nand2_4}}
 
 # receiver capacitance over the input slew: linear between the slews of
 # the record, off them in the first and last interval and beyond the last
 
-set receiver_models [dict create wave made-up.wave receivers [dict create cell_x [dict create A [dict create \
+set receiver_models [dict create wave {cell_x made-up.wave} receivers [dict create cell_x [dict create A [dict create \
     slews {10e-12 30e-12 100e-12} rise_before {2e-15 3e-15 4.5e-15} rise_after {5e-15 4e-15 6e-15} \
     fall_before {1e-15 1.5e-15 2e-15} fall_after {3e-15 3.5e-15 5e-15}]]]]
 
@@ -307,7 +381,7 @@ test stage-command-bad-slew "a slew without a unit fails" -body {
 
 test stage-command-no-tables "a driver without tables at the corner fails" -body {
     exec [::otter::path bin otter] stage -corner $corner -slew 30ps -driver buf_8 [file join $nets m1_line_20.spef]
-} -returnCodes error -match glob -result {*0 crossing tables of sky130_fd_sc_hd__buf_8*}
+} -returnCodes error -match glob -result {*no tables of sky130_fd_sc_hd__buf_8 at tt_025C_1v80: neither */lib/tt_025C_1v80/sky130_fd_sc_hd__buf_8.lib nor */tables/tt_025C_1v80/sky130_fd_sc_hd__buf_8.lib exists*}
 
 test stage-command-no-spef "otter stage without a SPEF fails" -body {
     exec [::otter::path bin otter] stage -corner $corner -slew 30ps

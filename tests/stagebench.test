@@ -46,7 +46,13 @@ proc settings {name args} {
     return [dict merge [dict create corner tt_025C_1v80 vdd 1.8 temp 25 \
         header_file [file join $cases header.spice] netlist [file join $cases netlist.spice] \
         dir [file join $scratch $name] class "" nets [file join $cases nets] otter [file join $scratch bin otter] \
-        kit [file join $cases kit.lib] liberty [file join $cases small.lib] cache [file join $scratch cache-$name]] $args]
+        kit [file join $cases kit.lib] project [file join $cases project] cache [file join $scratch cache-$name]] $args]
+}
+
+# a stand-in cell's Liberty: clkinv_1 under lib/, nand2_4 under tables/
+proc stand_in_liberty {cell} {
+    global cases
+    return [::verify::table_file [file join $cases project] tt_025C_1v80 sky130_fd_sc_hd__$cell lib]
 }
 
 proc run_case {name args} {
@@ -183,44 +189,116 @@ test stagebench-ceff-unsorted "a sweep whose delays do not rise with its loads f
     ::verify::stage::reference_ceff $sweep_loads [lmap d {10 20 20 50} {ps $d}] [ps 30]
 } -returnCodes error -result {the sweep's delays do not rise with its loads: 1e-11, 2e-11, 2e-11, 5e-11 s}
 
+# a cell's tables, lib/ before tables/
+proc tree {name paths} {
+    global scratch
+    set folder [file join $scratch tree-$name]
+    foreach path $paths {
+        file mkdir [file dirname [file join $folder $path]]
+        close [open [file join $folder $path] w]
+    }
+    return $folder
+}
+
+proc tables_of {folder} {
+    lmap kind {lib wave} {
+        set file [::verify::table_file $folder tt_025C_1v80 sky130_fd_sc_hd__clkinv_1 $kind]
+        string range $file [string length $folder]+1 end
+    }
+}
+
+test stagebench-tables-lib-first "a cell in lib/ and in tables/ takes lib/" -body {
+    tables_of [tree both {lib/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib lib/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave
+        tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave}]
+} -result {lib/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib lib/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave}
+
+test stagebench-tables-left-out "a cell in tables/ only takes tables/, though lib/ holds another cell" -body {
+    tables_of [tree left-out {lib/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.lib lib/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.wave
+        tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave}]
+} -result {tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave}
+
+test stagebench-tables-none "a cell in neither folder fails with both paths named" -body {
+    set folder [tree none {lib/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.lib lib/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.wave}]
+    catch {::verify::table_file $folder tt_025C_1v80 sky130_fd_sc_hd__clkinv_1 wave} message
+    string map [list $folder ROOT] $message
+} -result {no tables of sky130_fd_sc_hd__clkinv_1 at tt_025C_1v80: neither ROOT/lib/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave nor ROOT/tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave exists}
+
+test stagebench-tables-lone "a lone .lib or .wave fails in either folder, though the other folder holds the pair" -body {
+    set found {}
+    foreach {name paths} {
+        lib-lib {lib/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib
+            tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave}
+        lib-wave {lib/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave
+            tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave}
+        tables-lib {tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib}
+        tables-wave {tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave}
+    } {
+        set folder [tree $name $paths]
+        foreach kind {lib wave} {
+            catch {::verify::table_file $folder tt_025C_1v80 sky130_fd_sc_hd__clkinv_1 $kind} message
+            lappend found [string map [list $folder ROOT] $message]
+        }
+    }
+    lsort -unique $found
+} -result {{ROOT/lib/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib has no .wave beside it}\
+    {ROOT/lib/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave has no .lib beside it}\
+    {ROOT/tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib has no .wave beside it}\
+    {ROOT/tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave has no .lib beside it}}
+
+test stagebench-tables-garbled "a kind other than lib or wave, and a cell or corner that is not a plain name, fail" -body {
+    set folder [file join $cases project]
+    lmap {corner cell kind} {tt_025C_1v80 sky130_fd_sc_hd__clkinv_1 spice tt_025C_1v80 ../sky130_fd_sc_hd__clkinv_1 lib
+            tt_025C_1v80/.. sky130_fd_sc_hd__clkinv_1 lib} {
+        catch {::verify::table_file $folder $corner $cell $kind} message
+        set message
+    }
+} -result {{table kind "spice" is neither lib nor wave} {cell "../sky130_fd_sc_hd__clkinv_1" is not a plain name}\
+    {corner "tt_025C_1v80/.." is not a plain name}}
+
 # input slews
 test stagebench-slews-rule "midpoints of the second interval, the one nearest 150 ps and the last, to 0.1 ps" -body {
     lmap slew [::verify::stage::slews [lmap s {10 20 50 100 200 500 1000} {ps $s}]] {format %.4f [expr {$slew * 1e12}]}
 } -result {31.6000 141.4000 707.1000}
 
 test stagebench-slews-arc "the ring arc's axis: clkinv_1 A to Y, nand2_4 A to Y with when B, not its B to Y arc" -body {
-    set file [file join $cases small.lib]
-    set text [::verify::read_text $file]
-    lmap cell {sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__nand2_4} {
-        lmap slew [::verify::stage::slews [::verify::stage::arc_slews $file $text $cell]] {format %.1f [expr {$slew * 1e12}]}
+    lmap cell {clkinv_1 nand2_4} {
+        set file [stand_in_liberty $cell]
+        set axis [::verify::stage::arc_slews $file [::verify::read_text $file] sky130_fd_sc_hd__$cell]
+        lmap slew [::verify::stage::slews $axis] {format %.1f [expr {$slew * 1e12}]}
     }
 } -result {{31.6 141.4 707.1} {52.0 155.9 467.7}}
 
 test stagebench-slews-two-arcs "two arcs of the ring input for its state fail" -body {
-    set text [::verify::read_text [file join $cases small.lib]]
-    ::verify::stage::arc_slews small.lib [string map [list {related_pin : "B";} "related_pin : \"A\";\n when : \"B\";"] $text] \
+    set text [::verify::read_text [stand_in_liberty nand2_4]]
+    ::verify::stage::arc_slews nand2_4.lib [string map [list {related_pin : "B";} "related_pin : \"A\";\n when : \"B\";"] $text] \
         sky130_fd_sc_hd__nand2_4
-} -returnCodes error -result {small.lib: sky130_fd_sc_hd__nand2_4 has 2 arcs from A to Y for B=1, not one}
+} -returnCodes error -result {nand2_4.lib: sky130_fd_sc_hd__nand2_4 has 2 arcs from A to Y for B=1, not one}
 
 test stagebench-slews-no-arc "a cell without the ring arc fails" -body {
-    set text [::verify::read_text [file join $cases small.lib]]
-    ::verify::stage::arc_slews small.lib [string map {{related_pin : "A";} {related_pin : "C";}} $text] \
+    set text [::verify::read_text [stand_in_liberty clkinv_1]]
+    ::verify::stage::arc_slews clkinv_1.lib [string map {{related_pin : "A";} {related_pin : "C";}} $text] \
         sky130_fd_sc_hd__clkinv_1
-} -returnCodes error -result {small.lib: sky130_fd_sc_hd__clkinv_1 has 0 arcs from A to Y for no side inputs, not one}
+} -returnCodes error -result {clkinv_1.lib: sky130_fd_sc_hd__clkinv_1 has 0 arcs from A to Y for no side inputs, not one}
 
 test stagebench-slews-garbled "an index that is not a number fails" -body {
-    set text [::verify::read_text [file join $cases small.lib]]
-    ::verify::stage::arc_slews small.lib [string map {{0.01, 0.02, 0.05} {0.01, 0.0z, 0.05}} $text] \
+    set text [::verify::read_text [stand_in_liberty clkinv_1]]
+    ::verify::stage::arc_slews clkinv_1.lib [string map {{0.01, 0.02, 0.05} {0.01, 0.0z, 0.05}} $text] \
         sky130_fd_sc_hd__clkinv_1
-} -returnCodes error -result {small.lib: sky130_fd_sc_hd__clkinv_1 A to Y: index_1 entry "0.0z" is not a positive number}
+} -returnCodes error -result {clkinv_1.lib: sky130_fd_sc_hd__clkinv_1 A to Y: index_1 entry "0.0z" is not a positive number}
 
-test stagebench-slews-off-grid "no verification slew of a built Liberty lies on an index of its arc, and the last interval is reached" -body {
+test stagebench-slews-other-cell "a driver's Liberty that holds another cell only fails" -body {
+    set file [stand_in_liberty nand2_4]
+    ::verify::stage::arc_slews $file [::verify::read_text $file] sky130_fd_sc_hd__clkinv_1
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__nand2_4.lib: no cell sky130_fd_sc_hd__clkinv_1}
+
+test stagebench-slews-off-grid "no verification slew of a committed Liberty lies on an index of its arc, and the last interval is reached" -body {
     set found {}
-    set files [glob -nocomplain [file join $root lib * otter_hd__*.lib] [file join $root build lib * otter_hd__*.lib]]
-    foreach file $files {
-        set text [::verify::read_text $file]
-        foreach cell {sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__nand2_4} {
-            set axis [::verify::stage::arc_slews $file $text $cell]
+    set files {}
+    foreach corner {tt_025C_1v80 ss_100C_1v60} {
+        foreach cell [dict keys $::verify::stage::cells] {
+            set file [::verify::table_file $root $corner $cell lib]
+            lappend files $file
+            set axis [::verify::stage::arc_slews $file [::verify::read_text $file] $cell]
             set slews [::verify::stage::slews $axis]
             foreach slew $slews {
                 foreach index $axis {
@@ -234,8 +312,8 @@ test stagebench-slews-off-grid "no verification slew of a built Liberty lies on 
             }
         }
     }
-    list [expr {[llength $files] > 0}] $found
-} -result {1 {}}
+    list [llength $files] $found
+} -result {4 {}}
 
 # ramp
 test stagebench-ramp "the input ramp's 0 to 100 % time from the slew thresholds and the derate" -body {
@@ -463,8 +541,12 @@ test stagebench-run-good "figures, worst points and class lines on the stand-ins
         [regexp {# clkinv_1 shielded_b \(shielded\): worst point x2:A fall 707.1 ps: delay ngspice 50.00, method 53.00, textbook 52.50 ps, ratio 1.200; slew ngspice 60.00, method 61.50, textbook 57.00 ps, ratio 0.500; Ceff reference 10.000, method 10.000, charge 12.000 fF} $lines] \
         [regexp {# nand2_4 line_a \(line\): worst point x1:A \w+ [0-9.]+ ps: delay ngspice 40.00, method 41.00, textbook 42.50 ps, ratio 0.500;.*worst Ceff ratio 0.800} $lines] \
         [regsub -all {\([^)]*\)} [lsearch -inline -all -regexp $lines {^# class }] {(at)}] \
-        [regexp {# class shielded, method: delay 1.200 \(clkinv_1 shielded_b x2:A fall 707.1 ps\)} $lines]
-} -result {1.2000 0.5000 0.8000 36 1 1 {{# class line, method: delay 0.500 (at), slew 0.500 (at), Ceff 0.800 (at)} {# class line, textbook two-step: delay 1.250 (at), slew 1.000 (at)} {# class shielded, method: delay 1.200 (at), slew 0.500 (at), Ceff 0.000 (at)} {# class shielded, textbook two-step: delay 1.250 (at), slew 1.000 (at)}} 1}
+        [regexp {# class shielded, method: delay 1.200 \(clkinv_1 shielded_b x2:A fall 707.1 ps\)} $lines] \
+        [lmap line [lsearch -inline -all -regexp $lines {^# \w+ input slews}] {
+            string map [list [file join $cases project] ROOT] [regsub {:.* in } $line ": in "]}]
+} -result {1.2000 0.5000 0.8000 36 1 1 {{# class line, method: delay 0.500 (at), slew 0.500 (at), Ceff 0.800 (at)} {# class line, textbook two-step: delay 1.250 (at), slew 1.000 (at)} {# class shielded, method: delay 1.200 (at), slew 0.500 (at), Ceff 0.000 (at)} {# class shielded, textbook two-step: delay 1.250 (at), slew 1.000 (at)}} 1\
+    {{# clkinv_1 input slews 31.6, 141.4, 707.1 ps: in ROOT/lib/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib}\
+    {# nand2_4 input slews 52.0, 155.9, 467.7 ps: in ROOT/tables/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.lib}}}
 
 test stagebench-run-cache "a second run and the shielded class take every deck from the cache; the shielded figures" -body {
     set first [run_case cached]
@@ -531,6 +613,12 @@ test stagebench-run-vdd "a supply other than the kit Liberty's fails" -body {
     run_case vdd vdd 1.6
 } -returnCodes error -match glob -result {*kit.lib: nom_voltage 1.8000000000 does not match the corner's 1.6}
 
+test stagebench-run-no-tables "a driver without tables in lib/ or tables/ fails, naming both paths" -body {
+    run_case no-tables project [file join $scratch nothing]
+} -returnCodes error -result "no tables of sky130_fd_sc_hd__clkinv_1 at tt_025C_1v80: neither\
+    [file join $scratch nothing lib tt_025C_1v80 sky130_fd_sc_hd__clkinv_1.lib] nor\
+    [file join $scratch nothing tables tt_025C_1v80 sky130_fd_sc_hd__clkinv_1.lib] exists"
+
 test stagebench-run-class "a class without cases fails" -body {
     run_case class class tree
 } -returnCodes error -match glob -result {*nets: no net case of class tree}
@@ -540,7 +628,7 @@ test stagebench-run-class "a class without cases fails" -body {
 set project [file join $scratch project]
 foreach {from to} [list [file join $root verify stage.tcl] verify/stage.tcl [file join $root verify stage.sp.tpl] verify/stage.sp.tpl \
         [file join $root verify common.tcl] verify/common.tcl \
-        [file join $cases small.lib] lib/tt_025C_1v80/otter_hd__tt_025C_1v80.lib \
+        [file join $cases project lib] lib [file join $cases project tables] tables \
         [file join $cases kit.lib] pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
         [file join $cases nets] tests/cases/nets [file join $scratch bin otter] bin/otter] {
     file mkdir [file dirname [file join $project $to]]

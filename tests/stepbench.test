@@ -58,10 +58,11 @@ proc write {name text} {
     return $file
 }
 
-# pin capacitance of a cell's input in the corner's Liberty, in F, read here
-# by pattern so that the hand check does not lean on the bench's source
+# pin capacitance of a cell's input in the cell's Liberty at the corner, in
+# F, read here by pattern so that the hand check does not lean on the
+# bench's source
 proc liberty_cap {cell pin edge} {
-    set channel [open [file join $::root lib $::corner otter_hd__$::corner.lib] r]
+    set channel [open [::verify::table_file $::root $::corner sky130_fd_sc_hd__$cell lib] r]
     set text [read $channel]
     close $channel
     set start [string first "cell (\"sky130_fd_sc_hd__$cell\")" $text]

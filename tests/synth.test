@@ -19,35 +19,34 @@ proc read_case {name} {
     return [read_file [file join $::cases $name]]
 }
 
-proc library_cells {file} {
-    set library [::otter::liberty::parse_file $file]
-    set names [lmap cell [::otter::liberty::subgroups $library cell] {lindex [dict get $cell args] 0}]
-    if {![llength $names]} {
-        error "$file: no cell group"
+# the cells of every file, each file holding at least one
+proc library_cells {files} {
+    set names {}
+    foreach file $files {
+        set library [::otter::liberty::parse_file $file]
+        set cells [lmap cell [::otter::liberty::subgroups $library cell] {lindex [dict get $cell args] 0}]
+        if {![llength $cells]} {
+            error "$file: no cell group"
+        }
+        lappend names {*}$cells
     }
-    return [lsort $names]
+    return [lsort -unique $names]
 }
 
 # Yosys's ABC hangs on a long TMPDIR where TERM is unset, so it gets /tmp.
-proc map_design {liberty folder} {
-    if {![file isfile $liberty]} {
-        error "$liberty: no such Liberty file"
-    }
+proc map_design {files folder} {
     file delete -force $folder
     file mkdir $folder
-    file link -symbolic [file join $folder design.v] [::otter::path synth compare.v]
-    file link -symbolic [file join $folder guard.lib] [::otter::path synth guard.lib]
-    file link -symbolic [file join $folder cells.lib] [file normalize $liberty]
     set here [pwd]
     cd $folder
     try {
-        exec env TMPDIR=/tmp yosys -q -l yosys.log -s [::otter::path synth map.ys] </dev/null 2>@1
+        exec env TMPDIR=/tmp OTTER_LIBERTY=$files yosys -q -l yosys.log -c [::otter::path synth map.tcl] </dev/null 2>@1
     } on error {message} {
         set errors {}
         if {[file isfile yosys.log]} {
             set errors [lsearch -all -inline -regexp [split [read_file yosys.log] \n] {^ERROR}]
         }
-        error "yosys failed on $liberty: [expr {[llength $errors] ? [join $errors \n] : $message}]"
+        error "yosys failed on $files: [expr {[llength $errors] ? [join $errors \n] : $message}]"
     } finally {
         cd $here
     }
@@ -55,7 +54,7 @@ proc map_design {liberty folder} {
     foreach {key name} {netlist mapped.v stat stat.txt} {
         set path [file join $folder $name]
         if {![file isfile $path]} {
-            error "yosys wrote no $name for $liberty"
+            error "yosys wrote no $name for $files"
         }
         dict set result $key [read_file $path]
     }
@@ -167,10 +166,6 @@ proc stat_cells {text counts} {
     return $chip
 }
 
-proc committed {corner} {
-    return [::otter::path lib $corner otter_hd__$corner.lib]
-}
-
 set library {sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__nand2_4}
 
 # netlist reading
@@ -244,21 +239,56 @@ test synth-stat-5 {a text that is no report fails} -body {
     stat_cells "ERROR: stat aborted\n" {}
 } -returnCodes error -result {stat report has no cells row}
 
+# A scratch root holds one cell under lib/CORNER/ and another under
+# tables/CORNER/ alone, both copied from the committed files.
+set root [file join $scratch root]
+set corner [lindex [::otter::kit::shipped_corners] 0]
+foreach {folder cell} {lib clkinv_1 tables nand2_4} {
+    file mkdir [file join $root $folder $corner]
+    dict for {key path} [::otter::kit::cell_files $corner $cell] {
+        if {$key ne "folder"} {
+            file copy $path [file join $root $folder $corner [file tail $path]]
+        }
+    }
+}
+set written [file join $root lib $corner sky130_fd_sc_hd__clkinv_1.lib]
+set left_out [file join $root tables $corner sky130_fd_sc_hd__nand2_4.lib]
+file link -symbolic [file join $root link.lib] $left_out
+
 # Yosys runs
 test synth-yosys-1 {a missing Liberty fails} -body {
-    map_design [file join $scratch nolib.lib] [file join $scratch missing]
-} -returnCodes error -match glob -result {*nolib.lib: no such Liberty file}
+    map_design [list $written [file join $scratch nolib.lib]] [file join $scratch missing]
+} -returnCodes error -match glob -result {yosys failed on *: ERROR: *nolib.lib: no such Liberty file}
 
-test synth-yosys-2 {a truncated Liberty makes Yosys fail} -body {
-    map_design [file join [file dirname $cases] liberty truncated.lib] [file join $scratch truncated]
+test synth-yosys-2 {a truncated Liberty after the written ones makes Yosys fail} -body {
+    map_design [list {*}[::otter::kit::written_libraries $corner] [file join [file dirname $cases] liberty truncated.lib]] \
+        [file join $scratch truncated]
 } -returnCodes error -match glob -result {yosys failed on *truncated.lib: ERROR*}
 
+test synth-yosys-3 {a file of the left-out tables is refused} -body {
+    map_design [list $written $left_out] [file join $scratch tables]
+} -returnCodes error -match glob -result "yosys failed on *: ERROR: *$left_out lies in a tables folder's corner,\
+    and left-out tables are never read as a library"
+
+test synth-yosys-4 {a link to the left-out tables is refused} -body {
+    map_design [list [file join $root link.lib] $written] [file join $scratch link]
+} -returnCodes error -match glob -result "yosys failed on *: ERROR: *link.lib links to $left_out in a tables folder's corner,\
+    and left-out tables are never read as a library"
+
+test synth-yosys-5 {an empty list of files fails} -body {
+    map_design {} [file join $scratch empty]
+} -returnCodes error -match glob -result {yosys failed on : ERROR: *OTTER_LIBERTY holds no list of Liberty files: }
+
+test synth-yosys-6 {a file given twice fails} -body {
+    map_design [list $written [file join $root lib $corner .. $corner sky130_fd_sc_hd__clkinv_1.lib]] [file join $scratch twice]
+} -returnCodes error -match glob -result {yosys failed on *: ERROR: *sky130_fd_sc_hd__clkinv_1.lib is given twice}
+
 foreach corner [::otter::kit::shipped_corners] {
-    test synth-map-$corner "the design maps onto exactly the cells of the $corner Liberty" -body {
-        set liberty [committed $corner]
-        set run [map_design $liberty [file join $scratch $corner]]
+    test synth-map-$corner "the design maps onto exactly the cells of the $corner written files" -body {
+        set files [::otter::kit::written_libraries $corner]
+        set run [map_design $files [file join $scratch $corner]]
         set counts [netlist_cells [dict get $run netlist]]
-        set used [check_mapping $counts [library_cells $liberty]]
+        set used [check_mapping $counts [library_cells $files]]
         stat_cells [dict get $run stat] $counts
         dict keys $used
     } -result $library

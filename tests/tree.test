@@ -4,7 +4,12 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require otter
 
 set cases [file join [file dirname [file normalize [info script]]] cases spef]
-set liberty [::otter::path lib tt_025C_1v80 otter_hd__tt_025C_1v80.lib]
+set liberty [list [::otter::path lib tt_025C_1v80 sky130_fd_sc_hd__clkinv_1.lib] \
+    [::otter::path lib tt_025C_1v80 sky130_fd_sc_hd__nand2_4.lib]]
+
+proc cell_file {cell} {
+    return [::otter::path lib tt_025C_1v80 [::otter::kit::full_name $cell].lib]
+}
 
 proc case {name} {
     return [file join $::cases $name.spef]
@@ -98,8 +103,8 @@ test tree-good "the name-mapped line is a chain of two 4.46 ohm sections" -body 
 foreach {cell pin} {clkinv_1 A nand2_4 A nand2_4 B} {
     foreach edge {rise fall} {
         test tree-pin-cap-$cell-$pin-$edge "$cell $pin ${edge}_capacitance from the tt Liberty in F" -body {
-            set read [::otter::tree::pin_cap $liberty $cell $pin $edge]
-            set text [text_pin_cap $liberty $cell $pin ${edge}_capacitance]
+            set read [::otter::tree::pin_cap [cell_file $cell] $cell $pin $edge]
+            set text [text_pin_cap [cell_file $cell] $cell $pin ${edge}_capacitance]
             list [expr {abs($read - $text) <= 1e-9 * $text}] [expr {$read > 1e-16 && $read < 1e-13}]
         } -result {1 1}
     }
@@ -114,15 +119,15 @@ test tree-pin-cap-no-attribute "a pin without the edge's attribute fails and nam
 } -returnCodes error -match glob -result {*/no_fall.lib: sky130_fd_sc_hd__clkinv_1 pin A has no fall_capacitance}
 
 test tree-pin-cap-no-pin "a missing pin fails and names the file" -body {
-    ::otter::tree::pin_cap $liberty clkinv_1 B rise
-} -returnCodes error -match glob -result {*/otter_hd__tt_025C_1v80.lib: sky130_fd_sc_hd__clkinv_1 has 0 pin groups named B}
+    ::otter::tree::pin_cap [cell_file clkinv_1] clkinv_1 B rise
+} -returnCodes error -match glob -result {*/sky130_fd_sc_hd__clkinv_1.lib: sky130_fd_sc_hd__clkinv_1 has 0 pin groups named B}
 
 test tree-pin-cap-no-cell "a missing cell fails and names the file" -body {
-    ::otter::tree::pin_cap $liberty nor2_1 A rise
-} -returnCodes error -match glob -result {*/otter_hd__tt_025C_1v80.lib: 0 cell groups named sky130_fd_sc_hd__nor2_1}
+    ::otter::tree::pin_cap [cell_file clkinv_1] nor2_1 A rise
+} -returnCodes error -match glob -result {*/sky130_fd_sc_hd__clkinv_1.lib: 0 cell groups named sky130_fd_sc_hd__nor2_1}
 
 test tree-pin-cap-edge "an edge other than rise or fall fails" -body {
-    ::otter::tree::pin_cap $liberty clkinv_1 A both
+    ::otter::tree::pin_cap [cell_file clkinv_1] clkinv_1 A both
 } -returnCodes error -result {edge "both" is neither rise nor fall}
 
 test tree-liberty-edges "sinks of the branching case take the named edge's capacitance" -body {
@@ -130,8 +135,8 @@ test tree-liberty-edges "sinks of the branching case take the named edge's capac
     set found {}
     foreach edge {rise fall} {
         set tree [::otter::tree::build [net tree_branch] -edge $edge -cells $cells -liberty $liberty]
-        set x1 [expr {2e-16 + [text_pin_cap $liberty clkinv_1 A ${edge}_capacitance]}]
-        set x2 [expr {3e-16 + [text_pin_cap $liberty nand2_4 B ${edge}_capacitance]}]
+        set x1 [expr {2e-16 + [text_pin_cap [cell_file clkinv_1] clkinv_1 A ${edge}_capacitance]}]
+        set x2 [expr {3e-16 + [text_pin_cap [cell_file nand2_4] nand2_4 B ${edge}_capacitance]}]
         lappend found [expr {abs([dict get $tree c x1:A] - $x1) <= 1e-9 * $x1}] \
             [expr {abs([dict get $tree c x2:B] - $x2) <= 1e-9 * $x2}] \
             [dict get $tree sinks x2:B cell] [figures [dict filter [dict get $tree c] key x0:Y b:1]]
@@ -145,6 +150,23 @@ test tree-corner "a corner reads the project's Liberty of that corner" -body {
     set by_file [::otter::tree::build [net tree_branch] -edge fall -cells $cells -liberty $liberty]
     expr {[dict get $by_corner c] eq [dict get $by_file c]}
 } -result 1
+
+test tree-liberty-one-file "each sink's cell is found in whichever file of the list holds it" -body {
+    set cells {x1 clkinv_1 x2 nand2_4}
+    set forward [::otter::tree::build [net tree_branch] -edge rise -cells $cells -liberty $liberty]
+    set backward [::otter::tree::build [net tree_branch] -edge rise -cells $cells -liberty [lreverse $liberty]]
+    expr {[dict get $forward c] eq [dict get $backward c]}
+} -result 1
+
+test tree-liberty-two-files "a sink cell that two files of the list hold fails and names both" -body {
+    ::otter::tree::build [net tree_branch] -edge rise -cells {x1 clkinv_1 x2 nand2_4} \
+        -liberty [list [cell_file clkinv_1] [file join $cases no_fall.lib]]
+} -returnCodes error -match glob -result {2 files hold cell sky130_fd_sc_hd__clkinv_1: */sky130_fd_sc_hd__clkinv_1.lib, */no_fall.lib}
+
+test tree-liberty-no-file "a sink cell that no file of the list holds fails and names the files" -body {
+    ::otter::tree::build [net tree_branch] -edge rise -cells {x1 clkinv_1 x2 nand2_4} \
+        -liberty [list [cell_file nand2_4] [file join [file dirname $cases] liberty good_header.lib]]
+} -returnCodes error -match glob -result {no cell group named sky130_fd_sc_hd__clkinv_1 in */sky130_fd_sc_hd__nand2_4.lib, */good_header.lib}
 
 test tree-unknown-corner "an unknown corner fails" -body {
     ::otter::tree::build [net tree_branch] -edge rise -cells {x1 clkinv_1 x2 nand2_4} -corner nokit_corner

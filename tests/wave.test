@@ -24,11 +24,12 @@ proc difference {a b} {
     return [dict replace $a values $rows]
 }
 
-foreach corner [::otter::kit::shipped_corners] {
-    set lib [::otter::path lib $corner otter_hd__$corner.lib]
-    set wave [::otter::path lib $corner otter_hd__$corner.wave]
+foreach {corner cell} {tt_025C_1v80 clkinv_1 tt_025C_1v80 nand2_4 ss_100C_1v60 clkinv_1 ss_100C_1v60 nand2_4} {
+    set files [::otter::kit::cell_files $corner $cell]
+    set lib [dict get $files lib]
+    set wave [dict get $files wave]
 
-    test wave-$corner-arcs "every arc of the $corner Liberty has a rise and a fall wave, and no wave is spare" -body {
+    test wave-$corner-$cell-arcs "every arc of the $corner Liberty of $cell has a rise and a fall wave, and no wave is spare" -body {
         set liberty [lmap arc [::otter::liberty::read_tables $lib] {
             list [dict get $arc cell] [dict get $arc related_pin] [dict get $arc pin] [dict get $arc when]}]
         set waves [lsort -unique [lmap arc [::otter::liberty::read_wave $wave] {
@@ -37,7 +38,7 @@ foreach corner [::otter::kit::shipped_corners] {
         list [expr {[lsort $liberty] eq $waves}] [expr {$count == 2 * [llength $liberty]}] [expr {$count > 0}]
     } -result {1 1 1}
 
-    test wave-$corner-tables "50% crossings equal the delay tables and 20 to 80% the slew tables at $corner" -body {
+    test wave-$corner-$cell-tables "$cell: 50% crossings equal the delay tables and 20 to 80% the slew tables at $corner" -body {
         set header [::otter::liberty::header_file $lib]
         set waves [::otter::liberty::read_wave $wave]
         set found {}

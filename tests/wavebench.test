@@ -30,14 +30,20 @@ set tt_header [dict create nom_voltage 1.8 nom_temperature 25 \
     slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20 \
     slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80 slew_derate_from_library 1]
 
-# a bench run on the cases, in a folder of its own
+# a bench run on the cases, in a folder of its own, with the tables as
+# those of clkinv_1
 proc run_case {name wave {mode good} {liberty small.lib} {vdd 1.8}} {
     global env cases scratch
     set env(WAVEBENCH_FAKE) $mode
     set dir [file join $scratch $name]
     file mkdir $dir
-    return [::verify::wave::run tt_025C_1v80 [file join $cases $liberty] [file join $cases $wave] \
+    return [::verify::wave::run tt_025C_1v80 [file join $cases $liberty] \
+        [list sky130_fd_sc_hd__clkinv_1 [file join $cases $wave]] \
         [file join $cases cells.spice] [file join $cases header.spice] $dir $vdd 25]
+}
+
+proc clkinv_records {file} {
+    return [::verify::wave::records $file tt_025C_1v80 sky130_fd_sc_hd__clkinv_1]
 }
 
 proc figure {lines name} {
@@ -159,7 +165,7 @@ test wavebench-interpolate-outside "a point just outside the table in either axi
 
 # points
 test wavebench-points "first, middle and last intervals, one point each where the middle is the first, geometric in slew and arithmetic in load" -body {
-    set record [lindex [::verify::wave::records [file join $cases good.wave] tt_025C_1v80] 0]
+    set record [lindex [clkinv_records [file join $cases good.wave]] 0]
     lmap point [::verify::wave::points $record] {
         list [format %.4f [expr {[lindex $point 0] * 1e12}]] [format %.4f [expr {[lindex $point 1] * 1e15}]]}
 } -result {{31.6228 55.0000} {31.6228 5.5000} {316.2278 5.5000} {316.2278 55.0000}}
@@ -172,10 +178,10 @@ test wavebench-middle "the middle interval of an odd count is the centre one, of
 test wavebench-points-off-grid "no point of the committed tables lies on an index, and the last intervals are reached" -body {
     set found {}
     set reached {}
-    set files [glob -directory [file join $root lib] */otter_hd__*.wave]
+    set files [glob -nocomplain [file join $root lib * *.wave] [file join $root tables * *.wave]]
     foreach file $files {
         set corner [file tail [file dirname $file]]
-        foreach record [::verify::wave::records $file $corner] {
+        foreach record [::verify::wave::records $file $corner [file rootname [file tail $file]]] {
             set slews [dict get $record slews]
             set loads [dict get $record loads]
             set arc "$corner [::verify::wave::arc_name $record] [dict get $record edge]"
@@ -293,6 +299,27 @@ test wavebench-ports-missing-include "an included file that is missing fails" -b
     ::verify::subckt_ports [list [file join $cases broken_include.spice]] sky130_fd_sc_hd__clkinv_1
 } -returnCodes error -match glob -result {*nocell.spice: no such netlist}
 
+test wavebench-cells "the cells are the subcircuits that the netlist and its includes define" -body {
+    ::verify::subckt_names [list [file join $cases cells.spice]]
+} -result {sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__nand2_4}
+
+test wavebench-cells-missing-include "an included file that is missing fails" -body {
+    ::verify::subckt_names [list [file join $cases broken_include.spice]]
+} -returnCodes error -match glob -result {*nocell.spice: no such netlist}
+
+test wavebench-cells-none "a netlist without a subcircuit fails" -body {
+    ::verify::subckt_names [list [file join $cases header.spice]]
+} -returnCodes error -match glob -result {no subcircuit in *header.spice}
+
+test wavebench-cells-twice "a subcircuit defined twice fails" -body {
+    set file [file join $scratch twice.spice]
+    set channel [open $file w]
+    puts $channel ".subckt sky130_fd_sc_hd__nand2_4 A B Y\n.ends\n.include \"[file join $cases cells.spice]\""
+    close $channel
+    catch {::verify::subckt_names [list $file]} message
+    string map [list $cases CASES $scratch SCRATCH] $message
+} -result {CASES/nand2_4.spice: subcircuit sky130_fd_sc_hd__nand2_4 is defined a second time, first in SCRATCH/twice.spice}
+
 test wavebench-nodes "supplies to the rails, the related input driven, the pin loaded, side inputs from the state" -body {
     list [::verify::port_nodes nand2_4 {A B VGND VNB VPB VPWR Y} A Y {B 1} in out] \
         [::verify::port_nodes nand2_4 {A B VGND VNB VPB VPWR Y} B Y {A 0} in out]
@@ -308,42 +335,45 @@ test wavebench-nodes-missing "a state pin that the subcircuit lacks fails" -body
 
 # tables
 test wavebench-wave-units "indices and crossings are read in the file's units" -body {
-    set record [lindex [::verify::wave::records [file join $cases good.wave] tt_025C_1v80] 0]
+    set record [lindex [clkinv_records [file join $cases good.wave]] 0]
     list [lmap x [dict get $record slews] {format %.6g $x}] [lmap x [dict get $record loads] {format %.6g $x}] \
         [format %.6g [lindex [dict get $record crossings 20] 2 1]] [dict get $record state]
 } -result {{1e-11 1e-10 1e-09} {1e-15 1e-14 1e-13} 2.1e-11 {}}
 
-test wavebench-wave-committed "the committed tables of the written corner carry the state of each edge" -body {
-    set records [::verify::wave::records [file join $root lib tt_025C_1v80 otter_hd__tt_025C_1v80.wave] tt_025C_1v80]
+test wavebench-wave-committed "the committed tables of both cells at the written corner carry the state of each edge" -body {
+    set records {}
+    dict for {cell file} [::verify::wave::wave_files $root tt_025C_1v80 {sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__nand2_4}] {
+        lappend records {*}[::verify::wave::records $file tt_025C_1v80 $cell]
+    }
     lsort -unique [lmap record $records {list [dict get $record cell] [dict get $record related_pin] [dict get $record state]}]
 } -result {{sky130_fd_sc_hd__clkinv_1 A {}} {sky130_fd_sc_hd__nand2_4 A {B 1}} {sky130_fd_sc_hd__nand2_4 B {A 1}}}
 
 test wavebench-wave-missing "a missing table file fails" -body {
-    ::verify::wave::records [file join $cases absent.wave] tt_025C_1v80
+    clkinv_records [file join $cases absent.wave]
 } -returnCodes error -match glob -result {*absent.wave: no such file}
 
 test wavebench-wave-garbled "a garbled crossing time fails" -body {
-    ::verify::wave::records [file join $cases garbled.wave] tt_025C_1v80
+    clkinv_records [file join $cases garbled.wave]
 } -returnCodes error -match glob -result {*garbled.wave: sky130_fd_sc_hd__clkinv_1 A to Y rise level 50 %: "0.0x51" is not a number}
 
 test wavebench-wave-level "an edge without one of its levels fails" -body {
-    ::verify::wave::records [file join $cases missing_level.wave] tt_025C_1v80
+    clkinv_records [file join $cases missing_level.wave]
 } -returnCodes error -match glob -result {*missing_level.wave: sky130_fd_sc_hd__clkinv_1 A to Y rise has levels 10, 20, 30, 40, 50, 60, 80, 90, 95, not 10, 20, 30, 40, 50, 60, 70, 80, 90, 95}
 
 test wavebench-wave-edge "an arc without its fall edge fails" -body {
-    ::verify::wave::records [file join $cases one_edge.wave] tt_025C_1v80
+    clkinv_records [file join $cases one_edge.wave]
 } -returnCodes error -match glob -result {*one_edge.wave: sky130_fd_sc_hd__clkinv_1 A to Y has the edges rise, not one rise and one fall}
 
 test wavebench-wave-state "an edge without its state fails" -body {
-    ::verify::wave::records [file join $cases missing_state.wave] tt_025C_1v80
+    clkinv_records [file join $cases missing_state.wave]
 } -returnCodes error -match glob -result {*missing_state.wave: sky130_fd_sc_hd__clkinv_1 A to Y fall has no state}
 
 test wavebench-wave-when "an edge whose when does not match its state fails" -body {
-    ::verify::wave::records [file join $cases when_state.wave] tt_025C_1v80
+    clkinv_records [file join $cases when_state.wave]
 } -returnCodes error -match glob -result {*when_state.wave: sky130_fd_sc_hd__clkinv_1 A to Y rise: when A does not match state ""}
 
 test wavebench-wave-unit "tables without a time_unit line fail" -body {
-    ::verify::wave::records [file join $cases no_time_unit.wave] tt_025C_1v80
+    clkinv_records [file join $cases no_time_unit.wave]
 } -returnCodes error -match glob -result {*no_time_unit.wave: no time_unit line}
 
 test wavebench-wave-unit-scales "units with and without a space, in upper and lower case" -body {
@@ -356,21 +386,57 @@ test wavebench-wave-unit-garbled "a unit that is not understood fails" -body {
 } -returnCodes error -result {x.wave: capacitive_load_unit "1.0 pico" is not understood}
 
 test wavebench-wave-corner "tables of the other corner fail" -body {
-    ::verify::wave::records [file join $cases other_corner.wave] tt_025C_1v80
+    clkinv_records [file join $cases other_corner.wave]
 } -returnCodes error -match glob -result {*other_corner.wave: tables of corner ss_100C_1v60, not tt_025C_1v80}
 
 test wavebench-wave-no-corner "tables without a corner line fail" -body {
-    ::verify::wave::records [file join $cases no_corner.wave] tt_025C_1v80
+    clkinv_records [file join $cases no_corner.wave]
 } -returnCodes error -match glob -result {*no_corner.wave: no corner line}
 
 test wavebench-wave-no-arc "tables without an arc fail" -body {
-    ::verify::wave::records [file join $cases no_arc.wave] tt_025C_1v80
+    clkinv_records [file join $cases no_arc.wave]
 } -returnCodes error -match glob -result {*no_arc.wave: no arc}
 
-test wavebench-wave-path "the tables of a corner lie beside its Liberty" -body {
-    list [::verify::wave::wave_file tt_025C_1v80] [::verify::wave::wave_file ss_100C_1v60]
-} -result [list [file join $root lib tt_025C_1v80 otter_hd__tt_025C_1v80.wave] \
-    [file join $root build lib ss_100C_1v60 otter_hd__ss_100C_1v60.wave]]
+test wavebench-wave-other-cell "a file that holds whole arcs of another cell than its own fails, for either cell" -body {
+    lmap cell {sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__nand2_4} {
+        catch {::verify::wave::records [file join $cases other_cell.wave] tt_025C_1v80 $cell} message
+        file tail $message
+    }
+} -result {{other_cell.wave: sky130_fd_sc_hd__nand2_4 A to Y rise is an arc of another cell than sky130_fd_sc_hd__clkinv_1}\
+    {other_cell.wave: sky130_fd_sc_hd__clkinv_1 A to Y rise is an arc of another cell than sky130_fd_sc_hd__nand2_4}}
+
+# each cell's tables from lib/ where it is written, otherwise from tables/
+proc tree {name paths} {
+    global scratch
+    set folder [file join $scratch tree-$name]
+    foreach path $paths {
+        file mkdir [file dirname [file join $folder $path]]
+        close [open [file join $folder $path] w]
+    }
+    return $folder
+}
+
+test wavebench-wave-files "one cell's tables from lib/, another's from tables/, in the cells' order" -body {
+    set folder [tree files {lib/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.lib lib/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.wave
+        tables/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.lib tables/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.wave
+        tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave}]
+    string map [list $folder ROOT] [::verify::wave::wave_files $folder tt_025C_1v80 {sky130_fd_sc_hd__nand2_4 sky130_fd_sc_hd__clkinv_1}]
+} -result {sky130_fd_sc_hd__nand2_4 ROOT/lib/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.wave sky130_fd_sc_hd__clkinv_1 ROOT/tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave}
+
+test wavebench-wave-files-none "a cell without tables fails, naming both paths" -body {
+    set folder [tree none {lib/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.lib lib/tt_025C_1v80/sky130_fd_sc_hd__nand2_4.wave}]
+    catch {::verify::wave::wave_files $folder tt_025C_1v80 {sky130_fd_sc_hd__nand2_4 sky130_fd_sc_hd__clkinv_1}} message
+    string map [list $folder ROOT] $message
+} -result {no tables of sky130_fd_sc_hd__clkinv_1 at tt_025C_1v80: neither ROOT/lib/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave nor ROOT/tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave exists}
+
+test wavebench-wave-files-lone "a .wave without its .lib, or a .lib without its .wave, fails" -body {
+    lmap {name path} {wave lib/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave lib tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib} {
+        set folder [tree lone-$name [list $path]]
+        catch {::verify::wave::wave_files $folder tt_025C_1v80 sky130_fd_sc_hd__clkinv_1} message
+        string map [list $folder ROOT] $message
+    }
+} -result {{ROOT/lib/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.wave has no .lib beside it}\
+    {ROOT/tables/tt_025C_1v80/sky130_fd_sc_hd__clkinv_1.lib has no .wave beside it}}
 
 # deck
 test wavebench-ramp "the input ramp's 0 to 100 % duration from the slew thresholds and the derate" -body {
@@ -446,7 +512,7 @@ proc stand_in {records} {
 }
 
 test wavebench-judge-orders "the worst edge is found whether it comes last or first" -body {
-    set records [::verify::wave::records [file join $cases good.wave] tt_025C_1v80]
+    set records [clkinv_records [file join $cases good.wave]]
     set found {}
     foreach order [list $records [lreverse $records]] {
         lassign [::verify::wave::judge $order [stand_in $records]] worst count
@@ -456,7 +522,7 @@ test wavebench-judge-orders "the worst edge is found whether it comes last or fi
 } -result {fall 95 1.2221 80 fall 95 1.2221 80}
 
 test wavebench-judge-missing "a point without its simulation fails" -body {
-    set records [::verify::wave::records [file join $cases good.wave] tt_025C_1v80]
+    set records [clkinv_records [file join $cases good.wave]]
     set simulated [stand_in $records]
     set record [lindex $records 1]
     dict unset simulated [::verify::wave::group_key $record] [::verify::wave::point_key [lindex [::verify::wave::points $record] end]]
@@ -464,7 +530,7 @@ test wavebench-judge-missing "a point without its simulation fails" -body {
 } -returnCodes error -result {sky130_fd_sc_hd__clkinv_1 A to Y rise: no simulation at slew 3.162e-10 s, load 5.5e-14 F}
 
 test wavebench-judge-level "a point without one simulated level fails" -body {
-    set records [::verify::wave::records [file join $cases good.wave] tt_025C_1v80]
+    set records [clkinv_records [file join $cases good.wave]]
     set simulated [stand_in $records]
     set record [lindex $records 1]
     dict unset simulated [::verify::wave::group_key $record] [::verify::wave::point_key [lindex [::verify::wave::points $record] 0]] fall 80
@@ -480,9 +546,28 @@ test wavebench-judge-level "a point without one simulated level fails" -body {
 test wavebench-run-good "the worst crossing is the 95 % fall in the last intervals" -body {
     set lines [run_case good good.wave]
     list [figure $lines crossing_bound_ratio] [figure $lines points] \
+        [string equal [lindex $lines 0] "# wave bench at tt_025C_1v80: [file join $cases good.wave] against\
+            [file join $cases small.lib], arc edges 2, ngspice decks 1 run one after another"] \
         [regexp {A to Y \(no side inputs\) rise: worst level (10|20|30) %, .*, ratio 0.500} $lines] \
         [regexp {A to Y \(no side inputs\) fall: worst level 95 %, slew 316.23 ps, load 55.00 fF, table 100.81 ps, ngspice 95.00 ps, ratio 1.222} $lines]
-} -result {1.2221 80 1 1}
+} -result {1.2221 80 1 1 1}
+
+test wavebench-run-two-files "two cells' files are all read, named in the first line, and judged together" -body {
+    set env(WAVEBENCH_FAKE) good
+    set dir [file join $scratch two-files]
+    file mkdir $dir
+    set lines [::verify::wave::run tt_025C_1v80 [file join $cases small.lib] \
+        [list sky130_fd_sc_hd__nand2_4 [file join $cases nand2_4.wave] sky130_fd_sc_hd__clkinv_1 [file join $cases good.wave]] \
+        [file join $cases cells.spice] [file join $cases header.spice] $dir 1.8 25]
+    list [string equal [lindex $lines 0] "# wave bench at tt_025C_1v80: [file join $cases nand2_4.wave],\
+            [file join $cases good.wave] against [file join $cases small.lib], arc edges 4, ngspice decks 2 run one after another"] \
+        [figure $lines crossing_bound_ratio] [figure $lines points]
+} -result {1 1.2221 160}
+
+test wavebench-run-no-tables "no cell's tables fails" -body {
+    ::verify::wave::run tt_025C_1v80 [file join $cases small.lib] {} [file join $cases cells.spice] \
+        [file join $cases header.spice] [file join $scratch no-tables] 1.8 25
+} -returnCodes error -result {no cell's crossing tables to judge}
 
 test wavebench-run-missing "a figure missing from ngspice's results fails" -body {
     run_case missing good.wave missing
@@ -558,6 +643,20 @@ test wavebench-exit-vdd "a corner supply other than the kit's makes the script e
     lassign [bench exit-vdd good SIGNOFF_VDD 1.6] status out
     list $status [string match "wave: *sky130_fd_sc_hd__tt_025C_1v80.lib: nom_voltage 1.8000000000 does not match the corner's 1.6\n*" $out]
 } -result {1 1}
+
+test wavebench-exit-first-line "the script names the committed tables of each cell of the netlist in its first line" -body {
+    lassign [bench exit-first-line good] status out
+    set first [lindex [split $out \n] 0]
+    list $status [string match "# wave bench at tt_025C_1v80: [::verify::table_file $root tt_025C_1v80 sky130_fd_sc_hd__clkinv_1 wave],\
+        [::verify::table_file $root tt_025C_1v80 sky130_fd_sc_hd__nand2_4 wave] against *sky130_fd_sc_hd__tt_025C_1v80.lib, *" $first]
+} -result {0 1}
+
+test wavebench-exit-no-tables "a cell of the netlist without tables makes the script exit 1, naming both paths" -body {
+    lassign [bench exit-no-tables good SIGNOFF_NETLIST [file join $cases no_tables.spice]] status out
+    list $status [regsub {\nchild process exited abnormally$} $out ""]
+} -result [list 1 "wave: no tables of sky130_fd_sc_hd__nocell_1 at tt_025C_1v80: neither\
+    [file join $root lib tt_025C_1v80 sky130_fd_sc_hd__nocell_1.wave] nor\
+    [file join $root tables tt_025C_1v80 sky130_fd_sc_hd__nocell_1.wave] exists"]
 
 test wavebench-exit-unset "a missing SIGNOFF_NETLIST makes the script exit 1" -body {
     lassign [bench exit-unset good SIGNOFF_NETLIST {}] status out

@@ -135,6 +135,30 @@ proc ::verify::kit_liberty {corner} {
     return [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$corner.lib]
 }
 
+# A cell's tables at a corner: lib/CORNER/ where the cell is written there,
+# otherwise tables/CORNER/. A .lib and its .wave come from one folder as a pair.
+proc ::verify::table_file {root corner cell kind} {
+    if {$kind ni {lib wave}} {
+        error "table kind \"$kind\" is neither lib nor wave"
+    }
+    foreach {name value} [list corner $corner cell $cell] {
+        if {![regexp {^[A-Za-z0-9_]+$} $value]} {
+            error "$name \"$value\" is not a plain name"
+        }
+    }
+    set tried {}
+    foreach folder {lib tables} {
+        set base [file join $root $folder $corner $cell]
+        switch -- [lmap extension {lib wave} {file isfile $base.$extension}] {
+            {1 1} { return $base.$kind }
+            {1 0} { error "$base.lib has no .wave beside it" }
+            {0 1} { error "$base.wave has no .lib beside it" }
+        }
+        lappend tried $base.$kind
+    }
+    error "no tables of $cell at $corner: neither [join $tried { nor }] exists"
+}
+
 # body of the next group
 proc ::verify::group_body {text start what} {
     set open [string first "\{" $text $start]
@@ -201,6 +225,37 @@ proc ::verify::subckt_ports {files name} {
         }
     }
     error "no subcircuit $name in [join $files {, }]"
+}
+
+# subcircuits defined, following includes
+proc ::verify::subckt_names {files} {
+    set queue $files
+    set seen {}
+    set names {}
+    while {[llength $queue]} {
+        set queue [lassign $queue file]
+        if {$file in $seen} {
+            continue
+        }
+        lappend seen $file
+        if {![file isfile $file]} {
+            error "$file: no such netlist"
+        }
+        foreach line [split [read_text $file] \n] {
+            if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+                if {[dict exists $names $name]} {
+                    error "$file: subcircuit $name is defined a second time, first in [dict get $names $name]"
+                }
+                dict set names $name $file
+            } elseif {[regexp -nocase {^\s*\.inc\w*\s+("[^"]*"|\S+)} $line -> included]} {
+                lappend queue [file normalize [file join [file dirname $file] [string trim $included \"]]]
+            }
+        }
+    }
+    if {![dict size $names]} {
+        error "no subcircuit in [join $files {, }]"
+    }
+    return [dict keys $names]
 }
 
 proc ::verify::port_nodes {cell ports input output state in out} {

@@ -127,15 +127,6 @@ proc ::verify::stage::worst {entries key} {
 
 # Liberty files
 
-proc ::verify::stage::corner_liberty {corner} {
-    variable root
-    set written [file join $root lib $corner]
-    if {[file isdirectory $written]} {
-        return [file join $written otter_hd__$corner.lib]
-    }
-    return [file join $root build lib $corner otter_hd__$corner.lib]
-}
-
 proc ::verify::stage::header_text {text} {
     if {[regexp -indices {\n\s*cell\s*\(} $text at]} {
         return [string range $text 0 [lindex $at 0]]
@@ -1265,7 +1256,7 @@ proc ::verify::stage::run {settings} {
     variable cells
     variable pool
     variable jobs
-    foreach key {corner vdd temp header_file netlist dir class nets otter kit liberty cache} {
+    foreach key {corner vdd temp header_file netlist dir class nets otter kit project cache} {
         if {![dict exists $settings $key]} {
             error "bench setting $key is missing"
         }
@@ -1287,7 +1278,6 @@ proc ::verify::stage::run {settings} {
     }
 
     variable receiver_loads [centre_loads $kit $kit_text [dict keys $cells]]
-    set liberty_text [read_text $liberty]
     set all [read_cases $nets]
     set cases $all
     if {$class ne ""} {
@@ -1300,10 +1290,13 @@ proc ::verify::stage::run {settings} {
     set files [cell_files $netlist]
     set drivers [dict keys $cells]
 
+    set libraries {}
     set slews {}
     set predicted {}
     foreach driver $drivers {
-        dict set slews $driver [slews [arc_slews $liberty $liberty_text $driver]]
+        set liberty [table_file $project $corner $driver lib]
+        dict set libraries $driver $liberty
+        dict set slews $driver [slews [arc_slews $liberty [read_text $liberty] $driver]]
         dict set predicted $driver [predict $otter $corner $driver [dict get $slews $driver] $cases $dir]
     }
 
@@ -1347,7 +1340,8 @@ proc ::verify::stage::run {settings} {
         ([join $counts {, }]) from $nets, drivers [join [lmap driver $drivers {short_name $driver}] { and }]"]
     foreach driver $drivers {
         lappend out "# [short_name $driver] input slews [join [lmap slew [dict get $slews $driver] {ps $slew 1}] {, }] ps:\
-            geometric midpoints of the second, a middle and the last interval of the arc's input slews in $liberty"
+            geometric midpoints of the second, a middle and the last interval of the arc's input slews in\
+            [dict get $libraries $driver]"
     }
     lappend out "# ngspice decks [llength $decks]: [expr {$pool(runs)}] run, at most $jobs at a time, and $pool(hits) from the cache $cache"
     lappend out "# Ceff reference: one sweep a driver, slew and edge of [llength $loads] lumped loads from\
@@ -1380,7 +1374,7 @@ proc ::verify::stage::main {arguments} {
     set out [run [dict create corner $corner vdd $env(SIGNOFF_VDD) temp $env(SIGNOFF_TEMP) \
         header_file [file normalize $env(SIGNOFF_HEADER)] netlist [file normalize $env(SIGNOFF_NETLIST)] \
         dir $dir class $class nets [file join $root tests cases nets] otter [file join $root bin otter] \
-        kit [kit_liberty $corner] liberty [corner_liberty $corner] cache [file join $root build verify-cache stage]]]
+        kit [kit_liberty $corner] project $root cache [file join $root build verify-cache stage]]]
     puts [join [linsert $out end-4 [format "# %.1f s" [expr {([clock milliseconds] - $begin) / 1000.0}]]] \n]
 }
 

@@ -75,15 +75,14 @@ proc ::verify::wave::number {x} {
     return [format %.6e $x]
 }
 
-# tables of a corner
+# tables of the bench's cells
 
-proc ::verify::wave::wave_file {corner} {
-    variable root
-    set written [file join $root lib $corner]
-    if {[file isdirectory $written]} {
-        return [file join $written otter_hd__$corner.wave]
+proc ::verify::wave::wave_files {root corner cells} {
+    set files {}
+    foreach cell $cells {
+        dict set files $cell [table_file $root $corner $cell wave]
     }
-    return [file join $root build lib $corner otter_hd__$corner.wave]
+    return $files
 }
 
 proc ::verify::wave::unit_scale {file key text} {
@@ -215,7 +214,7 @@ proc ::verify::wave::record {file arc time cap} {
         when $when edge $edge state $state slews $slews loads $loads crossings $crossings]
 }
 
-proc ::verify::wave::records {file corner} {
+proc ::verify::wave::records {file corner cell} {
     set text [read_text $file]
     set body [join [lmap line [split $text \n] {expr {[regexp {^\s*#} $line] ? [continue] : $line}}] \n]
     if {[catch {llength $body} count] || $count % 2} {
@@ -263,6 +262,11 @@ proc ::verify::wave::records {file corner} {
     }
 
     set records [lmap arc $arcs {record $file $arc $time $cap}]
+    foreach record $records {
+        if {[dict get $record cell] ne $cell} {
+            error "$file: [arc_name $record] [dict get $record edge] is an arc of another cell than $cell"
+        }
+    }
     set edges {}
     foreach record $records {
         dict lappend edges [arc_name $record] [dict get $record edge]
@@ -655,8 +659,8 @@ proc ::verify::wave::line {entry} {
         [expr {[dict get $entry table] * 1e12}] [expr {[dict get $entry simulated] * 1e12}] [dict get $entry ratio]]
 }
 
-# whole bench at one corner
-proc ::verify::wave::run {corner liberty wave netlist spice_header dir vdd temp} {
+# whole bench at one corner, on the crossing tables of each cell
+proc ::verify::wave::run {corner liberty tables netlist spice_header dir vdd temp} {
     set text [read_text $liberty]
     set header [liberty_header $liberty $text]
     foreach {key value} [list nom_voltage $vdd nom_temperature $temp] {
@@ -664,13 +668,19 @@ proc ::verify::wave::run {corner liberty wave netlist spice_header dir vdd temp}
             error "$liberty: $key [dict get $header $key] does not match the corner's $value"
         }
     }
-    set records [records $wave $corner]
+    if {![dict size $tables]} {
+        error "no cell's crossing tables to judge"
+    }
+    set records {}
+    dict for {cell wave} $tables {
+        lappend records {*}[records $wave $corner $cell]
+    }
     set groups [groups $records $liberty $text $netlist]
     set simulated [simulate $groups $header $corner $vdd $spice_header $netlist $dir]
     lassign [judge $records $simulated] worst count lines
 
-    set out [list "# wave bench at $corner: $wave against $liberty, arc edges [llength $records],\
-        ngspice decks [dict size $groups] run one after another"]
+    set out [list "# wave bench at $corner: [join [dict values $tables] {, }] against $liberty,\
+        arc edges [llength $records], ngspice decks [dict size $groups] run one after another"]
     foreach entry $lines {
         lappend out [line $entry]
     }
@@ -681,12 +691,15 @@ proc ::verify::wave::run {corner liberty wave netlist spice_header dir vdd temp}
 
 proc ::verify::wave::main {} {
     global env
+    variable root
     signoff_env {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
     set corner $env(SIGNOFF_CORNER)
+    set netlist [file normalize $env(SIGNOFF_NETLIST)]
     set dir [file normalize $env(SIGNOFF_DIR)]
     file mkdir $dir
     set start [clock milliseconds]
-    set out [run $corner [kit_liberty $corner] [wave_file $corner] [file normalize $env(SIGNOFF_NETLIST)] \
+    set tables [wave_files $root $corner [subckt_names [list $netlist]]]
+    set out [run $corner [kit_liberty $corner] $tables $netlist \
         [file normalize $env(SIGNOFF_HEADER)] $dir $env(SIGNOFF_VDD) $env(SIGNOFF_TEMP)]
     puts [join [linsert $out end-2 [format "# %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]] \n]
 }

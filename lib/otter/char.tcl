@@ -859,7 +859,6 @@ proc ::otter::char::run {cells corners out} {
 
     foreach corner $corners {
         set header [::otter::liberty::header $corner]
-        set cell_data {}
         foreach cell $cells {
             set name [::otter::kit::full_name $cell]
             set arcs {}
@@ -874,28 +873,36 @@ proc ::otter::char::run {cells corners out} {
                     error "$name: no arc from $input, so no pin capacitance"
                 }
             }
-            lappend cell_data [dict create name $name area [::otter::kit::area $cell] \
+            set data [dict create name $name area [::otter::kit::area $cell] \
                 inputs [dict get $info inputs] outputs [dict get $info outputs] arcs $arcs \
                 caps [dict filter $caps script {key value} {expr {[lrange $key 0 1] eq [list $corner $name]}}]]
+            set folder [expr {$out ne "" ? [file join $out $corner]
+                              : [::otter::path [::otter::kit::table_folder $corner $cell] $corner]}]
+            write_cell $folder $corner $header $data
         }
-        write_corner [file join $out $corner] $corner $header $cell_data
     }
     return $done
 }
 
+proc ::otter::char::library_name {corner cell} {
+    return otter_hd__[::otter::kit::short_name $cell]__$corner
+}
+
 # Write both files into a folder beside their own and move them in only when
 # both are whole, so that a failed run leaves the old files as they were.
-proc ::otter::char::write_corner {folder corner header cell_data} {
+proc ::otter::char::write_cell {folder corner header data} {
+    set name [dict get $data name]
     file mkdir $folder
     set work [file join $folder .otter-char-[pid]]
-    set names [list otter_hd__$corner.lib otter_hd__$corner.wave]
+    set names [list $name.lib $name.wave]
     file delete -force $work
     file mkdir $work
     try {
-        ::otter::liberty::write_library [file join $work [lindex $names 0]] $corner $header $cell_data
-        ::otter::liberty::write_wave [file join $work [lindex $names 1]] $corner $header $cell_data
-        foreach name $names {
-            file rename -force [file join $work $name] [file join $folder $name]
+        ::otter::liberty::write_library [file join $work $name.lib] [library_name $corner $name] \
+            $corner $header [list $data]
+        ::otter::liberty::write_wave [file join $work $name.wave] $corner $header [list $data]
+        foreach file $names {
+            file rename -force [file join $work $file] [file join $folder $file]
         }
     } finally {
         file delete -force $work
@@ -939,7 +946,7 @@ proc ::otter::char::arc_tables {job} {
 
 proc ::otter::char::main {arguments} {
     lassign [::otter::options char $arguments {-cells value -corners value -out value --all flag} \
-        [dict create -cells {clkinv_1 nand2_4} -corners [::otter::kit::shipped_corners] -out [::otter::path lib]]] \
+        [dict create -cells {clkinv_1 nand2_4} -corners [::otter::kit::corner_names] -out ""]] \
         options operands
     if {[llength $operands]} {
         ::otter::usage_error char "unexpected \"[lindex $operands 0]\""
@@ -963,8 +970,12 @@ proc ::otter::char::main {arguments} {
     }
 
     variable progress 1
-    set out [file normalize [dict get $options -out]]
-    puts stderr "char: [join $cells {, }] at [join $corners {, }] into $out, [::otter::spice::jobs] ngspice workers"
+    set out [dict get $options -out]
+    if {$out ne ""} {
+        set out [file normalize $out]
+    }
+    set into [expr {$out eq "" ? "lib/ and tables/ by the left-out list" : $out}]
+    puts stderr "char: [join $cells {, }] at [join $corners {, }] into $into, [::otter::spice::jobs] ngspice workers"
     set start [clock milliseconds]
     set done [run $cells $corners $out]
     foreach job $done {

@@ -8,9 +8,13 @@ namespace eval ::otter::kit {
         ss_100C_1v60 {section ss vdd 1.60 temp 100}
     }
 
-    # Leave a corner out of the written library while its median error
-    # against the kit's tables misses the bound.
-    variable left_out {ss_100C_1v60}
+    # Leave a cell out of the written library at a corner while its model
+    # misses its bound, as pairs of a corner and a cell pattern. Its tables
+    # are still built, into tables/CORNER/ instead of lib/CORNER/.
+    variable left_out {ss_100C_1v60 *}
+
+    # folders of the written library and of the left-out tables
+    variable folders {lib tables}
 
     # ring input, side ties, sense
     variable cells {
@@ -78,10 +82,31 @@ proc ::otter::kit::corner_names {} {
     return [dict keys $corners]
 }
 
+proc ::otter::kit::written {corner cell} {
+    variable left_out
+    set name [full_name $cell]
+    foreach {pattern cells} $left_out {
+        if {[string match $pattern $corner] && [string match [full_name $cells] $name]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# corners with at least one written cell
 proc ::otter::kit::shipped_corners {} {
     variable corners
-    variable left_out
-    return [lmap name [dict keys $corners] {expr {$name in $left_out ? [continue] : $name}}]
+    variable cells
+    set shipped {}
+    foreach name [dict keys $corners] {
+        foreach cell [dict keys $cells] {
+            if {[written $name $cell]} {
+                lappend shipped $name
+                break
+            }
+        }
+    }
+    return $shipped
 }
 
 proc ::otter::kit::cell {name} {
@@ -140,27 +165,63 @@ proc ::otter::kit::area {cell} {
     return [expr {$width * $height}]
 }
 
-proc ::otter::kit::library {corner} {
-    variable left_out
-    corner $corner
-    if {$corner in $left_out} {
-        return [::otter::path build lib $corner otter_hd__$corner.lib]
-    }
-    return [::otter::path lib $corner otter_hd__$corner.lib]
+# folder that otter char writes a cell's files into by default
+proc ::otter::kit::table_folder {corner cell} {
+    variable folders
+    return [lindex $folders [expr {[written $corner $cell] ? 0 : 1}]]
 }
 
-proc ::otter::kit::built_library {corner} {
-    variable left_out
-    set file [library $corner]
-    foreach path [list $file [file rootname $file].wave] {
-        if {![file readable $path]} {
-            if {$corner in $left_out} {
-                set command "bin/otter char -corners $corner -out build/lib"
-            } else {
-                set command "bin/otter char -corners $corner"
+# A cell's files at a corner come from lib/CORNER/ where it is written there
+# and otherwise from tables/CORNER/, whatever the left-out list says, so that
+# every command reads what is committed.
+proc ::otter::kit::cell_files {corner cell {root ""}} {
+    variable folders
+    corner $corner
+    set name [full_name $cell]
+    if {$root eq ""} {
+        set root [::otter::path]
+    }
+    set tried {}
+    foreach folder $folders {
+        set liberty [file join $root $folder $corner $name.lib]
+        set wave [file join $root $folder $corner $name.wave]
+        if {[file isfile $liberty] && [file isfile $wave]} {
+            return [dict create lib $liberty wave $wave folder $folder]
+        }
+        foreach path [list $liberty $wave] {
+            if {[file isfile $path]} {
+                error "$path has no [expr {$path eq $liberty ? ".wave" : ".lib"}] file beside it"
             }
-            error "$path: no such file; `$command` builds the corner's tables"
+        }
+        lappend tried [file join $root $folder $corner $name.lib]
+    }
+    error "no tables of $name at $corner: neither [join $tried { nor }] exists;\
+        `bin/otter char -cells [short_name $name] -corners $corner` builds them"
+}
+
+proc ::otter::kit::liberty_files {corner cells} {
+    set files {}
+    foreach cell $cells {
+        set file [dict get [cell_files $corner $cell] lib]
+        if {$file ni $files} {
+            lappend files $file
         }
     }
-    return $file
+    return $files
+}
+
+# The Liberty files that OpenSTA and Yosys are given: the written cells of a
+# corner alone, never the left-out tables.
+proc ::otter::kit::written_libraries {corner {root ""}} {
+    variable folders
+    corner $corner
+    if {$root eq ""} {
+        set root [::otter::path]
+    }
+    set folder [file join $root [lindex $folders 0] $corner]
+    set files [lsort [glob -nocomplain -types f -directory $folder *.lib]]
+    if {![llength $files]} {
+        error "$folder: no Liberty file, so no cell is written at $corner"
+    }
+    return $files
 }

@@ -250,6 +250,21 @@ proc ::otter::liberty::header_file {file} {
     return $header
 }
 
+# the header of several files, which must agree but for their names
+proc ::otter::liberty::common_header {files} {
+    if {![llength $files]} {
+        error "no Liberty file given"
+    }
+    set first [lindex $files 0]
+    set header [header_file $first]
+    foreach file [lrange $files 1 end] {
+        if {[dict remove [header_file $file] file name] ne [dict remove $header file name]} {
+            error "$file: its header differs from that of $first"
+        }
+    }
+    return $header
+}
+
 proc ::otter::liberty::header {corner} {
     return [header_file [::otter::kit::liberty_file $corner]]
 }
@@ -393,12 +408,11 @@ proc ::otter::liberty::table_text {indent type template arc table time cap} {
     return [join $lines \n]
 }
 
-proc ::otter::liberty::write_library {file corner header cells} {
+proc ::otter::liberty::write_library {file name corner header cells} {
     set time [dict get $header time_scale]
     set cap [dict get $header cap_unit]
     set conditions [dict get $header operating_conditions]
     set vdd [dict get $header nom_voltage]
-    set name [file rootname [file tail $file]]
 
     # header
     set out {}

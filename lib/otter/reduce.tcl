@@ -6,8 +6,8 @@ namespace eval ::otter::reduce {
 
 # tr is the driver ramp from 0 to 100 %
 proc ::otter::reduce::reduce_net {net cells corner edge tr} {
-    set liberty [::otter::kit::library $corner]
-    set header [::otter::liberty::header_file $liberty]
+    set liberty [::otter::kit::liberty_files $corner [dict values $cells]]
+    set header [::otter::liberty::common_header $liberty]
     lassign [::otter::liberty::levels $header $edge] input output lower upper
     set derate [dict get $header slew_derate_from_library]
 
@@ -85,7 +85,7 @@ proc ::otter::reduce::main {arguments} {
     }
     set case [expr {[dict exists $options -case] ? [dict get $options -case] : "[file rootname $spef].net"}]
     set cells [::otter::wire::case_cells [::otter::wire::read_case $case]]
-    set header [::otter::liberty::header_file [::otter::kit::built_library $corner]]
+    set header [::otter::liberty::common_header [::otter::kit::liberty_files $corner [dict values $cells]]]
     foreach option {-slew -ramp} {
         if {[dict exists $options $option]} {
             set time [::otter::time_value [dict get $options $option]]

@@ -11,17 +11,54 @@ namespace eval ::otter::stage {
     }
 }
 
-proc ::otter::stage::models {corner} {
+# tables of one cell
+proc ::otter::stage::cell_models {corner cell} {
     variable models
-    if {![dict exists $models $corner]} {
-        set liberty [::otter::kit::built_library $corner]
-        set wave [file rootname $liberty].wave
-        dict set models $corner [dict create liberty $liberty wave $wave \
+    set name [::otter::kit::full_name $cell]
+    if {![dict exists $models $corner $name]} {
+        set files [::otter::kit::cell_files $corner $name]
+        set liberty [dict get $files lib]
+        set wave [dict get $files wave]
+        dict set models $corner $name [dict create liberty $liberty wave $wave \
             header [::otter::liberty::header_file $liberty] \
             arcs [::otter::liberty::read_tables $liberty] waves [::otter::liberty::read_wave $wave] \
             receivers [::otter::liberty::read_receivers $wave]]
     }
-    return [dict get $models $corner]
+    return [dict get $models $corner $name]
+}
+
+# Tables of a driver and its receivers. Each cell's files carry the whole
+# header, and every file of a stage must give the same one.
+proc ::otter::stage::models {corner cells} {
+    set merged [dict create liberty {} wave {} arcs {} waves {} receivers {}]
+    foreach cell [lsort -unique [lmap cell $cells {::otter::kit::full_name $cell}]] {
+        set one [cell_models $corner $cell]
+        if {![dict exists $merged header]} {
+            dict set merged header [dict get $one header]
+            set first [dict get $one liberty]
+        } elseif {[dict remove [dict get $one header] file name] ne [dict remove [dict get $merged header] file name]} {
+            error "[dict get $one liberty]: its header differs from that of $first"
+        }
+        dict set merged wave $cell [dict get $one wave]
+        dict lappend merged liberty [dict get $one liberty]
+        dict set merged arcs [concat [dict get $merged arcs] [dict get $one arcs]]
+        dict set merged waves [concat [dict get $merged waves] [dict get $one waves]]
+        dict set merged receivers [dict merge [dict get $merged receivers] [dict get $one receivers]]
+    }
+    if {![dict exists $merged header]} {
+        error "no cell given"
+    }
+    return $merged
+}
+
+proc ::otter::stage::wave_file {models cell} {
+    set files [dict get $models wave]
+    foreach name [list $cell [::otter::kit::full_name $cell]] {
+        if {[dict exists $files $name]} {
+            return [dict get $files $name]
+        }
+    }
+    return "no .wave file of $cell"
 }
 
 proc ::otter::stage::same_state {a b} {
@@ -54,7 +91,7 @@ proc ::otter::stage::ring_arc {models cell edge} {
         }
     }
     if {[llength $records] != 1} {
-        error "[dict get $models wave]: [llength $records] crossing tables of $name from $related,\
+        error "[wave_file $models $name]: [llength $records] crossing tables of $name from $related,\
             output $edge, with [::otter::char::state_label $side]"
     }
     set record [lindex $records 0]
@@ -68,7 +105,7 @@ proc ::otter::stage::ring_arc {models cell edge} {
         }
     }
     if {[llength $arcs] != 1} {
-        error "[dict get $models liberty]: [llength $arcs] arcs of $name from $related to $pin with when \"$when\""
+        error "[join [dict get $models liberty] {, }]: [llength $arcs] arcs of $name from $related to $pin with when \"$when\""
     }
     set arc [lindex $arcs 0]
     return [dict create cell $name related $related pin $pin when $when edge $edge \
@@ -147,7 +184,7 @@ proc ::otter::stage::stage {trees arc header slew} {
 proc ::otter::stage::receiver_cap {models cell pin name slew} {
     set receivers [dict get $models receivers]
     if {![dict exists $receivers $cell $pin]} {
-        error "[dict get $models wave]: no receiver capacitance of $cell pin $pin"
+        error "[wave_file $models $cell]: no receiver capacitance of $cell pin $pin"
     }
     set record [dict get $receivers $cell $pin]
     return [::otter::table::linear "$name of receiver [::otter::kit::short_name $cell] $pin" \
@@ -202,14 +239,20 @@ proc ::otter::stage::settled_stage {net cells models arc header slew} {
 }
 
 # each result goes to report as soon as it is done
-proc ::otter::stage::net_stages {spef corner slews edges driver report} {
+# instance -> cell of a net case, with the driver given in place of its own
+proc ::otter::stage::net_cells {spef driver} {
     set case [::otter::wire::read_case [file rootname $spef].net]
     set cells [::otter::wire::case_cells $case]
     if {$driver ne ""} {
         dict set cells [dict get $case driver instance] [::otter::kit::short_name $driver]
     }
-    set cell [::otter::kit::short_name [dict get $cells [dict get $case driver instance]]]
-    set models [models $corner]
+    return [list $cells [dict get $case driver instance]]
+}
+
+proc ::otter::stage::net_stages {spef corner slews edges driver report} {
+    lassign [net_cells $spef $driver] cells instance
+    set cell [::otter::kit::short_name [dict get $cells $instance]]
+    set models [models $corner [dict values $cells]]
     set header [dict get $models header]
     set nets [dict get [::otter::spef::read $spef] nets]
     if {[llength $nets] != 1} {
@@ -220,7 +263,7 @@ proc ::otter::stage::net_stages {spef corner slews edges driver report} {
         set arc [ring_arc $models $cell $edge]
         foreach slew $slews {
             {*}$report [dict merge [settled_stage $net $cells $models $arc $header $slew] \
-                [dict create net [dict get $net name] driver $cell edge $edge slew $slew]]
+                [dict create net [dict get $net name] driver $cell edge $edge slew $slew tables [dict get $models liberty]]]
         }
     }
 }
@@ -230,6 +273,11 @@ proc ::otter::stage::print_rows {result} {
     set pi [dict get $result pi]
     dict set tally iterations [expr {max([dict get $tally iterations], [dict get $result iterations])}]
     dict set tally passes [expr {max([dict get $tally passes], [dict get $result passes])}]
+    if {[dict get $result net] ne [dict get $tally net]} {
+        dict set tally net [dict get $result net]
+        set files [lmap file [dict get $result tables] {::fileutil::relative [::otter::path] $file}]
+        puts "# [dict get $result net]: [join $files {, }] with the .wave file beside each"
+    }
     foreach row [dict get $result rows] {
         set facts [dict get $row facts]
         dict incr tally rows
@@ -285,10 +333,9 @@ proc ::otter::stage::main {arguments} {
             error "$spef: no such SPEF file"
         }
     }
-    set models [models $corner]
 
-    set tally [dict create iterations 0 passes 0 fallbacks 0 outside 0 rows 0]
-    puts "# otter stage at $corner: tables [dict get $models liberty] and [dict get $models wave]"
+    set tally [dict create iterations 0 passes 0 fallbacks 0 outside 0 rows 0 net ""]
+    puts "# otter stage at $corner: each cell's tables from lib/$corner/ where it is written, else tables/$corner/"
     puts [join $columns " "]
     flush stdout
     foreach spef $spefs {

@@ -109,9 +109,29 @@ proc ::otter::tree::library_pin_cap {file library unit cell pin edge} {
     return [expr {$value * $unit}]
 }
 
+# the one file of a list that holds a cell
+proc ::otter::tree::cell_library {libraries cell} {
+    set holding {}
+    dict for {file entry} $libraries {
+        if {[llength [::otter::liberty::subgroups [dict get $entry library] cell $cell]]} {
+            lappend holding $file
+        }
+    }
+    if {[llength $holding] == 1} {
+        return [lindex $holding 0]
+    }
+    if {[dict size $libraries] == 1} {
+        return [lindex [dict keys $libraries] 0]
+    }
+    if {[llength $holding] == 0} {
+        error "no cell group named $cell in [join [dict keys $libraries] {, }]"
+    }
+    error "[llength $holding] files hold cell $cell: [join $holding {, }]"
+}
+
 proc ::otter::tree::build {net args} {
     if {[llength $args] % 2} {
-        error "usage: build NET -edge EDGE (-pins PINCAPS | -cells CELLS (-corner CORNER | -liberty FILE))"
+        error "usage: build NET -edge EDGE (-pins PINCAPS | -cells CELLS (-corner CORNER | -liberty FILES))"
     }
     set options {}
     foreach {option value} $args {
@@ -202,12 +222,18 @@ proc ::otter::tree::build {net args} {
             dict set sinks $pin cap [expr {double([dict get $pin_caps $pin])}]
         }
     } else {
-        set liberty [expr {[dict exists $options -liberty] ? [dict get $options -liberty]
-                           : [::otter::kit::library [dict get $options -corner]]}]
-        set library [::otter::liberty::parse_file $liberty]
-        set unit [dict get [::otter::liberty::header_file $liberty] cap_unit]
         set cells [dict get $options -cells]
         set delimiter [dict get $net delimiter]
+        if {[dict exists $options -liberty]} {
+            set files [dict get $options -liberty]
+        } else {
+            set files [::otter::kit::liberty_files [dict get $options -corner] [dict values $cells]]
+        }
+        set libraries {}
+        foreach liberty $files {
+            dict set libraries $liberty [dict create library [::otter::liberty::parse_file $liberty] \
+                unit [dict get [::otter::liberty::header_file $liberty] cap_unit]]
+        }
 
         dict for {pin sink} $sinks {
             set line [dict get $sink line]
@@ -221,9 +247,10 @@ proc ::otter::tree::build {net args} {
             if {$named ne "" && [::otter::kit::full_name $named] ne $cell} {
                 ::otter::spef::fail $file $line "sink $pin is a $named in the SPEF but a $cell in the net case"
             }
+            set liberty [cell_library $libraries $cell]
             dict set sinks $pin cell $cell
-            dict set sinks $pin cap [library_pin_cap $liberty $library $unit $cell \
-                [string range $pin [expr {$cut + 1}] end] $edge]
+            dict set sinks $pin cap [library_pin_cap $liberty [dict get $libraries $liberty library] \
+                [dict get $libraries $liberty unit] $cell [string range $pin [expr {$cut + 1}] end] $edge]
         }
     }
 

@@ -1,30 +1,9 @@
-/* stand-in for the project's Liberty in tests/stagebench.test: the input slew
-   axes of the ring arcs, a side arc of nand2_4 and no table values */
-library ("otter_hd__tt_025C_1v80") {
+/* stand-in for a cell's Liberty under tables/ in tests/stagebench.test: the input
+   slew axes of the ring arc, a side arc and no table values */
+library ("otter_hd__nand2_4__tt_025C_1v80") {
     time_unit : "1ns";
     capacitive_load_unit (1, pf);
     nom_voltage : 1.8;
-    cell ("sky130_fd_sc_hd__clkinv_1") {
-        pin ("A") {
-            direction : input;
-        }
-        pin ("Y") {
-            direction : output;
-            function : "(!A)";
-            timing () {
-                related_pin : "A";
-                timing_sense : negative_unate;
-                cell_rise ("otter_clkinv_1_A_Y") {
-                    index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0");
-                    index_2 ("0.001, 0.01");
-                }
-                fall_transition ("otter_clkinv_1_A_Y") {
-                    index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0");
-                    index_2 ("0.001, 0.01");
-                }
-            }
-        }
-    }
     cell ("sky130_fd_sc_hd__nand2_4") {
         pin ("A") {
             direction : input;

@@ -13,9 +13,11 @@ What is built today is the cell side, the net side and the method for one
 stage. The six driver cells are extracted, and clkinv_1 and nand2_4 are
 characterised, with rise and fall pin capacitance measured over the input
 edge and a receiver capacitance before and after each input's threshold
-crossing. The written library holds tt_025C_1v80. The ss_100C_1v60 library is
-built but left out, because its median error against the PDK's tables misses
-the 10 % bound (see `signoff/pending`). Sixteen net cases (met1 and met2
+crossing. The written library (`lib/`) holds both cells at tt_025C_1v80, one
+Liberty file a cell. At ss_100C_1v60 both cells are built but left out,
+because the corner's median error against the PDK's tables misses the 10 %
+bound (see `signoff/pending`), and their tables are committed apart under
+`tables/` (below). Sixteen net cases (met1 and met2
 lines, trees, resistively shielded nets) are drawn and extracted with Magic
 into committed SPEF and SPICE files. The method reads them into RC trees,
 fits a pi model, builds the driver pin's waveform from the crossing-time
@@ -38,7 +40,7 @@ sky130A PDK under `$PDK_ROOT` (`/opt/pdk` where `PDK_ROOT` is unset).
 
 | purpose | command |
 |---|---|
-| main job: extract and characterise the default cells (clkinv_1, nand2_4) at the written corner into `lib/` | `bin/otter char` |
+| main job: extract and characterise the default cells (clkinv_1, nand2_4) at both corners into `lib/` and `tables/` | `bin/otter char` |
 | tests | `tclsh tests/all.tcl` |
 
 The main job took 515 s on 2 pinned cores in a fresh clone, with both
@@ -53,15 +55,27 @@ of mux2i_2 is non-unate and the characteriser builds unate arcs only so far.
 Runs are spread over `nproc` ngspice workers, or over `OTTER_JOBS` where that
 is set, and cached under `build/cache/`.
 
-The ss_100C_1v60 corner is left out of the written library (see
-`signoff/pending`), and its tables are built by
-`bin/otter char -corners ss_100C_1v60 -out build/lib`, which `otter reduce`,
-`otter stage` and the benches read at that corner.
+## Written library and left-out tables
+
+Each cell has its own pair of files at each corner, a whole Liberty library
+with the full header (`CELL.lib`) and the crossing tables and receiver
+capacitance that the method reads (`CELL.wave`). Where a cell is written at
+a corner, the pair lies in `lib/CORNER/`. Where its model misses a bound at
+that corner, the cell is left out of the written library and its pair lies
+in `tables/CORNER/` instead: the same grid rule and generator, committed so
+that `otter reduce`, `otter stage` and the benches prove the method at that
+corner too, but never listed as a library for `signoff`, OpenSTA or Yosys,
+because the library does not meet its bounds there. Today `tables/` holds
+clkinv_1 and nand2_4 at ss_100C_1v60. Every command takes a cell's files
+from `lib/` where they are, else from `tables/`, and fails naming both
+paths where neither holds them. The left-out list is in
+`lib/otter/kit.tcl`, and `otter char` without `-out` writes each cell where
+that list puts it.
 
 | command | does |
 |---|---|
 | `bin/otter extract ?-diffusion models\|layout? ?-dir DIR? ?-tech FILE? CELL ...` | extracts each cell with Magic into `build/extracted/sky130_fd_sc_hd__CELL.spice` |
-| `bin/otter char ?-cells LIST? ?-corners LIST? ?-out DIR? ?--all?` | characterises into `DIR/CORNER/otter_hd__CORNER.lib` and `.wave` |
+| `bin/otter char ?-cells LIST? ?-corners LIST? ?-out DIR? ?--all?` | characterises each cell into `lib/CORNER/CELL.lib` and `.wave`, or `tables/CORNER/` where it is left out, or `DIR/CORNER/` with `-out` |
 | `bin/otter wire ?-out DIR? -all \| NAME ...` | draws and extracts the net case `tests/cases/nets/NAME.net` with Magic into `NAME.spef` and `NAME.spice` beside it |
 | `bin/otter reduce SPEF -corner CORNER -slew TIME\|-ramp TIME ?-edge rise\|fall? ?-case NET?` | prints m1 to m3, the Elmore delay, the pin capacitance, the two-pole delay and slew and the fit of every sink, for a driver ramp given by its slew at the PDK's thresholds (`-slew`) or by its 0 to 100 % time (`-ramp`) |
 | `bin/otter stage SPEF ... -corner CORNER -slew TIME[,TIME...] ?-driver CELL? ?-edge rise\|fall?` | prints the pi model, Ceff, gate delay and each sink's stage delay and slew, with the textbook two-step figures beside them, one row as each stage is done |
@@ -95,7 +109,7 @@ with the same facts.
 | step | command | files | tests | bench | chapter |
 |---|---|---|---|---|---|
 | cell extraction | `otter extract` | `lib/otter/extract.tcl`, `magic/extract_cell.tcl` | `extract.test` | `signoff run` (logic, arcs) | *Cell extraction* |
-| characterisation into Liberty and crossing tables | `otter char` | `lib/otter/char.tcl`, `liberty.tcl`, `spice.tcl`, `decks/char_arc.sp.tpl` | `char.test`, `grid.test`, `liberty.test`, `pincap.test`, `spice.test`, `synth.test`, `cli.test` | `signoff run` (arcs, reference), wave | *Characterisation* |
+| characterisation into Liberty and crossing tables | `otter char` | `lib/otter/char.tcl`, `liberty.tcl`, `spice.tcl`, `kit.tcl`, `decks/char_arc.sp.tpl`, `sta/read_liberty.tcl`, `synth/map.tcl` | `char.test`, `grid.test`, `liberty.test`, `pincap.test`, `spice.test`, `synth.test`, `sta.test`, `cli.test` | `signoff run` (arcs, reference), wave | *Characterisation* |
 | net drawing and extraction | `otter wire` | `lib/otter/wire.tcl`, `magic/draw_wire.tcl`, `magic/extract_wire.tcl` | `wire.test`, `nets.test` | step | *Nets and their reduction* |
 | SPEF, RC tree, moments, two-pole response | `otter reduce` | `lib/otter/spef.tcl`, `tree.tcl`, `moments.tcl`, `response.tcl`, `reduce.tcl` | `spef.test`, `tree.test`, `moments.test`, `response.test`, `reduce.test` | step | *Nets and their reduction* |
 | pi model, driver wave, Ceff, stage delay and slew | `otter stage` | `lib/otter/pi.tcl`, `driver.tcl`, `table.tcl`, `stage.tcl` | `pi.test`, `driver.test`, `table.test`, `wave.test`, `stage.test` | stage, shielded | *Effective capacitance and stage delay* |
@@ -110,8 +124,10 @@ judges the written Liberty against fresh ngspice runs of the same extracted
 netlists and against the PDK's own tables. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `signoff/pending` lists every part of the
 specification that is not built or not met yet, with its reason.
-`.ci/run` installs the packages, runs the tests, rebuilds the sample library,
-runs `signoff run` whole and prints the pending list.
+`.ci/run` installs the packages, runs the tests, extracts every cell of
+`[library] cells` as its own step, rebuilds the sample (clkinv_1 and nand2_4
+at tt_025C_1v80, clkinv_1 at ss_100C_1v60) that `signoff` holds equal to the
+committed files, runs `signoff run` whole and prints the pending list.
 
 ## Packages
 
