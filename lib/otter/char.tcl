@@ -368,6 +368,11 @@ proc ::otter::char::deck {job state points} {
         lappend lines "meas tran ${p}_v2 find v($output) at=[number [expr {$t3 + 0.99 * $hold}]]"
         lappend names ${p}_qr ${p}_qf ${p}_qr1 ${p}_qf1 ${p}_v1 ${p}_v2
         lappend lines "print [join [lrange $names end-[expr {5 + 2 + 2 * [llength $levels]}] end] { }] >> figures.txt"
+
+        # Drop the point's plot once its figures are out, because ngspice
+        # keeps every plot of a session and each later command slows with
+        # their count.
+        lappend lines "destroy all"
         incr k
     }
 
