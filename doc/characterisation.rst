@@ -123,7 +123,11 @@ capacitance and stage delay*). They are written to the ``.wave`` file as
 ``receiver`` records, and the Liberty keeps its NLDM pin capacitance alone.
 
 Points are simulated in decks of up to 150 that load the models once and step
-through their points with ``alter``. The deck size is fixed, so a deck and its
+through their points with ``alter``. Each point's plot is destroyed once its
+figures are printed, because ngspice keeps every plot of a session and each
+later command slows with their count. This cut the sample's characterisation
+by about a quarter and left every figure equal (report *Characterisation
+time, 2026-12-21*). The deck size is fixed, so a deck and its
 cache key do not depend on the number of workers. The key is taken over the
 deck, every file that it includes and the whole output of ``ngspice
 --version``, and ngspice runs with ``-n``, so that no ``.spiceinit`` in the

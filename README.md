@@ -43,11 +43,14 @@ sky130A PDK under `$PDK_ROOT` (`/opt/pdk` where `PDK_ROOT` is unset).
 | main job: extract and characterise the default cells (clkinv_1, nand2_4) at both corners into `lib/` and `tables/` | `bin/otter char` |
 | tests | `tclsh tests/all.tcl` |
 
-The main job took 515 s on 2 pinned cores in a fresh clone, with both
-cells extracted first, and 12 s when run again from its cache (2026-12-21,
-commit 21636c6), and it reproduced the committed files byte for byte. It prints a line to stderr as each ngspice deck
+The main job took 832 s on 2 pinned cores in a fresh clone (49 ngspice
+decks, both cells at both corners), with both cells extracted first in 7 s,
+and 35 s when run again from its cache (2026-12-21, commit d512b55, while a
+CI run used two other cores), and it reproduced the committed files of `lib/`
+and `tables/` byte for byte. It prints a line to stderr as each ngspice deck
 ends (decks done of the batch, points in the deck, seconds since the start),
-and a failed or interrupted run leaves the files in `lib/` as they were.
+and a failed or interrupted run leaves the files in `lib/` and `tables/` as
+they were.
 `bin/otter char` extracts any cell whose netlist is missing from
 `build/extracted/`. With `--all` it takes all six driver cells, and it stops
 with an error at mux2i_2, before any simulation, because the arc from S to Y
