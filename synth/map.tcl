@@ -1,36 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 
-# A Yosys script takes no arguments, so the Liberty files come as a Tcl list in OTTER_LIBERTY.
-if {![info exists ::env(OTTER_LIBERTY)]} {
-    error "OTTER_LIBERTY is not set"
-}
-if {[catch {llength $::env(OTTER_LIBERTY)}] || ![llength $::env(OTTER_LIBERTY)]} {
-    error "OTTER_LIBERTY holds no list of Liberty files: $::env(OTTER_LIBERTY)"
-}
-set files $::env(OTTER_LIBERTY)
-
-# A left-out cell's tables sit in tables/CORNER/ and are never a library, so
-# a file there is refused, whether named directly or through a link. Folders
-# above the project's own are not looked at.
-# file normalize resolves links in folders only, so a name is added below the
-# file to resolve the file's own link too.
-set seen {}
-foreach file $files {
-    if {![file isfile $file]} {
-        error "$file: no such Liberty file"
-    }
-    set resolved [file dirname [file normalize [file join $file target]]]
-    if {[lindex [file split [file normalize $file]] end-2] eq "tables"} {
-        error "$file lies in a tables folder's corner, and left-out tables are never read as a library"
-    }
-    if {[lindex [file split $resolved] end-2] eq "tables"} {
-        error "$file links to $resolved in a tables folder's corner, and left-out tables are never read as a library"
-    }
-    if {$resolved in $seen} {
-        error "$file is given twice"
-    }
-    lappend seen $resolved
-}
+source [file join [file dirname $here] sta liberty_files.tcl]
+set files [otter_liberty_files]
 
 yosys read_verilog [file join $here compare.v]
 yosys synth -flatten -top compare

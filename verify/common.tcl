@@ -198,10 +198,12 @@ proc ::verify::state_label {state} {
     return [join [lmap {pin value} [lsort -stride 2 $state] {string cat $pin = $value}] " "]
 }
 
-# ports, following includes
-proc ::verify::subckt_ports {files name} {
+# lines of netlists and of the files they include, each after its file,
+# with continuation lines joined
+proc ::verify::netlist_lines {files} {
     set queue $files
     set seen {}
+    set lines {}
     while {[llength $queue]} {
         set queue [lassign $queue file]
         if {$file in $seen} {
@@ -211,17 +213,24 @@ proc ::verify::subckt_ports {files name} {
         if {![file isfile $file]} {
             error "$file: no such netlist"
         }
-        set text [regsub -all {\n\+} [read_text $file] " "]
-        foreach line [split $text \n] {
-            if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> found ports] && $found eq $name} {
-                if {[string match *=* $ports]} {
-                    error "$file: subcircuit $name has parameters, which the decks do not set"
-                }
-                return [regexp -all -inline {\S+} $ports]
-            }
+        foreach line [split [regsub -all {\n\+} [read_text $file] " "] \n] {
+            lappend lines $file $line
             if {[regexp -nocase {^\s*\.inc\w*\s+("[^"]*"|\S+)} $line -> included]} {
                 lappend queue [file normalize [file join [file dirname $file] [string trim $included \"]]]
             }
+        }
+    }
+    return $lines
+}
+
+# ports, following includes
+proc ::verify::subckt_ports {files name} {
+    foreach {file line} [netlist_lines $files] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> found ports] && $found eq $name} {
+            if {[string match *=* $ports]} {
+                error "$file: subcircuit $name has parameters, which the decks do not set"
+            }
+            return [regexp -all -inline {\S+} $ports]
         }
     }
     error "no subcircuit $name in [join $files {, }]"
@@ -229,27 +238,13 @@ proc ::verify::subckt_ports {files name} {
 
 # subcircuits defined, following includes
 proc ::verify::subckt_names {files} {
-    set queue $files
-    set seen {}
     set names {}
-    while {[llength $queue]} {
-        set queue [lassign $queue file]
-        if {$file in $seen} {
-            continue
-        }
-        lappend seen $file
-        if {![file isfile $file]} {
-            error "$file: no such netlist"
-        }
-        foreach line [split [read_text $file] \n] {
-            if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
-                if {[dict exists $names $name]} {
-                    error "$file: subcircuit $name is defined a second time, first in [dict get $names $name]"
-                }
-                dict set names $name $file
-            } elseif {[regexp -nocase {^\s*\.inc\w*\s+("[^"]*"|\S+)} $line -> included]} {
-                lappend queue [file normalize [file join [file dirname $file] [string trim $included \"]]]
+    foreach {file line} [netlist_lines $files] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            if {[dict exists $names $name]} {
+                error "$file: subcircuit $name is defined a second time, first in [dict get $names $name]"
             }
+            dict set names $name $file
         }
     }
     if {![dict size $names]} {
