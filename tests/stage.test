@@ -247,6 +247,24 @@ test stage-models-header "the tables of a stage come from its cells' own files, 
         [lsort -unique [lmap arc [dict get $models arcs] {dict get $arc cell}]] [dict keys [dict get $models receivers]]
 } -result {{tables tables} {sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__nand2_4} {sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__nand2_4}}
 
+test stage-models-header-differs "a stage whose files give two headers fails, whichever file comes first" -body {
+    set real [::otter::stage::cell_models tt_025C_1v80 clkinv_1]
+    set saved $::otter::stage::models
+    try {
+        foreach name {aaa zzz} {
+            dict set ::otter::stage::models tt_025C_1v80 sky130_fd_sc_hd__$name [dict create liberty $name.lib \
+                wave $name.wave header [dict replace [dict get $real header] nom_voltage 1.6 file $name.lib] \
+                arcs {} waves {} receivers {}]
+        }
+        lmap name {aaa zzz} {
+            list [catch {::otter::stage::models tt_025C_1v80 [list clkinv_1 $name]} message] \
+                [regsub -all {/\S*/} $message {}]
+        }
+    } finally {
+        set ::otter::stage::models $saved
+    }
+} -result {{1 {sky130_fd_sc_hd__clkinv_1.lib: its header differs from that of aaa.lib}} {1 {zzz.lib: its header differs from that of sky130_fd_sc_hd__clkinv_1.lib}}}
+
 # receiver capacitance over the input slew: linear between the slews of
 # the record, off them in the first and last interval and beyond the last
 

@@ -85,8 +85,8 @@ proc ::otter::kit::corner_names {} {
 proc ::otter::kit::written {corner cell} {
     variable left_out
     set name [full_name $cell]
-    foreach {pattern cells} $left_out {
-        if {[string match $pattern $corner] && [string match [full_name $cells] $name]} {
+    foreach {corner_pattern cell_pattern} $left_out {
+        if {[string match $corner_pattern $corner] && [string match [full_name $cell_pattern] $name]} {
             return 0
         }
     }

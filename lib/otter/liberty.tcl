@@ -250,7 +250,11 @@ proc ::otter::liberty::header_file {file} {
     return $header
 }
 
-# the header of several files, which must agree but for their names
+# Two headers agree when all but their file and library names do.
+proc ::otter::liberty::same_header {a b} {
+    return [expr {[dict remove $a file name] eq [dict remove $b file name]}]
+}
+
 proc ::otter::liberty::common_header {files} {
     if {![llength $files]} {
         error "no Liberty file given"
@@ -258,7 +262,7 @@ proc ::otter::liberty::common_header {files} {
     set first [lindex $files 0]
     set header [header_file $first]
     foreach file [lrange $files 1 end] {
-        if {[dict remove [header_file $file] file name] ne [dict remove $header file name]} {
+        if {![same_header [header_file $file] $header]} {
             error "$file: its header differs from that of $first"
         }
     }

@@ -36,7 +36,7 @@ proc ::otter::stage::models {corner cells} {
         if {![dict exists $merged header]} {
             dict set merged header [dict get $one header]
             set first [dict get $one liberty]
-        } elseif {[dict remove [dict get $one header] file name] ne [dict remove [dict get $merged header] file name]} {
+        } elseif {![::otter::liberty::same_header [dict get $one header] [dict get $merged header]]} {
             error "[dict get $one liberty]: its header differs from that of $first"
         }
         dict set merged wave $cell [dict get $one wave]
