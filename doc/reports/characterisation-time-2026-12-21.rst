@@ -161,7 +161,18 @@ empty HOME:
      - under 45 min
 
 ``signoff run`` ended in ``SIGNOFF PASS`` with the benches' figures unchanged
-from the run before the change.
+from the run before the change. The tests step is over its line, mostly from
+the driver test's convergence scan, and stands in ``signoff/pending`` as
+``ceff:ci:tests-time``.
+
+The whole configuration, which judges every point of every bench until the
+benches take a sample, ran again on all 8 cores of the development machine at
+commit 8da185a, with the benches' reference runs from their cache: 314 s,
+``SIGNOFF PASS``, with the same figures at both corners (wave 0.2776 and
+0.5626, 300 points; stage delay, slew and Ceff 0.6465, 0.7343, 0.8469 at
+tt_025C_1v80 and 0.4047, 0.8482, 0.5014 at ss_100C_1v60, 312 points;
+shielded slew 0.5911 and 0.7397, 60 points; step 0.7578 and 0.7577, 52
+points).
 
 Not measured
 ------------
