@@ -129,7 +129,7 @@ column come from this project's runs, given in the reports *Sample cells,
      - At 136 to 170 s an arc and corner, six cells with ss_100C_1v60 left out would come to 48 to 59 min on 2 cores before the path bench: the ss half of the sample sat on no budget line, and fewer bench points cannot shorten characterisation, whose files must equal the committed ones.
      - high
      - Left-out tables are committed apart (R24), so CI rebuilds clkinv_1 and nand2_4 at tt_025C_1v80 and clkinv_1 alone at ss_100C_1v60, and holds each file equal to its committed one. Each deck destroys a point's plot once its figures are printed, which cut a transient's time and changed no figure.
-     - Clean-clone CI run of commit d512b55 on 2 cores: tests 261 s, extraction 5 and 6 s, tt_025C_1v80 sample 329 s (line 8 min), ss_100C_1v60 sample 61 s (line 3 min), ``signoff run`` 873 s, 1,540 s in all. A rebuild of all 49 decks of both cells at both corners gave the committed files byte for byte, and ``tests/session.test`` compares every figure of two points of each arc with and without the line (report *Characterisation time, 2026-12-21*).
+     - Clean-clone CI run of commit d512b55 on 2 cores: tests 261 s, extraction 5 and 6 s, tt_025C_1v80 sample 329 s (line 8 min), ss_100C_1v60 sample 61 s (line 3 min), ``signoff run`` 873 s, 1,540 s in all; at commit d0b95e7 the samples took 242 and 55 s. A rebuild of all 49 decks of both cells at both corners gave the committed files byte for byte, and ``tests/session.test`` compares every figure of two points of each arc with and without the line (report *Characterisation time, 2026-12-21*).
    * - S1
      - The locked limits hold no row for the method's accuracy, so bounds written in the project's own configuration could be eased, and no figure exists for ring period, timed path or step delay.
      - high

@@ -161,9 +161,13 @@ empty HOME:
      - under 45 min
 
 ``signoff run`` ended in ``SIGNOFF PASS`` with the benches' figures unchanged
-from the run before the change. The tests step is over its line, mostly from
-the driver test's convergence scan, and stands in ``signoff/pending`` as
-``ceff:ci:tests-time``.
+from the run before the change. A second clean-clone run at commit d0b95e7,
+with the same decks and checks, took 201 s for the tests, 4 and 4 s for the
+extractions, 242 s for the tt_025C_1v80 sample, 55 s for the ss_100C_1v60
+sample and 1,172 s for ``signoff run`` (benches 793 s, faults 378 s), 1,683 s
+in all, and ended in ``SIGNOFF PASS`` with the same figures. The tests in the
+first run and the faults in the second outgrew their lines, and stand in
+``signoff/pending`` as ``ceff:ci:step-times``.
 
 The whole configuration, which judges every point of every bench until the
 benches take a sample, ran again on all 8 cores of the development machine at
