@@ -165,9 +165,13 @@ from the run before the change. A second clean-clone run at commit d0b95e7,
 with the same decks and checks, took 201 s for the tests, 4 and 4 s for the
 extractions, 242 s for the tt_025C_1v80 sample, 55 s for the ss_100C_1v60
 sample and 1,172 s for ``signoff run`` (benches 793 s, faults 378 s), 1,683 s
-in all, and ended in ``SIGNOFF PASS`` with the same figures. The tests in the
-first run and the faults in the second outgrew their lines, and stand in
-``signoff/pending`` as ``ceff:ci:step-times``.
+in all, and ended in ``SIGNOFF PASS`` with the same figures. A third at
+commit e3fe476 took 277 s for the tests, 6 and 6 s for the extractions, 375 s
+for the tt_025C_1v80 sample, 72 s for the ss_100C_1v60 sample and 1,420 s for
+``signoff run`` (benches 1,018 s, faults 398 s), 2,160 s in all, again with
+``SIGNOFF PASS`` and the same figures. The samples kept their lines in all
+three runs. The tests, the benches and the faults each outgrew theirs in at
+least one run, and stand in ``signoff/pending`` as ``ceff:ci:step-times``.
 
 The whole configuration, which judges every point of every bench until the
 benches take a sample, ran again on all 8 cores of the development machine at
