@@ -51,16 +51,6 @@ proc ::otter::stage::models {corner cells} {
     return $merged
 }
 
-proc ::otter::stage::wave_file {models cell} {
-    set files [dict get $models wave]
-    foreach name [list $cell [::otter::kit::full_name $cell]] {
-        if {[dict exists $files $name]} {
-            return [dict get $files $name]
-        }
-    }
-    return "no .wave file of $cell"
-}
-
 proc ::otter::stage::same_state {a b} {
     if {[dict size $a] != [dict size $b]} {
         return 0
@@ -91,7 +81,9 @@ proc ::otter::stage::ring_arc {models cell edge} {
         }
     }
     if {[llength $records] != 1} {
-        error "[wave_file $models $name]: [llength $records] crossing tables of $name from $related,\
+        set searched [expr {[dict exists $models wave $name] ? [dict get $models wave $name]
+                            : [join [dict values [dict get $models wave]] {, }]}]
+        error "$searched: [llength $records] crossing tables of $name from $related,\
             output $edge, with [::otter::char::state_label $side]"
     }
     set record [lindex $records 0]
@@ -184,7 +176,7 @@ proc ::otter::stage::stage {trees arc header slew} {
 proc ::otter::stage::receiver_cap {models cell pin name slew} {
     set receivers [dict get $models receivers]
     if {![dict exists $receivers $cell $pin]} {
-        error "[wave_file $models $cell]: no receiver capacitance of $cell pin $pin"
+        error "[dict get $models wave $cell]: no receiver capacitance of $cell pin $pin"
     }
     set record [dict get $receivers $cell $pin]
     return [::otter::table::linear "$name of receiver [::otter::kit::short_name $cell] $pin" \

@@ -120,6 +120,8 @@ proc ::otter::tree::cell_library {libraries cell} {
     if {[llength $holding] == 1} {
         return [lindex $holding 0]
     }
+
+    # a lone file names its missing cell in the pin lookup
     if {[dict size $libraries] == 1} {
         return [lindex [dict keys $libraries] 0]
     }
