@@ -4,9 +4,9 @@ Effective capacitance and stage delay
 A stage is one driver cell, sensitised through its ring input with its side
 inputs tied as in the ring, driving one routed net to its sinks. The method
 reduces the net's RC tree to a pi model, builds the driver pin's waveform
-from the driver's crossing-time tables at charge-matched effective
-capacitances, and applies each sink's two-pole transfer function to that
-waveform. Every figure is held in SI units inside the kit.
+from the driver's crossing-time tables, and applies each sink's two-pole
+transfer function to that waveform. Every figure is held in SI units inside
+the kit.
 
 Receivers
 ---------
@@ -71,46 +71,98 @@ Driver waveform
 
 The driver pin's waveform is piecewise linear through its crossings at 10,
 20, 30, 40, 50, 60, 70, 80, 90 and 95 % of the swing, in the output's own
-direction (``lib/otter/driver.tcl``). It is extended to 0 % along its first
-segment and to 100 % along its last. Each crossing is read from the
-crossing-time tables of the driver's ring arc (``CELL.wave``) at
-the input slew and an effective capacitance of its own:
+direction (``lib/otter/driver.tcl``). It is extended to 100 % along its last
+segment. Every crossing comes from the crossing-time tables of the driver's
+ring arc (``CELL.wave``) at the input slew, in three parts.
 
-- Up to 50 %, the crossing is the table's absolute time at the Ceff that
-  matches the pi model's charge from the start of the swing to that level,
-  C1 + C2 v2 / v.
-- Above 50 %, the segment that ends at the level carries the charge
-  Ceff dv, with the Ceff that matches the charge over that segment alone,
-  C1 + C2 dv2 / dv, at the driver's current in the middle of the segment.
-  The lumped waves of the tables cross the segment's two levels at Ta(C) and
-  Tb(C), so their mean current over the segment, C dv / (Tb - Ta), stands
-  at their middle time (Ta + Tb) / 2. The segment takes the load C* whose
-  middle time is its own, start + D / 2, and lasts
-  D = Ceff / C* (Tb(C*) - Ta(C*)). A segment that starts on the lumped wave
-  of its Ceff takes that wave's duration, and so does any segment once the
-  input ramp has ended and the current no longer changes with time. While
-  the input still rises, a segment that starts later than the lumped wave of
-  its Ceff meets the stronger current of that later time. C* is found by
-  regula falsi (Illinois) from Ceff to 1e-9 of the duration, within the
-  same limit of steps as the Ceff vector, and is the nearer end of the
-  tables' loads where the middle times of all lie on one side.
+.. list-table::
+   :header-rows: 1
 
-The 40 and 60 % levels bound the wave's bend where the far capacitance
-starts to draw current behind a resistive shield. Without them the wave
-cut the bend and the charge-matching loop left the 50 % Ceff low
-(*Design review*, R23).
+   * - part
+     - crossings
+     - load seen by the driver
+   * - first level
+     - 10 %, and the wave's start where the lumped wave's line through its
+       10 and 20 % crossings meets 0 %
+     - the lumped load that matches the pi model's charge up to 10 %,
+       C1 + C2 v2 / v
+   * - early levels
+     - 20, 30, 40 and 50 %
+     - the pi model itself, driven by the driver's current (below)
+   * - late levels
+     - 60, 70, 80, 90 and 95 %
+     - one segment a level, each at the Ceff that matches the charge over
+       the segment alone, C1 + C2 dv2 / dv
+
+**Output capacitance.** The driver charges a capacitance of its own at the
+pin (drain junctions and the gate-drain overlap). Once the input has
+settled the driver's current depends on its output voltage alone, so two
+lumped loads C_a and C_b that take a band of levels in d_a and d_b satisfy
+(C_a + C_o) / d_a = (C_b + C_o) / d_b. C_o is taken for each band between
+two adjacent levels at the tables' fastest input slew, as the median over
+neighbouring pairs of loads. A band that does not lengthen with load, or
+that would give a negative C_o, is an error. C_o grows toward the end of the
+swing, as the junctions' reverse bias falls. From the committed tables at
+tt_025C_1v80 it is 6.5 fF (10 to 20 %) to 10.6 fF (90 to 95 %) for nand2_4
+rising, 6.1 to 11.4 fF falling, and 1.9 to 3.2 fF for clkinv_1. On nand2_4
+rising, the pairs from 5 to 80 fF gave 6.3 to 6.8 fF in the 10 to 20 %
+band and 7.0 to 7.2 fF in the 50 to 60 % band (scratch runs of the
+committed tables, 2026-12-21).
+
+**Early levels.** The driver is a current source of its pin voltage and of
+time, with C_o in parallel, read off the lumped waves of the tables. At
+level f and time t the current is that of the lumped load C* whose wave
+passes through f at t, (C* + C_o) dv / (Tb(C*) - Ta(C*)) for the band
+between levels a and b that holds f, where each lumped wave is the
+piecewise-linear wave through its own crossings and the tables are read
+linearly between their loads. Every lumped load's own wave therefore solves
+the pin's equation, and a pi model without resistance or far capacitance
+gives the tables' crossings exactly. From the 10 % crossing, with the far
+node where the first part left it, the pin and the far node are stepped
+forward in time. Each step holds the current at its value in the middle of
+the step and is exact for the pi model: the charge-weighted mean of the two
+nodes rises at i / (C_a + C2), and their difference relaxes with
+R C_a C2 / (C_a + C2), where C_a = C1 + C_o. A step moves the pin by at
+most 0.2 % of the swing and lasts at most the time in which the lumped wave
+of the driver's state moves that far, and a step that would pass the end of
+a band is cut to reach it, because the current changes its slope there.
+More than 100,000 steps is an error.
+
+Behind a resistive shield the pin rises quickly on C1 while the far
+capacitance still holds the wire low. The driver then reaches each level
+at a lower current than a lumped load of the same charge would draw from
+it, so a crossing read from the tables at the charge-matched Ceff comes
+early. On nand2_4 driving 3,400 um of met1 at tt_025C_1v80 and a 28.4 ps
+input slew, that rule put the pin's 50 % crossing 8.9 % early on the
+rising edge (301.4 ps against 331.0 ps in ngspice), and the driver current
+puts it 2.4 % early (323.0 ps). The rest lies mostly in the pi model: the
+same driver into the full RC tree of the case gave 338.9 ps.
+
+**Late levels.** The segment that ends at a level carries the charge
+Ceff dv at the driver's current in the middle of the segment. The lumped
+waves of the tables cross the segment's two levels at Ta(C) and Tb(C), so
+their mean current over the segment, (C + C_o) dv / (Tb - Ta), stands at
+their middle time (Ta + Tb) / 2. The segment takes the load C* whose
+middle time is its own, start + D / 2, and lasts
+D = (Ceff + C_o) / (C* + C_o) (Tb(C*) - Ta(C*)). A segment that starts on
+the lumped wave of its Ceff takes that wave's duration, and so does any
+segment once the input ramp has ended and the current no longer changes
+with time. C* is found by regula falsi (Illinois) from Ceff to 1e-9 of the
+duration, within the same limit of steps as the Ceff vector, and is the
+nearer end of the tables' loads where the middle times of all lie on one
+side.
 
 The far node's voltage v2 follows the wave through R C2 from rest, solved
-exactly on each linear piece. The levels up to 50 % read the pi model of the
-tree before the receivers' crossing, and the segments above it the pi model
-of the tree after it. The ten Ceffs start at C1 + C2 and are
-updated by a secant step on each entry until the charge matched on the wave
-differs from the Ceff it was read at by at most 0.01 % on every entry. A
-secant step that would put the Ceffs up to 50 % out of rising order or the
-crossings out of time order, or that follows a step on which the worst
-mismatch grew, is replaced by the plain step to the matched Ceffs. More than
-100 iterations is an error, and ``otter stage`` prints the most that any
-stage took.
+exactly on each linear piece. The first and early levels read the pi model
+of the tree before the receivers' crossing, and the late segments the pi
+model of the tree after it. The first level's Ceff starts at C1 + C2 and is
+updated until it moves by at most 0.01 %. The late Ceffs start at C1 + C2
+and are updated by a secant step on each entry until the charge matched on
+the wave differs from the Ceff it was read at by at most 0.01 % on every
+entry. A secant step that would put the crossings out of time order, or
+that follows a step on which the worst mismatch grew, is replaced by the
+plain step to the matched Ceffs. More than 100 iterations of either is an
+error, and ``otter stage`` prints the most that any stage took.
 
 ``::otter::driver::wave`` returns the wave as a dict, seen in the output's
 own direction as a rise from 0 to 1:
@@ -128,21 +180,27 @@ own direction as a rise from 0 to 1:
      - the far node of the pi model before and after the receivers'
        crossing at each of those times
    * - ``ceffs``
-     - the Ceff of each table level in F, from the charge since the start
-       of the swing up to 50 % and from the charge over the segment that
-       ends at the level above it
+     - the Ceff of each table level in F: up to 50 % the one that matches
+       the charge since the start of the swing on the wave, above it the
+       one of the segment that ends at the level
+   * - ``output_caps``
+     - C_o of each band, keyed by its lower level
    * - ``iterations``
-     - the wave evaluations that the solve took
+     - the most evaluations that the first level or the late levels took
 
 Effective capacitance and gate figures
 --------------------------------------
 
-The reported Ceff is the one of the 50 % level, which lies between C1 and
-C1 + C2 by construction (``lib/otter/stage.tcl``). The wave's own 50 %
-crossing is the gate delay. Because the crossing tables' 50 % entries equal
-the Liberty's delay table, the Liberty delay at the input slew and Ceff is
-the same figure. The Liberty's transition at the input slew and Ceff is the
-driver slew.
+The reported Ceff is the lumped load at which the Liberty's delay at the
+input slew equals the wave's own 50 % crossing, found by bisection on the
+delay table (``lib/otter/driver.tcl``, ``delay_ceff``). It is the effective
+capacitance in the sense that the stage bench's reference uses, and the
+Liberty delay at Ceff is the gate delay by construction. A wave whose 50 %
+crossing lies outside the delay table's range at the input slew is an
+error. The Ceff that matches the charge up to 50 % is kept in the wave's
+``ceffs``. On a scan of 720 pi models both lie between C1 and C1 + C2
+(``driver.test``). The wave's own 50 % crossing is the gate delay, and the
+Liberty's transition at the input slew and Ceff is the driver slew.
 
 Sink response and stage delay
 -----------------------------
@@ -211,8 +269,9 @@ that start with ``#`` are comments.
 A row marked ``outside`` is followed by one ``#   outside:`` line for each
 table and axis that was read outside its range, with the value and the
 range. The lookups judged are the delay table at the input slew and the
-50 % Ceff, the crossing tables up to 50 % at their own Ceffs, and each
-sink's receiver record at its sink slew. A lookup past either end of an
+reported Ceff, the 10 % crossing table at the first level's Ceff, the
+crossing tables up to 50 % at the net's total capacitance, and each sink's
+receiver record at its sink slew. A lookup past either end of an
 axis by more than the width of the axis's end interval is an error with the
 same facts, because no bench proves a prediction there.
 
@@ -242,8 +301,8 @@ the tables of exactly those cells.
      - ``delay_bound_ratio``, ``slew_bound_ratio``, ``ceff_bound_ratio``,
        ``points``
    * - ``shielded`` (``verify/stage.tcl -class shielded``)
-     - the same runs for the shielded line and tree alone, from the shared
-       cache
+     - the same runs for the shielded cases alone, each with the driver that
+       its case names, from the shared cache
      - the same four figures
    * - ``step`` (``verify/step.tcl``)
      - an ideal step into each net's wire subcircuit, each sink on the
@@ -252,8 +311,54 @@ the tables of exactly those cells.
      - ``elmore_ratio``, ``points``, and ``single_rc_ratio`` as a check of
        the edge
 
+A driver is judged on a net whose wire and kit pin capacitance stay within
+the ``max_capacitance`` of the driver's output in its own Liberty at the
+corner, because its tables end there. The bench prints each pair that it
+leaves out with both figures. At tt_025C_1v80 clkinv_1 (190.4 fF) does not
+drive shielded_line (193.1 fF) or shielded_line_3400 (297.7 fF).
+
+Every bench command takes ``-sample ci`` or ``-sample full``. ``full``
+judges every point. ``ci`` judges the points of the committed list
+``verify/sample/BENCH.ci`` at the bench's corner (``verify/sample.tcl``), one
+point a line: corner, driver, net case, index of the driver's off-grid slew
+and output edge for the stage and shielded benches; corner, cell, related
+pin, side state, output edge and the slew and load intervals for the wave
+bench; corner and net case for the step bench. A line that names an unknown
+field, a point that the full run does not have, a second copy of a point or
+a list without a point at the corner fails with the file and line. Each list
+holds fixed coverage points and at most four points a corner taken from full
+runs, marked ``worst``, oldest first. ``tclsh verify/sample.tcl update
+build/signoff/otter NOTE`` adds the worst point that each bench printed in
+a full run to its list, where the list does not hold it already, and drops
+the oldest ``worst`` line of a corner that has four. It refuses the logs of
+a run that was not full.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - fixed coverage points of the CI list
+   * - wave
+     - every arc edge whose tables the benches read at the corner, every
+       level, at the last interval of both axes and at the middle ones
+   * - stage
+     - every net case with every driver whose tables are present at the
+       corner and whose limit the net meets, both edges, at one slew
+       rotated over the nets
+   * - shielded
+     - each shielded case with its driver, every slew and edge (the full
+       run)
+   * - step
+     - every net case (the full run)
+
+A stage deck holds one driver, one input slew and the nets judged there,
+with the shielded cases in decks of their own, so that a CI sample
+simulates only what its points need and the shielded bench takes the stage
+bench's decks from the cache where their points meet.
+
 The stage bench's runs are cached under ``build/verify-cache/stage/``, keyed
 on the deck text with every included file replaced by its SHA-256 and the
 whole ``ngspice --version`` output, and a deck includes only the cell
-netlists that it instantiates. The measured figures are in the report
-*Stage, shielded and step benches, 2026-12-20*.
+netlists that it instantiates. The figures of the first full run of this
+method are in the report *Full verification run, 2026-12-21*, and those of
+the earlier method in *Stage, shielded and step benches, 2026-12-20*.

@@ -63,20 +63,20 @@ proc bilinear_table {slope load_a load_b} {
 test driver-duration-hand "a late start on a table whose duration the load does not change" -body {
     set before [bilinear_table 0.2 1.0 0.0]
     set after [bilinear_table 0.2 1.0 100e-12]
-    format %.6f [expr {[::otter::driver::duration $before $after 50e-12 30e-12 10e-15] * 1e12}]
+    format %.6f [expr {[::otter::driver::duration $before $after 50e-12 30e-12 10e-15 0.0] * 1e12}]
 } -result 83.851648
 
 test driver-duration-on-lumped "a start on the lumped wave of Ceff takes that wave's duration" -body {
     set before [bilinear_table 0.2 1.0 0.0]
     set after [bilinear_table 0.2 1.0 100e-12]
-    format %.6f [expr {[::otter::driver::duration $before $after 50e-12 20e-12 10e-15] * 1e12}]
+    format %.6f [expr {[::otter::driver::duration $before $after 50e-12 20e-12 10e-15 0.0] * 1e12}]
 } -result 100.000000
 
 test driver-duration-steady-current "a current that time does not change gives the duration at Ceff from any start" -body {
     set before [bilinear_table 0.2 2.0 0.0]
     set after [bilinear_table 0.2 5.0 0.0]
     lmap start {-500e-12 40e-12 130e-12 2000e-12} {
-        format %.6f [expr {[::otter::driver::duration $before $after 550e-12 $start 30e-15] * 1e12}]
+        format %.6f [expr {[::otter::driver::duration $before $after 550e-12 $start 30e-15 0.0] * 1e12}]
     }
 } -result {90.000000 90.000000 90.000000 90.000000}
 
@@ -84,14 +84,22 @@ test driver-duration-clamped "a start past every lumped wave takes the nearer en
     set before [bilinear_table 0.2 1.0 0.0]
     set after [bilinear_table 0.2 1.0 100e-12]
     lmap start {-1000e-12 1000e-12} {
-        format %.6f [expr {[::otter::driver::duration $before $after 50e-12 $start 10e-15] * 1e12}]
+        format %.6f [expr {[::otter::driver::duration $before $after 50e-12 $start 10e-15 0.0] * 1e12}]
     }
 } -result {1000.000000 10.000000}
+
+test driver-duration-output-cap "a steady current that also charges its own 2 fF gives (Ceff + 2 fF) 3 ps/fF from any start" -body {
+    set before [bilinear_table 0.2 2.0 0.0]
+    set after [bilinear_table 0.2 5.0 6e-12]
+    lmap start {-500e-12 40e-12 2000e-12} {
+        format %.6f [expr {[::otter::driver::duration $before $after 550e-12 $start 30e-15 2e-15] * 1e12}]
+    }
+} -result {96.000000 96.000000 96.000000}
 
 test driver-duration-not-rising "a segment whose end comes before its start fails" -body {
     set before [bilinear_table 0.2 1.0 100e-12]
     set after [bilinear_table 0.2 1.0 0.0]
-    ::otter::driver::duration $before $after 50e-12 30e-12 10e-15
+    ::otter::driver::duration $before $after 50e-12 30e-12 10e-15 0.0
 } -returnCodes error -match glob -result {the crossing tables' segment at load * does not rise with time}
 
 test driver-duration-past-limit "a root that needs more steps than the limit fails" -body {
@@ -100,11 +108,134 @@ test driver-duration-past-limit "a root that needs more steps than the limit fai
     set saved $::otter::driver::limit
     set ::otter::driver::limit 1
     try {
-        ::otter::driver::duration $before $after 50e-12 30e-12 10e-15
+        ::otter::driver::duration $before $after 50e-12 30e-12 10e-15 0.0
     } finally {
         set ::otter::driver::limit $saved
     }
 } -returnCodes error -match glob -result {the segment's load was not found within 1 steps *}
+
+# Crossing tables of a driver that is a steady current of 0.1 mA a swing
+# with 2 fF of its own: level L is crossed at 0.2 slew + L (C + 2 fF) / I.
+proc steady_crossings {{own 2e-15} {current 1e-4}} {
+    set slews {10e-12 100e-12 1000e-12}
+    set loads {1e-15 10e-15 30e-15 100e-15}
+    set crossings {}
+    foreach level $::otter::driver::levels {
+        dict set crossings $level [dict create index_1 $slews index_2 $loads values [lmap s $slews {
+            lmap c $loads {expr {0.2 * $s + $level / 100.0 * ($c + $own) / $current}}
+        }]]
+    }
+    return $crossings
+}
+
+test driver-output-caps-hand "each band of a steady current gives its own 2 fF" -body {
+    lsort -unique [lmap {level cap} [::otter::driver::output_caps [steady_crossings]] {format %.6f [expr {$cap * 1e15}]}]
+} -result 2.000000
+
+test driver-output-caps-flat "a band whose duration the load does not change fails" -body {
+    set crossings [steady_crossings]
+    dict set crossings 30 [dict get $crossings 20]
+    dict set crossings 30 values [lmap row [dict get $crossings 20 values] {lmap value $row {expr {$value + 5e-12}}}]
+    ::otter::driver::output_caps $crossings
+} -returnCodes error -result {the crossing tables' 20 to 30 % band does not lengthen with load at slew 1e-11 s}
+
+test driver-output-caps-negative "a band that would need a negative own capacitance fails" -body {
+    ::otter::driver::output_caps [steady_crossings -0.5e-15]
+} -returnCodes error -match glob -result {the crossing tables' 10 to 20 % band gives an output capacitance of -5e-16 F}
+
+# On the trajectory of a grid load the current is that load's own, its
+# output capacitance included: 10 fF crosses 30 to 40 % in 1.2 ns.
+test driver-pin-current-trajectory "the current on a lumped load's own wave is that load's" -body {
+    set crossings [steady_crossings]
+    set bands [::otter::driver::bands $crossings 100e-12 [::otter::driver::output_caps $crossings]]
+    set t [expr {0.2 * 100e-12 + 0.35 * 12e-15 / 1e-4}]
+    lassign [::otter::driver::pin_current $bands 0.35 $t] current cap pace
+    format "%.6g %.6g %.6g" $current $cap $pace
+} -result {0.0001 2e-15 1.2e-10}
+
+# A steady current I into C_a = C1 + 2 fF and R C2 has a closed form: the
+# charge-weighted mean rises at I / (C_a + C2), the gap between the nodes
+# relaxes to I tau / C_a with tau = R C_a C2 / (C_a + C2).
+proc steady_pin {t0 f0 g0 c1 r c2 t} {
+    set ca [expr {$c1 + 2e-15}]
+    set total [expr {$ca + $c2}]
+    set tau [expr {$r * $ca * $c2 / $total}]
+    set gap [expr {1e-4 * $tau / $ca + ($f0 - $g0 - 1e-4 * $tau / $ca) * exp(-($t - $t0) / $tau)}]
+    return [expr {($ca * $f0 + $c2 * $g0) / $total + 1e-4 * ($t - $t0) / $total + $c2 / $total * $gap}]
+}
+
+test driver-integrate-hand "a steady current into a pi model: each level at its closed-form time" -body {
+    set crossings [steady_crossings]
+    set bands [::otter::driver::bands $crossings 100e-12 [::otter::driver::output_caps $crossings]]
+    lassign {5e-15 2000.0 40e-15 50e-12 0.1 0.02} c1 r c2 t0 f0 g0
+    set found [::otter::driver::integrate $bands $t0 $f0 $g0 $c1 $r $c2]
+    set faults {}
+    dict for {level t} $found {
+        set low $t0
+        set high [expr {$t0 + 1e-9}]
+        while {$high - $low > 1e-20} {
+            set middle [expr {($low + $high) / 2.0}]
+            if {[steady_pin $t0 $f0 $g0 $c1 $r $c2 $middle] < $level / 100.0} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        if {abs($t - $low) > 1e-4 * ($low - $t0)} {
+            lappend faults "$level %: [format %.6g $t] s against [format %.6g $low] s"
+        }
+    }
+    list [dict keys $found] $faults
+} -result {{20 30 40 50} {}}
+
+test driver-integrate-step-limit "a pin that needs more steps than the limit fails" -body {
+    set crossings [steady_crossings]
+    set bands [::otter::driver::bands $crossings 100e-12 [::otter::driver::output_caps $crossings]]
+    set saved $::otter::driver::step_limit
+    set ::otter::driver::step_limit 10
+    try {
+        ::otter::driver::integrate $bands 50e-12 0.1 0.02 5e-15 2000.0 40e-15
+    } finally {
+        set ::otter::driver::step_limit $saved
+    }
+} -returnCodes error -result {the pin does not reach 20 % within 10 steps}
+
+# A wave over 0.01 ohm is the lumped wave of C1 + C2 within 0.05 %,
+# however the capacitance is split, and over no resistance it is that wave
+# exactly. Over 1 ohm the first level's charge match alone moved the 10 %
+# crossing by up to 0.13 % (nand2_4, falling, 23 ps).
+test driver-near-lumped "a pi model of 0.01 ohm gives the lumped wave" -body {
+    set arc [::otter::stage::ring_arc $models nand2_4 fall]
+    set faults {}
+    foreach slew {23.1e-12 400e-12} {
+        foreach split {0.1 0.5} {
+            set total 60e-15
+            set near [::otter::driver::wave [dict get $arc crossings] $slew [expr {$split * $total}] 0.01 [expr {(1 - $split) * $total}]]
+            set lumped [::otter::driver::wave [dict get $arc crossings] $slew $total 0.0 0.0]
+            foreach a [dict get $near times] b [dict get $lumped times] {
+                if {abs($a - $b) > 5e-4 * abs($b)} {
+                    lappend faults "slew $slew split $split: [format %.6g $a] against [format %.6g $b]"
+                }
+            }
+        }
+    }
+    set faults
+} -result {}
+
+# The reported Ceff inverts the delay table: 0.2 slew + 1 ps/fF at 50 ps
+# and 30 ps of delay is 20 fF.
+test driver-delay-ceff-hand "the load at which the delay table gives the wave's delay" -body {
+    format %.6f [expr {[::otter::driver::delay_ceff [bilinear_table 0.2 1.0 0.0] 50e-12 30e-12] * 1e15}]
+} -result 20.000000
+
+test driver-delay-ceff-outside "a delay just outside the table at either end fails" -body {
+    set table [bilinear_table 0.2 1.0 0.0]
+    lmap delay {10.99e-12 110.01e-12} {
+        catch {::otter::driver::delay_ceff $table 50e-12 $delay} message
+        set message
+    }
+} -result {{delay 1.099e-11 s lies outside the table's 1.1e-11 to 1.1e-10 s at slew 5e-11 s}\
+    {delay 1.1e-10 s lies outside the table's 1.1e-11 to 1.1e-10 s at slew 5e-11 s}}
 
 test driver-wave-crossing-between "the wave's own crossing between two levels, off its breakpoints" -body {
     set wave [dict create levels {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95 1} \
@@ -168,12 +299,16 @@ foreach cell {clkinv_1 nand2_4} {
     }
 }
 
+# The waves of the scan are kept for the bounds below.
+set scan_waves {}
+
 test driver-scan-limit "the slowest pi model of the scan settles within the limit" -body {
     set slowest {0 {}}
     foreach point $scan {
         lassign $point cell edge slew c1 r c2
         set arc [::otter::stage::ring_arc $models $cell $edge]
         set wave [::otter::driver::wave [dict get $arc crossings] $slew $c1 $r $c2]
+        lappend ::scan_waves $wave
         if {[dict get $wave iterations] > [lindex $slowest 0]} {
             set slowest [list [dict get $wave iterations] $point]
         }
@@ -209,19 +344,30 @@ test driver-at-limit "the slowest model with the limit at its count settles" -bo
     }
 } -result [lindex $::slowest 0]
 
-# C1 <= Ceff <= C1 + C2 on every scanned model; the late segments may pass
+# C1 <= Ceff <= C1 + C2 on every scanned model, for the reported Ceff and
+# the one that matches the charge up to 50 %; the late segments may pass
 # C1 + C2, the 50 % level may not
 
-test driver-scan-bounds "the 50 % Ceff lies between C1 and C1 + C2 on every scanned model" -body {
+test driver-scan-bounds "both 50 % Ceffs lie between C1 and C1 + C2 on every scanned model" -body {
+    if {[llength $::scan_waves] != [llength $scan]} {
+        error "the scan kept [llength $::scan_waves] waves of [llength $scan]"
+    }
     set faults {}
-    foreach point $scan {
+    set lowest Inf
+    set highest 0.0
+    foreach point $scan wave $::scan_waves {
         lassign $point cell edge slew c1 r c2
         set arc [::otter::stage::ring_arc $models $cell $edge]
-        set ceff [::otter::driver::ceff [::otter::driver::wave [dict get $arc crossings] $slew $c1 $r $c2] 50]
-        if {$ceff < $c1 * (1 - 1e-12) || $ceff > ($c1 + $c2) * (1 + 1e-12)} {
-            lappend faults "$point: Ceff $ceff"
+        set reported [::otter::driver::delay_ceff [dict get $arc delay] $slew [::otter::driver::wave_crossing $wave 0.5]]
+        set lowest [expr {min($lowest, $reported / $c1)}]
+        set highest [expr {max($highest, $reported / ($c1 + $c2))}]
+        foreach ceff [list $reported [::otter::driver::ceff $wave 50]] kind {reported charge} {
+            if {$ceff < $c1 * (1 - 1e-12) || $ceff > ($c1 + $c2) * (1 + 1e-12)} {
+                lappend faults "$point: $kind Ceff $ceff"
+            }
         }
     }
+    puts [format "driver scan: reported Ceff at least %.4f C1 and at most %.6f (C1 + C2)" $lowest $highest]
     lrange $faults 0 4
 } -result {}
 
@@ -242,7 +388,15 @@ test driver-out-of-order "crossing tables whose 30 % comes before 20 % fail" -bo
     set crossings [dict get $arc crossings]
     set swapped [dict replace $crossings 20 [dict get $crossings 30] 30 [dict get $crossings 20]]
     ::otter::driver::wave $swapped 100e-12 5e-15 100.0 5e-15
-} -returnCodes error -match glob -result {the 30 % crossing * is not after the 20 % crossing *}
+} -returnCodes error -match glob -result {the crossing tables' 20 to 30 % band does not lengthen with load at slew *}
+
+test driver-out-of-order-late "crossing tables whose 80 % comes before 70 % fail" -body {
+    set arc [::otter::stage::ring_arc $models clkinv_1 rise]
+    set crossings [dict get $arc crossings]
+    set table [dict get $crossings 70]
+    dict set table values [lmap row [dict get $table values] {lmap value $row {expr {$value + 1e-9}}}]
+    ::otter::driver::wave [dict replace $crossings 80 $table] 100e-12 5e-15 100.0 5e-15
+} -returnCodes error -match glob -result {*70 to 80 % band does not lengthen with load*}
 
 test driver-no-arc "a driver cell without crossing tables at the corner fails" -body {
     ::otter::stage::ring_arc $models buf_8 rise

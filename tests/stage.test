@@ -27,13 +27,18 @@ proc tree {name edge} {
 
 # C1 <= Ceff <= C_total on every case, edge and ring driver, at the first,
 # middle and last characterisation slew, with the receivers' capacitance
-# before their threshold crossing up to 50 % and after it above
+# before their threshold crossing up to 50 % and after it above: the
+# reported Ceff, whose Liberty delay is the wave's own, and the one that
+# matches the charge up to 50 %. A driver whose loads end below the net's
+# capacitance is not asked (clkinv_1 on shielded_line and
+# shielded_line_3400, past its 190.4 fF).
 
 foreach name $names {
     test stage-ceff-bounds-$name "$name: C1 <= Ceff <= C1 + C2 for both drivers, edges and three slews" -body {
         set net [lindex [dict get [::otter::spef::read [file join $nets $name.spef]] nets] 0]
         set cells [::otter::wire::case_cells [::otter::wire::read_case [file join $nets $name.net]]]
         set faults {}
+        set beyond {}
         foreach edge {rise fall} {
             foreach cell {clkinv_1 nand2_4} {
                 set arc [::otter::stage::ring_arc $models $cell $edge]
@@ -43,18 +48,24 @@ foreach name $names {
                     set pi [::otter::pi::of_tree [dict get $trees before]]
                     set late [::otter::pi::of_tree [dict get $trees after]]
                     set total [::otter::tree::total_cap [dict get $trees before]]
+                    if {$total > [lindex [dict get $arc delay index_2] end]} {
+                        lappend beyond $cell
+                        continue
+                    }
                     set wave [::otter::driver::wave [dict get $arc crossings] $slew \
                         [dict get $pi c1] [dict get $pi r] [dict get $pi c2] $late]
-                    set ceff [::otter::driver::ceff $wave 50]
-                    if {$ceff < [dict get $pi c1] || $ceff > $total * (1 + 1e-12)} {
-                        lappend faults [format "%s %s slew %.4g: Ceff %.5g fF outside %.5g to %.5g fF" $cell $edge $slew \
-                            [expr {$ceff * 1e15}] [expr {[dict get $pi c1] * 1e15}] [expr {$total * 1e15}]]
+                    set reported [::otter::driver::delay_ceff [dict get $arc delay] $slew [::otter::driver::wave_crossing $wave 0.5]]
+                    foreach ceff [list $reported [::otter::driver::ceff $wave 50]] kind {reported charge} {
+                        if {$ceff < [dict get $pi c1] || $ceff > $total * (1 + 1e-12)} {
+                            lappend faults [format "%s %s slew %.4g: %s Ceff %.5g fF outside %.5g to %.5g fF" $cell $edge $slew \
+                                $kind [expr {$ceff * 1e15}] [expr {[dict get $pi c1] * 1e15}] [expr {$total * 1e15}]]
+                        }
                     }
                 }
             }
         }
-        set faults
-    } -result {}
+        list $faults [lsort -unique $beyond]
+    } -result [list {} [expr {$name in {shielded_line shielded_line_3400} ? "clkinv_1" : ""}]]
 }
 
 # A second simulation of one stage: the method's pin wave as a PWL source

@@ -374,20 +374,153 @@ test stepbench-bench-empty "no net case fails" -body {
     ::verify::step::run $corner [file join $scratch empty] {}
 } -returnCodes error -result {no net case to judge}
 
+# the CI list
+proc list_points {name text {folder ""}} {
+    if {$folder eq ""} {
+        set folder $::cases
+    }
+    set file [write $name.ci $text]
+    return [list ci $file [::verify::sample::read_list $file step [list ::verify::step::check_net $folder]]]
+}
+
+proc figure_names {lines} {
+    return [lmap line $lines {expr {[regexp {^(\w+) = } $line -> name] ? $name : [continue]}}]
+}
+
+# a locked floor, read from its row
+proc locked_floor {file figure} {
+    foreach block [lrange [split [string map {{[[spec]]} \x01} [::verify::read_text $file]] \x01] 1 end] {
+        if {[regexp -line "^figure = \"$figure\"\$" $block] && [regexp -line {^min = ([0-9]+)$} $block -> min]} {
+            return $min
+        }
+    }
+    error "$file: no floor of $figure"
+}
+
+# the corners of the configuration, from its locked limits
+proc config_corners {} {
+    lmap {line name} [regexp -all -inline -line {^name = "([^"]+)"$} [::verify::read_text [file join $::root signoff otter.limits.toml]]] {
+        set name
+    }
+}
+
+# two net cases in a folder of their own: fork_rc and the 20 um line
+set nets [file join $root tests cases nets]
+foreach {folder net} [list $cases fork_rc $nets m1_line_20] {
+    file copy -force {*}[lmap extension {net spef spice} {file join $folder $net.$extension}] $scratch
+}
+
+test stepbench-list-unknown "a line naming no net case fails with its file and line" -body {
+    lmap bad {nowhere ../nets/m1_line_20 m1_line_20} {
+        catch {list_points unknown "# one good line\n$corner fork_rc\n$corner $bad\n"} message
+        string map [list [file join $scratch unknown.ci] FILE $cases CASES] $message
+    }
+} -result {{FILE:3: unknown net "nowhere": no net case nowhere.spef in CASES}\
+    {FILE:3: unknown net "../nets/m1_line_20": no net case ../nets/m1_line_20.spef in CASES}\
+    {FILE:3: unknown net "m1_line_20": no net case m1_line_20.spef in CASES}}
+
+test stepbench-run-ci "ci runs and judges only the listed nets at the bench's corner, and names the sample and its worst" -body {
+    set sample [list_points ci "$corner fork_rc\nss_100C_1v60 m1_line_20\n" $scratch]
+    set lines [stand_in {} {
+        ::verify::step::run $corner [file join $scratch ci] [list [file join $scratch fork_rc.spef] [file join $scratch m1_line_20.spef]] $sample
+    }]
+    list [figure $lines points] [figure_names $lines] [string match "# step bench at $corner: 1 net cases, *" [lindex $lines 0]] \
+        [string equal [lindex $lines 1] "# sample ci: 1 points of [lindex $sample 1] at $corner"] \
+        [llength [lsearch -all -regexp $lines {^# fork_rc: worst sink }]] [llength [lsearch -all -regexp $lines {^# m1_line_20: }]] \
+        [lsearch -all -inline $lines "# worst point for the CI list: *"] [lsort [glob -tails -directory [file join $scratch ci runs] *]]
+} -result {4 {single_rc_ratio elmore_ratio points} 1 1 1 0 {{# worst point for the CI list: tt_025C_1v80 fork_rc}}\
+    {fork_rc-fall fork_rc-rise single_rc}}
+
+test stepbench-run-full "full runs and judges every net case, as before, and names its worst for the CI list" -body {
+    set lines [stand_in {} {
+        ::verify::step::run $corner [file join $scratch full] [list [file join $scratch fork_rc.spef] [file join $scratch m1_line_20.spef]]
+    }]
+    regexp {^# worst sink of all: (\S+) } [lsearch -inline $lines "# worst sink of all: *"] -> net
+    list [figure $lines points] [figure_names $lines] [lindex $lines 1] \
+        [string equal [lsearch -all -inline $lines "# worst point for the CI list: *"] [list "# worst point for the CI list: $corner $net"]] \
+        [llength [lsearch -all -regexp $lines {^# (fork_rc|m1_line_20): worst sink }]] [lsort [glob -tails -directory [file join $scratch full runs] *]]
+} -result {6 {single_rc_ratio elmore_ratio points} {# sample full: every point} 1 2\
+    {fork_rc-fall fork_rc-rise m1_line_20-fall m1_line_20-rise single_rc}}
+
+test stepbench-run-ci-corner "a list without a point at the bench's corner, or naming a net that the bench does not have, fails" -body {
+    set found {}
+    foreach text [list "ss_100C_1v60 fork_rc\n" "$corner fork_rc\n$corner m1_line_20\n"] {
+        set sample [list_points ci-corner $text $scratch]
+        catch {::verify::step::run $corner [file join $scratch ci-corner] [list [file join $scratch fork_rc.spef]] $sample} message
+        lappend found [string map [list [lindex $sample 1] FILE] $message]
+    }
+    set found
+} -result {{FILE: no point at tt_025C_1v80} {FILE:2: unknown net "m1_line_20": not one of the bench's 1 net cases}}
+
+test stepbench-run-sample-garbled "a sample that is neither full nor ci FILE POINTS fails" -body {
+    ::verify::step::run $corner [file join $scratch garbled] [list $fork_spef] half
+} -returnCodes error -result {sample "half" is neither full nor ci FILE POINTS}
+
+# the committed list: one point a sink of each listed net, read from its
+# .net file
+proc sinks {net} {
+    regexp -all -line {^sink } [::verify::read_text [file join $::nets $net.net]]
+}
+
+test stepbench-list-committed "every committed line is a net case, at each corner of the configuration, with a quarter over the locked floor" -body {
+    set floor [locked_floor [file join $root signoff otter.step.toml] step.points]
+    set points [::verify::sample::read_list [::verify::sample::list_file step $root] step [list ::verify::step::check_net $nets]]
+    set short [lmap corner [config_corners] {
+        set count 0
+        foreach point [::verify::sample::at $points $corner] {
+            incr count [sinks [dict get $point net]]
+        }
+        expr {$count >= 1.25 * $floor ? [continue] : "$corner: $count points, floor $floor"}
+    }]
+    list [expr {$floor > 0}] [lsort [config_corners]] [lsort -unique [lmap point $points {dict get $point corner}]] $short
+} -result {1 {ss_100C_1v60 tt_025C_1v80} {ss_100C_1v60 tt_025C_1v80} {}}
+
+test stepbench-list-coverage "the committed list holds every net case at each corner" -body {
+    set points [::verify::sample::read_list [::verify::sample::list_file step $root] step {apply {point {}}}]
+    set listed [lmap point $points {expr {[dict get $point worst] ? [continue] : [::verify::sample::words step $point]}}]
+    set missing {}
+    foreach corner [config_corners] {
+        foreach spef [lsort [glob -directory $nets *.spef]] {
+            if {[list $corner [file rootname [file tail $spef]]] ni $listed} {
+                lappend missing "$corner [file rootname [file tail $spef]]"
+            }
+        }
+    }
+    list [llength [glob -directory $nets *.spef]] $missing
+} -result {17 {}}
+
 # the script's exit status
+proc script {arguments settings} {
+    set settings [dict merge [dict create SIGNOFF_CORNER $::corner SIGNOFF_DIR [file join $::scratch exit]] $settings]
+    set status [catch {exec env {*}[lmap {key value} $settings {string cat $key = $value}] \
+        [info nameofexecutable] [file join $::root verify step.tcl] {*}$arguments 2>@1} out]
+    return [list $status [lindex [split $out \n] 0]]
+}
+
 test stepbench-exit-unset "a missing SIGNOFF_CORNER or SIGNOFF_DIR makes the script exit 1" -body {
     lmap name {SIGNOFF_CORNER SIGNOFF_DIR} {
-        set settings [dict create SIGNOFF_CORNER $corner SIGNOFF_DIR [file join $scratch exit] $name {}]
-        set status [catch {exec env {*}[lmap {key value} $settings {string cat $key = $value}] \
-            [info nameofexecutable] [file join $root verify step.tcl] 2>@1} out]
+        lassign [script {-sample full} [list $name {}]] status out
         list $status [string match "step: $name is not set*" $out]
     }
 } -result {{1 1} {1 1}}
 
+test stepbench-exit-sample "-sample ci and full are taken; a missing -sample, a missing or unknown value, a second -sample or another argument makes the script exit 1" -body {
+    lmap arguments {{-sample ci} {-sample full} {} -sample {-sample half} {-sample ci -sample full} {-sample full -class shielded}} {
+        script $arguments {SIGNOFF_CORNER {}}
+    }
+} -result {{1 {step: SIGNOFF_CORNER is not set}} {1 {step: SIGNOFF_CORNER is not set}}\
+    {1 {step: -sample ci or -sample full is missing}} {1 {step: -sample needs ci or full}}\
+    {1 {step: -sample "half" is not ci or full}} {1 {step: -sample is given twice}}\
+    {1 {step: unknown argument "-class"; usage: tclsh verify/step.tcl -sample ci|full}}}
+
+test stepbench-exit-ci-corner "the script in ci mode at a corner that the committed list does not name exits 1" -body {
+    script {-sample ci} {SIGNOFF_CORNER ff_n40C_1v95}
+} -result {1 {step: verify/sample/step.ci: no point at ff_n40C_1v95}}
+
 test stepbench-exit-ngspice "a failing ngspice makes the script exit 1 with its message" -body {
     stand_in {STEPBENCH_FAKE status} {
         set status [catch {exec env SIGNOFF_CORNER=$corner SIGNOFF_DIR=[file join $scratch exit] \
-            [info nameofexecutable] [file join $root verify step.tcl] 2>@1} out]
+            [info nameofexecutable] [file join $root verify step.tcl] -sample full 2>@1} out]
     }
     list $status [string match "step: *ngspice exit status 1*" $out]
 } -result {1 1}

@@ -32,14 +32,14 @@ set tt_header [dict create nom_voltage 1.8 nom_temperature 25 \
 
 # a bench run on the cases, in a folder of its own, with the tables as
 # those of clkinv_1
-proc run_case {name wave {mode good} {liberty small.lib} {vdd 1.8}} {
+proc run_case {name wave {mode good} {liberty small.lib} {vdd 1.8} {sample full}} {
     global env cases scratch
     set env(WAVEBENCH_FAKE) $mode
     set dir [file join $scratch $name]
     file mkdir $dir
     return [::verify::wave::run tt_025C_1v80 [file join $cases $liberty] \
         [list sky130_fd_sc_hd__clkinv_1 [file join $cases $wave]] \
-        [file join $cases cells.spice] [file join $cases header.spice] $dir $vdd 25]
+        [file join $cases cells.spice] [file join $cases header.spice] $dir $vdd 25 $sample]
 }
 
 proc clkinv_records {file} {
@@ -55,15 +55,19 @@ proc figure {lines name} {
     error "no figure $name"
 }
 
-# the whole script, as signoff runs it
+# the whole script, as signoff runs it, on the full sample
 proc bench {name mode args} {
+    return [bench_with {-sample full} $name $mode {*}$args]
+}
+
+proc bench_with {arguments name mode args} {
     global root cases scratch
     set settings [dict create SIGNOFF_CORNER tt_025C_1v80 SIGNOFF_VDD 1.8 SIGNOFF_TEMP 25 \
         SIGNOFF_DIR [file join $scratch $name] SIGNOFF_HEADER [file join $cases header.spice] \
         SIGNOFF_NETLIST [file join $cases cells.spice] WAVEBENCH_FAKE $mode {*}$args]
     set status 0
     if {[catch {exec env {*}[lmap {key value} $settings {string cat $key = $value}] \
-            [info nameofexecutable] [file join $root verify wave.tcl] 2>@1} out options]} {
+            [info nameofexecutable] [file join $root verify wave.tcl] {*}$arguments 2>@1} out options]} {
         set status [lindex [dict get $options -errorcode] 2]
     }
     return [list $status $out]
@@ -618,11 +622,206 @@ test wavebench-run-vdd "a supply other than the kit Liberty's fails" -body {
     run_case vdd good.wave good small.lib 1.6
 } -returnCodes error -match glob -result {*small.lib: nom_voltage 1.8 does not match the corner's 1.6}
 
+# the CI list
+proc write_list {name text} {
+    set file [file join $::scratch $name.ci]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    return $file
+}
+
+# the cases' records, as the check looks up a corner's
+proc case_records {corner} {
+    global cases
+    if {$corner ni {tt_025C_1v80 ss_100C_1v60}} {
+        error "no stand-in tables at $corner"
+    }
+    return [concat [clkinv_records [file join $cases good.wave]] \
+        [::verify::wave::records [file join $cases nand2_4.wave] tt_025C_1v80 sky130_fd_sc_hd__nand2_4]]
+}
+set case_check [list ::verify::wave::check_point case_records]
+
+proc case_list {name text} {
+    set file [write_list $name $text]
+    return [list ci $file [::verify::sample::read_list $file wave $::case_check]]
+}
+
+proc deck_points {name} {
+    set decks [glob -directory [file join $::scratch $name runs] */deck.sp]
+    return [lmap deck [lsort $decks] {regexp -all -line {^alter cl = } [::verify::read_text $deck]}]
+}
+
+proc figure_names {lines} {
+    return [lmap line $lines {expr {[regexp {^(\w+) = } $line -> name] ? $name : [continue]}}]
+}
+
+# a locked floor, read from its row
+proc locked_floor {file figure} {
+    foreach block [lrange [split [string map {{[[spec]]} \x01} [::verify::read_text $file]] \x01] 1 end] {
+        if {[regexp -line "^figure = \"$figure\"\$" $block] && [regexp -line {^min = ([0-9]+)$} $block -> min]} {
+            return $min
+        }
+    }
+    error "$file: no floor of $figure"
+}
+
+# the corners of the configuration, from its locked limits
+proc config_corners {} {
+    lmap {line name} [regexp -all -inline -line {^name = "([^"]+)"$} [::verify::read_text [file join $::root signoff otter.limits.toml]]] {
+        set name
+    }
+}
+
+test wavebench-list-unknown "a line with an unknown corner, cell, related pin, state, edge, slew or load fails with its file and line" -body {
+    lmap bad {
+        "ff_n40C_1v95 clkinv_1 A - rise last last"
+        "tt_025C_1v80 nand3_1 A - rise last last"
+        "tt_025C_1v80 sky130_fd_sc_hd__clkinv_1 A - rise last last"
+        "tt_025C_1v80 nand2_4 C B=1 rise last last"
+        "tt_025C_1v80 nand2_4 A B=0 rise last last"
+        "tt_025C_1v80 nand2_4 A - rise last last"
+        "tt_025C_1v80 nand2_4 A B=1 up last last"
+        "tt_025C_1v80 clkinv_1 A - rise inner last"
+        "tt_025C_1v80 clkinv_1 A - rise last 2"
+    } {
+        set file [write_list unknown "# two good lines\ntt_025C_1v80 clkinv_1 A - rise last last\ntt_025C_1v80 nand2_4 A B=1 fall middle middle\n$bad\n"]
+        catch {::verify::sample::read_list $file wave $case_check} message
+        string map [list $file FILE] $message
+    }
+} -result {{FILE:4: corner "ff_n40C_1v95": no stand-in tables at ff_n40C_1v95}\
+    {FILE:4: unknown cell "nand3_1": the tables at tt_025C_1v80 hold clkinv_1, nand2_4}\
+    {FILE:4: unknown cell "sky130_fd_sc_hd__clkinv_1": the tables at tt_025C_1v80 hold clkinv_1, nand2_4}\
+    {FILE:4: unknown related pin "C": the arcs of nand2_4 hold A}\
+    {FILE:4: unknown state "B=0": the arcs of nand2_4 A hold B=1}\
+    {FILE:4: unknown state "-": the arcs of nand2_4 A hold B=1}\
+    {FILE:4: unknown edge "up": the arcs of nand2_4 A B=1 hold fall, rise}\
+    {FILE:4: unknown slew "inner": not first, middle or last}\
+    {FILE:4: unknown load "2": not first, middle or last}}
+
+test wavebench-list-pairs "the five pairs that points makes are points of the list, and the four others fail" -body {
+    set record [lindex [::verify::wave::records [::verify::table_file $root tt_025C_1v80 sky130_fd_sc_hd__nand2_4 wave] \
+        tt_025C_1v80 sky130_fd_sc_hd__nand2_4] 0]
+    set good {}
+    set bad {}
+    foreach slew {first middle last} {
+        foreach load {first middle last} {
+            set point [dict create corner tt_025C_1v80 cell nand2_4 related [dict get $record related_pin] \
+                state [::verify::wave::state_word [dict get $record state]] edge [dict get $record edge] slew $slew load $load]
+            if {[catch {::verify::wave::listed_records [list $record] $point} message]} {
+                lappend bad $message
+            } else {
+                lappend good [list [::verify::wave::middle geometric [dict get $record slews] $slew] \
+                    [::verify::wave::middle arithmetic [dict get $record loads] $load]]
+            }
+        }
+    }
+    list [expr {[lsort $good] eq [lsort [::verify::wave::points $record]]}] [llength $good] $bad
+} -result {1 5 {{slew and load "first middle" are not a pair of the full run (first last, middle middle, last first, first first, last last)}\
+    {slew and load "middle first" are not a pair of the full run (first last, middle middle, last first, first first, last last)}\
+    {slew and load "middle last" are not a pair of the full run (first last, middle middle, last first, first first, last last)}\
+    {slew and load "last middle" are not a pair of the full run (first last, middle middle, last first, first first, last last)}}}
+
+test wavebench-list-pair-line "a pair that points does not make fails with its file and line" -body {
+    set file [write_list pair "tt_025C_1v80 clkinv_1 A - rise middle last\n"]
+    catch {::verify::sample::read_list $file wave $case_check} message
+    string map [list $file FILE] $message
+} -result {FILE:1: slew and load "middle last" are not a pair of the full run (first last, middle middle, last first, first first, last last)}
+
+test wavebench-run-ci "ci judges the listed point alone, in a deck of that point, and names the sample and its worst" -body {
+    set sample [case_list ci-one "tt_025C_1v80 clkinv_1 A - fall last last\nss_100C_1v60 clkinv_1 A - rise last last\n"]
+    set lines [run_case ci-one good.wave good small.lib 1.8 $sample]
+    list [figure $lines points] [figure $lines crossing_bound_ratio] [figure_names $lines] \
+        [string match "*arc edges 1, ngspice decks 1 run one after another" [lindex $lines 0]] \
+        [string equal [lindex $lines 1] "# sample ci: 1 points of [lindex $sample 1] at tt_025C_1v80"] \
+        [llength [lsearch -all -regexp $lines {^# sky130_fd_sc_hd__clkinv_1 A to Y \(no side inputs\) fall: worst level 95 %}]] \
+        [llength [lsearch -all -regexp $lines { rise: worst level}]] \
+        [lsearch -all -inline $lines "# worst point for the CI list: *"] [deck_points ci-one]
+} -result {10 1.2221 {crossing_bound_ratio points} 1 1 1 0 {{# worst point for the CI list: tt_025C_1v80 clkinv_1 A - fall last last}} 1}
+
+test wavebench-run-ci-shared "both edges at one point share its deck point, and two pairs that make one point judge it once" -body {
+    # the 3-entry axes of the case make the middle interval the first
+    set sample [case_list ci-shared "tt_025C_1v80 clkinv_1 A - rise middle middle\ntt_025C_1v80 clkinv_1 A - rise first first\n\
+        tt_025C_1v80 clkinv_1 A - fall middle middle\n"]
+    set lines [run_case ci-shared good.wave good small.lib 1.8 $sample]
+    list [figure $lines points] [figure $lines crossing_bound_ratio] [deck_points ci-shared] \
+        [regexp {^# worst point for the CI list: tt_025C_1v80 clkinv_1 A - (rise|fall) middle middle$} [lindex $lines end-2]]
+} -result {20 0.5000 1 1}
+
+test wavebench-run-full "full judges every point of every record, as before, and names its worst for the CI list" -body {
+    set lines [run_case full-mode good.wave]
+    list [figure $lines points] [figure $lines crossing_bound_ratio] [figure_names $lines] [lindex $lines 1] \
+        [lindex $lines end-2] [deck_points full-mode]
+} -result {80 1.2221 {crossing_bound_ratio points} {# sample full: every point}\
+    {# worst point for the CI list: tt_025C_1v80 clkinv_1 A - fall last last} 4}
+
+test wavebench-run-ci-corner "a list without a point at the bench's corner fails" -body {
+    set sample [case_list ci-corner "ss_100C_1v60 clkinv_1 A - fall last last\n"]
+    catch {run_case ci-corner good.wave good small.lib 1.8 $sample} message
+    string map [list [lindex $sample 1] FILE] $message
+} -result {FILE: no point at tt_025C_1v80}
+
+test wavebench-run-sample-garbled "a sample that is neither full nor ci FILE POINTS fails" -body {
+    run_case sample-garbled good.wave good small.lib 1.8 half
+} -returnCodes error -result {sample "half" is neither full nor ci FILE POINTS}
+
+# the committed list
+set committed_cells [regexp -all -inline {sky130_fd_sc_hd__\w+} [lindex [regexp -inline {name = "wave"\n[^\[]*\ncell = \[([^\]]*)\]} \
+    [::verify::read_text [file join $root signoff otter.toml]]] 1]]
+
+test wavebench-list-committed "every committed line is a point of the full run, at each corner of the configuration, with a quarter over the locked floor" -body {
+    set floor [locked_floor [file join $root signoff otter.wave.toml] wave.points]
+    set points [::verify::sample::read_list [::verify::sample::list_file wave $root] wave \
+        [list ::verify::wave::check_point [list ::verify::wave::corner_records $root $committed_cells]]]
+    set short [lmap corner [config_corners] {
+        set count [expr {[llength [::verify::sample::at $points $corner]] * [llength $::verify::wave::levels]}]
+        expr {$count >= 1.25 * $floor ? [continue] : "$corner: $count points, floor $floor"}
+    }]
+    list [expr {$floor > 0}] [llength $committed_cells] [lsort [config_corners]] \
+        [lsort -unique [lmap point $points {dict get $point corner}]] $short
+} -result {1 2 {ss_100C_1v60 tt_025C_1v80} {ss_100C_1v60 tt_025C_1v80} {}}
+
+test wavebench-list-coverage "the committed list holds every arc edge of each corner's tables in the last intervals and inside" -body {
+    set points [::verify::sample::read_list [::verify::sample::list_file wave $root] wave {apply {point {}}}]
+    set listed [lmap point $points {expr {[dict get $point worst] ? [continue] : [::verify::sample::words wave $point]}}]
+    set missing {}
+    foreach corner [config_corners] {
+        foreach record [::verify::wave::corner_records $root $committed_cells $corner] {
+            foreach pair {{last last} {middle middle}} {
+                set words [list $corner {*}[::verify::wave::record_words $record] {*}$pair]
+                if {$words ni $listed} {
+                    lappend missing $words
+                }
+            }
+        }
+    }
+    set missing
+} -result {}
+
 # the script's exit status, on the committed tables and the kit's Liberty
 test wavebench-exit-good "the script prints its figures and exits 0" -body {
     lassign [bench exit-good good] status out
     list $status [regexp -line {^crossing_bound_ratio = [0-9.]+$} $out] [regexp -line {^points = [1-9][0-9]*$} $out]
 } -result {0 1 1}
+
+test wavebench-exit-ci "the script on the committed list judges its points at the corner, with the figures in today's order" -body {
+    lassign [bench_with {-sample ci} exit-ci good] status out
+    set lines [split $out \n]
+    set listed [::verify::sample::at [::verify::sample::read_list [::verify::sample::list_file wave $root] wave {apply {point {}}}] \
+        tt_025C_1v80]
+    list $status [lindex $lines 1] [expr {[figure $lines points] == [llength $listed] * [llength $::verify::wave::levels]}] \
+        [figure_names $lines] [llength [lsearch -all -regexp $lines \
+            {^# worst point for the CI list: tt_025C_1v80 \S+ \S+ \S+ (rise|fall) (first|middle|last) (first|middle|last)$}]]
+} -result {0 {# sample ci: 12 points of verify/sample/wave.ci at tt_025C_1v80} 1 {crossing_bound_ratio points} 1}
+
+test wavebench-exit-sample "a missing -sample, a missing or unknown value, a second -sample or another argument makes the script exit 1" -body {
+    lmap arguments {{} -sample {-sample half} {-sample ci -sample full} {-sample full -class shielded}} {
+        lassign [bench_with $arguments exit-sample good] status out
+        list $status [lindex [split $out \n] 0]
+    }
+} -result {{1 {wave: -sample ci or -sample full is missing}} {1 {wave: -sample needs ci or full}}\
+    {1 {wave: -sample "half" is not ci or full}} {1 {wave: -sample is given twice}}\
+    {1 {wave: unknown argument "-class"; usage: tclsh verify/wave.tcl -sample ci|full}}}
 
 test wavebench-exit-garbled "a garbled ngspice figure makes the script exit 1" -body {
     lassign [bench exit-garbled garbled] status out

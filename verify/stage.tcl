@@ -1,6 +1,7 @@
 package require sha256
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] sample.tcl]
 
 namespace eval ::verify::stage {
     namespace path ::verify
@@ -185,12 +186,16 @@ proc ::verify::stage::time_scale {file text} {
 # Load each receiver's output with the centre load of its kit grid, because
 # an open output switches so fast that the Miller charge through the
 # receiver moved clkinv_1's sink slew on a 20 um line from 79.5 to 95.8 ps.
-proc ::verify::stage::centre_loads {file text names} {
+proc ::verify::stage::cap_scale {file text} {
     if {![regexp {capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(ff|pf)"?\s*\)} [string tolower [header_text $text]] -> count unit]
             || ![real $count]} {
         error "$file: capacitive_load_unit is not understood"
     }
-    set scale [expr {$count * ($unit eq "pf" ? 1e-12 : 1e-15)}]
+    return [expr {$count * ($unit eq "pf" ? 1e-12 : 1e-15)}]
+}
+
+proc ::verify::stage::centre_loads {file text names} {
+    set scale [cap_scale $file $text]
     set loads {}
     foreach name $names {
         set at [string first "cell (\"$name\")" $text]
@@ -229,6 +234,36 @@ proc ::verify::stage::groups_of {text kind what} {
         set i [expr {[lindex $at 1] + [string length $body] + 1}]
     }
     return $bodies
+}
+
+proc ::verify::stage::pin_value {file text cell pin key} {
+    set body [named_group $file $text cell $cell "cell $cell"]
+    set body [named_group $file $body pin $pin "pin $pin of $cell"]
+    set found [regexp -all -inline -line "^\\s*$key\\s*:\\s*(\[^;\]*);" $body]
+    if {[llength $found] != 2} {
+        error "$file: pin $pin of $cell has [expr {[llength $found] / 2}] $key lines, not one"
+    }
+    set value [string trim [lindex $found 1] " \t\""]
+    if {![real $value] || $value <= 0} {
+        error "$file: $key of $cell $pin \"$value\" is not a positive number"
+    }
+    return [expr {$value * [cap_scale $file $text]}]
+}
+
+# A driver is judged on a net whose wire and receiver pins stay within its
+# output's max_capacitance, because its tables end there.
+proc ::verify::stage::load_limit {file text cell} {
+    variable cells
+    return [pin_value $file $text $cell [dict get $cells $cell output] max_capacitance]
+}
+
+# wire and the kit's pin capacitance of every sink
+proc ::verify::stage::net_load {kit kit_text case} {
+    set load [dict get $case wire]
+    foreach sink [dict get $case sinks] {
+        set load [expr {$load + [pin_value $kit $kit_text [dict get $sink cell] [dict get $sink pin] capacitance]}]
+    }
+    return $load
 }
 
 # Take the ring input's timing group whose when is the ring's side state, or
@@ -1141,53 +1176,51 @@ proc ::verify::stage::ff {farads} {
     return [format %.3f [expr {$farads * 1e15}]]
 }
 
-proc ::verify::stage::judge {drivers cases slews loads sweeps simulated predicted vdd} {
-    set points {}
+proc ::verify::stage::judge {points cases slews loads sweeps simulated predicted vdd} {
+    set named {}
+    foreach case $cases {
+        dict set named [dict get $case name] $case
+    }
+    set judged {}
     set ceffs {}
-    foreach driver $drivers {
+    foreach chosen $points {
+        dict with chosen {}
         set short [short_name $driver]
-        set axis [dict get $slews $driver]
-        foreach case $cases {
-            set net [dict get $case name]
-            foreach s [lsearch -all $axis *] {
-                set slew [lindex $axis $s]
-                foreach edge {rise fall} {
-                    set where [dict create driver $short net $net class [dict get $case class] slew $slew edge $edge]
-                    set sim [dict get $simulated $driver $net $s $edge]
-                    set rows [dict get $predicted $driver $net $s $edge]
-                    set first [lindex [dict values $rows] 0]
-                    set method [dict get $first ceff]
-                    if {[catch {reference_ceff $loads [dict get $sweeps $driver $s $edge] [dict get $sim pin]} reference]} {
-                        error "$short driving $net at [ps $slew 1] ps, $edge: $reference"
-                    }
+        set case [dict get $named $net]
+        set value [lindex [dict get $slews $driver] $slew]
+        set where [dict create driver $short net $net class [dict get $case class] slew $value index $slew edge $edge]
+        set sim [dict get $simulated $driver $net $slew $edge]
+        set rows [dict get $predicted $driver $net $slew $edge]
+        set first [lindex [dict values $rows] 0]
+        set method [dict get $first ceff]
+        if {[catch {reference_ceff $loads [dict get $sweeps $driver $slew $edge] [dict get $sim pin]} reference]} {
+            error "$short driving $net at [ps $value 1] ps, $edge: $reference"
+        }
 
-                    # Ceff once a net
-                    set ceff [dict merge $where [dict create reference $reference method $method \
-                        charge [expr {[dict get $sim charge] / (0.5 * $vdd)}] ratio [ceff_ratio $reference $method] \
-                        pin [dict get $sim pin] gate [dict get $first gate]]]
-                    lappend ceffs $ceff
+        # Ceff once a net
+        set ceff [dict merge $where [dict create reference $reference method $method \
+            charge [expr {[dict get $sim charge] / (0.5 * $vdd)}] ratio [ceff_ratio $reference $method] \
+            pin [dict get $sim pin] gate [dict get $first gate]]]
+        lappend ceffs $ceff
 
-                    # delay and slew at each sink
-                    foreach sink [dict get $case sinks] {
-                        set label [dict get $sink label]
-                        set delay [dict get $sim sinks $label delay]
-                        set sink_slew [dict get $sim sinks $label slew]
-                        set row [dict get $rows $label]
-                        set point [dict merge $where [dict create sink $label \
-                            delay $delay method_delay [dict get $row delay] textbook_delay [dict get $row textbook_delay] \
-                            sink_slew $sink_slew method_slew [dict get $row sink_slew] textbook_slew [dict get $row textbook_slew] \
-                            delay_ratio [ratio $delay [dict get $row delay]] slew_ratio [ratio $sink_slew [dict get $row sink_slew]] \
-                            textbook_delay_ratio [ratio $delay [dict get $row textbook_delay]] \
-                            textbook_slew_ratio [ratio $sink_slew [dict get $row textbook_slew]] \
-                            reference $reference method_ceff $method charge [dict get $ceff charge]]]
-                        dict set point ratio [expr {max([dict get $point delay_ratio], [dict get $point slew_ratio])}]
-                        lappend points $point
-                    }
-                }
-            }
+        # delay and slew at each sink
+        foreach sink [dict get $case sinks] {
+            set label [dict get $sink label]
+            set delay [dict get $sim sinks $label delay]
+            set sink_slew [dict get $sim sinks $label slew]
+            set row [dict get $rows $label]
+            set point [dict merge $where [dict create sink $label \
+                delay $delay method_delay [dict get $row delay] textbook_delay [dict get $row textbook_delay] \
+                sink_slew $sink_slew method_slew [dict get $row sink_slew] textbook_slew [dict get $row textbook_slew] \
+                delay_ratio [ratio $delay [dict get $row delay]] slew_ratio [ratio $sink_slew [dict get $row sink_slew]] \
+                textbook_delay_ratio [ratio $delay [dict get $row textbook_delay]] \
+                textbook_slew_ratio [ratio $sink_slew [dict get $row textbook_slew]] \
+                reference $reference method_ceff $method charge [dict get $ceff charge]]]
+            dict set point ratio [expr {max([dict get $point delay_ratio], [dict get $point slew_ratio])}]
+            lappend judged $point
         }
     }
-    return [list $points $ceffs]
+    return [list $judged $ceffs]
 }
 
 proc ::verify::stage::where {entry} {
@@ -1212,6 +1245,9 @@ proc ::verify::stage::report {points ceffs drivers cases} {
             set match [list driver [short_name $driver] net [dict get $case name]]
             set mine [lmap entry $points {expr {[dict_match $entry $match] ? $entry : [continue]}}]
             set own [lmap entry $ceffs {expr {[dict_match $entry $match] ? $entry : [continue]}}]
+            if {![llength $own]} {
+                continue
+            }
             set p [worst $mine ratio]
             set c [worst $own ratio]
             lappend lines [format "# %s %s (%s): worst point %s %s %s ps: delay ngspice %s, method %s, textbook %s ps, ratio %.3f;\
@@ -1250,13 +1286,92 @@ proc ::verify::stage::dict_match {entry pairs} {
     return 1
 }
 
+# points
+
+# Every driver on every net of the class within its max_capacitance, and a
+# shielded case with the driver that it names alone, at each off-grid slew
+# and both edges. Pairs beyond the limit are returned apart.
+proc ::verify::stage::candidates {drivers cases class slews limits loads} {
+    set points {}
+    set beyond {}
+    foreach driver $drivers {
+        foreach case $cases {
+            if {$class eq "shielded" && [dict get $case driver cell] ne $driver} {
+                continue
+            }
+            set net [dict get $case name]
+            if {[dict get $loads $net] > [dict get $limits $driver]} {
+                lappend beyond [list $driver $net [dict get $loads $net] [dict get $limits $driver]]
+                continue
+            }
+            foreach s [lsearch -all [dict get $slews $driver] *] {
+                foreach edge {rise fall} {
+                    lappend points [dict create driver $driver net $net slew $s edge $edge]
+                }
+            }
+        }
+    }
+    return [list $points $beyond]
+}
+
+proc ::verify::stage::check_line {project nets point} {
+    variable cells
+    dict with point {}
+    if {![regexp {^[A-Za-z0-9_]+$} $corner]
+            || !([file isdirectory [file join $project lib $corner]] || [file isdirectory [file join $project tables $corner]])} {
+        error "unknown corner \"$corner\""
+    }
+    if {![regexp {^\w+$} $driver] || ![dict exists $cells [full_name $driver]]} {
+        error "unknown driver \"$driver\""
+    }
+    if {$net ni $nets} {
+        error "unknown net \"$net\""
+    }
+    if {$slew ni {0 1 2}} {
+        error "slew index \"$slew\" is not 0, 1 or 2"
+    }
+    if {$edge ni {rise fall}} {
+        error "edge \"$edge\" is not rise or fall"
+    }
+}
+
+# the listed points at the corner, each a point of the full run
+proc ::verify::stage::listed {file bench project corner cases candidates} {
+    set nets [lmap case $cases {dict get $case name}]
+    set points [::verify::sample::at [::verify::sample::read_list $file $bench \
+        [list ::verify::stage::check_line $project $nets]] $corner]
+    if {![llength $points]} {
+        error "$file: no point at $corner"
+    }
+    set known {}
+    foreach point $candidates {
+        dict set known [dict values $point] 1
+    }
+    return [lmap point $points {
+        set chosen [dict create driver [full_name [dict get $point driver]] net [dict get $point net] \
+            slew [dict get $point slew] edge [dict get $point edge]]
+        if {![dict exists $known [dict values $chosen]]} {
+            error "$file:[dict get $point line]: [dict get $point driver] on [dict get $point net] at slew index\
+                [dict get $point slew] is not a point of the full run at $corner"
+        }
+        set chosen
+    }]
+}
+
+# the worst line of the bench, over delay, slew and Ceff
+proc ::verify::stage::worst_words {corner points ceffs} {
+    set entries [concat $points $ceffs]
+    set entry [::verify::sample::worst_entry $entries ratio]
+    return [list $corner [dict get $entry driver] [dict get $entry net] [dict get $entry index] [dict get $entry edge]]
+}
+
 # whole bench at one corner
 
 proc ::verify::stage::run {settings} {
     variable cells
     variable pool
     variable jobs
-    foreach key {corner vdd temp header_file netlist dir class nets otter kit project cache} {
+    foreach key {corner vdd temp header_file netlist dir class nets otter kit project cache sample list} {
         if {![dict exists $settings $key]} {
             error "bench setting $key is missing"
         }
@@ -1266,6 +1381,9 @@ proc ::verify::stage::run {settings} {
         if {![real $value]} {
             error "$name \"$value\" is not a number"
         }
+    }
+    if {$sample ni {ci full}} {
+        error "sample \"$sample\" is not ci or full"
     }
 
     set kit_text [read_text $kit]
@@ -1290,29 +1408,60 @@ proc ::verify::stage::run {settings} {
     set files [cell_files $netlist]
     set drivers [dict keys $cells]
 
+    # driver tables and limits, net loads
     set libraries {}
     set slews {}
-    set predicted {}
+    set limits {}
     foreach driver $drivers {
         set liberty [table_file $project $corner $driver lib]
+        set text [read_text $liberty]
         dict set libraries $driver $liberty
-        dict set slews $driver [slews [arc_slews $liberty [read_text $liberty] $driver]]
-        dict set predicted $driver [predict $otter $corner $driver [dict get $slews $driver] $cases $dir]
+        dict set slews $driver [slews [arc_slews $liberty $text $driver]]
+        dict set limits $driver [load_limit $liberty $text $driver]
+    }
+    set net_loads {}
+    foreach case $cases {
+        dict set net_loads [dict get $case name] [net_load $kit $kit_text $case]
     }
 
-    # Give the shielded cases a deck of their own, so that the shielded bench
-    # runs exactly the stage bench's decks.
+    # points
+    lassign [candidates $drivers $cases $class $slews $limits $net_loads] every beyond
+    set bench [expr {$class eq "" ? "stage" : $class}]
+    set points [expr {$sample eq "full" ? $every : [listed $list $bench $project $corner $cases $every]}]
+    set used {}
+    set driven {}
+    foreach point $points {
+        dict with point {}
+        dict set used $driver $slew $net 1
+        dict set driven $driver $net 1
+    }
+
+    set predicted {}
+    foreach driver [dict keys $used] {
+        set mine [lmap case $cases {expr {[dict exists $driven $driver [dict get $case name]] ? $case : [continue]}}]
+        dict set predicted $driver [predict $otter $corner $driver [dict get $slews $driver] $mine $dir]
+    }
+
+    # One deck a driver, slew and group of nets holds the nets judged at
+    # that slew, and the shielded cases have decks of their own, so that the
+    # stage and shielded benches share their decks where their points meet.
     set decks {}
-    foreach driver $drivers {
+    foreach driver [dict keys $used] {
         set axis [dict get $slews $driver]
-        set shielded [lmap case $cases {expr {[dict get $case class] eq "shielded" ? $case : [continue]}}]
-        set others [lmap case $cases {expr {[dict get $case class] ne "shielded" ? $case : [continue]}}]
-        foreach {name kind items} [list nets nets $others shielded nets $shielded sweep sweep $loads] {
-            if {[llength $items]} {
-                lappend decks [dict merge [deck $kind $driver $items $axis $header $corner $vdd $header_file $files] \
-                    [dict create name [short_name $driver]-$name kind $kind driver $driver items $items]]
+        foreach s [lsort -integer [dict keys [dict get $used $driver]]] {
+            set here [dict get $used $driver $s]
+            set chosen [lmap case $cases {expr {[dict exists $here [dict get $case name]] ? $case : [continue]}}]
+            set shielded [lmap case $chosen {expr {[dict get $case class] eq "shielded" ? $case : [continue]}}]
+            set others [lmap case $chosen {expr {[dict get $case class] ne "shielded" ? $case : [continue]}}]
+            foreach {name items} [list nets $others shielded $shielded] {
+                if {[llength $items]} {
+                    lappend decks [dict merge [deck nets $driver $items [list [lindex $axis $s]] $header $corner $vdd $header_file $files] \
+                        [dict create name [short_name $driver]-$name-s$s kind nets driver $driver items $items slew $s]]
+                }
             }
         }
+        lappend decks [dict merge [deck sweep $driver $loads $axis $header $corner $vdd $header_file $files] \
+            [dict create name [short_name $driver]-sweep kind sweep driver $driver items $loads]]
     }
     set results [simulate $decks $dir $cache]
 
@@ -1324,22 +1473,35 @@ proc ::verify::stage::run {settings} {
         if {[dict get $deck kind] eq "sweep"} {
             dict set sweeps $driver [sweep_result $figures $driver $loads $axis $vdd]
         } else {
-            dict for {net entry} [net_result $figures $driver [dict get $deck items] $axis $header $vdd] {
-                dict set simulated $driver $net $entry
+            set s [dict get $deck slew]
+            dict for {net entry} [net_result $figures $driver [dict get $deck items] [list [lindex $axis $s]] $header $vdd] {
+                dict set simulated $driver $net $s [dict get $entry 0]
             }
         }
     }
-    lassign [judge $drivers $cases $slews $loads $sweeps $simulated $predicted $vdd] points ceffs
+    lassign [judge $points $cases $slews $loads $sweeps $simulated $predicted $vdd] judged ceffs
 
     # report
     set counts [lmap name $::verify::stage::classes {
         set count [llength [lsearch -all -index 1 [lmap case $cases {list x [dict get $case class]}] $name]]
         expr {$count ? "$name $count" : [continue]}
     }]
-    set out [list "# [expr {$class eq "" ? "stage" : $class}] bench at $corner: [llength $cases] net cases\
-        ([join $counts {, }]) from $nets, drivers [join [lmap driver $drivers {short_name $driver}] { and }]"]
+    set out [list "# $bench bench at $corner: [llength $cases] net cases\
+        ([join $counts {, }]) from $nets, drivers [join [lmap driver [dict keys $used] {short_name $driver}] { and }]"]
+    if {$sample eq "full"} {
+        lappend out "# sample full: every point, [llength $points] lines of driver, net, slew and edge"
+    } else {
+        lappend out "# sample ci: [llength $points] lines of $list at $corner, of [llength $every] in the full run"
+    }
+    foreach item $beyond {
+        lassign $item driver net load limit
+        lappend out "# [short_name $driver] does not drive $net: [ff $load] fF of wire and kit pin capacitance\
+            against its max_capacitance of [ff $limit] fF"
+    }
     foreach driver $drivers {
-        lappend out "# [short_name $driver] input slews [join [lmap slew [dict get $slews $driver] {ps $slew 1}] {, }] ps:\
+        set i -1
+        lappend out "# [short_name $driver] input slews [join [lmap slew [dict get $slews $driver] {
+            string cat [incr i] ": " [ps $slew 1]}] {, }] ps:\
             geometric midpoints of the second, a middle and the last interval of the arc's input slews in\
             [dict get $libraries $driver]"
     }
@@ -1348,21 +1510,27 @@ proc ::verify::stage::run {settings} {
         [ff [lindex $loads 0]] to [ff [lindex $loads end]] fF, the load of equal driver-pin 50 % delay by monotone cubic interpolation"
     lappend out "# Ceff is judged once per net, slew and edge, not per sink; delay and slew at every sink, edge and slew.\
         The charge Ceff, Q / (0.5 vdd) into the net up to the driver pin's 50 % crossing, is printed beside it and gates nothing."
-    lappend out {*}[report $points $ceffs $drivers $cases]
-    lappend out "delay_bound_ratio = [format %.4f [dict get [worst $points delay_ratio] delay_ratio]]"
-    lappend out "slew_bound_ratio = [format %.4f [dict get [worst $points slew_ratio] slew_ratio]]"
+    lappend out {*}[report $judged $ceffs $drivers $cases]
+    lappend out "# worst point for the CI list: [worst_words $corner $judged $ceffs]"
+    lappend out "delay_bound_ratio = [format %.4f [dict get [worst $judged delay_ratio] delay_ratio]]"
+    lappend out "slew_bound_ratio = [format %.4f [dict get [worst $judged slew_ratio] slew_ratio]]"
     lappend out "ceff_bound_ratio = [format %.4f [dict get [worst $ceffs ratio] ratio]]"
-    lappend out "points = [llength $points]"
+    lappend out "points = [llength $judged]"
     return $out
 }
 
 proc ::verify::stage::main {arguments} {
     global env
     variable root
+    set usage "usage: tclsh verify/stage.tcl ?-class shielded? -sample ci|full"
+    if {[catch {::verify::sample::option $arguments} parsed]} {
+        error "$parsed; $usage"
+    }
+    lassign $parsed sample rest
     set class ""
-    if {[llength $arguments]} {
-        if {$arguments ne {-class shielded}} {
-            error "usage: tclsh verify/stage.tcl ?-class shielded?"
+    if {[llength $rest]} {
+        if {$rest ne {-class shielded}} {
+            error $usage
         }
         set class shielded
     }
@@ -1374,7 +1542,8 @@ proc ::verify::stage::main {arguments} {
     set out [run [dict create corner $corner vdd $env(SIGNOFF_VDD) temp $env(SIGNOFF_TEMP) \
         header_file [file normalize $env(SIGNOFF_HEADER)] netlist [file normalize $env(SIGNOFF_NETLIST)] \
         dir $dir class $class nets [file join $root tests cases nets] otter [file join $root bin otter] \
-        kit [kit_liberty $corner] project $root cache [file join $root build verify-cache stage]]]
+        kit [kit_liberty $corner] project $root cache [file join $root build verify-cache stage] \
+        sample $sample list [::verify::sample::list_file [expr {$class eq "" ? "stage" : $class}] $root]]]
     puts [join [linsert $out end-4 [format "# %.1f s" [expr {([clock milliseconds] - $begin) / 1000.0}]]] \n]
 }
 

@@ -1,6 +1,7 @@
 package require sha256
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] sample.tcl]
 
 namespace eval ::verify::step {
     namespace path ::verify
@@ -340,11 +341,52 @@ proc ::verify::step::describe {entry} {
         [expr {[dict get $entry cap] * 1e15}] [dict get $entry ratio]]
 }
 
-# whole bench at one corner
-proc ::verify::step::run {corner dir spefs} {
+# the CI list
+
+# the check that read_list makes of each line: a net case of the folder
+proc ::verify::step::check_net {folder point} {
+    set net [dict get $point net]
+    if {![regexp {^[A-Za-z0-9_]+$} $net] || ![file isfile [file join $folder $net.spef]]} {
+        error "unknown net \"$net\": no net case $net.spef in $folder"
+    }
+    return
+}
+
+# Every net case for full, or for {ci FILE POINTS} those that the points of
+# the list at the corner name, in the order of the full run, with the
+# comment that says which.
+proc ::verify::step::sampled {spefs corner sample} {
+    if {$sample eq "full"} {
+        return [list $spefs "# sample full: every point"]
+    }
+    lassign $sample kind file listed
+    if {$kind ne "ci" || [llength $sample] != 3} {
+        error "sample \"$sample\" is neither full nor ci FILE POINTS"
+    }
+    set listed [::verify::sample::at $listed $corner]
+    if {![llength $listed]} {
+        error "$file: no point at $corner"
+    }
+    set names [lmap spef $spefs {file rootname [file tail $spef]}]
+    set nets {}
+    foreach point $listed {
+        set net [dict get $point net]
+        if {$net ni $names} {
+            error "$file:[dict get $point line]: unknown net \"$net\": not one of the bench's [llength $names] net cases"
+        }
+        lappend nets $net
+    }
+    set kept [lmap spef $spefs name $names {expr {$name in $nets ? $spef : [continue]}}]
+    return [list $kept "# sample ci: [llength $listed] points of $file at $corner"]
+}
+
+# whole bench at one corner: every net case (full) or the CI list's
+# ({ci FILE POINTS})
+proc ::verify::step::run {corner dir spefs {sample full}} {
     if {[llength $spefs] == 0} {
         error "no net case to judge"
     }
+    lassign [sampled $spefs $corner $sample] spefs note
     set runs [file join $dir runs]
     file delete -force $runs
     set version [ngspice_version]
@@ -366,28 +408,51 @@ proc ::verify::step::run {corner dir spefs} {
 
     set out [list "# step bench at $corner: [llength $spefs] net cases, both edges, an ideal step into each wire\
         subcircuit with the pin capacitance of otter reduce; $decks ngspice decks run one after another,\
-        $hits of them from the cache"]
+        $hits of them from the cache" $note]
     lappend out "single_rc_ratio = [format %.4f $check]"
     lappend out {*}$lines
     lappend out "# worst sink of all: [dict get $worst net] [describe $worst]"
+    lappend out "# worst point for the CI list: [join [::verify::sample::words step [dict create corner $corner \
+        net [dict get $worst net]]] { }]"
     lappend out "elmore_ratio = [format %.4f [dict get $worst ratio]]"
     lappend out "points = [llength $all]"
     return $out
 }
 
-proc ::verify::step::main {} {
+# the list file as the bench names it, from the project's root
+proc ::verify::step::relative {root file} {
+    set parts [file split $file]
+    set base [file split $root]
+    if {[lrange $parts 0 [llength $base]-1] eq $base && [llength $parts] > [llength $base]} {
+        return [file join {*}[lrange $parts [llength $base] end]]
+    }
+    return $file
+}
+
+proc ::verify::step::main {arguments} {
     global env
     variable root
+    lassign [::verify::sample::option $arguments] sample rest
+    if {[llength $rest]} {
+        error "unknown argument \"[lindex $rest 0]\"; usage: tclsh verify/step.tcl -sample ci|full"
+    }
     signoff_env {SIGNOFF_CORNER SIGNOFF_DIR}
     set dir [file normalize $env(SIGNOFF_DIR)]
     file mkdir $dir
     set start [clock milliseconds]
-    set out [run $env(SIGNOFF_CORNER) $dir [lsort [glob -nocomplain [file join $root tests cases nets *.spef]]]]
+    set folder [file join $root tests cases nets]
+    set spefs [lsort [glob -nocomplain [file join $folder *.spef]]]
+    if {$sample eq "ci"} {
+        set file [::verify::sample::list_file step $root]
+        set listed [::verify::sample::read_list $file step [list ::verify::step::check_net $folder]]
+        set sample [list ci [relative $root $file] $listed]
+    }
+    set out [run $env(SIGNOFF_CORNER) $dir $spefs $sample]
     puts [join [linsert $out end-2 [format "# %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]] \n]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {::verify::step::main} message]} {
+    if {[catch {::verify::step::main $::argv} message]} {
         puts stderr "step: $message"
         exit 1
     }

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] sample.tcl]
 
 namespace eval ::verify::wave {
     namespace path ::verify
@@ -34,6 +35,15 @@ namespace eval ::verify::wave {
     variable steps 100
     variable step_ohms 2e3
     variable step_max 5e-12
+
+    # intervals of the points, slew then load, in the order they are made
+    variable pairs {{first last} {middle middle} {last first} {first first} {last last}}
+
+    # cell names of the CI list drop the library's prefix
+    variable prefix sky130_fd_sc_hd__
+
+    # records of each corner that a CI list names, read once
+    variable known {}
 }
 
 # error over bound
@@ -282,17 +292,33 @@ proc ::verify::wave::records {file corner cell} {
 # Pair the first, middle and last intervals of the axes so that both last
 # intervals are reached, alone and together.
 proc ::verify::wave::points {record} {
+    return [lmap item [named_points $record] {lindex $item 1}]
+}
+
+# each point with the intervals that made it first
+proc ::verify::wave::named_points {record} {
+    variable pairs
     set slews [dict get $record slews]
     set loads [dict get $record loads]
     set points {}
-    foreach {i j} [list first last middle middle last first first first last last] {
-        set slew [middle geometric $slews $i]
-        set load [middle arithmetic $loads $j]
-        if {[lsearch -exact $points [list $slew $load]] < 0} {
-            lappend points [list $slew $load]
+    set named {}
+    foreach pair $pairs {
+        lassign $pair i j
+        set point [list [middle geometric $slews $i] [middle arithmetic $loads $j]]
+        if {[lsearch -exact $points $point] < 0} {
+            lappend points $point
+            lappend named [list $pair $point]
         }
     }
-    return $points
+    return $named
+}
+
+# every point of a record, or those that a CI list chose
+proc ::verify::wave::judged_points {record} {
+    if {[dict exists $record chosen]} {
+        return [dict get $record chosen]
+    }
+    return [named_points $record]
 }
 
 proc ::verify::wave::middle {rule axis which} {
@@ -457,7 +483,8 @@ proc ::verify::wave::groups {records liberty text netlist} {
                 values [arc_values $function $related $state] nodes [port_nodes $cell $ports $related $pin $state in out] \
                 points {}]
         }
-        foreach point [points $record] {
+        foreach item [judged_points $record] {
+            set point [lindex $item 1]
             set points [dict get $groups $key points]
             if {[lsearch -exact $points $point] < 0} {
                 dict set groups $key points [linsert $points end $point]
@@ -628,7 +655,8 @@ proc ::verify::wave::judge {records simulated} {
         set edge [dict get $record edge]
         set key [group_key $record]
         set label "[arc_name $record] $edge"
-        foreach point [points $record] {
+        foreach item [judged_points $record] {
+            lassign $item pair point
             lassign $point slew load
             set at "slew [format %.4g $slew] s, load [format %.4g $load] F"
             if {![dict exists $simulated $key [point_key $point] $edge]} {
@@ -641,13 +669,13 @@ proc ::verify::wave::judge {records simulated} {
                 }
                 set t_sim [dict get $crossings $level]
                 set t_table [interpolate [dict get $record slews] [dict get $record loads] $rows $slew $load]
-                lappend entries [dict create level $level slew $slew load $load \
+                lappend entries [dict create level $level slew $slew load $load pair $pair \
                     simulated $t_sim table $t_table ratio [ratio $t_sim $t_table]]
                 incr count
             }
         }
-        lappend lines [dict merge [dict create arc [arc_name $record] state [dict get $record state] edge $edge] \
-            [worst $entries]]
+        lappend lines [dict merge [dict create arc [arc_name $record] state [dict get $record state] edge $edge \
+            words [record_words $record]] [worst $entries]]
     }
     return [list [worst $lines] $count $lines]
 }
@@ -659,8 +687,136 @@ proc ::verify::wave::line {entry} {
         [expr {[dict get $entry table] * 1e12}] [expr {[dict get $entry simulated] * 1e12}] [dict get $entry ratio]]
 }
 
-# whole bench at one corner, on the crossing tables of each cell
-proc ::verify::wave::run {corner liberty tables netlist spice_header dir vdd temp} {
+# the CI list
+
+proc ::verify::wave::short_cell {cell} {
+    variable prefix
+    if {[string first $prefix $cell] == 0} {
+        return [string range $cell [string length $prefix] end]
+    }
+    return $cell
+}
+
+# PIN=VALUE in pin order, joined by commas, or - for no side input
+proc ::verify::wave::state_word {state} {
+    if {[dict size $state] == 0} {
+        return -
+    }
+    return [join [lmap {pin value} [lsort -stride 2 $state] {string cat $pin = $value}] ,]
+}
+
+# a record's fields in the CI list: cell, related pin, state and edge
+proc ::verify::wave::record_words {record} {
+    return [list [short_cell [dict get $record cell]] [dict get $record related_pin] \
+        [state_word [dict get $record state]] [dict get $record edge]]
+}
+
+# Indices of the records that a point of the CI list names, each field
+# checked against the records of its corner, and its slew and load words
+# against the pairs that points makes.
+proc ::verify::wave::listed_records {records point} {
+    variable pairs
+    set indices {}
+    for {set i 0} {$i < [llength $records]} {incr i} {
+        lappend indices $i
+    }
+    set where "the tables at [dict get $point corner]"
+    foreach field {cell related state edge} name {cell "related pin" state edge} k {0 1 2 3} {
+        set word [dict get $point $field]
+        set found [lmap i $indices {expr {[lindex [record_words [lindex $records $i]] $k] eq $word ? $i : [continue]}}]
+        if {![llength $found]} {
+            set known [lsort -unique [lmap i $indices {lindex [record_words [lindex $records $i]] $k}]]
+            error "unknown $name \"$word\": $where hold [join $known {, }]"
+        }
+        set indices $found
+        set where [expr {$k == 0 ? "the arcs of $word" : "$where $word"}]
+    }
+    foreach field {slew load} {
+        set word [dict get $point $field]
+        if {$word ni {first middle last}} {
+            error "unknown $field \"$word\": not first, middle or last"
+        }
+    }
+    set pair [list [dict get $point slew] [dict get $point load]]
+    if {$pair ni $pairs} {
+        error "slew and load \"[join $pair { }]\" are not a pair of the full run ([join [lmap p $pairs {join $p { }}] {, }])"
+    }
+    return $indices
+}
+
+# the check that read_list makes of each line; lookup gives a corner's records
+proc ::verify::wave::check_point {lookup point} {
+    set corner [dict get $point corner]
+    if {[catch {{*}$lookup $corner} records]} {
+        error "corner \"$corner\": $records"
+    }
+    listed_records $records $point
+    return
+}
+
+# the records of the cells' tables at a corner, read once
+proc ::verify::wave::corner_records {root cells corner} {
+    variable known
+    set key [list $root $cells $corner]
+    if {![dict exists $known $key]} {
+        set records {}
+        dict for {cell file} [wave_files $root $corner $cells] {
+            lappend records {*}[records $file $corner $cell]
+        }
+        dict set known $key $records
+    }
+    return [dict get $known $key]
+}
+
+# The records that the CI list's points name, each with the points chosen,
+# in the order of the full run; a record that no point names is left out.
+proc ::verify::wave::select {records file listed} {
+    set chosen {}
+    foreach point $listed {
+        if {[catch {listed_records $records $point} indices]} {
+            error "$file:[dict get $point line]: $indices"
+        }
+        foreach i $indices {
+            set record [lindex $records $i]
+            dict lappend chosen $i [point_key [list [middle geometric [dict get $record slews] [dict get $point slew]] \
+                [middle arithmetic [dict get $record loads] [dict get $point load]]]]
+        }
+    }
+    set kept {}
+    set i 0
+    foreach record $records {
+        if {[dict exists $chosen $i]} {
+            set keys [dict get $chosen $i]
+            dict set record chosen [lmap item [named_points $record] {
+                expr {[point_key [lindex $item 1]] in $keys ? $item : [continue]}
+            }]
+            lappend kept $record
+        }
+        incr i
+    }
+    return $kept
+}
+
+# Every record for full, or for {ci FILE POINTS} those that the points of
+# the list at the corner name, with the comment that says which.
+proc ::verify::wave::sampled {records corner sample} {
+    if {$sample eq "full"} {
+        return [list $records "# sample full: every point"]
+    }
+    lassign $sample kind file listed
+    if {$kind ne "ci" || [llength $sample] != 3} {
+        error "sample \"$sample\" is neither full nor ci FILE POINTS"
+    }
+    set listed [::verify::sample::at $listed $corner]
+    if {![llength $listed]} {
+        error "$file: no point at $corner"
+    }
+    return [list [select $records $file $listed] "# sample ci: [llength $listed] points of $file at $corner"]
+}
+
+# whole bench at one corner, on the crossing tables of each cell: every
+# point (full) or the CI list's ({ci FILE POINTS})
+proc ::verify::wave::run {corner liberty tables netlist spice_header dir vdd temp {sample full}} {
     set text [read_text $liberty]
     set header [liberty_header $liberty $text]
     foreach {key value} [list nom_voltage $vdd nom_temperature $temp] {
@@ -675,37 +831,65 @@ proc ::verify::wave::run {corner liberty tables netlist spice_header dir vdd tem
     dict for {cell wave} $tables {
         lappend records {*}[records $wave $corner $cell]
     }
+    lassign [sampled $records $corner $sample] records note
     set groups [groups $records $liberty $text $netlist]
     set simulated [simulate $groups $header $corner $vdd $spice_header $netlist $dir]
     lassign [judge $records $simulated] worst count lines
 
     set out [list "# wave bench at $corner: [join [dict values $tables] {, }] against $liberty,\
-        arc edges [llength $records], ngspice decks [dict size $groups] run one after another"]
+        arc edges [llength $records], ngspice decks [dict size $groups] run one after another" $note]
     foreach entry $lines {
         lappend out [line $entry]
     }
+    set point [dict create corner $corner]
+    foreach field {cell related state edge} word [dict get $worst words] {
+        dict set point $field $word
+    }
+    lassign [dict get $worst pair] slew load
+    lappend out "# worst point for the CI list: [join [::verify::sample::words wave [dict merge $point [dict create slew $slew load $load]]] { }]"
     lappend out "crossing_bound_ratio = [format %.4f [dict get $worst ratio]]"
     lappend out "points = $count"
     return $out
 }
 
-proc ::verify::wave::main {} {
+# the list file as the bench names it, from the project's root
+proc ::verify::wave::relative {root file} {
+    set parts [file split $file]
+    set base [file split $root]
+    if {[lrange $parts 0 [llength $base]-1] eq $base && [llength $parts] > [llength $base]} {
+        return [file join {*}[lrange $parts [llength $base] end]]
+    }
+    return $file
+}
+
+proc ::verify::wave::main {arguments} {
     global env
     variable root
+    lassign [::verify::sample::option $arguments] sample rest
+    if {[llength $rest]} {
+        error "unknown argument \"[lindex $rest 0]\"; usage: tclsh verify/wave.tcl -sample ci|full"
+    }
     signoff_env {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
     set corner $env(SIGNOFF_CORNER)
     set netlist [file normalize $env(SIGNOFF_NETLIST)]
     set dir [file normalize $env(SIGNOFF_DIR)]
     file mkdir $dir
     set start [clock milliseconds]
-    set tables [wave_files $root $corner [subckt_names [list $netlist]]]
+    set cells [subckt_names [list $netlist]]
+    set tables [wave_files $root $corner $cells]
+    if {$sample eq "ci"} {
+        set file [::verify::sample::list_file wave $root]
+        set listed [::verify::sample::read_list $file wave \
+            [list ::verify::wave::check_point [list ::verify::wave::corner_records $root $cells]]]
+        set sample [list ci [relative $root $file] $listed]
+    }
     set out [run $corner [kit_liberty $corner] $tables $netlist \
-        [file normalize $env(SIGNOFF_HEADER)] $dir $env(SIGNOFF_VDD) $env(SIGNOFF_TEMP)]
+        [file normalize $env(SIGNOFF_HEADER)] $dir $env(SIGNOFF_VDD) $env(SIGNOFF_TEMP) $sample]
     puts [join [linsert $out end-2 [format "# %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]] \n]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {::verify::wave::main} message]} {
+    if {[catch {::verify::wave::main $::argv} message]} {
         puts stderr "wave: $message"
         exit 1
     }

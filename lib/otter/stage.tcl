@@ -126,15 +126,17 @@ proc ::otter::stage::stage {trees arc header slew} {
     }
     set wave [::otter::driver::wave [dict get $arc crossings] $slew \
         [dict get $pi(before) c1] [dict get $pi(before) r] [dict get $pi(before) c2] $pi(after)]
-    set ceff [::otter::driver::ceff $wave $::otter::driver::charge_level]
     set gate [::otter::driver::wave_crossing $wave $output]
+    set ceff [::otter::driver::delay_ceff [dict get $arc delay] $slew $gate]
 
-    # lookups outside the tables, at the solved Ceffs
+    # lookups outside the tables, at the reported Ceff, the first level's
+    # and the total
+    set first [lindex [dict get $wave ceffs] 0]
+    set total [expr {[dict get $pi(before) c1] + [dict get $pi(before) c2]}]
     set facts [::otter::table::outside [dict get $arc delay] $slew $ceff]
-    foreach level $::otter::driver::levels level_ceff [dict get $wave ceffs] {
-        if {$level <= $::otter::driver::charge_level} {
-            lappend facts {*}[::otter::table::outside [dict get $arc crossings $level] $slew $level_ceff index_2]
-        }
+    lappend facts {*}[::otter::table::outside [dict get $arc crossings $::otter::driver::first_level] $slew $first index_2]
+    foreach level [::otter::driver::early_levels] {
+        lappend facts {*}[::otter::table::outside [dict get $arc crossings $level] $slew $total index_2]
     }
     set driver_slew [::otter::table::lookup [dict get $arc transition] $slew $ceff]
 

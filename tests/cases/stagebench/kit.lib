@@ -1,4 +1,5 @@
-/* stand-in for the kit's Liberty in tests/stagebench.test: the tt_025C_1v80 header and a load axis of each cell */
+/* stand-in for the kit's Liberty in tests/stagebench.test: the tt_025C_1v80 header, the input pin
+   capacitance and a load axis of each cell */
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
     technology (cmos);
     delay_model : table_lookup;
@@ -19,6 +20,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     slew_upper_threshold_pct_rise : 80.000000000;
     cell ("sky130_fd_sc_hd__clkinv_1") {
         slew_upper_threshold_pct_rise : 70;
+        pin ("A") {
+            capacitance : 0.0020000000;
+        }
         pin ("Y") {
             timing () {
                 cell_rise ("del_1_7_7") {
@@ -29,6 +33,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
         }
     }
     cell ("sky130_fd_sc_hd__nand2_4") {
+        pin ("A") {
+            capacitance : 0.0040000000;
+        }
         pin ("Y") {
             timing () {
                 cell_rise ("del_1_7_7") {

@@ -1,5 +1,5 @@
 /* stand-in for a cell's Liberty under lib/ in tests/stagebench.test: the input
-   slew axes of the ring arc and no table values */
+   slew axes of the ring arc, the output's max_capacitance and no table values */
 library ("otter_hd__clkinv_1__tt_025C_1v80") {
     time_unit : "1ns";
     capacitive_load_unit (1, pf);
@@ -10,6 +10,7 @@ library ("otter_hd__clkinv_1__tt_025C_1v80") {
         }
         pin ("Y") {
             direction : output;
+            max_capacitance : 0.1;
             function : "(!A)";
             timing () {
                 related_pin : "A";

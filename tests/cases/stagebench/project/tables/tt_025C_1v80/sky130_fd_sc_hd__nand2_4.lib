@@ -1,5 +1,6 @@
 /* stand-in for a cell's Liberty under tables/ in tests/stagebench.test: the input
-   slew axes of the ring arc, a side arc and no table values */
+   slew axes of the ring arc, a side arc, the output's max_capacitance and no table
+   values */
 library ("otter_hd__nand2_4__tt_025C_1v80") {
     time_unit : "1ns";
     capacitive_load_unit (1, pf);
@@ -13,6 +14,7 @@ library ("otter_hd__nand2_4__tt_025C_1v80") {
         }
         pin ("Y") {
             direction : output;
+            max_capacitance : 0.1;
             function : "(!A) | (!B)";
             timing () {
                 related_pin : "B";

@@ -17,18 +17,19 @@ crossing. The written library (`lib/`) holds both cells at tt_025C_1v80, one
 Liberty file a cell. At ss_100C_1v60 both cells are built but left out,
 because the corner's median error against the PDK's tables misses the 10 %
 bound (see `signoff/pending`), and their tables are committed apart under
-`tables/` (below). Sixteen net cases (met1 and met2
+`tables/` (below). Seventeen net cases (met1 and met2
 lines, trees, resistively shielded nets) are drawn and extracted with Magic
 into committed SPEF and SPICE files. The method reads them into RC trees,
 fits a pi model, builds the driver pin's waveform from the crossing-time
-tables at charge-matched effective capacitances, and predicts each sink's
-stage delay and slew (*Effective capacitance and stage delay*). Under
-`signoff run`, the wave bench plays the crossing tables back against
+tables, with the driver as a current of its pin voltage and time into the
+pi model up to 50 % and charge-matched segments above, and predicts each
+sink's stage delay and slew (*Effective capacitance and stage delay*).
+Under `signoff run`, the wave bench plays the crossing tables back against
 ngspice, the stage and shielded benches prove the stage figures against
 full transistor-level runs at both corners, and the step bench holds every
 sink's step delay to its Elmore delay. Every locked row of those benches
-holds at both corners, and `signoff run` ends in `SIGNOFF PASS` on what is
-built. The ring prediction, the writers, the four other cells and the
+holds at both corners, in CI's sample and in the full run, and
+`signoff run` ends in `SIGNOFF PASS` on what is built. The ring prediction, the writers, the four other cells and the
 ss_100C_1v60 library are listed in `signoff/pending` with the reason each is
 open, and nothing is released while that list holds a row.
 
@@ -131,6 +132,22 @@ specification that is not built or not met yet, with its reason.
 `[library] cells` as its own step, rebuilds the sample (clkinv_1 and nand2_4
 at tt_025C_1v80, clkinv_1 at ss_100C_1v60) that `signoff` holds equal to the
 committed files, runs `signoff run` whole and prints the pending list.
+
+The benches judge a fixed sample in CI, the committed lists
+`verify/sample/BENCH.ci` (`[vars] sample = "ci"`), and every point in the
+full run, which each change to the method, the cells or the benches repeats
+on every core of the machine, with the same locked rows:
+
+| run | command |
+|---|---|
+| CI sample | `signoff run signoff/otter.toml` |
+| full verification | `signoff run signoff/otter.toml -D sample=full` |
+| a full run's worst points into the lists | `tclsh verify/sample.tcl update build/signoff/otter "full run of DATE at COMMIT"` |
+
+The full run needs the committed files of `lib/` and the sample rebuilt
+under `build/lib/` and `build/tables/` as CI builds them (`.ci/run`), or its
+`rebuilt` check fails. Its figures and time are in the report
+*Full verification run, 2026-12-21*.
 
 ## Packages
 
