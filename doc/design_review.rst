@@ -5,11 +5,12 @@ Each finding of the design review, and each case of the second review of the
 plan, with the fix and the test or run that covers it. A part that does not
 exist yet is named with the row of ``signoff/pending`` that holds it. Figures
 in the failing-case column are those of the design review's own runs, except
-in the rows that this project's runs added (R22, R23). Figures in the last
-column come from this project's runs, given in the reports *Sample cells,
-2026-12-19*, *Net cases, 2026-12-20*, *Pin capacitance and the wave bench,
-2026-12-20*, *Stage, shielded and step benches, 2026-12-20* and
-*Characterisation time, 2026-12-21*, and in *Nets and their reduction*.
+in the rows that this project's runs added (R22, R23, R29). Figures in the
+last column come from this project's runs, given in the reports *Sample
+cells, 2026-12-19*, *Net cases, 2026-12-20*, *Pin capacitance and the wave
+bench, 2026-12-20*, *Stage, shielded and step benches, 2026-12-20*,
+*Characterisation time, 2026-12-21* and *Full verification run,
+2026-12-21*, and in *Nets and their reduction*.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +25,7 @@ column come from this project's runs, given in the reports *Sample cells,
      - On a resistively shielded net, an ideal-ramp or Thevenin driver misses stage delay and sink slew by 5 to 42 %, because the driver pin's wave has a long tail.
      - high
      - Pin wave built from charge-matched segments read from crossing-time tables. The tables (10 to 95 % crossings of every arc, slew and load) are written beside each Liberty.
-     - ``tests/wave.test`` (tables equal the Liberty at 50 % and 20 to 80 %). The shielded bench under ``signoff run`` at both corners (``shielded.*`` rows). Worst ratios of the method at tt_025C_1v80: delay 0.647, slew 0.591, Ceff 0.847; at ss_100C_1v60: 0.405, 0.740, 0.501. The textbook two-step figures on the same points: delay 1.823 and slew 8.767 at tt_025C_1v80, 0.737 and 6.804 at ss_100C_1v60 (``signoff run`` in the clean-clone CI run of commit 45cd118, after R23).
+     - ``tests/wave.test`` (tables equal the Liberty at 50 % and 20 to 80 %). The shielded bench under ``signoff run`` at both corners (``shielded.*`` rows). Worst ratios of the method at tt_025C_1v80: delay 0.647, slew 0.591, Ceff 0.847; at ss_100C_1v60: 0.405, 0.740, 0.501. The textbook two-step figures on the same points: delay 1.823 and slew 8.767 at tt_025C_1v80, 0.737 and 6.804 at ss_100C_1v60 (``signoff run`` in the clean-clone CI run of commit 45cd118, after R23). With the wave of R29, each case with its named driver and ``shielded_line_3400`` added, full run of commit aac1a3d: method 0.156, 0.369, 0.881 at tt_025C_1v80 and 0.178, 0.560, 0.256 at ss_100C_1v60; textbook delay 3.611 and slew 8.573, and 1.457 and 8.118.
    * - R2
      - The SPEF holds the wire alone, so a tree without sink pins is up to 29 % light.
      - high
@@ -73,7 +74,7 @@ column come from this project's runs, given in the reports *Sample cells,
    * - R11
      - Segment durations from lumped runs are out of step with a slow input ramp.
      - high
-     - Crossings up to 50 % at their absolute table times. Each segment above 50 % carries its charge at the driver's current of its own middle time, read from the lumped wave whose middle time of that segment is the same (R23).
+     - The 10 % crossing at its absolute table time. From there to 50 % the pin is stepped under the current of the lumped wave that passes through its own level and time, which follows the input ramp by construction (R29). Each segment above 50 % carries its charge at the driver's current of its own middle time, read from the lumped wave whose middle time of that segment is the same (R23).
      - Stage bench at the midpoints of the last slew intervals (1,351.3 ps at tt_025C_1v80, 4,392.8 and 4,686.6 ps at ss_100C_1v60). On nand2_4 and the shielded line at tt_025C_1v80 and 1,351.3 ps, the far sink's stage delay was -1.8 % (falling) against ngspice with segment durations read at their Ceff alone. ``tests/driver.test`` (``driver-duration-*``): the middle-time rule against hand values on made-up tables, a start on the lumped wave, a current that time does not change, the clamp at both ends of the loads, a segment that does not rise and the step limit.
    * - R12
      - buf_8's reported Ceff is 7 to 12 % low on the shielded net while its delay is within 1 %.
@@ -130,6 +131,26 @@ column come from this project's runs, given in the reports *Sample cells,
      - high
      - Left-out tables are committed apart (R24), so CI rebuilds clkinv_1 and nand2_4 at tt_025C_1v80 and clkinv_1 alone at ss_100C_1v60, and holds each file equal to its committed one. Each deck destroys a point's plot once its figures are printed, which cut a transient's time and changed no figure.
      - Clean-clone CI run of commit d512b55 on 2 cores: tests 261 s, extraction 5 and 6 s, tt_025C_1v80 sample 329 s (line 8 min), ss_100C_1v60 sample 61 s (line 3 min), ``signoff run`` 873 s, 1,540 s in all; at commit d0b95e7 the samples took 242 and 55 s. A rebuild of all 49 decks of both cells at both corners gave the committed files byte for byte, and ``tests/session.test`` compares every figure of two points of each arc with and without the line (report *Characterisation time, 2026-12-21*).
+   * - R26
+     - The crossing tables that CI builds at ss for four more cells feed every ss prediction, but the wave sample was "the CI characterisation cells" and the full run "every written cell", so at ss nothing would play them back (R21 reopened).
+     - medium
+     - The wave bench's CI list (``verify/sample/wave.ci``) holds every arc edge whose tables the benches read at each corner, every level, at the last interval of both axes and at the middle ones, and the full run plays every arc read at each corner.
+     - ``tests/wavebench.test``: the committed list covers every arc edge of the tables read at each corner, every line is a point of the full run, and each corner holds at least a quarter above the locked 24 (120 crossings a corner with the two cells today). Full run of commit aac1a3d: ``wave.crossing_bound_ratio`` 0.2776 and 0.5626, 300 points a corner.
+   * - R27
+     - At ss no driver is written, so "every written driver" samples no stage point (``stage.points`` min 40 fails). nand2_4's output resistance at ss (about 2.4 to 3.1 kohm) exceeds the 1.80 kohm shielded wire, so no driver shields at ss, and at tt nand2_4 shields on the falling edge only.
+     - medium
+     - The stage sample takes every driver whose tables are present at the corner, within the ``max_capacitance`` of its own Liberty. Each shielded case names its driver, and the shielded bench runs each case with that driver alone. ``shielded_line_3400`` (3,400 um of minimum-width met1, 3.05 kohm) is shielded by nand2_4 on both edges at both corners; its length was set by measurement against nand2_4's largest slope of 2.57 kohm. buf_8 is to be named for the older cases once it is written.
+     - ``tests/nets.test`` (``nets-shielded-class-*``): the class per case, corner and edge for the named driver; ``shielded_line_3400`` meets it everywhere, the older two are listed misses with their figures in ``signoff/pending``. ``tests/stagebench.test`` (``stagebench-candidates-*``, ``stagebench-sample-*``). Shielded bench at both corners, 36 points each in CI and in the full run of commit aac1a3d: delay, slew and Ceff ratios 0.156, 0.369, 0.881 at tt_025C_1v80 and 0.178, 0.560, 0.256 at ss_100C_1v60.
+   * - R28
+     - "The list only grows" while full runs add their worst points, yet the only cut for a step over budget was fewer points, so a step that ran over could not be brought back.
+     - medium
+     - Each list holds fixed coverage points and at most four points a corner from full runs, marked ``worst``, the newest replacing the oldest of its corner (``tclsh verify/sample.tcl update``). A step over budget is cut first by faster runs shown equal on the same points, never below a locked floor.
+     - ``tests/sample.test``: a newer worst after the others, the oldest of four replaced at its corner and not another corner's, a point already listed left alone, the worst of unequal ratios in both orders, the log of a CI run refused. ``tests/stagebench.test`` (``stagebench-committed-*``), ``tests/wavebench.test`` and ``tests/stepbench.test``: each committed list at each corner at least a quarter above its locked floor, every line a point of the full run. The full run of commit aac1a3d added its wave points at both corners and its stage point at ss_100C_1v60.
+   * - R29
+     - nand2_4 driving ``shielded_line_3400`` at tt_025C_1v80 and a 28.4 ps input slew, rising output: with crossings up to 50 % read from the tables at the Ceff that matches the charge, the pin's 50 % crossing came 8.9 % early (301.4 against 331.0 ps in ngspice) and Ceff 9.9 % low (141.6 against 157.2 fF), a Ceff ratio of 1.98; at ss_100C_1v60 the ratio was 1.03. Behind the shield the pin rises on C1 while the wire still holds the far capacitance low, so the driver reaches each level at a lower current than a lumped load of the same charge draws.
+     - high
+     - Fixed. The driver's own output capacitance is taken from its tables at the fastest slew for each band of levels. From 10 to 50 % the pin and the far node are stepped under the current of the lumped wave that passes through the pin's level and time, with that capacitance, exact for the pi model on each step; a lumped load gives the tables' crossings exactly. The segments above 50 % scale their durations by the capacitance that the driver charges, its own included. The reported Ceff is the load at which the Liberty's delay equals the wave's 50 % crossing. Tried and not kept: segment durations below 50 % with the middle-time rule (Ceff ratio 1.009 on the same point), and currents interpolated between band midpoints (0.7 % off the tables on a lumped 297 fF). The rest of the miss lies mostly in the pi model: the same driver into the case's full RC tree gave 338.9 ps, the pi model 323.0 ps.
+     - ``tests/driver.test``: the output capacitance of a steady current by hand, a flat or negative band refused, the current on a lumped load's own wave, a steady current into a pi model against its closed form, the step limit, a pi model of 0.01 ohm against the lumped wave, the reported Ceff by hand and just outside the table, both Ceffs between C1 and C1 + C2 on the scan of 720 pi models. Full run of commit aac1a3d: stage delay, slew and Ceff ratios 0.268, 0.730, 0.881 at tt_025C_1v80 and 0.178, 0.560, 0.488 at ss_100C_1v60 (0.647, 0.734, 0.847 and 0.405, 0.848, 0.501 with the earlier wave on the sixteen older cases).
    * - S1
      - The locked limits hold no row for the method's accuracy, so bounds written in the project's own configuration could be eased, and no figure exists for ring period, timed path or step delay.
      - high

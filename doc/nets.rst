@@ -72,19 +72,51 @@ join met1 and met2, a pin that no path reaches, and overlapping cells.
    * - ``shielded_tree``
      - shielded
      - nand2_4 driving a sink one section away beside a 2,000 um branch
+   * - ``shielded_line_3400``
+     - shielded
+     - nand2_4 driving 3,400 um of met1 to one nand2_4 sink
 
 Sinks are clkinv_1 and nand2_4 inputs. A nand2_4 sink is flipped so that its
 A input faces the incoming wire.
 
 A resistively shielded net has wire resistance at least the driver's output
-resistance and far capacitance at least twice the near. ``tests/nets.test``
-measures both on the shielded cases at tt_025C_1v80, with the driver's
+resistance and far capacitance at least twice the near, for the driver that
+the case names, on both edges and at both corners. ``tests/nets.test``
+measures both on every shielded case, corner and edge, with the driver's
 resistance taken as the slope of its Liberty delay against load (ring input,
-middle slew, the net's load) and C1 and C2 from the admittance moments. The
-test expects both cases to meet the capacitance half of the definition on
-both edges and the resistance half on the falling edge only. The rising edge
-stands in ``signoff/pending``. The figures are given in the report *Net
-cases, 2026-12-20*.
+middle slew, the net's load) and C1 and C2 from the admittance moments.
+
+.. list-table:: Shielded cases and nand2_4 (``tests/nets.test``, 2026-12-21)
+   :header-rows: 1
+
+   * - case
+     - wire to the farthest sink
+     - nand2_4 rise / fall, tt_025C_1v80
+     - nand2_4 rise / fall, ss_100C_1v60
+     - C2 / C1
+   * - ``shielded_line``
+     - 1.80 kohm
+     - 1.87 / 1.43 kohm
+     - 2.58 / 2.32 kohm
+     - 5.0
+   * - ``shielded_tree``
+     - 1.79 kohm
+     - 1.87 / 1.43 kohm
+     - 2.58 / 2.32 kohm
+     - 4.4
+   * - ``shielded_line_3400``
+     - 3.05 kohm
+     - 1.87 / 1.43 kohm
+     - 2.57 / 2.32 kohm
+     - 5.0
+
+The length of ``shielded_line_3400`` was set by measurement: scratch cases
+of 3,000, 3,400 and 3,800 um gave 2.69, 3.05 and 3.40 kohm, against
+nand2_4's largest slope of 2.57 kohm (rising at ss_100C_1v60), and 3,400 um
+keeps 18 % in hand. The two older cases shield on the falling edge at
+tt_025C_1v80 alone, so their class checks are listed misses that stand in
+``signoff/pending``. The figures of the first cases are given in the report
+*Net cases, 2026-12-20*.
 
 Drawing and extraction
 ----------------------
