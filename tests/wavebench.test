@@ -809,10 +809,11 @@ test wavebench-exit-ci "the script on the committed list judges its points at th
     set lines [split $out \n]
     set listed [::verify::sample::at [::verify::sample::read_list [::verify::sample::list_file wave $root] wave {apply {point {}}}] \
         tt_025C_1v80]
-    list $status [lindex $lines 1] [expr {[figure $lines points] == [llength $listed] * [llength $::verify::wave::levels]}] \
+    list $status [expr {[lindex $lines 1] eq "# sample ci: [llength $listed] points of verify/sample/wave.ci at tt_025C_1v80"}] \
+        [expr {[figure $lines points] == [llength $listed] * [llength $::verify::wave::levels]}] \
         [figure_names $lines] [llength [lsearch -all -regexp $lines \
             {^# worst point for the CI list: tt_025C_1v80 \S+ \S+ \S+ (rise|fall) (first|middle|last) (first|middle|last)$}]]
-} -result {0 {# sample ci: 12 points of verify/sample/wave.ci at tt_025C_1v80} 1 {crossing_bound_ratio points} 1}
+} -result {0 1 1 {crossing_bound_ratio points} 1}
 
 test wavebench-exit-sample "a missing -sample, a missing or unknown value, a second -sample or another argument makes the script exit 1" -body {
     lmap arguments {{} -sample {-sample half} {-sample ci -sample full} {-sample full -class shielded}} {

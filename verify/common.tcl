@@ -125,6 +125,16 @@ proc ::verify::signoff_env {names} {
     }
 }
 
+# cell names with and without the library's prefix
+
+proc ::verify::full_name {cell} {
+    return sky130_fd_sc_hd__$cell
+}
+
+proc ::verify::short_name {cell} {
+    return [regsub {^sky130_fd_sc_hd__} $cell ""]
+}
+
 # kit Liberty
 
 proc ::verify::kit_liberty {corner} {

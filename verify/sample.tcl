@@ -122,6 +122,23 @@ proc ::verify::sample::at {points corner} {
     return [lmap point $points {expr {[dict get $point corner] eq $corner ? $point : [continue]}}]
 }
 
+# A bench's sample at its corner: full, or ci FILE POINTS with the points
+# of the list at that corner, of which there must be one.
+proc ::verify::sample::at_corner {sample corner} {
+    if {$sample eq "full"} {
+        return full
+    }
+    lassign $sample kind file listed
+    if {$kind ne "ci" || [llength $sample] != 3} {
+        error "sample \"$sample\" is neither full nor ci FILE POINTS"
+    }
+    set listed [at $listed $corner]
+    if {![llength $listed]} {
+        error "$file: no point at $corner"
+    }
+    return [list ci $file $listed]
+}
+
 proc ::verify::sample::words {bench point} {
     variable fields
     return [lmap name [dict get $fields $bench] {dict get $point $name}]

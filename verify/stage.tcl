@@ -351,13 +351,6 @@ proc ::verify::stage::slews {axis} {
 
 # net cases
 
-proc ::verify::stage::full_name {cell} {
-    return sky130_fd_sc_hd__$cell
-}
-
-proc ::verify::stage::short_name {cell} {
-    return [regsub {^sky130_fd_sc_hd__} $cell ""]
-}
 
 proc ::verify::stage::read_case {folder name} {
     variable classes

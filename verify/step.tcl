@@ -356,17 +356,11 @@ proc ::verify::step::check_net {folder point} {
 # the list at the corner name, in the order of the full run, with the
 # comment that says which.
 proc ::verify::step::sampled {spefs corner sample} {
+    set sample [::verify::sample::at_corner $sample $corner]
     if {$sample eq "full"} {
         return [list $spefs "# sample full: every point"]
     }
-    lassign $sample kind file listed
-    if {$kind ne "ci" || [llength $sample] != 3} {
-        error "sample \"$sample\" is neither full nor ci FILE POINTS"
-    }
-    set listed [::verify::sample::at $listed $corner]
-    if {![llength $listed]} {
-        error "$file: no point at $corner"
-    }
+    lassign $sample - file listed
     set names [lmap spef $spefs {file rootname [file tail $spef]}]
     set nets {}
     foreach point $listed {

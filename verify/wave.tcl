@@ -39,9 +39,6 @@ namespace eval ::verify::wave {
     # intervals of the points, slew then load, in the order they are made
     variable pairs {{first last} {middle middle} {last first} {first first} {last last}}
 
-    # cell names of the CI list drop the library's prefix
-    variable prefix sky130_fd_sc_hd__
-
     # records of each corner that a CI list names, read once
     variable known {}
 }
@@ -689,14 +686,6 @@ proc ::verify::wave::line {entry} {
 
 # the CI list
 
-proc ::verify::wave::short_cell {cell} {
-    variable prefix
-    if {[string first $prefix $cell] == 0} {
-        return [string range $cell [string length $prefix] end]
-    }
-    return $cell
-}
-
 # PIN=VALUE in pin order, joined by commas, or - for no side input
 proc ::verify::wave::state_word {state} {
     if {[dict size $state] == 0} {
@@ -707,7 +696,7 @@ proc ::verify::wave::state_word {state} {
 
 # a record's fields in the CI list: cell, related pin, state and edge
 proc ::verify::wave::record_words {record} {
-    return [list [short_cell [dict get $record cell]] [dict get $record related_pin] \
+    return [list [short_name [dict get $record cell]] [dict get $record related_pin] \
         [state_word [dict get $record state]] [dict get $record edge]]
 }
 
@@ -800,17 +789,11 @@ proc ::verify::wave::select {records file listed} {
 # Every record for full, or for {ci FILE POINTS} those that the points of
 # the list at the corner name, with the comment that says which.
 proc ::verify::wave::sampled {records corner sample} {
+    set sample [::verify::sample::at_corner $sample $corner]
     if {$sample eq "full"} {
         return [list $records "# sample full: every point"]
     }
-    lassign $sample kind file listed
-    if {$kind ne "ci" || [llength $sample] != 3} {
-        error "sample \"$sample\" is neither full nor ci FILE POINTS"
-    }
-    set listed [::verify::sample::at $listed $corner]
-    if {![llength $listed]} {
-        error "$file: no point at $corner"
-    }
+    lassign $sample - file listed
     return [list [select $records $file $listed] "# sample ci: [llength $listed] points of $file at $corner"]
 }
 
