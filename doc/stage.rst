@@ -135,8 +135,12 @@ it, so a crossing read from the tables at the charge-matched Ceff comes
 early. On nand2_4 driving 3,400 um of met1 at tt_025C_1v80 and a 28.4 ps
 input slew, that rule put the pin's 50 % crossing 8.9 % early on the
 rising edge (301.4 ps against 331.0 ps in ngspice), and the driver current
-puts it 2.4 % early (323.0 ps). The rest lies mostly in the pi model: the
-same driver into the full RC tree of the case gave 338.9 ps.
+puts it 2.4 % early (323.0 ps), 3.9 % early falling (187.2 against
+194.9 ps). The same current into the case's full RC tree, stepped by
+backward Euler, gave 335.5 ps rising and 202.3 ps falling, 1.4 and 3.8 %
+late (scratch runs of 2026-12-21): the pi model, which holds only C1 at
+the pin, makes the pin early, the driver model's remaining error makes it
+late, and on this case the two partly cancel.
 
 **Late levels.** The segment that ends at a level carries the charge
 Ceff dv at the driver's current in the middle of the segment. The lumped

@@ -1,18 +1,38 @@
 Full verification run, 2026-12-21
 =================================
 
-``signoff run signoff/otter.toml -D sample=full`` was run once on commit
+``signoff run signoff/otter.toml -D sample=full`` was run on commit
 aac1a3d, which brought the CI sample lists, the case
 ``shielded_line_3400``, the named drivers of the shielded cases, the
 ``max_capacitance`` rule of the stage bench and the driver wave of design
-review R29. It ran on 6 of the machine's 8 cores (``taskset -c 0-5``) while
-a clean-clone CI run of the same commit used the other two, after the CI
-characterisation samples had been rebuilt under ``build/lib/`` and
-``build/tables/`` as ``.ci/run`` builds them (248 s). The verify cache held
-no deck of the new layout, so every reference run was simulated. The run
-ended in ``SIGNOFF PASS`` after 771 s: 404 s for the benches and 366 s for
-the ten faults, the rest for the lock, rebuilt, liberty, reference, arcs and
-logic checks.
+review R29, and again on commit ed0ac6c, which changed only how the wave and
+step benches read their sample. Both runs followed a rebuild of the CI
+characterisation samples under ``build/lib/`` and ``build/tables/`` as
+``.ci/run`` builds them (248 s on 6 cores), and started from an empty verify
+cache, so every reference run was simulated. Both ended in ``SIGNOFF PASS``
+with the figures below, equal to the last digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - cores
+     - whole run
+     - benches
+     - faults
+   * - aac1a3d
+     - 6 of 8 (``taskset -c 0-5``), a clean-clone CI run on the other two
+     - 771 s
+     - 404 s
+     - 366 s
+   * - ed0ac6c
+     - all 8
+     - 668 s
+     - 335 s
+     - 331 s
+
+The rest of each run went to the lock, rebuilt, liberty, reference, arcs
+and logic checks.
 
 Figures
 -------
@@ -200,6 +220,4 @@ shielded cases at tt_025C_1v80.
 Not run
 -------
 
-The run used 6 cores, not all 8, because the CI run of the same commit
-held the other two. No ring, path or ladder bench exists yet
-(``signoff/pending``).
+No ring, path or ladder bench exists yet (``signoff/pending``).
