@@ -17,6 +17,16 @@ proc ::verify::read_text {file} {
     }
 }
 
+# a file as named from the project's root, where it lies below it
+proc ::verify::relative {root file} {
+    set parts [file split $file]
+    set base [file split $root]
+    if {[lrange $parts 0 [llength $base]-1] eq $base && [llength $parts] > [llength $base]} {
+        return [file join {*}[lrange $parts [llength $base] end]]
+    }
+    return $file
+}
+
 proc ::verify::write_text {file text} {
     set channel [open $file w]
     try {

@@ -413,16 +413,6 @@ proc ::verify::step::run {corner dir spefs {sample full}} {
     return $out
 }
 
-# the list file as the bench names it, from the project's root
-proc ::verify::step::relative {root file} {
-    set parts [file split $file]
-    set base [file split $root]
-    if {[lrange $parts 0 [llength $base]-1] eq $base && [llength $parts] > [llength $base]} {
-        return [file join {*}[lrange $parts [llength $base] end]]
-    }
-    return $file
-}
-
 proc ::verify::step::main {arguments} {
     global env
     variable root

@@ -835,16 +835,6 @@ proc ::verify::wave::run {corner liberty tables netlist spice_header dir vdd tem
     return $out
 }
 
-# the list file as the bench names it, from the project's root
-proc ::verify::wave::relative {root file} {
-    set parts [file split $file]
-    set base [file split $root]
-    if {[lrange $parts 0 [llength $base]-1] eq $base && [llength $parts] > [llength $base]} {
-        return [file join {*}[lrange $parts [llength $base] end]]
-    }
-    return $file
-}
-
 proc ::verify::wave::main {arguments} {
     global env
     variable root
