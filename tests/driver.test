@@ -153,6 +153,35 @@ test driver-pin-current-trajectory "the current on a lumped load's own wave is t
     format "%.6g %.6g %.6g" $current $cap $pace
 } -result {0.0001 2e-15 1.2e-10}
 
+# Off the grid in both axes and in the last interval of each: tables whose
+# current grows with the load, I(C) = 0.1 mA (1 + C / 100 fF), at 300 ps
+# (between 100 and 1000 ps). Over 30 to 40 % the 30 fF wave runs from
+# 133.846 to 158.462 ps and the 100 fF wave from 213.0 to 264.0 ps; at 35 %
+# and 192.327 ps, halfway between their middles, the state lies on the wave
+# of 65 fF, whose span is 37.808 ps, so the current is
+# (65 + 2) fF 0.1 / 37.808 ps = 0.177213 mA.
+proc growing_crossings {} {
+    set slews {10e-12 100e-12 1000e-12}
+    set loads {1e-15 10e-15 30e-15 100e-15}
+    set crossings {}
+    foreach level $::otter::driver::levels {
+        dict set crossings $level [dict create index_1 $slews index_2 $loads values [lmap s $slews {
+            lmap c $loads {expr {0.2 * $s + $level / 100.0 * ($c + 2e-15) / (1e-4 * (1.0 + $c / 100e-15))}}
+        }]]
+    }
+    return $crossings
+}
+
+test driver-pin-current-between "a state between two lumped waves takes the current of the wave through it" -body {
+    set caps [dict create]
+    foreach level [lrange $::otter::driver::levels 0 end-1] {
+        dict set caps $level 2e-15
+    }
+    set bands [::otter::driver::bands [growing_crossings] 300e-12 $caps]
+    lassign [::otter::driver::pin_current $bands 0.35 192.32692307692305e-12] current cap pace
+    format "%.6g %.6g" $current [expr {$pace * 1e12}]
+} -result {0.000177213 378.077}
+
 # A steady current I into C_a = C1 + 2 fF and R C2 has a closed form: the
 # charge-weighted mean rises at I / (C_a + C2), the gap between the nodes
 # relaxes to I tau / C_a with tau = R C_a C2 / (C_a + C2).
@@ -222,11 +251,15 @@ test driver-near-lumped "a pi model of 0.01 ohm gives the lumped wave" -body {
     set faults
 } -result {}
 
-# The reported Ceff inverts the delay table: 0.2 slew + 1 ps/fF at 50 ps
-# and 30 ps of delay is 20 fF.
+# The reported Ceff inverts the delay table, 0.2 slew + 1 ps/fF: 30 ps at
+# 50 ps is 20 fF, and 155 ps at 500 ps (the last interval of both axes) is
+# 55 fF.
 test driver-delay-ceff-hand "the load at which the delay table gives the wave's delay" -body {
-    format %.6f [expr {[::otter::driver::delay_ceff [bilinear_table 0.2 1.0 0.0] 50e-12 30e-12] * 1e15}]
-} -result 20.000000
+    set table [bilinear_table 0.2 1.0 0.0]
+    lmap {slew delay} {50e-12 30e-12 500e-12 155e-12} {
+        format %.6f [expr {[::otter::driver::delay_ceff $table $slew $delay] * 1e15}]
+    }
+} -result {20.000000 55.000000}
 
 test driver-delay-ceff-outside "a delay just outside the table at either end fails" -body {
     set table [bilinear_table 0.2 1.0 0.0]
@@ -342,7 +375,7 @@ test driver-at-limit "the slowest model with the limit at its count settles" -bo
     } finally {
         set ::otter::driver::limit $saved
     }
-} -result [lindex $::slowest 0]
+} -result [expr {[info exists ::slowest] ? [lindex $::slowest 0] : "no scan"}]
 
 # C1 <= Ceff <= C1 + C2 on every scanned model, for the reported Ceff and
 # the one that matches the charge up to 50 %; the late segments may pass
