@@ -157,6 +157,15 @@ case. The CI sample column is the clean-clone CI run of commit aac1a3d on
      - 54
      - 54
 
+The clean-clone CI run of commit 0b90d68, whose lists hold the full run's
+worst points (below), judged 100 and 111 stage points, 36 shielded, 130 wave
+and 54 step points a corner. Its figures equal the full run's except the
+stage delay and slew at tt_025C_1v80 (0.2392 and 0.7295, as at aac1a3d) and
+at ss_100C_1v60 (0.1780 and 0.5603). At ss_100C_1v60 the worst point's
+deck holds two of the three shielded cases in CI and all three in the full
+run, and ngspice's time steps, which every net of a deck shares, fall
+differently, so its ratios moved in the fourth digit.
+
 Every locked row holds at both corners in both runs. The wave and step
 figures are those of f27fff9, because neither the tables nor the wires of
 the older cases changed. The step bench gained the two sink edges of
