@@ -19,10 +19,6 @@ proc parse {text {check accept}} {
     return [::verify::sample::parse list.ci $text step $check]
 }
 
-proc entry {name ratio} {
-    return [dict create name $name ratio $ratio]
-}
-
 # option
 
 test sample-option "ci and full, with the other arguments kept in order" -body {
@@ -79,6 +75,13 @@ test sample-parse-worst-limit "four full-run points at a corner pass, a fifth fa
     list [llength [parse "$four\nworst ss e\n"]] [catch {parse "$four\nworst tt e\n"} message] $message
 } -result {5 1 {list.ci:5: more than 4 full-run points at tt}}
 
+test sample-corner "a corner of the project's lib/ or tables/ passes; an unknown or garbled one fails" -body {
+    lmap corner {tt_025C_1v80 ss_100C_1v60 nokit_corner {tt 025}} {
+        catch {::verify::sample::check_corner $root $corner} message
+        set message
+    }
+} -result {{} {} {unknown corner "nokit_corner"} {unknown corner "tt 025"}}
+
 test sample-missing "a missing list fails" -body {
     ::verify::sample::read_list [file join $scratch none.ci] step accept
 } -returnCodes error -match glob -result {*none.ci: no such file}
@@ -87,17 +90,7 @@ test sample-at "the points of one corner, in the list's order" -body {
     lmap point [::verify::sample::at [parse "tt a\nss b\ntt c\n"] tt] {dict get $point net}
 } -result {a c}
 
-# the worst point of a full run
-
-test sample-worst-orders "the greater ratio is picked in both orders, the first of equals" -body {
-    list [dict get [::verify::sample::worst_entry [list [entry a 0.5] [entry b 0.7]] ratio] name] \
-        [dict get [::verify::sample::worst_entry [list [entry a 0.7] [entry b 0.5]] ratio] name] \
-        [dict get [::verify::sample::worst_entry [list [entry a 0.6] [entry b 0.6]] ratio] name]
-} -result {b a a}
-
-test sample-worst-empty "no entry fails" -body {
-    ::verify::sample::worst_entry {} ratio
-} -returnCodes error -result {no entry to take a worst from}
+# the worst point of a full run joins the list
 
 test sample-add "a newer worst joins a list with room, after the others" -body {
     ::verify::sample::add_worst "tt a\nworst tt b  # old\n" step {tt c} "run 2"

@@ -410,6 +410,11 @@ foreach {folder net} [list $cases fork_rc $nets m1_line_20] {
     file copy -force {*}[lmap extension {net spef spice} {file join $folder $net.$extension}] $scratch
 }
 
+test stepbench-list-corner "a line at a corner that the project does not have fails with its file and line" -body {
+    catch {list_points corner "$corner fork_rc\nnokit_corner fork_rc\n"} message
+    string map [list [file join $scratch corner.ci] FILE] $message
+} -result {FILE:2: unknown corner "nokit_corner"}
+
 test stepbench-list-unknown "a line naming no net case fails with its file and line" -body {
     lmap bad {nowhere ../nets/m1_line_20 m1_line_20} {
         catch {list_points unknown "# one good line\n$corner fork_rc\n$corner $bad\n"} message

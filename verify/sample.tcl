@@ -117,6 +117,14 @@ proc ::verify::sample::read_list {file bench check} {
     return [parse $file [read_text $file] $bench $check]
 }
 
+# a corner of the project: one whose tables lie in lib/ or tables/
+proc ::verify::sample::check_corner {project corner} {
+    if {![regexp {^[A-Za-z0-9_]+$} $corner]
+            || !([file isdirectory [file join $project lib $corner]] || [file isdirectory [file join $project tables $corner]])} {
+        error "unknown corner \"$corner\""
+    }
+}
+
 # points at one corner
 proc ::verify::sample::at {points corner} {
     return [lmap point $points {expr {[dict get $point corner] eq $corner ? $point : [continue]}}]
@@ -181,20 +189,6 @@ proc ::verify::sample::add_worst {text bench words note} {
     }
     lappend lines "worst [join $words { }]  # $note"
     return [list "[join $lines \n]\n" 1]
-}
-
-# the worst of a bench's entries by one key, the first of equals
-proc ::verify::sample::worst_entry {entries key} {
-    if {![llength $entries]} {
-        error "no entry to take a worst from"
-    }
-    set best [lindex $entries 0]
-    foreach entry [lrange $entries 1 end] {
-        if {[dict get $entry $key] > [dict get $best $key]} {
-            set best $entry
-        }
-    }
-    return $best
 }
 
 # The line that a bench prints for its worst point, read back from the log

@@ -351,7 +351,6 @@ proc ::verify::stage::slews {axis} {
 
 # net cases
 
-
 proc ::verify::stage::read_case {folder name} {
     variable classes
     # case file
@@ -1310,10 +1309,7 @@ proc ::verify::stage::candidates {drivers cases class slews limits loads} {
 proc ::verify::stage::check_line {project nets point} {
     variable cells
     dict with point {}
-    if {![regexp {^[A-Za-z0-9_]+$} $corner]
-            || !([file isdirectory [file join $project lib $corner]] || [file isdirectory [file join $project tables $corner]])} {
-        error "unknown corner \"$corner\""
-    }
+    ::verify::sample::check_corner $project $corner
     if {![regexp {^\w+$} $driver] || ![dict exists $cells [full_name $driver]]} {
         error "unknown driver \"$driver\""
     }
@@ -1331,11 +1327,8 @@ proc ::verify::stage::check_line {project nets point} {
 # the listed points at the corner, each a point of the full run
 proc ::verify::stage::listed {file bench project corner cases candidates} {
     set nets [lmap case $cases {dict get $case name}]
-    set points [::verify::sample::at [::verify::sample::read_list $file $bench \
-        [list ::verify::stage::check_line $project $nets]] $corner]
-    if {![llength $points]} {
-        error "$file: no point at $corner"
-    }
+    lassign [::verify::sample::at_corner [list ci $file [::verify::sample::read_list $file $bench \
+        [list ::verify::stage::check_line $project $nets]]] $corner] - - points
     set known {}
     foreach point $candidates {
         dict set known [dict values $point] 1
@@ -1353,8 +1346,7 @@ proc ::verify::stage::listed {file bench project corner cases candidates} {
 
 # the worst line of the bench, over delay, slew and Ceff
 proc ::verify::stage::worst_words {corner points ceffs} {
-    set entries [concat $points $ceffs]
-    set entry [::verify::sample::worst_entry $entries ratio]
+    set entry [worst [concat $points $ceffs] ratio]
     return [list $corner [dict get $entry driver] [dict get $entry net] [dict get $entry index] [dict get $entry edge]]
 }
 

@@ -343,8 +343,11 @@ proc ::verify::step::describe {entry} {
 
 # the CI list
 
-# the check that read_list makes of each line: a net case of the folder
+# the check that read_list makes of each line: a corner of the project and
+# a net case of the folder
 proc ::verify::step::check_net {folder point} {
+    variable root
+    ::verify::sample::check_corner $root [dict get $point corner]
     set net [dict get $point net]
     if {![regexp {^[A-Za-z0-9_]+$} $net] || ![file isfile [file join $folder $net.spef]]} {
         error "unknown net \"$net\": no net case $net.spef in $folder"
