@@ -5,14 +5,14 @@ Full verification run, 2026-12-21
 aac1a3d, which brought the CI sample lists, the case
 ``shielded_line_3400``, the named drivers of the shielded cases, the
 ``max_capacitance`` rule of the stage bench and the driver wave of design
-review R29, and again on commits ed0ac6c and 3cfb808, which changed only
-how the wave and step benches read and name their sample. The runs followed
+review R29, and again on commits ed0ac6c, 3cfb808 and 28622b4, which
+changed only how the benches read, check and name their sample. The runs followed
 a rebuild of the CI characterisation samples under ``build/lib/`` and
 ``build/tables/`` as ``.ci/run`` builds them (248 s on 6 cores), and each
 started from an empty verify cache, so every reference run was simulated.
-All three ended in ``SIGNOFF PASS`` with the figures below, equal to the
-last digit. The two runs on all 8 cores took 668 and 781 s for the same
-work.
+All four ended in ``SIGNOFF PASS`` with the figures below, equal to the
+last digit. The three runs on all 8 cores took 668, 781 and 506 s for the
+same work.
 
 .. list-table::
    :header-rows: 1
@@ -37,6 +37,11 @@ work.
      - 781 s
      - 439 s
      - 340 s
+   * - 28622b4
+     - all 8
+     - 506 s
+     - 267 s
+     - 237 s
 
 The rest of each run went to the lock, rebuilt, liberty, reference, arcs
 and logic checks.
