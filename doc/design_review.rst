@@ -151,6 +151,11 @@ bench, 2026-12-20*, *Stage, shielded and step benches, 2026-12-20*,
      - high
      - Fixed. The driver's own output capacitance is taken from its tables at the fastest slew for each band of levels. From 10 to 50 % the pin and the far node are stepped under the current of the lumped wave that passes through the pin's level and time, with that capacitance, exact for the pi model on each step; a lumped load gives the tables' crossings exactly. The segments above 50 % scale their durations by the capacitance that the driver charges, its own included. The reported Ceff is the load at which the Liberty's delay equals the wave's 50 % crossing. Tried and not kept: segment durations below 50 % with the middle-time rule (Ceff ratio 1.009 on the same point), and currents interpolated between band midpoints (0.7 % off the tables on a lumped 297 fF). The same current into the case's full RC tree gave 335.5 ps rising and 202.3 ps falling (1.4 and 3.8 % late), against 323.0 and 187.2 ps on the pi model (2.4 and 3.9 % early, scratch runs of 2026-12-21), so the pi model's error and the driver model's partly cancel on this case.
      - ``tests/driver.test``: the output capacitance of a steady current by hand, a flat or negative band refused, the current on a lumped load's own wave, a steady current into a pi model against its closed form, the step limit, a pi model of 0.01 ohm against the lumped wave, the reported Ceff by hand and just outside the table, both Ceffs between C1 and C1 + C2 on the scan of 720 pi models. Full run of commit aac1a3d: stage delay, slew and Ceff ratios 0.268, 0.730, 0.881 at tt_025C_1v80 and 0.178, 0.560, 0.488 at ss_100C_1v60 (0.647, 0.734, 0.847 and 0.405, 0.848, 0.501 with the earlier wave on the sixteen older cases).
+   * - R30
+     - OpenSTA on the tables of ``tables/ss_100C_1v60`` times some whole nand2_4 chains more than 10 % early against ngspice, because a real edge switches a cell later than a straight ramp of the same slew.
+     - high
+     - None yet.
+     - ``ceff:bench:path``.
    * - S1
      - The locked limits hold no row for the method's accuracy, so bounds written in the project's own configuration could be eased, and no figure exists for ring period, timed path or step delay.
      - high
